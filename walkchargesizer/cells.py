@@ -1,0 +1,99 @@
+# Cell descriptions
+import dataclasses
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int
+    d: str
+    g: str
+    s: str
+    b: str
+
+    @property
+    def finger_width(self):
+        return round(self.w / self.nf, 3)
+
+    def terminals(self):
+        return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
+
+
+@dataclasses.dataclass(frozen=True)
+class Group:
+    """Devices drawn together as a subcell inside a closed substrate-tap ring."""
+    name: str
+    devices: tuple
+    ring: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    items: tuple
+    ring: str = ""
+
+    def devices(self):
+        for item in self.items:
+            yield from (item.devices if isinstance(item, Group) else (item,))
+
+    def groups(self):
+        return [item for item in self.items if isinstance(item, Group)]
+
+    def nets(self):
+        seen = dict.fromkeys(self.ports)
+        for device in self.devices():
+            seen.update(dict.fromkeys(device.terminals().values()))
+        return list(seen)
+
+
+NVT = "nfet_05v0_nvt"
+NHV = "nfet_g5v0d10v5"
+PHV = "pfet_g5v0d10v5"
+
+
+def _device(name, model, size, d, g, s, b):
+    return Device(name, model, size["w"], size["l"], size.get("nf", 1), d, g, s, b)
+
+
+def comp1(sizes):
+    """Comp1: native common-gate input, PMOS fold, current-starved output stages."""
+    size = sizes["comp1"]["devices"]
+    pair = Group("comp1_pair", (
+        _device("MN1", NVT, size["input"], "D1", "VB", "IN", "VSSQ"),
+        _device("MN2", NVT, size["input"], "VB", "VB", "VOUTP", "VSSQ"),
+    ), ring="VSSQ")
+    items = (
+        _device("MNB", NHV, size["bias_sink"], "IBIAS", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNP", NHV, size["bias_sink"], "PB", "IBIAS", "VSSC", "VSSQ"),
+        _device("MPB", PHV, size["source"], "PB", "PB", "VDDC", "VDDC"),
+        _device("MP1", PHV, size["source"], "D1", "PB", "VDDC", "VDDC"),
+        _device("MP2", PHV, size["source_ref"], "VB", "PB", "VDDC", "VDDC"),
+        pair,
+        _device("MP4", PHV, size["fold_ref"], "VC", "VC", "VB", "VDDC"),
+        _device("MP3", PHV, size["fold"], "Z", "VC", "D1", "VDDC"),
+        _device("MNJC", NHV, size["fold_sink"], "VC", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNJ", NHV, size["fold_sink"], "Z", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNS", NHV, size["return_sink"], "VOUTP", "IBIAS", "VSSC", "VSSQ"),
+        _device("MPO1", PHV, size["starve_source"], "W1", "PB", "VDDC", "VDDC"),
+        _device("MNO1", NHV, size["stage1"], "W1", "Z", "VSSC", "VSSQ"),
+        _device("MPO2", PHV, size["stage2"], "W2", "W1", "VDDC", "VDDC"),
+        _device("MNO2", NHV, size["starve_sink"], "W2", "IBIAS", "VSSC", "VSSQ"),
+        _device("MPO3", PHV, size["driver_p"], "GP", "W2", "VDDC", "VDDC"),
+        _device("MNO3", NHV, size["driver_n"], "GP", "W2", "VSSC", "VSSQ"),
+    )
+    return Cell("comp1", ("IN", "VOUTP", "GP", "VDDC", "VSSC", "VSSQ", "IBIAS"), items)
+
+
+def switch_p(sizes):
+    """PMOS pass switch in its own n-well on VOUTP, inside a substrate ring on VSSQ."""
+    size = sizes["switch_p"]["devices"]["switch"]
+    device = _device("MSW", PHV, size, "VOUTP", "GP", "IN", "VOUTP")
+    return Cell("switch_p", ("IN", "VOUTP", "GP", "VSSQ"), (device,), ring="VSSQ")
+
+
+CELLS = {"comp1": comp1, "switch_p": switch_p}
