@@ -71,7 +71,7 @@ def comp1(sizes):
         _device("MNB", NHV, size["bias_sink"], "IBIAS", "IBIAS", "VSSC", "VSSQ"),
         _device("MNP", NHV, size["bias_sink"], "PB", "IBIAS", "VSSC", "VSSQ"),
         _device("MPB", PHV, size["source"], "PB", "PB", "VDDC", "VDDC"),
-        _device("MP1", PHV, size["source"], "D1", "PB", "VDDC", "VDDC"),
+        _device("MP1", PHV, size["source_in"], "D1", "PB", "VDDC", "VDDC"),
         _device("MP2", PHV, size["source_ref"], "VB", "PB", "VDDC", "VDDC"),
         pair,
         _device("MP4", PHV, size["fold_ref"], "VC", "VC", "VB", "VDDC"),

@@ -79,7 +79,10 @@ def footprint(gds):
     """Read the strips, gate contacts and guard-ring metal of one generated device."""
     import klayout.db as db
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ToolError(f"cannot read {gds}: {error}") from None
     top = layout.top_cell()
     box = top.bbox()
     if box.empty():

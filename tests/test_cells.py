@@ -1,0 +1,74 @@
+# Cell descriptions, netlists and layout plans
+import json
+import re
+
+import pytest
+
+from walkchargesizer import cells, kits, layout, netlist, sizing, spec
+from walkchargesizer.errors import ToolError
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
+
+
+def test_one_net_taps_the_substrate(sizes):
+    for make in cells.CELLS.values():
+        cell = make(sizes)
+        nmos_bodies = {d.b for d in cell.devices() if d.model.startswith("nfet")}
+        rings = {g.ring for g in cell.groups()} | ({cell.ring} if cell.ring else set())
+        print(cell.name, nmos_bodies, rings)
+        assert nmos_bodies <= {"VSSQ"} and rings <= {"VSSQ"}
+        assert "VSSQ" in cell.ports
+
+
+def test_switch_p_well_on_voutp(sizes):
+    device, = cells.switch_p(sizes).devices()
+    assert device.b == "VOUTP" and device.d == "VOUTP" and device.s == "IN"
+
+
+def test_comp1_pair_is_a_guarded_subcell(sizes):
+    group, = cells.comp1(sizes).groups()
+    assert group.name == "comp1_pair" and group.ring == "VSSQ"
+    assert {d.s for d in group.devices} == {"IN", "VOUTP"}
+
+
+def test_netlist_carries_the_sizes_and_no_multiplier(sizes):
+    text = netlist.spice(cells.comp1(sizes), "sizes.json")
+    assert not re.search(r"\bm\s*=", text, re.I)
+    source = sizes["comp1"]["devices"]["source_in"]
+    assert f"XMP1 D1 PB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 W={source['w']} L={source['l']}" in text
+    assert ".subckt comp1_pair" in text and "Xcomp1_pair" in text
+
+
+def footprint():
+    return layout.Footprint(layout.Rect(-2, -3, 2, 3), [layout.Rect(-1.5, -2, -1.27, 2), layout.Rect(1.27, -2, 1.5, 2)],
+                            [layout.Rect(-1, 2.2, 1, 2.43)], layout.Rect(-1.8, -2.9, 1.8, -2.67))
+
+
+def test_plan_labels_every_port_once(sizes):
+    cell = cells.switch_p(sizes)
+    plan = layout.Plan(cell, {layout.cell_name(d): footprint() for d in cell.devices()})
+    assert sorted(net for net, _ in plan.labels) == sorted(cell.ports)
+    assert len(set(plan.track_y.values())) == len(plan.track_y)
+
+
+def test_plan_refuses_a_port_that_reaches_no_device(sizes):
+    cell = cells.Cell("lonely", ("IN", "NOWHERE"), cells.switch_p(sizes).items)
+    with pytest.raises(ToolError, match="NOWHERE"):
+        layout.Plan(cell, {layout.cell_name(d): footprint() for d in cell.devices()})
+
+
+def test_footprint_of_a_garbled_gds(tmp_path):
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a stream file")
+    with pytest.raises(ToolError, match="cannot read"):
+        layout.footprint(bad)
+    with pytest.raises(ToolError, match="cannot read"):
+        layout.footprint(tmp_path / "missing.gds")
+
+
+def test_unknown_kit_in_the_library():
+    with pytest.raises(ToolError, match="nokit"):
+        kits.kit("nokit")

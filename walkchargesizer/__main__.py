@@ -1,0 +1,84 @@
+# Command line
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import cells, kits, layout, netlist, sizing, spec
+from .errors import ToolError
+
+STEPS = ("sizes", "netlists", "layout")
+
+
+def folder(args):
+    return Path(args.build) / args.kit
+
+
+def read_sizes(args):
+    path = folder(args) / "sizes.json"
+    try:
+        sizes = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ToolError(f"no sizes file at {path}: run the sizes step first (make sizes)") from None
+    except json.JSONDecodeError as error:
+        raise ToolError(f"{path} is not a sizes file: {error}") from None
+    if sizes.get("kit") != args.kit:
+        raise ToolError(f"{path} holds sizes for kit {sizes.get('kit')!r}, not {args.kit!r}")
+    return sizes
+
+
+def step_sizes(args):
+    limits = spec.load(args.limits or f"signoff/rectifier_{kit_tag(args.kit)}.limits.toml")
+    if limits.kit != args.kit:
+        raise ToolError(f"{limits.path} is the specification of kit {limits.kit}, not {args.kit}")
+    sizes = sizing.size(limits)
+    path = folder(args) / "sizes.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizes, indent=2) + "\n")
+    for cell in ("comp1", "switch_p"):
+        for name, value in sizes[cell]["predictions"].items():
+            print(f"sizes: {cell}.{name} = {value}")
+    print(f"sizes: wrote {path}")
+
+
+def step_netlists(args):
+    sizes = read_sizes(args)
+    for name, make in cells.CELLS.items():
+        path = netlist.write(make(sizes), folder(args) / "netlists", folder(args) / "sizes.json")
+        print(f"netlists: wrote {path}")
+
+
+def step_layout(args):
+    sizes = read_sizes(args)
+    for name, make in cells.CELLS.items():
+        plan, counts = layout.build(make(sizes), folder(args) / "layout")
+        count = int(counts[0].split()[1]) if counts else -1
+        if count != 0:
+            raise ToolError(f"Magic's DRC of {name} did not come out clean ({counts or 'no count printed'}); "
+                            f"see {folder(args) / 'layout' / (name + '.log')}")
+        print(f"layout: wrote {folder(args) / 'layout' / (name + '.gds')}, {plan.width:.1f} x {plan.top:.1f} um")
+
+
+def kit_tag(kit):
+    return {"ihp-sg13g2": "sg13g2"}.get(kit, kit)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="walkchargesizer")
+    parser.add_argument("step", choices=STEPS)
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--limits", help="limits file (default: the kit's locked specification)")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    try:
+        if not kits.kit(args.kit).built:
+            raise ToolError(f"kit {args.kit} is known but not built yet in this release")
+        {"sizes": step_sizes, "netlists": step_netlists, "layout": step_layout}[args.step](args)
+    except ToolError as error:
+        print(f"walkchargesizer: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+# Active diode transient
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .errors import ToolError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "active_diode_p.sp"
+NETLISTS = ROOT / "build" / "sky130" / "netlists"
+LIMITS = ROOT / "signoff" / "rectifier_sky130.limits.toml"
+CELLS = ("comp1", "switch_p")
+FREQUENCY = 8.0
+WAVES = "active_diode_p.dat"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Lines of an ngspice log that void a run
+FAILURE = re.compile(
+    r"^\s*(error|fatal)|\berror\b:|timestep too small|aborted|interrupted|not available|no such vector",
+    re.IGNORECASE,
+)
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+TRAN_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
+
+
+def corners(limits=LIMITS):
+    table = tomllib.loads(Path(limits).read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def render(deck, corner, params, netlists=NETLISTS):
+    """Put the models, temperature, parameters and cells under the deck's title line."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise ToolError(f"no SKY130 model library at {library} (check PDK_ROOT)")
+
+    header = [f".lib {library} {corner['process']}", f".temp {corner['temp']}"]
+    header += [f".param {name}={value}" for name, value in params.items()]
+    for cell in CELLS:
+        path = Path(netlists) / f"{cell}.spice"
+        if not path.is_file():
+            raise ToolError(f"no netlist {path} (write the netlists first)")
+        header.append(f".include {path.resolve()}")
+
+    title, _, body = Path(deck).read_text().partition("\n")
+    return "\n".join([title, *header, body])
+
+
+def simulate(deck, folder, corner, params, netlists=NETLISTS):
+    """Run one deck in its own folder and return the log and ngspice's CPU seconds."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise ToolError("ngspice is not on PATH")
+
+    # Clear the last run's files so that a stale wrdata file cannot pass for this one's
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(render(deck, corner, params, netlists))
+
+    # Reap the child with wait4 to get its own resource usage
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    text = (folder / "run.log").read_text()
+    if process.returncode != 0:
+        raise ToolError(f"ngspice exited with {process.returncode}, see {folder / 'run.log'}")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise ToolError(f"ngspice reported '{line.strip()}', see {folder / 'run.log'}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def read_waves(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"ngspice wrote no {path}")
+
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ToolError(f"{path} is empty")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            row = []
+        if len(row) != len(names):
+            raise ToolError(f"{path}:{number}: cannot read '{line.strip()}' as {len(names)} numbers")
+        rows.append(row)
+    if not rows:
+        raise ToolError(f"{path} has no data rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ToolError(f"{path} holds a non-finite value or a time that does not increase")
+    return dict(zip(names, data.T))
+
+
+def window(time, values, start):
+    """The part of a waveform from start to its end, with the value at start interpolated."""
+    if not time[0] <= start < time[-1]:
+        raise ToolError(f"the waveform spans {time[0]:g} s to {time[-1]:g} s, not {start:g} s onwards")
+    keep = time > start
+    return np.r_[start, time[keep]], np.r_[np.interp(start, time, values), values[keep]]
+
+
+def charges(time, current):
+    """Forward and reverse charge of a current, both positive, split at its zero crossings."""
+    # Insert each zero crossing so that neither part takes a share of the other
+    crossing = np.nonzero(current[:-1] * current[1:] < 0)[0]
+    fraction = current[crossing] / (current[crossing] - current[crossing + 1])
+    at = time[crossing] + fraction * (time[crossing + 1] - time[crossing])
+    time = np.insert(time, crossing + 1, at)
+    current = np.insert(current, crossing + 1, 0.0)
+
+    forward = np.trapezoid(np.clip(current, 0.0, None), time)
+    reverse = np.trapezoid(np.clip(-current, 0.0, None), time)
+    return forward, reverse
+
+
+def settled(time, voltage):
+    """Time-weighted mean of a voltage and its change from first to last sample."""
+    mean = np.trapezoid(voltage, time) / (time[-1] - time[0])
+    return mean, voltage[-1] - voltage[0]
+
+
+def measure(waves, period):
+    time = waves["time"]
+    start = max(time[-1] - period, time[0])
+    voltage = settled(*window(time, waves["v(voutp)"], start))
+    forward, reverse = charges(*window(time, waves["i(vsw)"], start))
+    if forward <= 0:
+        raise ToolError("no forward charge through switch_p in the last cycle")
+    return {
+        "voutp_mean_v": voltage[0],
+        "voutp_change_mv": voltage[1] * 1e3,
+        "forward_nc": forward * 1e9,
+        "reverse_nc": reverse * 1e9,
+        "reverse_pct": 100 * reverse / forward,
+    }
+
+
+def run(corner_name, cycles, out, load=0.0, short=0.005, netlists=NETLISTS):
+    table = corners()
+    if corner_name not in table:
+        raise ToolError(f"no corner {corner_name} in {LIMITS.name} (have {', '.join(table)})")
+    if cycles < 1:
+        raise ToolError("cycles must be at least 1")
+    corner = table[corner_name]
+    folder = Path(out) / corner_name
+
+    start = corner["vdd"] - short
+    print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, in {folder}", flush=True)
+    params = {"vdd": corner["vdd"], "cycles": cycles, "load": load, "start": start}
+    text, total = simulate(BENCH, folder, corner, params, netlists)
+
+    # Take the CPU time of the transient alone, leaving out the model load
+    found = TRAN_TIME.findall(text)
+    if not found:
+        raise ToolError(f"no transient analysis time in {folder / 'run.log'}")
+    results = measure(read_waves(folder / WAVES), 1 / FREQUENCY)
+    results["cpu_per_cycle_s"] = float(found[-1]) / cycles
+    results["cpu_total_s"] = total
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m walkchargesizer.transient")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cycles", type=int, default=4)
+    parser.add_argument("--out", default="build/sky130/transient")
+    parser.add_argument("--load", type=float, default=0.0, help="DC load on VOUTP in amperes")
+    parser.add_argument("--short", type=float, default=0.005, help="pre-charge of VOUTP below the EMF peak in volts")
+    parser.add_argument("--netlists", default=str(NETLISTS))
+    args = parser.parse_args(argv)
+
+    try:
+        results = run(args.corner, args.cycles, args.out, args.load, args.short, args.netlists)
+    except ToolError as error:
+        sys.exit(f"transient: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
