@@ -59,12 +59,11 @@ def simulate(deck, folder, corner, params, netlists=NETLISTS):
     if ngspice is None:
         raise ToolError("ngspice is not on PATH")
 
-    # Clear the last run's files so that a stale wrdata file cannot pass for this one's
+    # Clear the last run's log and data so that a stale file cannot pass for this one's
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.iterdir():
-        if old.is_file():
-            old.unlink()
+    for old in [folder / "run.log", *folder.glob("*.dat")]:
+        old.unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(render(deck, corner, params, netlists))
 
@@ -84,7 +83,15 @@ def simulate(deck, folder, corner, params, netlists=NETLISTS):
 
 
 def figures(text):
-    return {name: float(value) for name, value in FIGURE.findall(text)}
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = float("nan")
+        if not np.isfinite(found[name]):
+            raise ToolError(f"ngspice printed {name} = {value}, not a finite number")
+    return found
 
 
 def read_waves(path):
@@ -147,20 +154,23 @@ def settled(time, voltage):
 def measure(waves, period):
     time = waves["time"]
     start = max(time[-1] - period, time[0])
+
+    # Refuse a last cycle in which comp1 never pulled GP below mid-rail, because the
+    # charges are then leakage and their ratio means nothing
+    if waves["v(gp)"][time >= start].min() > 0:
+        raise ToolError("switch_p stayed off through the last cycle (VOUTP above the trip), pre-charge lower with --short")
     voltage = settled(*window(time, waves["v(voutp)"], start))
     forward, reverse = charges(*window(time, waves["i(vsw)"], start))
-    if forward <= 0:
-        raise ToolError("no forward charge through switch_p in the last cycle")
     return {
-        "voutp_mean_v": voltage[0],
-        "voutp_change_mv": voltage[1] * 1e3,
-        "forward_nc": forward * 1e9,
-        "reverse_nc": reverse * 1e9,
-        "reverse_pct": 100 * reverse / forward,
+        "voutp_mean_v": float(voltage[0]),
+        "voutp_change_mv": float(voltage[1] * 1e3),
+        "forward_nc": float(forward * 1e9),
+        "reverse_nc": float(reverse * 1e9),
+        "reverse_pct": float(100 * reverse / forward),
     }
 
 
-def run(corner_name, cycles, out, load=0.0, short=0.005, netlists=NETLISTS):
+def run(corner_name, cycles, out, load=0.0, short=0.012, netlists=NETLISTS):
     table = corners()
     if corner_name not in table:
         raise ToolError(f"no corner {corner_name} in {LIMITS.name} (have {', '.join(table)})")
@@ -169,7 +179,7 @@ def run(corner_name, cycles, out, load=0.0, short=0.005, netlists=NETLISTS):
     corner = table[corner_name]
     folder = Path(out) / corner_name
 
-    start = corner["vdd"] - short
+    start = round(corner["vdd"] - short, 6)
     print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, in {folder}", flush=True)
     params = {"vdd": corner["vdd"], "cycles": cycles, "load": load, "start": start}
     text, total = simulate(BENCH, folder, corner, params, netlists)
@@ -178,7 +188,10 @@ def run(corner_name, cycles, out, load=0.0, short=0.005, netlists=NETLISTS):
     found = TRAN_TIME.findall(text)
     if not found:
         raise ToolError(f"no transient analysis time in {folder / 'run.log'}")
-    results = measure(read_waves(folder / WAVES), 1 / FREQUENCY)
+    waves = read_waves(folder / WAVES)
+    if abs(waves["time"][-1] - cycles / FREQUENCY) > 1e-6:
+        raise ToolError(f"the transient stopped at {waves['time'][-1]:g} s, short of {cycles} cycles")
+    results = measure(waves, 1 / FREQUENCY)
     results["cpu_per_cycle_s"] = float(found[-1]) / cycles
     results["cpu_total_s"] = total
     return results
@@ -190,7 +203,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=4)
     parser.add_argument("--out", default="build/sky130/transient")
     parser.add_argument("--load", type=float, default=0.0, help="DC load on VOUTP in amperes")
-    parser.add_argument("--short", type=float, default=0.005, help="pre-charge of VOUTP below the EMF peak in volts")
+    parser.add_argument("--short", type=float, default=0.012, help="pre-charge of VOUTP below the EMF peak in volts")
     parser.add_argument("--netlists", default=str(NETLISTS))
     args = parser.parse_args(argv)
 
