@@ -72,3 +72,34 @@ def test_footprint_of_a_garbled_gds(tmp_path):
 def test_unknown_kit_in_the_library():
     with pytest.raises(ToolError, match="nokit"):
         kits.kit("nokit")
+
+
+def write_device_gds(path, metal1):
+    import klayout.db as db
+    out = db.Layout()
+    out.dbu = 0.001
+    top = out.create_cell("device")
+    layer = out.layer(68, 20)
+    for x1, y1, x2, y2 in metal1:
+        top.shapes(layer).insert(db.Box(int(x1 * 1000), int(y1 * 1000), int(x2 * 1000), int(y2 * 1000)))
+    out.write(str(path))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_footprint_picks_the_lowest_bar_as_the_guard_in_either_order(tmp_path, order):
+    strips = [(-1.5, -2, -1.27, 2), (1.27, -2, 1.5, 2)]
+    gate = (-1, 2.2, 1, 2.43)
+    guard = (-1.8, -2.9, 1.8, -2.67)
+    decoy = (-1.8, 2.9, 1.8, 3.13)
+    shapes = (strips + [gate, guard, decoy])[::order]
+    write_device_gds(tmp_path / "device.gds", shapes)
+    found = layout.footprint(tmp_path / "device.gds")
+    assert (found.guard_bottom.y1, found.guard_bottom.y2) == (-2.9, -2.67)
+    assert [s.x1 for s in found.strips] == [-1.5, 1.27]
+    assert gate[1] in [g.y1 for g in found.gates]
+
+
+def test_footprint_without_a_gate_contact_fails(tmp_path):
+    write_device_gds(tmp_path / "device.gds", [(-1.5, -2, -1.27, 2), (-1.8, -2.9, 1.8, -2.67)])
+    with pytest.raises(ToolError, match="gate"):
+        layout.footprint(tmp_path / "device.gds")

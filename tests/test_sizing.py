@@ -122,3 +122,12 @@ def test_sizes_of_the_locked_specification():
         assert device["l"] <= sizing.MAX_LENGTH_UM, role
     assert sizes["switch_p"]["predictions"]["on_resistance_ohm"] == pytest.approx(400, rel=0.05)
     print("predictions:", sizes["comp1"]["predictions"])
+
+
+def test_systematic_offset_printed_at_every_corner():
+    sizes = sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
+    by_corner = sizes["comp1"]["predictions"]["early_turnoff_mv_by_corner"]
+    assert set(by_corner) == {"tt", "ss_cold", "ff_hot"}
+    # the trip scales with kT/q alone: 358.15 K over 300.15 K
+    assert by_corner["ff_hot"] / by_corner["tt"] == pytest.approx(358.15 / 300.15, rel=2e-3)
+    assert by_corner["ss_cold"] < by_corner["tt"] < by_corner["ff_hot"]

@@ -37,7 +37,8 @@ def step_sizes(args):
     path.write_text(json.dumps(sizes, indent=2) + "\n")
     for cell in ("comp1", "switch_p"):
         for name, value in sizes[cell]["predictions"].items():
-            print(f"sizes: {cell}.{name} = {value}")
+            for corner, figure in (value.items() if isinstance(value, dict) else [("", value)]):
+                print(f"sizes: {cell}.{name}{'.' + corner if corner else ''} = {figure}")
     print(f"sizes: wrote {path}")
 
 

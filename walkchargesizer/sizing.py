@@ -159,6 +159,8 @@ def size_comp1(limits, kit):
                  "input_branch_na": input_a * 1e9, "reference_branch_na": reference_a * 1e9},
         "predictions": {
             "early_turnoff_mv": round(trip, 2),
+            "early_turnoff_mv_by_corner": {name: round(early_turnoff_mv(reference_a, input_a, fold_a, n, corner["temp"]), 2)
+                                           for name, corner in limits.corners.items()},
             "offset_sigma_mv": round(sigma, 2),
             "native_vgs_ff_hot_v": round(native_diode_vgs_v(unit_a, native["w"] / length, vsb, "ff_hot", kit), 3),
             "native_vgs_ss_cold_v": round(vgs_ss, 3),
