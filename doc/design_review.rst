@@ -1,11 +1,12 @@
 Design review
 =============
 
-The review of the plan, before any design work, worked concrete cases from its
-device table and weak-inversion relations. A second reading of the plan and the
-specification added cases 12 and 13, and building comp1 added case 14. Every
-number in the "failing case" column is a hand estimate unless the covering run
-says otherwise. No limit of the specification was changed for any entry.
+The review of the Rectifier sizer architecture, before any design work, worked
+concrete cases from its device table and weak-inversion relations. A second
+reading of the architecture and the specification added cases 12 and 13, and
+building comp1 added case 14. The numbers in the "failing case" column of
+entries 1 to 11 and 13 are hand estimates, those of 12 and 14 come from the
+named runs. No limit of the specification was changed for any entry.
 
 An entry whose part is not built yet names the open item in ``signoff/pending``
 that holds it.
@@ -130,7 +131,7 @@ that holds it.
        should consider isolated p-wells for lv diodes of the positive pump.
      - Not built: ``miss:sg13g2:supply_rating``, ``todo:sg13g2:supply_study``.
    * - 14
-     - SKY130 comp1 as first planned. The native common-gate stage's drain
+     - SKY130 comp1 as the architecture first drew it. The native common-gate stage's drain
        swings only between IN and VDDC (about 0.7 V to 1.2 V), which cannot
        turn on a thick-oxide PMOS whose threshold is about 0.9 V, so no plain
        inverter after it reaches the switch gate.

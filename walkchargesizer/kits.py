@@ -35,7 +35,8 @@ class Kit:
     first_cut_delay_s: float = 20e-6
 
 
-# The gate voltages at 10 nA and 1 uA are the plan's device table (W/L = 10/1, |VDS| = 0.1 V,
+# The gate voltages at 10 nA and 1 uA are Table 1 of the Rectifier sizer architecture, section
+# Headroom (W/L = 10/1, |VDS| = 0.1 V,
 # 27 C, typical). The native's body effect and corner shifts were read off ngspice operating
 # points of a 20/2 diode at 10 nA and VSB = 1.9 V. AVT is the kit's mismatch parameter
 # (sky130 models_global: 8.2 mV um drawn twice for the nfet, 12 mV um for the pfet; the

@@ -191,7 +191,7 @@ def size_switch_p(limits, kit):
         "devices": {"switch": {"w": width, "l": length, "nf": nf}},
         "predictions": {"on_resistance_ohm": round(1 / (p.kp_a_per_v2 * (vsg - p.vt_strong_v) * width / length), 1),
                         "crossing_slope_v_per_s": round(slope, 2)},
-        "equations": {"switch": "switch_aspect: on-resistance from the reverse-charge window of the plan"},
+        "equations": {"switch": "switch_aspect: on-resistance in the reverse-charge window of the Rectifier sizer architecture, section Operating figures"},
     }
 
 

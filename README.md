@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the sizes, netlists and layouts from source, runs pytest, runs `signoff run signoff/rectifier_sky130.toml` and prints `signoff/pending`. CI runs the same through `.ci/run`, which creates the virtual environment first.
+`make test` builds the sizes, netlists and layouts from source, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -48,7 +48,7 @@ You can point the sizing step at another limits file with the same rows: `.venv/
 
 Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, apart from the supply VSSC. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
-Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by the plan's device table and a few constants read off single ngspice operating points (see `walkchargesizer/kits.py`). The device tables of the next issue replace these constants.
+Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by Table 1 of the Rectifier sizer architecture (section Headroom) and a few constants read off single ngspice operating points (see `walkchargesizer/kits.py`). The device tables of the next issue replace these constants.
 
 ## Results
 
@@ -67,7 +67,7 @@ The figures below come from `make test` and `make transient` on this machine (8 
 | Whole CI run | 55 s wall time on 8 cores (42 s of it in `make test`) | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; spec passes offset_comp1 | `signoff run signoff/rectifier_sky130.toml` |
 
-The CPU time of a cycle revises the plan's CI budget. At about 2.2 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
 
 The first-cut trip point of comp1 (12.4 mV) is 1.44 times the mean after extraction, so it stands as a `predict:` row until the device tables replace the first-cut constants.
 
