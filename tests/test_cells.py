@@ -1,5 +1,4 @@
 # Cell descriptions, netlists and layout plans
-import json
 import re
 
 import pytest

@@ -21,9 +21,8 @@ DEVICE_GAP = 1.50
 RING_MARGIN = 1.20
 RING_CLEAR = 1.00
 
-# GDS layers read back from the generated devices
+# Metal1 of the generated devices, read back from their GDS
 M1 = (68, 20)
-MAGIC_GDS_LAYERS = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20)]
 
 templates = jinja2.Environment(loader=jinja2.PackageLoader("walkchargesizer", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
@@ -113,11 +112,10 @@ class Plan:
         self.cell = cell
         self.footprints = footprints
         self.instances = []          # (cell name, instance name, x, y, group)
-        self.rings = []              # (group or "", Rect)
+        self.rings = []              # (group, ring net, Rect)
         self.paint = []              # (layer, Rect)
         self.stubs = {}              # net -> list of (x, y_low)
         self.labels = []             # (net, Rect)
-        self.groups = {}             # group name -> list of instance names
         self._place()
         self._route()
 
@@ -133,10 +131,9 @@ class Plan:
             if isinstance(item, cellmod.Group):
                 start = x
                 x += RING_MARGIN + RING_CLEAR
-                members = []
                 for device in item.devices:
                     fp, span = self._device_span(device)
-                    members.append(self._put(device, fp, x, item.name))
+                    self._put(device, fp, x, item.name)
                     x += span
                 x = snap(x - DEVICE_GAP + RING_CLEAR)
                 top = max(fp.bbox.y2 - fp.bbox.y1 for fp in (self.footprints[cell_name(d)] for d in item.devices))
@@ -156,7 +153,6 @@ class Plan:
         dx, dy = snap(x - fp.bbox.x1), snap(-fp.bbox.y1)
         self.instances.append((cell_name(device), device.name.lower(), dx, dy, group))
         self.placed.append((device, fp, dx, dy, group))
-        return device
 
     def _route(self):
         for device, fp, dx, dy, _ in self.placed:

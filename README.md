@@ -64,7 +64,7 @@ The figures below come from `make test` and `make transient` on this machine (8 
 | VOUTP over the last of 4 open-load cycles from 0.688 V, tt | mean 0.6906 V, still rising 0.25 mV a cycle | `make transient` |
 | Reverse charge, last cycle, tt | 0.81 pC against 12.19 nC forward (0.0067%) | `make transient` |
 | CPU time of one 8 Hz cycle of comp1 with switch_p | 2.2 s at tt (1.8 s to 2.5 s over the three corners and repeated runs), plus about 4 s a run to load the models | `make transient` |
-| Whole CI run | 55 s wall time on 8 cores (42 s of it in `make test`) | `.ci/run` on a clean clone |
+| Whole CI run | 57 s wall time on 8 cores, 75 s held to 2 cores with taskset (about 90 s of CPU in all) | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; spec passes offset_comp1 | `signoff run signoff/rectifier_sky130.toml` |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
