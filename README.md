@@ -46,7 +46,7 @@ You can point the sizing step at another limits file with the same rows: `.venv/
 | comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | native common-gate input pair (subcell `comp1_pair` in a closed substrate-tap ring), matched sink on VOUTP, PMOS fold into a sink on VSSC, two current-starved stages and a driver for the switch gate GP |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
 
-Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, apart from the supply VSSC. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
+Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
 Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by Table 1 of the Rectifier sizer architecture (section Headroom) and a few constants read off single ngspice operating points (see `walkchargesizer/kits.py`). The device tables of the next issue replace these constants.
 
