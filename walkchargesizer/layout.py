@@ -269,7 +269,7 @@ def run_magic(script, folder, log):
 
 
 def build(cell, folder):
-    """Generate the devices, place and wire them, and write CELL.gds under folder."""
+    """Generate the devices, place and wire them, and write CELL.gds under folder; Magic's DRC must be clean."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     devices = folder / f"{cell.name}_devices.tcl"
@@ -281,6 +281,9 @@ def build(cell, folder):
     script = folder / f"{cell.name}.tcl"
     script.write_text(tcl_for_cell(plan, "."))
     print(f"layout: placing and wiring {cell.name}", flush=True)
-    out = run_magic(script.name, folder, folder / f"{cell.name}.log")
-    errors = [line for line in out.splitlines() if line.startswith("DRC-COUNT")]
-    return plan, errors
+    log = folder / f"{cell.name}.log"
+    out = run_magic(script.name, folder, log)
+    counts = [line.split()[1] for line in out.splitlines() if line.startswith("DRC-COUNT")]
+    if counts != ["0"]:
+        raise ToolError(f"Magic's DRC of {cell.name} did not come out clean (counts {counts or 'not printed'}); see {log}")
+    return plan

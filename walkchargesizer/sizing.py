@@ -30,18 +30,22 @@ def body_shift_v(vsb_v, gamma_sqrt_v, two_phi_v):
     return gamma_sqrt_v * (math.sqrt(two_phi_v + vsb_v) - math.sqrt(two_phi_v))
 
 
+def native_slope(kit):
+    device = kit.devices["nfet_05v0_nvt"]
+    return slope_factor(device.vgs_10n_v, device.vgs_1u_v, 100, 27)
+
+
 def native_diode_vgs_v(current_a, aspect, vsb_v, corner, kit):
     """VGS of a diode-connected native at its real body bias and at one corner."""
     device = kit.devices["nfet_05v0_nvt"]
-    n = slope_factor(device.vgs_10n_v, device.vgs_1u_v, 100, 27)
+    n = native_slope(kit)
     vgs = weak_vgs_v(current_a, aspect, device.vgs_10n_v, 10e-9, 10.0, n, 27)
     return vgs + body_shift_v(vsb_v, device.gamma_sqrt_v, device.two_phi_v) + device.corner_shift_v[corner]
 
 
 def native_aspect(current_a, vsb_v, kit, margin=1.5):
     """Widest native diode whose VGS at ff_hot is still margin times 4 kT/q."""
-    device = kit.devices["nfet_05v0_nvt"]
-    n = slope_factor(device.vgs_10n_v, device.vgs_1u_v, 100, 27)
+    n = native_slope(kit)
     floor_v = margin * 4 * thermal_voltage_v(85)
     at_unit = native_diode_vgs_v(current_a, 1.0, vsb_v, "ff_hot", kit)
     return math.exp((at_unit - floor_v) / (n * thermal_voltage_v(27)))
@@ -121,12 +125,9 @@ def size_comp1(limits, kit):
     fold_a = kit.fold_fraction * unit_a
     input_a = kit.input_fraction * unit_a
     reference_a = kit.reference_fraction * unit_a - fold_a
-    n = slope_factor(kit.devices["nfet_05v0_nvt"].vgs_10n_v, kit.devices["nfet_05v0_nvt"].vgs_1u_v, 100, 27)
+    n = native_slope(kit)
     trip = early_turnoff_mv(reference_a, input_a, fold_a, n, 27)
     bias_aspect = kit.bias_sink_aspect
-    sink_area = (fold_a / unit_a) * bias_aspect * MAX_LENGTH_UM ** 2
-    sigma = offset_sigma_mv(p.avt_mv_um, source_w * MAX_LENGTH_UM, nmos.avt_mv_um,
-                            max(sink_area, MIN_FINGER_UM * MAX_LENGTH_UM), fold_a / (input_a - fold_a))
 
     def mirror_p(fraction):
         return {"w": round(source_w * fraction, 2), "l": MAX_LENGTH_UM, "nf": 1}
@@ -152,6 +153,9 @@ def size_comp1(limits, kit):
         "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
+    sink = devices["fold_sink"]
+    sigma = offset_sigma_mv(p.avt_mv_um, source_w * MAX_LENGTH_UM, nmos.avt_mv_um, sink["w"] * sink["l"],
+                            fold_a / (input_a - fold_a))
     static_a = unit_a * (2 + kit.input_fraction + kit.reference_fraction)
     return {
         "devices": devices,
