@@ -2,15 +2,15 @@
 KIT ?= sky130
 PYTHON ?= .venv/bin/python
 BUILD := build/$(KIT)
-TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT)
+TOOL := $(PYTHON) -m walkchargesizer --kit $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 
 .PHONY: all tables sizes netlists layout views predict signoff transient test clean
 
 all: layout
 
-tables:
-	@echo "tables: not built in this release (open item todo:$(KIT):tables); sizing uses the first-cut device table" >&2
-	@false
+tables: $(BUILD)/tables/build.json
+$(BUILD)/tables/build.json: walkchargesizer/*.py walkchargesizer/templates/*.j2 signoff/rectifier_$(KIT).limits.toml
+	$(TOOL) tables
 
 sizes: $(BUILD)/sizes.json
 $(BUILD)/sizes.json: walkchargesizer/*.py signoff/rectifier_$(KIT).limits.toml

@@ -3,10 +3,12 @@ Design review
 
 The review of the Rectifier sizer architecture, before any design work, worked
 concrete cases from its device table and weak-inversion relations. A second
-reading of the architecture and the specification added cases 12 and 13, and
-building comp1 added case 14. The numbers in the "failing case" column of
-entries 1 to 11 and 13 are hand estimates, those of 12 and 14 come from the
-named runs. No limit of the specification was changed for any entry.
+reading of the architecture and the specification added cases 12 and 13,
+building comp1 added case 14, and building the device tables added case 21
+(numbers 15 to 20 are the architecture's second review round, not entered yet).
+The numbers in the "failing case" column of entries 1 to 11 and 13 are hand
+estimates, those of 12, 14 and 21 come from the named runs. No limit of the
+specification was changed for any entry.
 
 An entry whose part is not built yet names the open item in ``signoff/pending``
 that holds it.
@@ -142,3 +144,17 @@ that holds it.
      - ``test_switch_held_off_below_the_trip`` (ngspice at three corners);
        signoff row offset_comp1 after extraction (8.6 mV mean, 3-sigma
        5.1 mV to 12.1 mV over 30 samples).
+   * - 21
+     - Device tables as the architecture drew them: current density ID/(W/L)
+       at one width, scaled by W. In weak inversion at tt the SKY130
+       pfet_g5v0d10v5 carries 3.8 nA per micron at W = 1 um and 0.71 nA per
+       micron at W = 10 um (L = 1 um, VSG = 0.9 V, one ngspice operating
+       point), and sg13_lv_nmos changes by 2.7 times the other way, so a
+       table at one width misstates a narrow device's current up to five
+       times.
+     - high
+     - Every table has a finger-width axis (1, 3 and 10 um) beside length,
+       VSB, VDS and VGS. Lookups interpolate per micron of finger width over
+       log W and log L and refuse a finger outside the axis.
+     - ``test_points_match_an_operating_point`` (ngspice operating points on
+       and off the size grid, both kits).

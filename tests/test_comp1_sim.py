@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from walkchargesizer import sizing, transient
+from walkchargesizer import ngspice, sizing, transient
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -15,7 +15,7 @@ def points():
     for name in CORNERS:
         text, _ = transient.simulate("tests/cases/comp1_op.sp", f"build/sky130/test_op/{name}", corners[name],
                                      {"vdd": corners[name]["vdd"]})
-        found[name] = transient.figures(text)
+        found[name] = ngspice.figures(text)
         print(name, found[name])
     return found
 

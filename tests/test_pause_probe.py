@@ -1,7 +1,7 @@
 # Paused motion: switch_p must block a held VOUTP
 import pytest
 
-from walkchargesizer import transient
+from walkchargesizer import ngspice, transient
 
 PROBE = transient.ROOT / "benches" / "probe_pause_p.sp"
 LIMIT_NA = 10.0
@@ -16,7 +16,7 @@ LIMIT_NA = 10.0
 ])
 def test_switch_blocks_a_held_output(tmp_path, hold):
     text, _ = transient.simulate(PROBE, tmp_path / "run", transient.corners()["tt"], {"hold": hold, "rail": 0})
-    found = transient.figures(text)
+    found = ngspice.figures(text)
     print(f"VOUTP {hold} V: {found['drain_na']:.4g} nA through switch_p, {found['held_na']:.4g} nA from VOUTP "
           f"in all, IN {found['in_mv']:.4g} mV, GP {found['gp_mv']:.3g} mV")
     assert found["drain_na"] < LIMIT_NA

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from walkchargesizer import transient
+from walkchargesizer import ngspice, transient
 from walkchargesizer.errors import ToolError
 
 PERIOD = 1 / transient.FREQUENCY
@@ -83,7 +83,7 @@ GOOD = " time v(voutp) i(vsw) v(in) v(gp)\n 0.0 0.69 0.0 0.0 1.2\n 1e-5 0.69 1e-
     (GOOD + " 2e-5 0.69 abc 0.02 1.2\n", "cannot read"),
     (GOOD + " 2e-5 0.69 1e-9\n", "cannot read"),
     (GOOD + " 1e-5 0.69 1e-9 0.02 1.2\n", "does not increase"),
-    (GOOD + " 2e-5 nan 1e-9 0.02 1.2\n", "non-finite"),
+    (GOOD + " 2e-5 nan 1e-9 0.02 1.2\n", "finite numbers"),
 ])
 def test_bad_wrdata_file_raises(tmp_path, text, message):
     path = tmp_path / transient.WAVES
@@ -102,9 +102,9 @@ def test_good_wrdata_file_reads(tmp_path):
 
 
 def test_figures_refuse_a_non_number():
-    assert transient.figures("drain_na = 7.95e+01\nTotal elapsed time (seconds) = 5.2\n") == {"drain_na": 79.5}
+    assert ngspice.figures("drain_na = 7.95e+01\nTotal elapsed time (seconds) = 5.2\n") == {"drain_na": 79.5}
     with pytest.raises(ToolError, match="not a finite number"):
-        transient.figures("drain_na = nan\n")
+        ngspice.figures("drain_na = nan\n")
 
 
 def test_missing_ngspice_raises(tmp_path, monkeypatch):

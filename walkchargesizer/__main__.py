@@ -4,14 +4,21 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, kits, layout, netlist, sizing, spec
+from . import cells, kits, layout, netlist, sizing, spec, tables
 from .errors import ToolError
 
-STEPS = ("sizes", "netlists", "layout")
+STEPS = ("tables", "sizes", "netlists", "layout")
 
 
 def folder(args):
-    return Path(args.build) / args.kit
+    return Path(args.build) / kit_tag(args.kit)
+
+
+def read_limits(args):
+    limits = spec.load(args.limits or f"signoff/rectifier_{kit_tag(args.kit)}.limits.toml")
+    if limits.kit != args.kit:
+        raise ToolError(f"{limits.path} is the specification of kit {limits.kit}, not {args.kit}")
+    return limits
 
 
 def read_sizes(args):
@@ -27,10 +34,20 @@ def read_sizes(args):
     return sizes
 
 
+def step_tables(args):
+    out = folder(args) / "tables"
+    record = tables.build(kits.kit(args.kit), read_limits(args), out, args.workers)
+    for device, corners in record["reference"].items():
+        for corner, point in corners.items():
+            print(f"tables: {device} {corner}: VGS {point['vgs_10n_v']:.3f} V at 10 nA, "
+                  f"{point['vgs_1u_v']:.3f} V at 1 uA (W/L = 10/1, VDS = 0.1 V)")
+    for device, slope in record["avt_mv_um"].items():
+        print(f"tables: {device}: AVT {slope:.2f} mV um")
+    print(f"tables: wrote {out}, {record['cpu_s']:.1f} s of CPU")
+
+
 def step_sizes(args):
-    limits = spec.load(args.limits or f"signoff/rectifier_{kit_tag(args.kit)}.limits.toml")
-    if limits.kit != args.kit:
-        raise ToolError(f"{limits.path} is the specification of kit {limits.kit}, not {args.kit}")
+    limits = read_limits(args)
     sizes = sizing.size(limits)
     path = folder(args) / "sizes.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -66,11 +83,13 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--limits", help="limits file (default: the kit's locked specification)")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
     args = parser.parse_args(argv)
     try:
-        if not kits.kit(args.kit).built:
+        if args.step != "tables" and not kits.kit(args.kit).built:
             raise ToolError(f"kit {args.kit} is known but not built yet in this release")
-        {"sizes": step_sizes, "netlists": step_netlists, "layout": step_layout}[args.step](args)
+        steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "layout": step_layout}
+        steps[args.step](args)
     except ToolError as error:
         print(f"walkchargesizer: error: {error}", file=sys.stderr)
         return 2

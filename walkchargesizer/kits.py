@@ -1,5 +1,7 @@
-# Kits and their first-cut device data
+# Kits, their models and first-cut device data
 import dataclasses
+import os
+from pathlib import Path
 
 from .errors import ToolError
 
@@ -17,10 +19,28 @@ class DeviceData:
 
 
 @dataclasses.dataclass(frozen=True)
+class Sweep:
+    """One device's table: finger widths and lengths, and the bias grid in magnitudes."""
+    device: str
+    polarity: int
+    widths_um: tuple
+    lengths_um: tuple
+    length_min_um: float
+    width_min_um: float
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     built: bool
     devices: dict
+    sweeps: tuple = ()
+    length_suffix: str = ""
+    opvar: str = ""
+    current: str = "id"
     unit_bias_a: float = 10e-9
     quadrupler_drop_v: float = 0.1
     offset_sigma_target_mv: float = 1.2
@@ -34,6 +54,49 @@ class Kit:
     loaded_output_v: float = 1.28
     first_cut_delay_s: float = 20e-6
 
+    def sweep(self, device):
+        for sweep in self.sweeps:
+            if sweep.device == device:
+                return sweep
+        raise ToolError(f"kit {self.name} has no table of {device!r} (have {', '.join(s.device for s in self.sweeps)})")
+
+    def model_files(self):
+        root = pdk_root()
+        if self.name == "sky130":
+            return [root / "sky130A/libs.tech/combined/sky130.lib.spice"]
+        models = root / "ihp-sg13g2/libs.tech/ngspice/models"
+        return [models / "cornerMOSlv.lib", models / "cornerMOShv.lib", root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"]
+
+    def models(self, process, mismatch=False):
+        """The .lib lines of one process corner, with or without device mismatch."""
+        for path in self.model_files():
+            if not path.is_file():
+                raise ToolError(f"no model file {path} for kit {self.name} (check PDK_ROOT)")
+        files = self.model_files()
+        if self.name == "sky130":
+            return [f".lib {files[0]} {process}{'_mm' if mismatch else ''}"]
+        return [f".lib {path} mos_{process}{'_mismatch' if mismatch else ''}" for path in files[:2]]
+
+    def spiceinit(self):
+        """ngspice's start-up file for a run folder: the kit's own where it has one, on one thread."""
+        if self.name == "sky130":
+            return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        return self.model_files()[2].read_text() + "\nset num_threads=1\n"
+
+    def environment(self):
+        return {"PDK_ROOT": str(pdk_root()), "PDK": "ihp-sg13g2"} if self.name == "ihp-sg13g2" else {}
+
+    def instance(self, sweep, name):
+        """The model's own device inside the kit's subcircuit, as ngspice names it in @...[gm]."""
+        return self.opvar.format(instance=name, model=self.model(sweep))
+
+    def model(self, sweep):
+        return f"sky130_fd_pr__{sweep.device}" if self.name == "sky130" else sweep.device
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
 
 # The gate voltages at 10 nA and 1 uA are Table 1 of the Rectifier sizer architecture, section
 # Headroom (W/L = 10/1, |VDS| = 0.1 V,
@@ -42,18 +105,39 @@ class Kit:
 # (sky130 models_global: 8.2 mV um drawn twice for the nfet, 12 mV um for the pfet; the
 # native has none). The pfet's kp and threshold come from one operating point at VSG = 1.9 V.
 # The device tables of the next step replace all of these.
+# Bias grids of the tables, in magnitudes (VSG, VSD and VBS for a PMOS)
+VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
+VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
+VDS_1V2 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5)
+VSB_1V2 = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
+
+# The least sizes are those of Magic's SKY130 device generators, and the longest model bin
+# of the three devices is 20 um. Every table width is a finger width, since the models
+# give a current per micron that changes by up to five times between 1 um and 10 um.
 SKY130 = Kit("sky130", True, {
     "nfet_05v0_nvt": DeviceData(-0.06, 0.11, 0.0, 0.47, 0.8, {"tt": 0.0, "ss_cold": 0.089, "ff_hot": -0.106}),
     "nfet_g5v0d10v5": DeviceData(0.53, 0.78, 11.6),
     "pfet_g5v0d10v5": DeviceData(0.81, 1.05, 12.0, kp_a_per_v2=38e-6, vt_strong_v=0.9),
-})
+}, sweeps=(
+    Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 4, 8, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
+    Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 4, 8, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
+    Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 4, 8, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
+), opvar="m.{instance}.m{model}", current="id")
 
+# The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout
+# DRC documentation), and the least widths and longest lengths are the models' valid
+# ranges in cornerMOSlv.lib and cornerMOShv.lib.
 SG13G2 = Kit("ihp-sg13g2", False, {
     "sg13_hv_nmos": DeviceData(0.44, 0.61),
     "sg13_hv_pmos": DeviceData(0.47, 0.68),
     "sg13_lv_nmos": DeviceData(0.03, 0.18),
     "sg13_lv_pmos": DeviceData(0.20, 0.36),
-})
+}, sweeps=(
+    Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
+    Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
+    Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2, VSB_1V2),
+    Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2, VSB_1V2),
+), length_suffix="u", opvar="n.{instance}.n{model}", current="ids")
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -2,14 +2,13 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,12 +20,6 @@ FREQUENCY = 8.0
 WAVES = "active_diode_p.dat"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# Lines of an ngspice log that void a run
-FAILURE = re.compile(
-    r"^\s*(error|fatal)|\berror\b:|timestep too small|aborted|interrupted|not available|no such vector",
-    re.IGNORECASE,
-)
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 TRAN_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
 
 
@@ -55,72 +48,16 @@ def render(deck, corner, params, netlists=NETLISTS):
 
 def simulate(deck, folder, corner, params, netlists=NETLISTS):
     """Run one deck in its own folder and return the log and ngspice's CPU seconds."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise ToolError("ngspice is not on PATH")
-
-    # Clear the last run's log and data so that a stale file cannot pass for this one's
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in [folder / "run.log", *folder.glob("*.dat")]:
-        old.unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(render(deck, corner, params, netlists))
-
-    # Reap the child with wait4 to get its own resource usage
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-
-    text = (folder / "run.log").read_text()
-    if process.returncode != 0:
-        raise ToolError(f"ngspice exited with {process.returncode}, see {folder / 'run.log'}")
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise ToolError(f"ngspice reported '{line.strip()}', see {folder / 'run.log'}")
-    return text, usage.ru_utime + usage.ru_stime
-
-
-def figures(text):
-    found = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            found[name] = float("nan")
-        if not np.isfinite(found[name]):
-            raise ToolError(f"ngspice printed {name} = {value}, not a finite number")
-    return found
+    ngspice.executable()
+    return ngspice.run(render(deck, corner, params, netlists), folder, SPICEINIT)
 
 
 def read_waves(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames into named columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise ToolError(f"ngspice wrote no {path}")
-
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ToolError(f"{path} is empty")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            row = []
-        if len(row) != len(names):
-            raise ToolError(f"{path}:{number}: cannot read '{line.strip()}' as {len(names)} numbers")
-        rows.append(row)
-    if not rows:
-        raise ToolError(f"{path} has no data rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ToolError(f"{path} holds a non-finite value or a time that does not increase")
-    return dict(zip(names, data.T))
+    """Read a wrdata file of a transient into named columns."""
+    waves = ngspice.read_columns(path)
+    if np.any(np.diff(next(iter(waves.values()))) <= 0):
+        raise ToolError(f"{path} holds a time that does not increase")
+    return waves
 
 
 def window(time, values, start):

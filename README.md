@@ -2,7 +2,7 @@
 
 walkchargesizer sizes a self-powered dual-rail rectifier for a low-frequency electromagnetic vibration harvester (a coil of 1100 turns and 98 ohm, about 1.4 V peak-to-peak at 8 Hz). The rectifier is an AC/DC doubler with two active diodes, whose comparators run on tens of nanoamps from a passive quadrupler. The tool sizes the cells from the specification's limits file, writes their SPICE netlists and Magic layouts from one description of each cell, and hands them to the sign-off command.
 
-This release builds the positive active diode on SKY130: the comparator comp1 and the PMOS pass switch switch_p, through layout, DRC, LVS, extraction and the offset bench.
+This release builds the device tables of both kits (SKY130 and SG13G2) and the positive active diode on SKY130: the comparator comp1 and the PMOS pass switch switch_p, through layout, DRC, LVS, extraction and the offset bench.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the sizes, netlists and layouts from source, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds the device tables of both kits and the sizes, netlists and layouts from source, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -30,14 +30,53 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 
 | Command | What it does |
 |---|---|
+| `make tables` (`KIT=sky130` or `KIT=sg13g2`) | the kit's device tables under `build/KIT/tables/` |
 | `make` or `make layout` | sizes, netlists and layouts of comp1 and switch_p under `build/sky130/` |
 | `make sizes` | `build/sky130/sizes.json`: sizes, bias currents, predictions and the equation behind each size |
 | `make netlists` | `build/sky130/netlists/CELL.spice` |
 | `make signoff` | `signoff run signoff/rectifier_sky130.toml` |
 | `make transient` | comp1 with switch_p for four 8 Hz cycles; prints the settled output, the reverse charge and the CPU time of one cycle |
-| `make tables`, `make views`, `make predict` | not built in this release; they stop with a message |
+| `make views`, `make predict` | not built in this release; they stop with a message |
 
 You can point the sizing step at another limits file with the same rows: `.venv/bin/python -m walkchargesizer sizes --limits FILE`. An unknown kit, a missing sizes file or a garbled limits file stops the tool with an error message and exit code 2.
+
+## Device tables
+
+`make tables` runs one batch ngspice deck for each corner of the kit's limits file and one Monte Carlo deck, at once on as many cores as the machine has (`--workers N` sets the count). Each deck loads the corner's models once and sweeps every device, finger width, length, VSB, VDS and VGS inside that run, one thread a run, each run in its own folder under `build/KIT/tables/runs/`. The decks are rendered from `walkchargesizer/templates/table.sp.j2` and `mismatch.sp.j2`, and the grids are in `walkchargesizer/kits.py`.
+
+| Kit | Devices | Finger widths (um) | Lengths (um) | VSB, VDS, VGS |
+|---|---|---|---|---|
+| SKY130 | nfet_g5v0d10v5, pfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 4, 8, 20 | 6 points to 2.5 V, 8 points from 25 mV to 2.5 V, 0 to 2.5 V in 25 mV |
+| SKY130 | nfet_05v0_nvt | 1, 3, 10 | 1, 2, 4, 8, 20 | as above, VGS from -0.4 V to 1.6 V |
+| SG13G2 | sg13_hv_nmos, sg13_hv_pmos | 1, 3, 10 | 0.45 (0.4 for the PMOS), 1, 3, 10 | as SKY130 |
+| SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 1, 3, 10 | 0.13, 0.3, 1, 3, 10 | 6 points to 1.5 V, 8 points from 25 mV to 1.5 V, VGS from -0.4 V (-0.3 V for the PMOS) to 1.5 V |
+
+Each point holds ID, gm, gds and the gate capacitance cgg as the model reports them, and the lookup gives gm/ID and ID/(W/L) from them. Every length also has a diode-connected sweep (VDS = VGS) at each VSB. Voltages are magnitudes, so a PMOS entry is read at VSG, VSD and VBS. The models give a current per micron that changes by up to five times between fingers of 1 um and 10 um (design review entry 21), so the finger width is an axis of its own. No length or width goes below the kit's least size, which the lookup refuses like any other point outside the table.
+
+The lookup is `walkchargesizer.tables.Table`:
+
+```python
+table = Table.load("build/sky130/tables", "nfet_g5v0d10v5", "tt")
+table.point(w=6.0, l=2.0, vgs=0.6, vds=0.45, vsb=0.4, fingers=2)   # id, gm, gds, cgg, gm_id, id_density
+table.diode(w=3.0, l=8.0, vgs=0.25, vsb=0.4)                      # the same, diode-connected
+table.vgs_at(100e-9, w=3.0, l=8.0, vsb=0.4)                        # VGS at a drain current; vds=None is diode-connected
+```
+
+It interpolates linearly over log W, log L, VSB, VDS and VGS, currents and conductances in log, and stops with an error that names the axis when a query lies outside the table. `tables.avt(folder, device)` gives the mismatch slope. The slope AVT is that of a pair, sigma of the difference of two devices' VGS over 1/sqrt(WL), from 60 diode-connected devices at 100 nA a square for each of 1/1, 2/2 and 4/4 um, fitted through the origin, at tt with the kit's mismatch models (seed 11).
+
+The tables reproduce Table 1 of the Rectifier sizer architecture (section Headroom), the gate voltages at 10 nA and 1 uA of a 10/1 device at |VDS| = 0.1 V, within 5 mV at tt, and give them at every corner. These figures come from `make tables` on 2026-12-23 on this machine.
+
+| Device | VGS at 10 nA, tt / ss_cold / ff_hot (V) | VGS at 1 uA, tt / ss_cold / ff_hot (V) | AVT (mV um) |
+|---|---|---|---|
+| SKY130 nfet_g5v0d10v5 | 0.527 / 0.665 / 0.363 | 0.781 / 0.879 / 0.667 | 11.6 |
+| SKY130 pfet_g5v0d10v5 | 0.811 / 0.975 / 0.618 | 1.046 / 1.176 / 0.896 | 18.2 |
+| SKY130 nfet_05v0_nvt | -0.059 / 0.045 / -0.184 | 0.111 / 0.190 / 0.018 | 8.8 |
+| SG13G2 sg13_hv_nmos | 0.439 / 0.549 / 0.301 | 0.610 / 0.696 / 0.507 | 9.3 |
+| SG13G2 sg13_hv_pmos | 0.471 / 0.604 / 0.309 | 0.680 / 0.784 / 0.557 | 6.6 |
+| SG13G2 sg13_lv_nmos | 0.035 / 0.142 / -0.089 | 0.185 / 0.268 / 0.091 | 5.1 |
+| SG13G2 sg13_lv_pmos | 0.202 / 0.301 / 0.080 | 0.362 / 0.436 / 0.271 | 2.5 |
+
+Sizing still uses the first-cut constants of `walkchargesizer/kits.py` (Table 1 and a few operating points) and moves onto the tables in the next release.
 
 ## Cells
 
