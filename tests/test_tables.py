@@ -1,5 +1,6 @@
 # Device tables against second simulations and hand calculations
 import math
+import resource
 import shutil
 import subprocess
 import sys
@@ -40,7 +41,7 @@ def run_case(tag, case, out):
 # Second simulation: operating points off the bias grid, on the size grid but for n2
 POINTS = {
     "sky130": (("nfet_g5v0d10v5", 3.0, 2.0, 0.6125), ("pfet_g5v0d10v5", 3.0, 2.0, 0.9125),
-               ("nfet_05v0_nvt", 3.0, 8.0)),
+               ("nfet_05v0_nvt", 3.0, 5.0)),
     "sg13g2": (("sg13_hv_nmos", 3.0, 3.0, 0.5125), ("sg13_lv_pmos", 3.0, 1.0, 0.3125), ("sg13_lv_nmos", 3.0, 3.0)),
 }
 
@@ -71,17 +72,17 @@ def test_points_match_an_operating_point(tag, tmp_path):
 
 
 # Hand calculation: in deep weak inversion gm/ID = 1/(n kT/q), with n from the slope
-WEAK = {"sky130": ("nfet_g5v0d10v5", 0.25, 0.35), "sg13g2": ("sg13_hv_nmos", 0.15, 0.25)}
+WEAK = {"sky130": ("nfet_g5v0d10v5", 5.0, 0.25, 0.35), "sg13g2": ("sg13_hv_nmos", 3.0, 0.15, 0.25)}
 
 
 @pytest.mark.parametrize("tag", WEAK)
 def test_weak_inversion_gm_over_id(tag):
-    device, low, high = WEAK[tag]
+    device, length, low, high = WEAK[tag]
     table = tables.Table.load(folder(tag), device, "tt")
     thermal = BOLTZMANN_V_PER_K * (table.temp + 273.15)
-    first, last = table.point(10.0, 4.0, low, 1.0), table.point(10.0, 4.0, high, 1.0)
+    first, last = table.point(10.0, length, low, 1.0), table.point(10.0, length, high, 1.0)
     slope = (high - low) / (thermal * math.log(last["id"] / first["id"]))
-    middle = table.point(10.0, 4.0, (low + high) / 2, 1.0)
+    middle = table.point(10.0, length, (low + high) / 2, 1.0)
     print(f"{tag} {device}: n = {slope:.3f}, gm/ID = {middle['gm_id']:.2f} 1/V, 1/(n kT/q) = {1 / (slope * thermal):.2f} 1/V")
     assert 1.05 < slope < 2.0
     assert middle["gm_id"] == pytest.approx(1 / (slope * thermal), rel=0.05)
@@ -206,7 +207,7 @@ def copy_runs(tmp_path):
     group = tables.groups(kits.SKY130)[0]
     runs = tmp_path / "tt"
     shutil.copytree(folder("sky130") / "runs" / "tt", runs)
-    assert tables.read_group(runs, group)[1]["id"].shape == (3, 6, 6, 8, 101)
+    assert tables.read_group(runs, group)[1]["id"].shape == (3, 5, 6, 8, 101)
     return runs, group, runs / group["runs"][3]["file"]
 
 
@@ -244,11 +245,15 @@ def test_missing_table_fails(tmp_path):
         tables.avt(tmp_path, "nfet_g5v0d10v5")
 
 
-@pytest.mark.parametrize("kit, message", [("nokit", "unknown kit 'nokit'"), ("sky130", "no model file")])
-def test_tables_step_exits_2(kit, message, tmp_path):
+@pytest.mark.parametrize("kit, extra, message", [
+    ("nokit", [], "unknown kit 'nokit'"),
+    ("sky130", [], "no model file"),
+    ("sky130", ["--workers", "0"], "on 0 workers"),
+])
+def test_tables_step_exits_2(kit, extra, message, tmp_path):
     environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path), "HOME": str(tmp_path)}
-    done = subprocess.run([sys.executable, "-m", "walkchargesizer", "tables", "--kit", kit, "--build", str(tmp_path)],
-                          cwd=ROOT, capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", "walkchargesizer", "tables", "--kit", kit, "--build", str(tmp_path),
+                           *extra], cwd=ROOT, capture_output=True, text=True, env=environment)
     print(done.stderr)
     assert done.returncode == 2
     assert message in done.stderr
@@ -260,3 +265,20 @@ def test_avt_fit_through_the_origin():
     # sigma 10 mV at x = 1 and 6 mV at x = 0.5: slope (10 + 3) / (1 + 0.25) = 10.4
     assert tables.avt_fit(sizes) == pytest.approx(10.4)
     assert tables.avt_fit(sizes[::-1]) == pytest.approx(10.4)
+
+
+# Second measurement of the CPU time that each run reports
+def test_run_cpu_time_matches_the_children_total(tmp_path):
+    deck = "* busy loop\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet n = 0\nwhile n < 20000\nlet n = n + 1\nend\n.endc\n.end\n"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _, cpu = ngspice.run(deck, tmp_path / "run", kits.SKY130.spiceinit())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"run reports {cpu:.3f} s, children took {total:.3f} s")
+    assert cpu > 0.2
+    assert cpu == pytest.approx(total, rel=0.05)
+
+
+def test_missing_mismatch_run_fails(tmp_path):
+    with pytest.raises(ToolError, match="ngspice wrote no"):
+        tables.read_mismatch(tmp_path, kits.SKY130)

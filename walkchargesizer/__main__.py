@@ -83,7 +83,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--limits", help="limits file (default: the kit's locked specification)")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core that this process may use)")
     args = parser.parse_args(argv)
     try:
         if args.step != "tables" and not kits.kit(args.kit).built:

@@ -108,20 +108,21 @@ def pdk_root():
 # Bias grids of the tables, in magnitudes (VSG, VSD and VBS for a PMOS)
 VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
 VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
+VSB_WELL = (0.0, 0.4, 0.8, 1.2)
 VDS_1V2 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5)
 VSB_1V2 = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
 # The least sizes are those of Magic's SKY130 device generators, and the longest model bin
-# of the three devices is 20 um. Every table width is a finger width, since the models
+# of the three devices is 20 um. A PMOS sits in its own n-well, so its body bias stays small. Every table width is a finger width, since the models
 # give a current per micron that changes by up to five times between 1 um and 10 um.
 SKY130 = Kit("sky130", True, {
     "nfet_05v0_nvt": DeviceData(-0.06, 0.11, 0.0, 0.47, 0.8, {"tt": 0.0, "ss_cold": 0.089, "ff_hot": -0.106}),
     "nfet_g5v0d10v5": DeviceData(0.53, 0.78, 11.6),
     "pfet_g5v0d10v5": DeviceData(0.81, 1.05, 12.0, kp_a_per_v2=38e-6, vt_strong_v=0.9),
 }, sweeps=(
-    Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 4, 8, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
-    Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 4, 8, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
-    Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 4, 8, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
+    Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
+    Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
+    Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
 ), opvar="m.{instance}.m{model}", current="id")
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout

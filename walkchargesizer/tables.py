@@ -137,6 +137,8 @@ def build(kit, limits, out, workers=None):
     """Run every corner's sweep and the mismatch run, and write the tables under out."""
     if not kit.sweeps:
         raise ToolError(f"kit {kit.name} has no device sweeps")
+    if workers is not None and workers < 1:
+        raise ToolError(f"cannot run ngspice on {workers} workers")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for old in list(out.glob("*.npz")) + [out / "mismatch.json", out / "build.json"]:
@@ -151,7 +153,7 @@ def build(kit, limits, out, workers=None):
     def launch(name):
         return ngspice.run(jobs[name], out / "runs" / name, kit.spiceinit(), kit.environment())
 
-    count = workers or os.cpu_count() or 1
+    count = workers if workers is not None else len(os.sched_getaffinity(0))
     print(f"tables: {len(jobs)} ngspice runs for {kit.name} ({', '.join(jobs)}), {count} at once", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
         futures = {name: pool.submit(launch, name) for name in jobs}

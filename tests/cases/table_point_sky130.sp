@@ -13,7 +13,7 @@ xp1 dp gp 0 bp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2
 
 * Diode-connected native at 100 nA and VSB 0.45 V
 ind 0 nd 100n
-xd1 nd nd 0 b sky130_fd_pr__nfet_05v0_nvt w=3 l=8
+xd1 nd nd 0 b sky130_fd_pr__nfet_05v0_nvt w=3 l=5
 
 .control
 op

@@ -42,12 +42,13 @@ You can point the sizing step at another limits file with the same rows: `.venv/
 
 ## Device tables
 
-`make tables` runs one batch ngspice deck for each corner of the kit's limits file and one Monte Carlo deck, at once on as many cores as the machine has (`--workers N` sets the count). Each deck loads the corner's models once and sweeps every device, finger width, length, VSB, VDS and VGS inside that run, one thread a run, each run in its own folder under `build/KIT/tables/runs/`. The decks are rendered from `walkchargesizer/templates/table.sp.j2` and `mismatch.sp.j2`, and the grids are in `walkchargesizer/kits.py`.
+`make tables` runs one batch ngspice deck for each corner of the kit's limits file and one Monte Carlo deck, as many at once as the process has cores (`--workers N` sets the count). Each deck loads the corner's models once and sweeps every device, finger width, length, VSB, VDS and VGS inside that run, one thread a run, each run in its own folder under `build/KIT/tables/runs/`. The decks are rendered from `walkchargesizer/templates/table.sp.j2` and `mismatch.sp.j2`, and the grids are in `walkchargesizer/kits.py`.
 
 | Kit | Devices | Finger widths (um) | Lengths (um) | VSB, VDS, VGS |
 |---|---|---|---|---|
-| SKY130 | nfet_g5v0d10v5, pfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 4, 8, 20 | 6 points to 2.5 V, 8 points from 25 mV to 2.5 V, 0 to 2.5 V in 25 mV |
-| SKY130 | nfet_05v0_nvt | 1, 3, 10 | 1, 2, 4, 8, 20 | as above, VGS from -0.4 V to 1.6 V |
+| SKY130 | nfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 5, 20 | 6 points to 2.5 V, 8 points from 25 mV to 2.5 V, 0 to 2.5 V in 25 mV |
+| SKY130 | pfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 5, 20 | as above, VSB to 1.2 V only (the PMOS sits in its own n-well) |
+| SKY130 | nfet_05v0_nvt | 1, 3, 10 | 1, 2, 5, 20 | as the nfet, VGS from -0.4 V to 1.6 V |
 | SG13G2 | sg13_hv_nmos, sg13_hv_pmos | 1, 3, 10 | 0.45 (0.4 for the PMOS), 1, 3, 10 | as SKY130 |
 | SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 1, 3, 10 | 0.13, 0.3, 1, 3, 10 | 6 points to 1.5 V, 8 points from 25 mV to 1.5 V, VGS from -0.4 V (-0.3 V for the PMOS) to 1.5 V |
 
@@ -87,11 +88,11 @@ Sizing still uses the first-cut constants of `walkchargesizer/kits.py` (Table 1 
 
 Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
-Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by Table 1 of the Rectifier sizer architecture (section Headroom) and a few constants read off single ngspice operating points (see `walkchargesizer/kits.py`). The device tables of the next issue replace these constants.
+Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by Table 1 of the Rectifier sizer architecture (section Headroom) and a few constants read off single ngspice operating points (see `walkchargesizer/kits.py`). The sizing step moves onto the device tables in a later release.
 
 ## Results
 
-The figures below come from `make test` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked SKY130 limits.
+The figures below come from `make test`, `make tables` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked SKY130 limits.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -103,7 +104,11 @@ The figures below come from `make test` and `make transient` on this machine (8 
 | VOUTP over the last of 4 open-load cycles from 0.688 V, tt | mean 0.6906 V, still rising 0.25 mV a cycle | `make transient` |
 | Reverse charge, last cycle, tt | 0.81 pC against 12.19 nC forward (0.0067%) | `make transient` |
 | CPU time of one 8 Hz cycle of comp1 with switch_p | 2.2 s at tt (1.8 s to 2.5 s over the three corners and repeated runs), plus about 4 s a run to load the models | `make transient` |
-| Whole CI run | 57 s wall time on 8 cores, 75 s held to 2 cores with taskset (about 90 s of CPU in all) | `.ci/run` on a clean clone |
+| CPU time of the device tables | SKY130 46.5 s, SG13G2 46.6 s (goal under 60 s a kit), 28 s and 30 s of wall time | `make tables` held to 2 cores with taskset, 2 runs at once |
+| Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
+| gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
+| AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
+| Whole CI run | 164 s wall time held to 2 cores with taskset, tables of both kits included | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; spec passes offset_comp1 | `signoff run signoff/rectifier_sky130.toml` |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
@@ -112,7 +117,7 @@ The first-cut trip point of comp1 (12.4 mV) is 1.44 times the mean after extract
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, the device tables, the SG13G2 block, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
+The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, sizing from the device tables, the SG13G2 block, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
 
 A probe of paused motion fails and is kept as a listed miss (`miss:sky130:pause_drain`): with the comparator rails collapsed to 0 V and the coil at rest, switch_p drains 79.5 nA from VOUTP at 0.7 V and 650 uA at 1.58 V, because nothing holds its gate at VOUTP. The fix belongs to the whole block, a turn-off path powered by the outputs, with a bench that stops and restarts the EMF.
 
