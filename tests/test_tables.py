@@ -243,6 +243,12 @@ def test_missing_table_fails(tmp_path):
         tables.Table.load(tmp_path, "nfet_g5v0d10v5", "tt")
     with pytest.raises(ToolError, match="no mismatch table"):
         tables.avt(tmp_path, "nfet_g5v0d10v5")
+    (tmp_path / "mismatch.json").write_text('{"nfet_g5v0d10v5": ')
+    with pytest.raises(ToolError, match="is not a mismatch table"):
+        tables.avt(tmp_path, "nfet_g5v0d10v5")
+    (tmp_path / "mismatch.json").write_text('{"pfet_g5v0d10v5": {"avt_mv_um": 17.0}}')
+    with pytest.raises(ToolError, match="has no mismatch slope of nfet_g5v0d10v5"):
+        tables.avt(tmp_path, "nfet_g5v0d10v5")
 
 
 @pytest.mark.parametrize("kit, extra, message", [

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cells, kits, layout, netlist, sizing, spec, tables
-from .errors import ToolError
+from .errors import ToolError, read_json
 
 STEPS = ("tables", "sizes", "netlists", "layout")
 
@@ -23,12 +23,7 @@ def read_limits(args):
 
 def read_sizes(args):
     path = folder(args) / "sizes.json"
-    try:
-        sizes = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ToolError(f"no sizes file at {path}: run the sizes step first (make sizes)") from None
-    except json.JSONDecodeError as error:
-        raise ToolError(f"{path} is not a sizes file: {error}") from None
+    sizes = read_json(path, "sizes file", "sizes")
     if sizes.get("kit") != args.kit:
         raise ToolError(f"{path} holds sizes for kit {sizes.get('kit')!r}, not {args.kit!r}")
     return sizes

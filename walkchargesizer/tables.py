@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import ngspice
-from .errors import ToolError
+from .errors import ToolError, read_json
 from .layout import templates
 
 QUANTITIES = ("id", "gm", "gds", "cgg")
@@ -191,12 +191,7 @@ def save(path, kit, sweep, corner_name, corner, vgs, main, diode):
 
 def avt(folder, device):
     path = Path(folder) / "mismatch.json"
-    try:
-        table = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ToolError(f"no mismatch table at {path}: run the tables step first (make tables)") from None
-    except json.JSONDecodeError as error:
-        raise ToolError(f"{path} is not a mismatch table: {error}") from None
+    table = read_json(path, "mismatch table", "tables")
     if device not in table:
         raise ToolError(f"{path} has no mismatch slope of {device}")
     return table[device]["avt_mv_um"]
