@@ -67,15 +67,45 @@ class Kit:
         models = root / "ihp-sg13g2/libs.tech/ngspice/models"
         return [models / "cornerMOSlv.lib", models / "cornerMOShv.lib", root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"]
 
-    def models(self, process, mismatch=False):
-        """The .lib lines of one process corner, with or without device mismatch."""
-        for path in self.model_files():
+    def present_model_files(self):
+        files = self.model_files()
+        for path in files:
             if not path.is_file():
                 raise ToolError(f"no model file {path} for kit {self.name} (check PDK_ROOT)")
-        files = self.model_files()
+        return files
+
+    def models(self, process, mismatch=False):
+        """The .lib lines of one process corner, with or without device mismatch."""
+        files = self.present_model_files()
         if self.name == "sky130":
             return [f".lib {files[0]} {process}{'_mm' if mismatch else ''}"]
         return [f".lib {path} mos_{process}{'_mismatch' if mismatch else ''}" for path in files[:2]]
+
+    def mosfet_models(self, process, mismatch=False):
+        """The corner's MOSFET models alone, for the tables.
+
+        SKY130's combined library spends about five seconds a run reading bipolar, passive and
+        legacy models that no table sweeps, so only the section's parameters and its MOSFET
+        files are read. The models themselves are the kit's, read in place.
+        """
+        if self.name != "sky130":
+            return self.models(process, mismatch)
+        library = self.present_model_files()[0]
+        section = f"{process}{'_mm' if mismatch else ''}"
+        lines, inside = [], False
+        for line in library.read_text().splitlines():
+            words = line.split()
+            if words[:2] == [".lib", section]:
+                inside = True
+            elif words[:1] == [".endl"] and inside:
+                break
+            elif inside and words[:1] == [".param"]:
+                lines.append(line)
+            elif inside and words[:1] == [".include"] and any(part in words[1] for part in MOSFET_FILES):
+                lines.append(f".include {library.parent / words[1].strip(chr(34))}")
+        if not any("models_fet" in line for line in lines):
+            raise ToolError(f"no MOSFET models in section {section} of {library}")
+        return lines
 
     def spiceinit(self):
         """ngspice's start-up file for a run folder: the kit's own where it has one, on one thread."""
@@ -94,6 +124,10 @@ class Kit:
         return f"sky130_fd_pr__{sweep.device}" if self.name == "sky130" else sweep.device
 
 
+# Files of a SKY130 library section that the MOSFET models need
+MOSFET_FILES = ("parameters_fet", "parameters_res", "parameters_cap", "models_global", "models_fet")
+
+
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -109,11 +143,15 @@ def pdk_root():
 VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
 VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
 VSB_WELL = (0.0, 0.4, 0.8, 1.2)
+VDS_1V8 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.8)
+VSB_SOURCE = (0.0, 0.4)
 VDS_1V2 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5)
 VSB_1V2 = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
 # The least sizes are those of Magic's SKY130 device generators, and the longest model bin
-# of the three devices is 20 um. A PMOS sits in its own n-well, so its body bias stays small. Every table width is a finger width, since the models
+# of the thick-oxide devices is 20 um. A PMOS sits in its own n-well, and the supply study
+# draws the low-threshold devices only as wide pump diodes with their body on the source, so
+# their tables hold 10 um fingers and little body bias. Every table width is a finger width, since the models
 # give a current per micron that changes by up to five times between 1 um and 10 um.
 SKY130 = Kit("sky130", True, {
     "nfet_05v0_nvt": DeviceData(-0.06, 0.11, 0.0, 0.47, 0.8, {"tt": 0.0, "ss_cold": 0.089, "ff_hot": -0.106}),
@@ -123,6 +161,8 @@ SKY130 = Kit("sky130", True, {
     Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
     Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
     Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
+    Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_SOURCE),
+    Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_SOURCE),
 ), opvar="m.{instance}.m{model}", current="id")
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout

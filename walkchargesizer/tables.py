@@ -63,7 +63,7 @@ def groups(kit):
 
 def sweep_deck(kit, corner_name, corner):
     return templates.get_template("table.sp.j2").render(
-        kit=kit.name, corner=corner_name, models=kit.models(corner["process"]), temp=corner["temp"],
+        kit=kit.name, corner=corner_name, models=kit.mosfet_models(corner["process"]), temp=corner["temp"],
         groups=groups(kit), suffix=kit.length_suffix)
 
 
@@ -80,7 +80,7 @@ def mismatch_samples(kit):
 
 def mismatch_deck(kit, corner):
     return templates.get_template("mismatch.sp.j2").render(
-        kit=kit.name, corner="tt", models=kit.models(corner["process"], mismatch=True), temp=corner["temp"],
+        kit=kit.name, corner="tt", models=kit.mosfet_models(corner["process"], mismatch=True), temp=corner["temp"],
         seed=MISMATCH_SEED, samples=mismatch_samples(kit), suffix=kit.length_suffix, file="mismatch.dat")
 
 
@@ -216,9 +216,16 @@ class Table:
         self.vgs = data["vgs"]
         per_micron = self.widths_um.reshape(-1, *[1] * (data["id"].ndim - 1))
 
-        sizes = (np.log(self.widths_um), np.log(self.lengths_um))
+        # A table of one finger width has no width axis to interpolate over
+        self._one_width = len(self.widths_um) == 1
+        sizes = (np.log(self.lengths_um),) if self._one_width else (np.log(self.widths_um), np.log(self.lengths_um))
+
+        def grid_of(name, divisor, keep=slice(None)):
+            values = data[name][..., keep] / divisor
+            return values[0] if self._one_width else values
+
         self._main = {quantity: RegularGridInterpolator(sizes + (self.vsb, self.vds, self.vgs),
-                                                        self._scaled(quantity, data[quantity] / per_micron))
+                                                        self._scaled(quantity, grid_of(quantity, per_micron)))
                       for quantity in QUANTITIES}
 
         # A diode-connected device is only read where it conducts forward
@@ -226,7 +233,7 @@ class Table:
         self.diode_vgs = self.vgs[forward]
         self._diode = {quantity: RegularGridInterpolator(
             sizes + (self.vsb, self.diode_vgs),
-            self._scaled(quantity, data[f"diode_{quantity}"][..., forward] / per_micron[..., 0]))
+            self._scaled(quantity, grid_of(f"diode_{quantity}", per_micron[..., 0], forward)))
             for quantity in QUANTITIES}
 
     @staticmethod
@@ -255,7 +262,8 @@ class Table:
         if not (isinstance(fingers, int) and fingers >= 1):
             raise ToolError(f"{self.device}: {fingers!r} is not a count of fingers")
         finger = self._check("finger width", w / fingers, self.widths_um)
-        return math.log(finger), math.log(self._check("L", l, self.lengths_um))
+        length = math.log(self._check("L", l, self.lengths_um))
+        return (length,) if self._one_width else (math.log(finger), length)
 
     def _values(self, interpolators, point, w, l):
         values = {}
