@@ -4,10 +4,10 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, kits, layout, netlist, sizing, spec, tables
+from . import cells, kits, layout, netlist, pumps, sizing, spec, supply, tables
 from .errors import ToolError, read_json
 
-STEPS = ("tables", "sizes", "netlists", "layout")
+STEPS = ("tables", "sizes", "netlists", "pumps", "layout")
 
 
 def folder(args):
@@ -43,12 +43,27 @@ def step_tables(args):
 
 def step_sizes(args):
     limits = read_limits(args)
-    sizes = sizing.size(limits)
+    kit = kits.kit(args.kit)
+    study = supply.study(kit_tag(args.kit), folder(args) / "tables", limits)
+    sizes = {"kit": args.kit, "source": limits.path, **supply.quadrupler_sizes(study)}
+    if kit.built:
+        sizes.update(sizing.size(limits))
     path = folder(args) / "sizes.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(sizes, indent=2) + "\n")
+
+    for name, way in study["ways"].items():
+        verdict = way["verdict"]
+        said = "passes" if verdict["passes"] else "fails: " + "; ".join(verdict["reasons"])
+        print(f"sizes: supply way {name} ({way['summary']}) {said}")
+    print(f"sizes: supply way chosen: {study['chosen']}" + ("" if study["chosen_passes"] else " (no way passes both rules)"))
+    for corner, peaks in sizes["rails"].items():
+        for peak, rail in peaks.items():
+            predicted = rail["predicted"]
+            print(f"sizes: rails {corner} at {peak} V peak: VDDQ {predicted['vddq_v']:.3f} V, "
+                  f"VSSQ {predicted['vssq_v']:.3f} V predicted")
     for cell in ("comp1", "switch_p"):
-        for name, value in sizes[cell]["predictions"].items():
+        for name, value in sizes.get(cell, {}).get("predictions", {}).items():
             for corner, figure in (value.items() if isinstance(value, dict) else [("", value)]):
                 print(f"sizes: {cell}.{name}{'.' + corner if corner else ''} = {figure}")
     print(f"sizes: wrote {path}")
@@ -57,13 +72,31 @@ def step_sizes(args):
 def step_netlists(args):
     sizes = read_sizes(args)
     for name, make in cells.CELLS.items():
-        path = netlist.write(make(sizes), folder(args) / "netlists", folder(args) / "sizes.json")
+        if name not in sizes:
+            continue
+        path = netlist.write(make(sizes), folder(args) / "netlists", folder(args) / "sizes.json", kit_tag(args.kit))
         print(f"netlists: wrote {path}")
+
+
+def step_pumps(args):
+    kits.kit(args.kit)
+    limits = read_limits(args)
+    sizes = pumps.run(args.kit, args.build, limits.path, args.cycles, args.workers)
+    for corner, by_peak in sizes["rails"].items():
+        for peak, rail in by_peak.items():
+            predicted, simulated = rail["predicted"], rail["simulated"]
+            print(f"pumps: {corner} at {peak} V peak: VDDQ {simulated['vddq_v']:.3f} V "
+                  f"(ripple {simulated['vddq_ripple_v'] * 1000:.1f} mV, predicted {predicted['vddq_v']:.3f} V), "
+                  f"VSSQ {simulated['vssq_v']:.3f} V (ripple {simulated['vssq_ripple_v'] * 1000:.1f} mV, "
+                  f"predicted {predicted['vssq_v']:.3f} V)")
+    print(f"pumps: wrote the simulated rails into {folder(args) / 'sizes.json'}, "
+          f"{sizes['rails_bench']['cpu_s']:.1f} s of CPU")
 
 
 def step_layout(args):
     sizes = read_sizes(args)
-    for name, make in cells.CELLS.items():
+    for name in cells.LAID_OUT:
+        make = cells.CELLS[name]
         plan = layout.build(make(sizes), folder(args) / "layout")
         print(f"layout: wrote {folder(args) / 'layout' / (name + '.gds')}, {plan.width:.1f} x {plan.top:.1f} um")
 
@@ -79,11 +112,13 @@ def main(argv=None):
     parser.add_argument("--limits", help="limits file (default: the kit's locked specification)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core that this process may use)")
+    parser.add_argument("--cycles", type=int, default=pumps.CYCLES, help="8 Hz cycles of the pumps bench")
     args = parser.parse_args(argv)
     try:
-        if args.step != "tables" and not kits.kit(args.kit).built:
+        if args.step == "layout" and not kits.kit(args.kit).built:
             raise ToolError(f"kit {args.kit} is known but not built yet in this release")
-        steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "layout": step_layout}
+        steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "pumps": step_pumps,
+                 "layout": step_layout}
         steps[args.step](args)
     except ToolError as error:
         print(f"walkchargesizer: error: {error}", file=sys.stderr)

@@ -96,4 +96,21 @@ def switch_p(sizes):
     return Cell("switch_p", ("IN", "VOUTP", "GP", "VSSQ"), (device,), ring="VSSQ")
 
 
-CELLS = {"comp1": comp1, "switch_p": switch_p}
+# Pump diodes: anode, cathode
+PUMP_DIODES = (("MD1", "GND", "FLYP"), ("MD2", "FLYP", "VDDQ"), ("MD3", "FLYN", "GND"), ("MD4", "VSSQ", "FLYN"))
+
+
+def quadrupler(sizes):
+    """Two Greinacher pumps of diode-connected transistors; the flying and storage capacitors are outside."""
+    size = sizes["quadrupler"]["devices"]["diode"]
+    model, polarity, body = size["model"], size["polarity"], size["body"]
+    devices = []
+    for name, anode, cathode in PUMP_DIODES:
+        gate = anode if polarity > 0 else cathode
+        source = cathode if polarity > 0 else anode
+        devices.append(_device(name, model, size, gate, gate, source, "VSSQ" if body == "substrate" else gate))
+    return Cell("quadrupler", ("GND", "FLYP", "FLYN", "VDDQ", "VSSQ"), tuple(devices))
+
+
+CELLS = {"comp1": comp1, "switch_p": switch_p, "quadrupler": quadrupler}
+LAID_OUT = ("comp1", "switch_p")

@@ -146,7 +146,7 @@ VSB_WELL = (0.0, 0.4, 0.8, 1.2)
 VDS_1V8 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.8)
 VSB_SOURCE = (0.0, 0.4)
 VDS_1V2 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5)
-VSB_1V2 = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
+VSB_1V2_SUBSTRATE = (0.0, 0.3, 0.6, 1.0, 1.6, 2.5)
 
 # The least sizes are those of Magic's SKY130 device generators, and the longest model bin
 # of the thick-oxide devices is 20 um. A PMOS sits in its own n-well, and the supply study
@@ -167,7 +167,8 @@ SKY130 = Kit("sky130", True, {
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout
 # DRC documentation), and the least widths and longest lengths are the models' valid
-# ranges in cornerMOSlv.lib and cornerMOShv.lib.
+# ranges in cornerMOSlv.lib and cornerMOShv.lib. An sg13_lv_nmos on the substrate sees body
+# bias beyond its rating in the supply study, so its table reaches 2.5 V to show it.
 SG13G2 = Kit("ihp-sg13g2", False, {
     "sg13_hv_nmos": DeviceData(0.44, 0.61),
     "sg13_hv_pmos": DeviceData(0.47, 0.68),
@@ -175,9 +176,10 @@ SG13G2 = Kit("ihp-sg13g2", False, {
     "sg13_lv_pmos": DeviceData(0.20, 0.36),
 }, sweeps=(
     Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
-    Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
-    Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2, VSB_1V2),
-    Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2, VSB_1V2),
+    Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
+    Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2,
+          VSB_1V2_SUBSTRATE),
+    Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2, VSB_WELL),
 ), length_suffix="u", opvar="n.{instance}.n{model}", current="ids")
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}

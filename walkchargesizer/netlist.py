@@ -11,14 +11,23 @@ def group_ports(group):
     return list(nets)
 
 
-def spice(cell, source):
+def instance_line(device, kit="sky130"):
+    """One device as the kit's subcircuit call: SKY130 in microns with nf, SG13G2 with units and ng."""
+    nodes = f"X{device.name} {device.d} {device.g} {device.s} {device.b}"
+    if kit == "sky130":
+        return f"{nodes} sky130_fd_pr__{device.model} W={device.w} L={device.l} nf={device.nf}"
+    return f"{nodes} {device.model} w={device.w}u l={device.l}u ng={device.nf}"
+
+
+def spice(cell, source, kit="sky130"):
     ports = {group.name: group_ports(group) for group in cell.groups()}
-    return templates.get_template("cell.spice.j2").render(cell=cell, group_ports=ports, source=source)
+    return templates.get_template("cell.spice.j2").render(cell=cell, group_ports=ports, source=source,
+                                                          instance=lambda device: instance_line(device, kit))
 
 
-def write(cell, folder, source):
+def write(cell, folder, source, kit="sky130"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.spice"
-    path.write_text(spice(cell, source))
+    path.write_text(spice(cell, source, kit))
     return path
