@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build/$(KIT)
 TOOL := $(PYTHON) -m walkchargesizer --kit $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 
-.PHONY: all tables sizes netlists layout views predict signoff transient test clean
+.PHONY: all tables sizes netlists pumps predict layout views signoff transient test clean
 
 all: layout
 
@@ -13,20 +13,26 @@ $(BUILD)/tables/build.json: walkchargesizer/*.py walkchargesizer/templates/*.j2 
 	$(TOOL) tables
 
 sizes: $(BUILD)/sizes.json
-$(BUILD)/sizes.json: walkchargesizer/*.py signoff/rectifier_$(KIT).limits.toml
+$(BUILD)/sizes.json: walkchargesizer/*.py signoff/rectifier_$(KIT).limits.toml $(BUILD)/tables/build.json
 	$(TOOL) sizes
 
 netlists: sizes
 	$(TOOL) netlists
 
+pumps: netlists
+	$(TOOL) pumps
+
+predict: pumps
+	$(TOOL) predict
+
 layout: netlists
 	$(TOOL) layout
 
-views predict:
+views:
 	@echo "$@: not built in this release (see signoff/pending)" >&2
 	@false
 
-signoff: layout
+signoff: layout pumps
 	signoff run signoff/rectifier_$(KIT).toml
 
 transient: netlists

@@ -1,10 +1,10 @@
 * active_diode_p: comp1 driving switch_p from the coil into 47 uF
-* Bench supplies at their 0.7 V-peak values, as in offset.sp. The runner sets cycles, load
-* (0 for open load) and start, the pre-charge of VOUTP, a little below its final value
-* so that a few cycles settle it.
+* The runner sets the supplies vddc and vssc to the pumps bench's mean rails at the corner,
+* cycles, load (0 for open load) and start, the pre-charge of VOUTP, a little below its
+* final value so that a few cycles settle it.
 
-VDD VDDC 0 {2*(vdd-0.1)}
-VSS VSSC 0 {-2*(vdd-0.1)}
+VDD VDDC 0 {vddc}
+VSS VSSC 0 {vssc}
 VSQ VSSQ VSSC 0
 IBIAS VDDC IBIAS 10n
 VEMF EMF 0 sin(0 {vdd} 8)

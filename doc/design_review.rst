@@ -3,11 +3,11 @@ Design review
 
 The review of the Rectifier sizer architecture, before any design work, worked
 concrete cases from its device table and weak-inversion relations. A second
-reading of the architecture and the specification added cases 12 and 13,
-building comp1 added case 14, and building the device tables added case 21
-(numbers 15 to 20 are the architecture's second review round, not entered yet).
-The numbers in the "failing case" column of entries 1 to 11 and 13 are hand
-estimates, those of 12, 14 and 21 come from the named runs. No limit of the
+reading of the architecture and the specification added cases 12 and 13, and
+building comp1 added case 14. Entries 15 to 20 are the architecture's second review
+round. Building the device tables added case 21, and the supply study cases 22 to
+24. The numbers in the "failing case" column of entries 1 to 11, 13 and 17 to 20 are
+hand estimates, the others come from the named runs. No limit of the
 specification was changed for any entry.
 
 An entry whose part is not built yet names the open item in ``signoff/pending``
@@ -144,6 +144,60 @@ that holds it.
      - ``test_switch_held_off_below_the_trip`` (ngspice at three corners);
        signoff row offset_comp1 after extraction (8.6 mV mean, 3-sigma
        5.1 mV to 12.1 mV over 30 samples).
+   * - 15
+     - SKY130 comp1, offset sigma. The first-cut prediction (1.29 mV) counts the
+       PMOS sources alone, while the kit's models also vary the native, so the
+       pair agrees with a Monte Carlo only because one term is missing and the
+       other is about twice too large.
+     - high
+     - The prediction counts every device type that the kit varies, and the
+       predict step compares each term with a Monte Carlo in which every other
+       type's mismatch is set to zero.
+     - Not built yet: ``todo:sky130:predictions``. The device tables give the
+       mismatch slope of every device (``make tables``).
+   * - 16
+     - SKY130 positive pump at 0.7 V peak. The substrate natives of the output
+       diode see about 1.5 V of body bias, so VDDQ settles well below the
+       2 (Vpk - Vd) that comp1 was sized for.
+     - high
+     - The supply study runs on both kits before any comparator is sized, sizes
+       the quadrupler from the tables at each diode's real body bias, and the
+       benches that stand in for the pumps use the pumps bench's rails.
+     - ``make sizes`` and ``make pumps``: VDDQ 0.653 V at tt on the bench (0.660 V
+       predicted), see ``doc/supply_study.rst``. The offset bench and
+       ``make transient`` read those rails.
+   * - 17
+     - SKY130 keep-off while the pumps run. A native from VSSQ to VOUTN with
+       gate, drain and body on VSSQ is reversed at VGS = 0 and VSB = 0 and leaks
+       from VOUTN into VSSQ, which the supply-current bench never sees.
+     - high
+     - Each keep-off device blocks at the VGS and VSB that it has while the pumps
+       run, and the keep-off currents run through 0 V sources.
+     - Not built yet: ``miss:sky130:pause_drain``.
+   * - 18
+     - Pause bench. Restarting the 1.58 V case at 0.7 V leaves VOUTP above the
+       EMF, and rails starting at 0 V make the pause-averaged drain exceed
+       200 nA.
+     - high
+     - Rails preset to the keep-off's predicted pause values, the drain taken
+       over the late half of the pause, each level restarted at its own peak.
+     - Not built yet: ``miss:sky130:pause_drain``.
+   * - 19
+     - Startup at 400 mV. The real pump gives switch_p about 1 V of gate drive,
+       so a switch of about 400 ohm is tens of kilohms there and charging 47 uF
+       takes hundreds of cycles.
+     - high
+     - The CI startup bench starts from pre-charged outputs, and the switch is
+       sized to close that in the bench's count at ss_cold.
+     - Not built yet: ``rectifier_sky130:spec:startup``. The supply study gives
+       the rails at 0.4 V peak (0.225 V and -0.326 V at ss_cold on SKY130).
+   * - 20
+     - CI budget. The plan's budget left out the pause bench, the per-term Monte
+       Carlo and a fifth fault.
+     - medium
+     - Budget lines for each bench, measured before any count is fixed.
+     - README: CPU time of the tables, the supply study and the pumps bench, and
+       the wall time of CI on two cores.
    * - 21
      - Device tables as the architecture drew them: current density ID/(W/L)
        at one width, scaled by W. In weak inversion at tt the SKY130
@@ -158,3 +212,34 @@ that holds it.
        log W and log L and refuse a finger outside the axis.
      - ``test_points_match_an_operating_point`` (ngspice operating points on
        and off the size grid, both kits).
+   * - 22
+     - A pump diode in its own well with the body on its source, as the
+       architecture drew the isolated low-threshold NMOS. When the diode blocks,
+       its drain is below the p-well (or above the n-well) by the whole reverse
+       voltage, so the drain junction conducts and the diode no longer blocks.
+     - high
+     - A diode in its own well has its body on its gate and drain. That
+       forward-biases the source junction by one drop while it conducts, which
+       lowers its threshold, and the tables reach VSB = -0.4 V to read it.
+     - ``test_quadrupler_diodes_point_from_gnd_to_vddq_and_from_vssq_to_gnd``;
+       ``make predict`` on SG13G2, whose lv PMOS drops agree with the pumps bench
+       within a ratio of 1.09.
+   * - 23
+     - SG13G2 quadrupler of sg13_hv_nmos, as the architecture's cell table
+       lists it. Its drops of 0.6 V to 0.7 V leave both comparators no headroom
+       at 0.7 V peak, and lv NMOS on the substrate exceed their 1.65 V rating.
+     - high
+     - The quadrupler uses sg13_lv_pmos diodes, 400/0.3 um in 40 fingers, each in
+       its own n-well on its cathode (supply study, way lv_pmos_well).
+     - ``make sizes`` and ``make pumps`` on SG13G2: rails of plus and minus
+       1.000 V at tt on the bench, largest terminal voltage 1.28 V.
+   * - 24
+     - SKY130 comp1 on the rails that the chosen pump really gives (VDDC 0.653 V
+       at tt). Its native common-gate stage needs about 1.1 V, and its output
+       then sticks at VSSC, holding switch_p on, instead of failing safe.
+     - high
+     - The input stage becomes an NMOS pair folded into PMOS common-gate devices,
+       which the study found to have 179 mV of headroom at the worst corner, with
+       a test that the switch gate is never driven on below the working rails.
+     - Not built yet: ``rectifier_sky130:spec:offset_comp1`` (no trip point on the
+       pumps bench's rails), ``todo:sizing:comparators``.

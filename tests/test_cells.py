@@ -7,9 +7,15 @@ from walkchargesizer import cells, kits, layout, netlist, sizing, spec
 from walkchargesizer.errors import ToolError
 
 
+NATIVE_DIODE = {"w": 100.0, "l": 20.0, "nf": 10, "model": "nfet_05v0_nvt", "body": "substrate", "polarity": 1}
+PMOS_DIODE = {"w": 400.0, "l": 1.0, "nf": 40, "model": "pfet_01v8_lvt", "body": "gate", "polarity": -1}
+
+
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
+    found = sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
+    found["quadrupler"] = {"way": "native_folded", "devices": {"diode": NATIVE_DIODE}}
+    return found
 
 
 def test_one_net_taps_the_substrate(sizes):
@@ -20,6 +26,29 @@ def test_one_net_taps_the_substrate(sizes):
         print(cell.name, nmos_bodies, rings)
         assert nmos_bodies <= {"VSSQ"} and rings <= {"VSSQ"}
         assert "VSSQ" in cell.ports
+
+
+def test_quadrupler_diodes_point_from_gnd_to_vddq_and_from_vssq_to_gnd(sizes):
+    by_name = {device.name: device for device in cells.quadrupler(sizes).devices()}
+    # NMOS diode: anode on gate and drain, cathode on the source, body on the substrate
+    assert (by_name["MD1"].g, by_name["MD1"].d, by_name["MD1"].s) == ("GND", "GND", "FLYP")
+    assert (by_name["MD2"].d, by_name["MD2"].s) == ("FLYP", "VDDQ")
+    assert (by_name["MD4"].d, by_name["MD4"].s, by_name["MD4"].b) == ("VSSQ", "FLYN", "VSSQ")
+
+    # PMOS diode: anode on the source, cathode on gate, drain and its own n-well
+    pmos = dict(sizes, quadrupler={"devices": {"diode": PMOS_DIODE}})
+    by_name = {device.name: device for device in cells.quadrupler(pmos).devices()}
+    assert (by_name["MD1"].s, by_name["MD1"].g, by_name["MD1"].d, by_name["MD1"].b) == ("GND", "FLYP", "FLYP", "FLYP")
+    assert (by_name["MD2"].s, by_name["MD2"].b) == ("FLYP", "VDDQ")
+    assert (by_name["MD3"].s, by_name["MD3"].b) == ("FLYN", "GND")
+    assert (by_name["MD4"].s, by_name["MD4"].b) == ("VSSQ", "FLYN")
+
+
+def test_sg13g2_netlist_uses_units_and_ng(sizes):
+    pmos = dict(sizes, quadrupler={"devices": {"diode": dict(PMOS_DIODE, model="sg13_lv_pmos", l=0.3)}})
+    text = netlist.spice(cells.quadrupler(pmos), "sizes.json", "sg13g2")
+    assert "XMD1 FLYP FLYP GND FLYP sg13_lv_pmos w=400.0u l=0.3u ng=40" in text
+    assert "sky130" not in text
 
 
 def test_switch_p_well_on_voutp(sizes):

@@ -2,6 +2,7 @@
 import json
 import subprocess
 import sys
+from pathlib import Path
 
 
 def run(*args, cwd=None):
@@ -60,14 +61,26 @@ def test_missing_limits_file(tmp_path):
     assert "no limits file" in done.stderr
 
 
-def test_known_kit_not_built_yet(tmp_path):
-    done = run("sizes", "--kit", "ihp-sg13g2", "--build", str(tmp_path))
+def test_known_kit_not_laid_out_yet(tmp_path):
+    done = run("layout", "--kit", "ihp-sg13g2", "--build", str(tmp_path))
     assert done.returncode == 2
     assert "not built yet" in done.stderr
 
 
+def test_sizes_step_needs_the_tables(tmp_path):
+    done = run("sizes", "--build", str(tmp_path))
+    assert done.returncode == 2
+    assert "run the tables step first" in done.stderr
+
+
 def test_sizes_step_writes_a_sizes_file(tmp_path):
+    tables = Path(__file__).resolve().parent.parent / "build" / "sky130" / "tables"
+    assert (tables / "build.json").is_file(), "build the SKY130 tables first (make tables)"
+    (tmp_path / "sky130").mkdir()
+    (tmp_path / "sky130" / "tables").symlink_to(tables)
     done = run("sizes", "--build", str(tmp_path))
     assert done.returncode == 0
     sizes = json.loads((tmp_path / "sky130" / "sizes.json").read_text())
     assert sizes["kit"] == "sky130" and "comp1" in sizes and "switch_p" in sizes
+    assert sizes["quadrupler"]["way"] == sizes["supply"]["chosen"]
+    assert set(sizes["rails"]) == {"tt", "ss_cold", "ff_hot"}

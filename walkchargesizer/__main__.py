@@ -4,10 +4,10 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, kits, layout, netlist, pumps, sizing, spec, supply, tables
+from . import cells, kits, layout, netlist, predict, pumps, sizing, spec, supply, tables
 from .errors import ToolError, read_json
 
-STEPS = ("tables", "sizes", "netlists", "pumps", "layout")
+STEPS = ("tables", "sizes", "netlists", "pumps", "predict", "layout")
 
 
 def folder(args):
@@ -42,8 +42,8 @@ def step_tables(args):
 
 
 def step_sizes(args):
-    limits = read_limits(args)
     kit = kits.kit(args.kit)
+    limits = read_limits(args)
     study = supply.study(kit_tag(args.kit), folder(args) / "tables", limits)
     sizes = {"kit": args.kit, "source": limits.path, **supply.quadrupler_sizes(study)}
     if kit.built:
@@ -93,6 +93,22 @@ def step_pumps(args):
           f"{sizes['rails_bench']['cpu_s']:.1f} s of CPU")
 
 
+def step_predict(args):
+    limits = read_limits(args)
+    sizes = read_sizes(args)
+    peak = f"{limits.vdd('tt'):g}"
+    pairs, problems = predict.run(sizes, args.pending, kit_tag(args.kit), peak)
+    for pair in pairs:
+        flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
+        print(f"predict: {pair['name']} at {peak} V peak: predicted {pair['predicted_v'] * 1000:.1f} mV, "
+              f"pumps bench {pair['measured_v'] * 1000:.1f} mV, ratio {pair['ratio']:.2f}{flag}")
+    path = folder(args) / "predict.json"
+    path.write_text(json.dumps({"peak_v": float(peak), "pairs": pairs}, indent=2) + "\n")
+    print(f"predict: wrote {path}")
+    if problems:
+        raise ToolError("; ".join(problems))
+
+
 def step_layout(args):
     sizes = read_sizes(args)
     for name in cells.LAID_OUT:
@@ -113,12 +129,13 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core that this process may use)")
     parser.add_argument("--cycles", type=int, default=pumps.CYCLES, help="8 Hz cycles of the pumps bench")
+    parser.add_argument("--pending", default="signoff/pending", help="the list of open items that predict checks")
     args = parser.parse_args(argv)
     try:
         if args.step == "layout" and not kits.kit(args.kit).built:
             raise ToolError(f"kit {args.kit} is known but not built yet in this release")
         steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "pumps": step_pumps,
-                 "layout": step_layout}
+                 "predict": step_predict, "layout": step_layout}
         steps[args.step](args)
     except ToolError as error:
         print(f"walkchargesizer: error: {error}", file=sys.stderr)

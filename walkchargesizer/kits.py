@@ -142,16 +142,18 @@ def pdk_root():
 # Bias grids of the tables, in magnitudes (VSG, VSD and VBS for a PMOS)
 VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
 VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
-VSB_WELL = (0.0, 0.4, 0.8, 1.2)
+VSB_WELL = (-0.4, -0.2, 0.0, 0.4, 0.8, 1.2)
 VDS_1V8 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.8)
-VSB_SOURCE = (0.0, 0.4)
+VSB_GATE = (-0.4, -0.2, 0.0, 0.4)
+VSB_WELL_SG13G2 = VSB_WELL[:-1]
 VDS_1V2 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5)
 VSB_1V2_SUBSTRATE = (0.0, 0.3, 0.6, 1.0, 1.6, 2.5)
 
 # The least sizes are those of Magic's SKY130 device generators, and the longest model bin
 # of the thick-oxide devices is 20 um. A PMOS sits in its own n-well, and the supply study
-# draws the low-threshold devices only as wide pump diodes with their body on the source, so
-# their tables hold 10 um fingers and little body bias. Every table width is a finger width, since the models
+# draws the low-threshold devices only as wide pump diodes with their body on the gate, so
+# their tables hold 10 um fingers and little body bias. Negative VSB is the forward body bias
+# of a diode whose well sits on its gate. Every table width is a finger width, since the models
 # give a current per micron that changes by up to five times between 1 um and 10 um.
 SKY130 = Kit("sky130", True, {
     "nfet_05v0_nvt": DeviceData(-0.06, 0.11, 0.0, 0.47, 0.8, {"tt": 0.0, "ss_cold": 0.089, "ff_hot": -0.106}),
@@ -161,8 +163,8 @@ SKY130 = Kit("sky130", True, {
     Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
     Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
     Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
-    Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_SOURCE),
-    Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_SOURCE),
+    Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
+    Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
 ), opvar="m.{instance}.m{model}", current="id")
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout
@@ -175,11 +177,12 @@ SG13G2 = Kit("ihp-sg13g2", False, {
     "sg13_lv_nmos": DeviceData(0.03, 0.18),
     "sg13_lv_pmos": DeviceData(0.20, 0.36),
 }, sweeps=(
-    Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
-    Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
+    Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_5V),
+    Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_WELL_SG13G2),
     Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2,
           VSB_1V2_SUBSTRATE),
-    Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2, VSB_WELL),
+    Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2,
+          VSB_WELL_SG13G2),
 ), length_suffix="u", opvar="n.{instance}.n{model}", current="ids")
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}

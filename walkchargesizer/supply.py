@@ -127,9 +127,9 @@ class Devices:
 
 
 def conducting_vsb(role, body, vddq, vssq, drops):
-    """Body bias of a pump diode while it conducts (0 for a body on the gate, read at VSB = 0)."""
+    """Body bias of a pump diode while it conducts; a body on the gate is forward-biased by the drop."""
     if body == "gate":
-        return 0.0
+        return -drops[role]
     source = {"D1": -drops["D1"], "D2": vddq, "D3": 0.0, "D4": vssq - drops["D4"]}[role]
     return max(0.0, source - vssq)
 
@@ -189,7 +189,9 @@ def rails(way, devices, peak_v, size):
         positive = peak_current_a(PUMP_LOAD_A + leakage["D1"] + leakage["D2"], CONDUCTION_FRACTION)
         negative = peak_current_a(PUMP_LOAD_A + leakage["D3"] + leakage["D4"], CONDUCTION_FRACTION)
         current = {"D1": positive, "D2": positive, "D3": negative, "D4": negative}
-        new = {role: diode_drop_v(table, size, current[role], conducting_vsb(role, way.body, vddq, vssq, drops))
+        low = float(table.vsb[0])
+        new = {role: diode_drop_v(table, size, current[role],
+                                  max(low, conducting_vsb(role, way.body, vddq, vssq, drops)))
                for role in drops}
         next_vddq = pump_rail_v(peak_v, new["D1"], new["D2"])
         next_vssq = -pump_rail_v(peak_v, new["D3"], new["D4"])
@@ -359,7 +361,10 @@ def judge(way, figures, peak_v, window_open):
         reasons.append(f"the {span:.3f} V span at {widest} exceeds the input stage's {stage_rating} V")
     if not window_open:
         reasons.append("the diode window is empty")
+    start = f"{START_PEAK_V:g}"
+    start_span = min(figures[name][start]["span_v"] for name in figures)
     return {"passes": not reasons, "reasons": reasons, "least_headroom_v": round(min(comp1, comp2), 4),
+            "start_span_v": round(start_span, 4),
             "largest_terminal_v": round(largest, 4), "rating_v": rating, "span_v": round(span, 4),
             "stage_rating_v": stage_rating}
 
@@ -396,18 +401,26 @@ def study(kit_tag, folder, limits):
 
 
 def choose_way(ways):
-    """The passing way with the most headroom, one without an isolated well first.
+    """The passing way with the widest span at the start peak, one without an isolated well first.
 
-    An isolated well costs area and a layout that signoff's LVS must accept, so it is taken
-    only when no other way passes. With none passing, the best failing way is carried on.
+    The rules already hold every passing way at 0.7 V, and the block must also start at
+    0.4 V, where the comparators have least room, so the span that the pumps give there at
+    their worst corner decides. An isolated well costs area and a layout that signoff's LVS
+    must accept, so it is taken only when no other way passes. With none passing, the way
+    with the most headroom at 0.7 V is carried on.
     """
     passing = [name for name, way in ways.items() if way["verdict"]["passes"]]
     plain = [name for name in passing if not ways[name]["isolated"]]
-    pool = plain or passing or [name for name, way in ways.items() if "figures" in way]
+    if passing:
+        pool = plain or passing
+        best = max(pool, key=lambda name: (ways[name]["verdict"]["start_span_v"],
+                                           ways[name]["verdict"]["least_headroom_v"]))
+        return {"chosen": best, "chosen_passes": True}
+    pool = [name for name, way in ways.items() if "figures" in way]
     if not pool:
         raise ToolError("no way of powering the comparators could be evaluated")
-    best = max(pool, key=lambda name: (ways[name]["verdict"]["least_headroom_v"], -ways[name]["leakage_ff_hot_a"]))
-    return {"chosen": best, "chosen_passes": bool(passing)}
+    best = max(pool, key=lambda name: ways[name]["verdict"]["least_headroom_v"])
+    return {"chosen": best, "chosen_passes": False}
 
 
 def quadrupler_sizes(study):

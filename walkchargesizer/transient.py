@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .errors import ToolError
+from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "active_diode_p.sp"
 NETLISTS = ROOT / "build" / "sky130" / "netlists"
 LIMITS = ROOT / "signoff" / "rectifier_sky130.limits.toml"
+SIZES = ROOT / "build" / "sky130" / "sizes.json"
 CELLS = ("comp1", "switch_p")
 FREQUENCY = 8.0
 WAVES = "active_diode_p.dat"
@@ -107,6 +108,15 @@ def measure(waves, period):
     }
 
 
+def pump_rails(corner_name, peak_v, sizes=SIZES):
+    """Mean VDDQ and VSSQ of the pumps bench at one corner and peak."""
+    try:
+        rail = read_json(sizes, "sizes file", "sizes")["rails"][corner_name][f"{peak_v:g}"]["simulated"]
+    except KeyError:
+        raise ToolError(f"no pumps bench rails for {corner_name} at {peak_v:g} V in {sizes}: run make pumps") from None
+    return rail["vddq_v"], rail["vssq_v"]
+
+
 def run(corner_name, cycles, out, load=0.0, short=0.012, netlists=NETLISTS):
     table = corners()
     if corner_name not in table:
@@ -117,8 +127,10 @@ def run(corner_name, cycles, out, load=0.0, short=0.012, netlists=NETLISTS):
     folder = Path(out) / corner_name
 
     start = round(corner["vdd"] - short, 6)
-    print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, in {folder}", flush=True)
-    params = {"vdd": corner["vdd"], "cycles": cycles, "load": load, "start": start}
+    vddc, vssc = pump_rails(corner_name, corner["vdd"])
+    print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, "
+          f"VDDC {vddc:g} V and VSSC {vssc:g} V from the pumps bench, in {folder}", flush=True)
+    params = {"vdd": corner["vdd"], "vddc": vddc, "vssc": vssc, "cycles": cycles, "load": load, "start": start}
     text, total = simulate(BENCH, folder, corner, params, netlists)
 
     # Take the CPU time of the transient alone, leaving out the model load

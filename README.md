@@ -2,7 +2,7 @@
 
 walkchargesizer sizes a self-powered dual-rail rectifier for a low-frequency electromagnetic vibration harvester (a coil of 1100 turns and 98 ohm, about 1.4 V peak-to-peak at 8 Hz). The rectifier is an AC/DC doubler with two active diodes, whose comparators run on tens of nanoamps from a passive quadrupler. The tool sizes the cells from the specification's limits file, writes their SPICE netlists and Magic layouts from one description of each cell, and hands them to the sign-off command.
 
-This release builds the device tables of both kits (SKY130 and SG13G2) and the positive active diode on SKY130: the comparator comp1 and the PMOS pass switch switch_p, through layout, DRC, LVS, extraction and the offset bench.
+This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On SKY130 it also builds the positive active diode, the comparator comp1 and the PMOS pass switch switch_p, through layout, DRC, LVS, extraction and the offset bench, which now runs on the pumps bench's rails.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the device tables of both kits and the sizes, netlists and layouts from source, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`), then the SKY130 layouts, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -30,13 +30,17 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 
 | Command | What it does |
 |---|---|
-| `make tables` (`KIT=sky130` or `KIT=sg13g2`) | the kit's device tables under `build/KIT/tables/` |
-| `make` or `make layout` | sizes, netlists and layouts of comp1 and switch_p under `build/sky130/` |
-| `make sizes` | `build/sky130/sizes.json`: sizes, bias currents, predictions and the equation behind each size |
-| `make netlists` | `build/sky130/netlists/CELL.spice` |
+| `make tables` | the kit's device tables under `build/KIT/tables/` |
+| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails and, on SKY130, comp1 and switch_p, with the equation behind each size |
+| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler on both kits, comp1 and switch_p on SKY130) |
+| `make pumps` | the pumps bench at every corner; writes the simulated rails into `build/KIT/sizes.json` |
+| `make predict` | the study's diode drops against the pumps bench, and a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
 | `make signoff` | `signoff run signoff/rectifier_sky130.toml` |
-| `make transient` | comp1 with switch_p for four 8 Hz cycles; prints the settled output, the reverse charge and the CPU time of one cycle |
-| `make views`, `make predict` | not built in this release; they stop with a message |
+| `make transient` | comp1 with switch_p for four 8 Hz cycles on the pumps bench's rails; prints the settled output, the reverse charge and the CPU time of one cycle |
+| `make views` | not built in this release; it stops with a message |
+
+Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout, signoff and transient are SKY130 only in this release.
 
 You can point the sizing step at another limits file with the same rows: `.venv/bin/python -m walkchargesizer sizes --limits FILE`. An unknown kit, a missing sizes file or a garbled limits file stops the tool with an error message and exit code 2.
 
@@ -77,12 +81,24 @@ The tables reproduce Table 1 of the Rectifier sizer architecture (section Headro
 | SG13G2 sg13_lv_nmos | 0.035 / 0.142 / -0.089 | 0.185 / 0.268 / 0.091 | 5.1 |
 | SG13G2 sg13_lv_pmos | 0.202 / 0.301 / 0.080 | 0.362 / 0.436 / 0.271 | 2.5 |
 
-Sizing still uses the first-cut constants of `walkchargesizer/kits.py` (Table 1 and a few operating points) and moves onto the tables in the next release.
+The supply study reads the tables. The first-cut sizing of comp1 and switch_p still uses the constants of `walkchargesizer/kits.py` (Table 1 and a few operating points) and moves onto the tables when the comparators are sized.
+
+## Supply study and rails
+
+`doc/supply_study.rst` describes the study, its rules and its figures. In short, with the figures of `make sizes` and `make pumps` on 2026-12-23:
+
+| Kit | Chosen way | Quadrupler diodes | Rails at 0.7 V peak on the pumps bench, tt (ss_cold, ff_hot) |
+|---|---|---|---|
+| SKY130 | substrate natives, comp1 with an NMOS pair folded into PMOS common-gate devices | nfet_05v0_nvt, 100/20 um in 10 fingers, body on VSSQ | 0.653 V and -0.904 V (0.578 V and -0.816 V, 0.756 V and -0.965 V) |
+| SG13G2 | sg13_lv_pmos in their own n-wells, the same folded input stage | sg13_lv_pmos, 400/0.3 um in 40 fingers, each n-well on its cathode | 1.000 V and -1.000 V (0.827 V and -0.827 V, 1.172 V and -1.172 V) |
+
+Every way the study rejects, and why, is in the document. The pumps bench agrees with the study's diode drops within a ratio of 1.27 at every corner on both kits, so no `predict:` row is open for the pumps. On SKY130 VDDQ sits about at the input peak, so the native common-gate stage of the first comp1 does not work there: on these rails its output stays at VSSC and holds switch_p on. The offset row is open again with that figure, and comp1's input stage is redesigned when the comparators are sized.
 
 ## Cells
 
 | Cell | Ports | Contents |
 |---|---|---|
+| quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
 | comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | native common-gate input pair (subcell `comp1_pair` in a closed substrate-tap ring), matched sink on VOUTP, PMOS fold into a sink on VSSC, two current-starved stages and a driver for the switch gate GP |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
 
@@ -92,32 +108,34 @@ Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by Table
 
 ## Results
 
-The figures below come from `make test`, `make tables` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked SKY130 limits.
+The figures below come from `make test`, `make tables`, `make pumps` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked limits. The comp1 operating-point figures come from `tests/cases/comp1_op.sp`, which still drives comp1 from the ideal rails of plus and minus 1.2 V that its first-cut sizing assumes, to check those predictions.
 
 | Figure | Value | Run |
 |---|---|---|
-| offset_comp1, after extraction | mean 8.6 mV, 3-sigma from 5.1 to 12.1 mV over 30 samples at tt (limit plus and minus 20 mV) | `signoff run`, bench offset |
+| offset_comp1, after extraction, on the pumps bench's rails | no trip point: at tt (VDDC 0.653 V) GP stays at VSSC over the whole sweep of plus and minus 40 mV, in every one of 30 samples (on the first build's ideal 1.2 V rails the same comp1 gave a mean of 8.6 mV) | `signoff run`, bench offset |
 | comp1 supply current, switch off | 40.1 nA at tt, 39.4 nA at ss_cold, 40.8 nA at ff_hot (predicted 41 nA) | `tests/test_comp1_sim.py` |
 | VGS of the diode-connected native at ff_hot | 0.195 V (predicted 0.186 V, 4 kT/q is 0.123 V) | `tests/test_comp1_sim.py` |
 | Net current that comp1 draws from VOUTP | 1.7 nA at tt, 2.1 nA at ss_cold, 1.5 nA at ff_hot | `tests/test_comp1_sim.py` |
 | switch_p on-resistance | 401 ohm predicted at VSG = 1.9 V (not simulated) | `make sizes` |
-| VOUTP over the last of 4 open-load cycles from 0.688 V, tt | mean 0.6906 V, still rising 0.25 mV a cycle | `make transient` |
-| Reverse charge, last cycle, tt | 0.81 pC against 12.19 nC forward (0.0067%) | `make transient` |
-| CPU time of one 8 Hz cycle of comp1 with switch_p | 2.2 s at tt (1.8 s to 2.5 s over the three corners and repeated runs), plus about 4 s a run to load the models | `make transient` |
-| CPU time of the device tables | SKY130 46.5 s, SG13G2 46.6 s (goal under 60 s a kit), 28 s and 30 s of wall time | `make tables` held to 2 cores with taskset, 2 runs at once |
+| VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | tt: mean 0.6242 V, falling 1.95 mV a cycle; ff_hot: mean 0.6777 V; ss_cold: switch_p never turned on in the last cycle | `make transient` (`--corner`) |
+| Reverse charge, last cycle, on the pumps bench's rails | tt: 1372.8 nC against 1282.1 nC forward (107%); ff_hot: 117% | `make transient` |
+| CPU time of one 8 Hz cycle of comp1 with switch_p | 0.45 s at tt on the pumps bench's rails, where comp1 never switches; 2.2 s on the first build's ideal rails, which stays the figure for the budget | `make transient` |
+| CPU time of the device tables | SKY130 45.2 s, SG13G2 47.2 s (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once |
+| CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench 18.3 s and 10.1 s, held to 2 cores | `make sizes`, `make pumps` |
+| Pumps bench against the study's diode drops, 0.7 V peak | ratios 1.00 to 1.27 on SKY130 and 1.02 to 1.09 on SG13G2 | `make predict` |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 164 s wall time held to 2 cores with taskset, tables of both kits included | `.ci/run` on a clean clone |
-| Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; spec passes offset_comp1 | `signoff run signoff/rectifier_sky130.toml` |
+| Whole CI run | CIWALL | `.ci/run` on a clean clone |
+| Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` |
 
-The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode that switches, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
 
-The first-cut trip point of comp1 (12.4 mV) is 1.44 times the mean after extraction, so it stands as a `predict:` row until the device tables replace the first-cut constants.
+The first-cut trip point of comp1 (12.4 mV) was 1.44 times the mean after extraction on the ideal rails, and comp1 has no trip point on the real ones, so it stands as a `predict:` row until the comparators are sized from the tables.
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, sizing from the device tables, the SG13G2 block, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
+The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler's layout, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, sizing from the device tables, the SG13G2 block, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
 
 A probe of paused motion fails and is kept as a listed miss (`miss:sky130:pause_drain`): with the comparator rails collapsed to 0 V and the coil at rest, switch_p drains 79.5 nA from VOUTP at 0.7 V and 650 uA at 1.58 V, because nothing holds its gate at VOUTP. The fix belongs to the whole block, a turn-off path powered by the outputs, with a bench that stops and restarts the EMF.
 
