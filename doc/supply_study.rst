@@ -87,7 +87,9 @@ The ways on SKY130
 ------------------
 
 Figures from ``make sizes`` on 2026-12-23 at 0.7 V peak unless a column says otherwise.
-Headroom is the least over comp1 and comp2 and over the three corners.
+Headroom is the least over comp1 and comp2 and over the three corners. ``make sizes``
+prints every way's rails, headroom and largest terminal voltage at each corner and at
+both peaks, and keeps them in ``build/KIT/sizes.json``.
 
 .. list-table::
    :header-rows: 1

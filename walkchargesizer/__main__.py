@@ -56,6 +56,11 @@ def step_sizes(args):
         verdict = way["verdict"]
         said = "passes" if verdict["passes"] else "fails: " + "; ".join(verdict["reasons"])
         print(f"sizes: supply way {name} ({way['summary']}) {said}")
+        for corner, peaks in way.get("figures", {}).items():
+            for peak, figure in peaks.items():
+                print(f"sizes:     {corner} at {peak} V peak: VDDQ {figure['vddq_v']:.3f} V, VSSQ {figure['vssq_v']:.3f} V, "
+                      f"headroom comp1 {figure['comp1_headroom_v'] * 1000:.0f} mV, comp2 {figure['comp2_headroom_v'] * 1000:.0f} mV, "
+                      f"largest terminal voltage {figure['largest_terminal_v']:.3f} V ({figure['largest_at']})")
     print(f"sizes: supply way chosen: {study['chosen']}" + ("" if study["chosen_passes"] else " (no way passes both rules)"))
     for corner, peaks in sizes["rails"].items():
         for peak, rail in peaks.items():

@@ -120,13 +120,13 @@ The figures below come from `make test`, `make tables`, `make pumps` and `make t
 | VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | tt: mean 0.6242 V, falling 1.95 mV a cycle; ff_hot: mean 0.6777 V; ss_cold: switch_p never turned on in the last cycle | `make transient` (`--corner`) |
 | Reverse charge, last cycle, on the pumps bench's rails | tt: 1372.8 nC against 1282.1 nC forward (107%); ff_hot: 117% | `make transient` |
 | CPU time of one 8 Hz cycle of comp1 with switch_p | 0.45 s at tt on the pumps bench's rails, where comp1 never switches; 2.2 s on the first build's ideal rails, which stays the figure for the budget | `make transient` |
-| CPU time of the device tables | SKY130 45.2 s, SG13G2 47.2 s (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once |
+| CPU time of the device tables | SKY130 38.8 s to 45.2 s, SG13G2 43.8 s to 47.2 s over two runs (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench 18.3 s and 10.1 s, held to 2 cores | `make sizes`, `make pumps` |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios 1.00 to 1.27 on SKY130 and 1.02 to 1.09 on SG13G2 | `make predict` |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | CIWALL | `.ci/run` on a clean clone |
+| Whole CI run | 232 s wall time held to 2 cores with taskset, with the tables, supply study, pumps bench and predictions of both kits | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode that switches, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
