@@ -30,24 +30,25 @@ that holds it.
      - A supply study before any SG13G2 sizing compares lv NMOS diodes, hv
        PMOS diodes in their own wells and input source followers. Sizing stops
        when a comparator has no headroom at 0.7 V.
-     - ``test_headroom_check_refuses_rails_too_low_for_the_stage`` (sizing
-       raises). The study itself is open: ``todo:sg13g2:supply_study``.
+     - ``make sizes`` on SG13G2 (the supply study, ``doc/supply_study.rst``);
+       ``test_rules_at_their_limits``; ``test_sizing_stops_when_the_rails_leave_no_headroom``
+       (comp1 on SKY130). The SG13G2 comparators are not sized yet:
+       ``todo:sg13g2:cell/comp1``.
    * - 2
      - SKY130, tt. A diode-connected 10/1 native at 10 nA sits in triode and
        moves Comp1's trip point by tens of millivolts.
      - high
      - Every diode-connected native holds VGS of at least 4 kT/q at ff_hot.
-       comp1's 20/2 natives are sized to 1.5 times that at their real body
-       bias (VSB of about 1.9 V).
-     - ``test_native_diode_holds_4kt_at_ff_hot`` (hand calculation);
-       ``test_native_diode_above_4kt_at_ff_hot`` (ngspice, 0.195 V against
-       0.123 V); signoff row offset_comp1 after extraction.
+       comp1 now has no native (entry 24). comp2's native loads are drawn
+       long and narrow in the supply study.
+     - Signoff row offset_comp1 after extraction. comp2 is not built yet:
+       ``todo:sizing:comparators``.
    * - 3
      - 22 uA load. A late turn-off threshold on a low-ohm switch lets reverse
        current build after the crossing (about 2.6% at 10 ohm and 1 mV).
      - high
-     - comp1 has a designed early turn-off (fold sink and a smaller input
-       branch), 8.6 mV mean against a 3-sigma spread of 3.5 mV. switch_p is
+     - comp1 has a designed early turn-off (the load mirror's ratio), 7.1 mV
+       mean after extraction against a 3-sigma spread of 8.5 mV. switch_p is
        sized for about 400 ohm. ``reverse_charge_c`` keeps the equation.
      - ``test_reverse_charge_*`` (hand integration); ``make transient``
        prints the reverse charge of comp1 with switch_p. The row is open:
@@ -56,8 +57,11 @@ that holds it.
      - SKY130 native quadrupler diodes. A diode wide enough for 0.1 V at
        ss_cold leaks microamps at ff_hot and costs efficiency.
      - high
-     - Sizing prints the diode window and stops when it is empty.
-     - Not built: ``todo:sizing:quadrupler``.
+     - Sizing prints the diode window and stops when it is empty. The study
+       takes the size inside the window with the most headroom.
+     - ``test_empty_window_of_the_chosen_way_stops_sizing``; ``make sizes``
+       (natives 100/20 um, 303 nA at ff_hot against 432 nA). Efficiency is
+       open: ``rectifier_sky130:spec:efficiency``.
    * - 5
      - SKY130 at 0.4 V peak and ss_cold. The rails leave Comp1 no output swing
        and a small switch needs hundreds of cycles to charge 47 uF.
@@ -99,10 +103,10 @@ that holds it.
      - Comp1's common-gate stage puts its bias into VOUTP and returns it
        nowhere, so the open-load output drifts above the peak on silicon.
      - medium
-     - A matched sink from VOUTP to VSSC at 1.1 times the stage's current.
-       comp1 draws 1.7 nA net from VOUTP at tt (1.5 to 2.1 nA over corners).
-     - ``test_return_sink_discharges_voutp_at_every_corner`` (ngspice, with a
-       hand value). The settled deviation is open:
+     - comp1's inputs are now gates (entry 24), so it draws no bias from
+       VOUTP and the matched sink went.
+     - ``test_voutp_sees_only_a_gate`` (ngspice, under 10 pA at three
+       corners). The settled deviation is open:
        ``rectifier_sky130:spec:deviation``.
    * - 11
      - Tails biased from a flat reference voltage change about fourfold from
@@ -111,7 +115,8 @@ that holds it.
      - Bias is a mirrored current (an IBIAS pin until the reference exists),
        and comp1's first two output stages are current-starved, drawing
        current only while the switch is on.
-     - ``test_supply_current_against_prediction`` (40 nA at every corner).
+     - ``test_supply_current_against_prediction`` (47 nA to 49 nA, 50 nA
+       predicted).
        The row is open: ``rectifier_sky130:spec:supply_current``.
    * - 12
      - Motion pauses: the comparator rails decay, comp1 can no longer hold
@@ -128,22 +133,24 @@ that holds it.
        peak, far above a 1.2 V core device's rating, and the rating bench
        comes only after sign-off.
      - high
-     - The supply study must reject any choice whose terminal voltages, body
-       included, exceed the kit's rating at 0.7 V peak at any corner, and
-       should consider isolated p-wells for lv diodes of the positive pump.
-     - Not built: ``miss:sg13g2:supply_rating``, ``todo:sg13g2:supply_study``.
+     - The supply study rejects any way whose terminal voltages, body
+       included, exceed the kit's rating at 0.7 V peak at any corner.
+     - ``test_rules_at_their_limits``, ``test_rating_of_thin_oxide_diodes``;
+       ``make sizes`` on SG13G2 rejects the lv NMOS (2.16 V against 1.65 V)
+       and chooses lv PMOS in their own n-wells (1.28 V).
    * - 14
-     - SKY130 comp1 as the architecture first drew it. The native common-gate stage's drain
-       swings only between IN and VDDC (about 0.7 V to 1.2 V), which cannot
+     - SKY130 comp1 as the architecture first drew it. The native common-gate
+       stage's drain swings only between IN and VDDC (about 0.7 V to 1.2 V), which cannot
        turn on a thick-oxide PMOS whose threshold is about 0.9 V, so no plain
        inverter after it reaches the switch gate.
      - high
      - The input branch is folded through a PMOS common-gate device into a
        sink on VSSC, whose node swings rail to rail and drives three
        current-starved or plain stages to the switch gate.
-     - ``test_switch_held_off_below_the_trip`` (ngspice at three corners);
-       signoff row offset_comp1 after extraction (8.6 mV mean, 3-sigma
-       5.1 mV to 12.1 mV over 30 samples).
+     - Superseded by entry 24: the present comp1 folds an NMOS pair, not a
+       native common-gate stage, into PMOS common-gate devices and a mirror
+       load on VSSC. ``test_switch_held_off_below_the_trip`` (ngspice at three
+       corners) still covers the output stages.
    * - 15
      - SKY130 comp1, offset sigma. The first-cut prediction (1.29 mV) counts the
        PMOS sources alone, while the kit's models also vary the native, so the
@@ -238,8 +245,11 @@ that holds it.
        at tt). Its native common-gate stage needs about 1.1 V, and its output
        then sticks at VSSC, holding switch_p on, instead of failing safe.
      - high
-     - The input stage becomes an NMOS pair folded into PMOS common-gate devices,
-       which the study found to have 179 mV of headroom at the worst corner, with
-       a test that the switch gate is never driven on below the working rails.
-     - Not built yet: ``rectifier_sky130:spec:offset_comp1`` (no trip point on the
-       pumps bench's rails), ``todo:sizing:comparators``.
+     - The input stage became a thick-oxide NMOS pair whose gates take IN and
+       VOUTP, folded into PMOS common-gate devices, sized from the tables on the
+       study's rails. Its inputs draw no current from VOUTP, so the matched return
+       sink went. With the rails too low, its output rests at VDDC.
+     - ``test_switch_never_driven_on_as_vddc_falls`` (ngspice, VDDC from the pump's
+       rail to 0 V at 0.7 V and 0.4 V common mode, three corners);
+       ``test_trip_against_prediction``; signoff row offset_comp1 after extraction
+       on the pumps bench's rails (mean 7.1 mV, 3-sigma -1.4 mV to 15.6 mV).

@@ -38,7 +38,9 @@ the corner and at the body bias that each device really has:
   and diode loads above VSSQ at -Vpk, every device keeping 100 mV of drain-source margin.
   The native common-gate stage of the first comp1 needs the native diode's VGS plus 100 mV
   above the common mode. A thick-oxide NMOS pair folded into PMOS common-gate devices
-  needs only 200 mV less its VGS, because its sources sit a VGS below the inputs.
+  needs only 200 mV less its VGS, because its sources sit a VGS below the inputs. This
+  is the study's first-order model; the sizing of comp1 then checks the margin of each
+  of its devices on the chosen rails and stops when one is short.
 * The largest voltage across two terminals of any pump diode over a cycle, body
   included, and the span VDDQ - VSSQ across the input stages, at 0.7 V peak.
 
@@ -262,10 +264,10 @@ ff_hot, 269 mV predicted against 212 mV, a ratio of 1.27. No pair misses by more
 What the rails mean for the rest of the block
 ---------------------------------------------
 
-* comp1 as built has no trip point on these rails: at tt, with VDDC 0.653 V, its output
-  stays at VSSC and holds switch_p on over the whole offset sweep, after extraction too.
-  ``rectifier_sky130:spec:offset_comp1`` is open again with that figure, and the input
-  stage is redesigned (a folded NMOS pair) when the comparators are sized.
+* The first comp1 had no trip point on these rails: at tt, with VDDC 0.653 V, its output
+  stayed at VSSC and held switch_p on over the whole offset sweep, after extraction too.
+  Its input stage is now the folded NMOS pair that the study assumes, and it meets the
+  offset row on these rails (README, Results).
 * At 0.4 V peak comp2's PMOS pair with a thick-oxide tail lacks headroom on every way
   at ss_cold, so the startup row stays open until comp2 is sized for the start.
 * No isolated well is chosen on either kit, so no device in one is laid out yet.

@@ -1,9 +1,11 @@
 # Cell descriptions, netlists and layout plans
+import json
 import re
+from pathlib import Path
 
 import pytest
 
-from walkchargesizer import cells, kits, layout, netlist, sizing, spec
+from walkchargesizer import cells, kits, layout, netlist
 from walkchargesizer.errors import ToolError
 
 
@@ -13,7 +15,10 @@ PMOS_DIODE = {"w": 400.0, "l": 1.0, "nf": 40, "model": "pfet_01v8_lvt", "body": 
 
 @pytest.fixture(scope="module")
 def sizes():
-    found = sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
+    path = Path(__file__).resolve().parent.parent / "build" / "sky130" / "sizes.json"
+    if not path.is_file():
+        pytest.fail(f"no sizes at {path}: run make sizes first")
+    found = json.loads(path.read_text())
     found["quadrupler"] = {"way": "native_folded", "devices": {"diode": NATIVE_DIODE}}
     return found
 
@@ -59,14 +64,14 @@ def test_switch_p_well_on_voutp(sizes):
 def test_comp1_pair_is_a_guarded_subcell(sizes):
     group, = cells.comp1(sizes).groups()
     assert group.name == "comp1_pair" and group.ring == "VSSQ"
-    assert {d.s for d in group.devices} == {"IN", "VOUTP"}
+    assert {d.g for d in group.devices} == {"IN", "VOUTP"} and {d.s for d in group.devices} == {"TAIL"}
 
 
 def test_netlist_carries_the_sizes_and_no_multiplier(sizes):
     text = netlist.spice(cells.comp1(sizes), "sizes.json")
     assert not re.search(r"\bm\s*=", text, re.I)
-    source = sizes["comp1"]["devices"]["source_in"]
-    assert f"XMP1 D1 PB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 W={source['w']} L={source['l']}" in text
+    source = sizes["comp1"]["devices"]["source"]
+    assert f"XMP1 F1 PB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 W={source['w']} L={source['l']}" in text
     assert ".subckt comp1_pair" in text and "Xcomp1_pair" in text
 
 

@@ -1,11 +1,15 @@
-# comp1's operating point in ngspice against the sizing step's predictions
+# comp1 in ngspice on the pumps bench's rails against the sizing step's predictions
 import json
 
 import pytest
 
-from walkchargesizer import ngspice, sizing, transient
+from walkchargesizer import ngspice, tables, transient
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def rails(corner, peak):
+    return transient.pump_rails(corner, peak)
 
 
 @pytest.fixture(scope="module")
@@ -13,8 +17,10 @@ def points():
     corners = transient.corners()
     found = {}
     for name in CORNERS:
+        vdd = corners[name]["vdd"]
+        vddc, vssc = rails(name, vdd)
         text, _ = transient.simulate("tests/cases/comp1_op.sp", f"build/sky130/test_op/{name}", corners[name],
-                                     {"vdd": corners[name]["vdd"]})
+                                     {"vdd": vdd, "vddc": vddc, "vssc": vssc})
         found[name] = ngspice.figures(text)
         print(name, found[name])
     return found
@@ -25,32 +31,58 @@ def predicted():
     return json.loads(open("build/sky130/sizes.json").read())["comp1"]
 
 
-def test_native_diode_above_4kt_at_ff_hot(points, predicted):
-    vgs = points["ff_hot"]["vgs_input"]
-    assert vgs >= 4 * sizing.thermal_voltage_v(85)
-    ratio = vgs / predicted["predictions"]["native_vgs_ff_hot_v"]
-    print(f"VGS at ff_hot {vgs:.4f} V, predicted {predicted['predictions']['native_vgs_ff_hot_v']} V, ratio {ratio:.3f}")
-    assert 1 / 1.3 < ratio < 1.3
-
-
-def test_return_sink_discharges_voutp_at_every_corner(points, predicted):
-    # hand: return sink 1.1 times the reference branch, less that branch
-    bias = predicted["bias"]
-    hand = bias["return_sink_na"] - bias["reference_branch_na"]
-    for name in CORNERS:
-        drawn = points[name]["drawn_na"]
-        print(f"{name}: comp1 draws {drawn:.3f} nA from VOUTP, hand {hand:.3f} nA")
-        assert drawn > 0, f"comp1 lifts VOUTP at {name}"
-    assert 0.5 < points["tt"]["drawn_na"] / hand < 2
-
-
 def test_supply_current_against_prediction(points, predicted):
+    # hand: the bias input, the PMOS bias diode, two sources and the cascode bias, 10 nA each
+    assert predicted["predictions"]["static_current_na"] == pytest.approx(50.0)
     for name in CORNERS:
         ratio = points[name]["supply_na"] / predicted["predictions"]["static_current_na"]
         print(f"{name}: supply {points[name]['supply_na']:.1f} nA, ratio {ratio:.3f}")
         assert 1 / 1.3 < ratio < 1.3
 
 
+def test_trip_against_prediction(points, predicted):
+    for name in CORNERS:
+        expected = predicted["predictions"]["early_turnoff_mv_by_corner"][name]
+        ratio = points[name]["trip_mv"] / expected
+        print(f"{name}: trip {points[name]['trip_mv']:.2f} mV, predicted {expected:.2f} mV, ratio {ratio:.3f}")
+        assert 1 / 1.3 < ratio < 1.3
+
+
+def test_fold_margin_against_prediction(points, predicted):
+    for name in CORNERS:
+        expected = predicted["predictions"]["fold_margin_v"][name]
+        print(f"{name}: fold nodes {points[name]['fold_margin_v']:.4f} V below VDDC, predicted {expected:.4f} V")
+        assert points[name]["fold_margin_v"] == pytest.approx(expected, abs=0.03)
+        assert points[name]["fold_margin_v"] > 0.1
+
+
+def test_voutp_sees_only_a_gate(points):
+    for name in CORNERS:
+        print(f"{name}: comp1 draws {points[name]['drawn_pa']:.3f} pA from VOUTP")
+        assert abs(points[name]["drawn_pa"]) < 10
+
+
 def test_switch_held_off_below_the_trip(points):
     for name in CORNERS:
-        assert points[name]["gp_v"] > 1.1
+        vddc, _ = rails(name, transient.corners()[name]["vdd"])
+        assert points[name]["gp_v"] > vddc - 0.01
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("peak", [0.7, 0.4])
+def test_switch_never_driven_on_as_vddc_falls(corner, peak, predicted):
+    # With IN 40 mV below VOUTP comp1 must never drive the switch on as VDDC falls from the
+    # pump's rail to 0 V: no point where the switch's VSG passes the one at which it conducts
+    # 100 nA at 50 mV while GP sits more than 50 mV below VDDC. A GP at VDDC is all that comp1
+    # can give; holding VDDC up when the rails collapse is the keep-off path's task.
+    switch = json.loads(open("build/sky130/sizes.json").read())["switch_p"]["devices"]["switch"]
+    table = tables.Table.load("build/sky130/tables", "pfet_g5v0d10v5", corner)
+    on = table.vgs_at(100e-9, switch["w"], switch["l"], vds=0.05, fingers=switch["nf"])
+    vddc, vssc = rails(corner, peak)
+    text, _ = transient.simulate("tests/cases/comp1_failsafe.sp", f"build/sky130/test_failsafe/{corner}_{peak:g}",
+                                 transient.corners()[corner], {"vddc": vddc, "vssc": vssc, "vcm": peak, "von": on})
+    found = ngspice.figures(text)
+    print(f"{corner} at {peak} V, VDDC from {vddc:.3f} V to 0 V: switch VSG at most {found['switch_vsg']:.3f} V "
+          f"(on at {on:.3f} V), GP at most {found['gp_pulled'] * 1000:.0f} mV below VDDC, "
+          f"driven on: {'yes' if found['driven_anywhere'] else 'no'}")
+    assert found["driven_anywhere"] == 0

@@ -1,13 +1,15 @@
-# First-cut sizing equations against hand calculations
+# Sizing equations against hand calculations
+import json
 import math
+from pathlib import Path
 
 import pytest
 
-from walkchargesizer import kits, sizing, spec
+from walkchargesizer import sizing, spec, supply
 from walkchargesizer.errors import ToolError
 
-SKY130 = kits.kit("sky130")
 VT27 = 8.617333e-5 * 300.15
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_thermal_voltage_at_27c():
@@ -15,72 +17,54 @@ def test_thermal_voltage_at_27c():
     assert sizing.thermal_voltage_v(27) == pytest.approx(0.025865, rel=1e-4)
 
 
-def test_slope_factor_of_the_native_from_the_table():
-    # 0.17 V for a decade pair of 100: n = 0.17 / (0.025865 * ln 100) = 1.4272
-    assert sizing.slope_factor(-0.06, 0.11, 100, 27) == pytest.approx(1.4272, rel=1e-3)
-
-
-def test_slope_factor_refuses_a_falling_pair():
+def test_slope_factor_from_gm_over_id():
+    # hand: gm/ID = 25 1/V at 27 C gives n = 1 / (25 * 0.025865) = 1.5465
+    assert sizing.slope_factor(25.0, 27) == pytest.approx(1.5465, rel=1e-4)
     with pytest.raises(ToolError):
-        sizing.slope_factor(0.11, -0.06, 100, 27)
+        sizing.slope_factor(0.0, 27)
 
 
-def test_weak_vgs_grows_by_n_vt_ln10_a_decade():
-    base = sizing.weak_vgs_v(10e-9, 10, 0.53, 10e-9, 10, 1.5, 27)
-    decade = sizing.weak_vgs_v(100e-9, 10, 0.53, 10e-9, 10, 1.5, 27)
-    narrow = sizing.weak_vgs_v(10e-9, 1, 0.53, 10e-9, 10, 1.5, 27)
-    assert base == pytest.approx(0.53)
-    assert decade - base == pytest.approx(1.5 * VT27 * math.log(10), rel=1e-6)
-    assert narrow == pytest.approx(decade, rel=1e-9)
-
-
-def test_body_shift_at_the_comparator_body_bias():
-    # 0.47 * (sqrt(2.7) - sqrt(0.8)) = 0.47 * 0.74874 = 0.35191
-    assert sizing.body_shift_v(1.9, 0.47, 0.8) == pytest.approx(0.35191, rel=1e-4)
-
-
-def test_native_diode_holds_4kt_at_ff_hot():
-    aspect = sizing.native_aspect(10e-9, 1.9, SKY130)
-    vgs = sizing.native_diode_vgs_v(10e-9, aspect, 1.9, "ff_hot", SKY130)
-    four_kt = 4 * sizing.thermal_voltage_v(85)
-    print(f"native aspect {aspect:.2f}, VGS at ff_hot {vgs:.4f} V, 4 kT/q {four_kt:.4f} V")
-    assert vgs == pytest.approx(1.5 * four_kt, rel=1e-6)
-    # hand: -0.06 + n Vt ln(10 / aspect) + 0.35191 - 0.106
-    n = (0.11 + 0.06) / (VT27 * math.log(100))
-    assert vgs == pytest.approx(-0.06 + n * VT27 * math.log(10 / aspect) + 0.35191 - 0.106, rel=1e-3)
-
-
-def test_headroom_check_just_inside_and_just_past():
-    # VDDC = 2 * (0.7 - 0.1) = 1.2 V; VGS 0.399 leaves 101 mV, 0.401 leaves 99 mV
-    assert sizing.headroom_check(0.7, 0.1, 0.399) == pytest.approx(0.101)
-    with pytest.raises(ToolError, match="no headroom"):
-        sizing.headroom_check(0.7, 0.1, 0.401)
-
-
-def test_headroom_check_refuses_rails_too_low_for_the_stage():
-    with pytest.raises(ToolError, match="no headroom"):
-        sizing.headroom_check(0.4, 0.1, 0.381)
-
-
-def test_early_turnoff_hand_value():
-    # n Vt ln(10.5 / 7.5) with n = 1.4272
-    n = 1.4272
-    expected = 1000 * n * VT27 * math.log(10.5 / 7.5)
-    assert sizing.early_turnoff_mv(10.5e-9, 9e-9, 1.5e-9, n, 27) == pytest.approx(expected, rel=1e-4)
-    assert expected == pytest.approx(12.42, abs=0.01)
-
-
-def test_early_turnoff_sense_and_refusal():
-    # a reference branch below the input branch gives a late (negative) trip
-    assert sizing.early_turnoff_mv(7e-9, 9e-9, 1.5e-9, 1.4, 27) < 0
+def test_trip_and_mirror_ratio_invert_each_other():
+    # hand: n = 1.8, ratio 1.25 gives 1.8 * 0.025865 * ln 1.25 = 10.39 mV
+    assert sizing.trip_v(1.25, 1.8, 27) == pytest.approx(1.8 * VT27 * math.log(1.25), rel=1e-9)
+    assert sizing.trip_v(1.25, 1.8, 27) == pytest.approx(10.39e-3, abs=0.01e-3)
+    assert sizing.mirror_ratio_for_trip(10.39e-3, 1.8, 27) == pytest.approx(1.25, rel=1e-3)
+    # a ratio below one trips late, with IN below VOUTP
+    assert sizing.trip_v(0.8, 1.8, 27) < 0
     with pytest.raises(ToolError):
-        sizing.early_turnoff_mv(10e-9, 1.5e-9, 1.5e-9, 1.4, 27)
+        sizing.trip_v(0.0, 1.8, 27)
 
 
-def test_offset_sigma_hand_value():
-    # sources 12 / sqrt(200) = 0.8485 mV each; sink 0.25 * 11.6 / sqrt(24) = 0.5920 mV
-    expected = math.sqrt(2 * 0.8485 ** 2 + 0.5920 ** 2)
-    assert sizing.offset_sigma_mv(12, 200, 11.6, 24, 0.25) == pytest.approx(expected, rel=1e-3)
+def test_trip_scales_with_temperature():
+    assert sizing.trip_v(1.2, 1.8, 85) / sizing.trip_v(1.2, 1.8, 27) == pytest.approx(358.15 / 300.15, rel=1e-6)
+
+
+def test_offset_terms_by_hand():
+    # pair 11.6 / sqrt(50) = 1.6405 mV; load 1.8 / 2.0 * 11.6 / sqrt(80) = 1.1673 mV;
+    # sources (2.25^2 / 2.5) * 1.8 / 2.0 * 17 / sqrt(200) = 2.025 * 0.9 * 1.2021 = 2.1908 mV
+    terms = sizing.offset_terms_mv(11.6, 50, 80, 17.0, 200, 1.8, 2.0, 2.0, 1.25)
+    assert terms["pair"] == pytest.approx(1.6405, rel=1e-4)
+    assert terms["load"] == pytest.approx(1.1673, rel=1e-4)
+    assert terms["sources"] == pytest.approx(2.1908, rel=1e-4)
+    assert terms["total"] == pytest.approx(math.sqrt(1.6405 ** 2 + 1.1673 ** 2 + 2.1908 ** 2), rel=1e-4)
+
+
+def test_static_current_by_hand():
+    assert sizing.comp1_static_current_a(10e-9) == pytest.approx(50e-9)
+
+
+def test_headroom_is_the_least_margin_less_the_floor():
+    assert sizing.comp1_headroom_v({"a": 0.3, "b": 0.15}) == pytest.approx(0.05)
+    assert sizing.comp1_headroom_v({"b": 0.15, "a": 0.3}) == pytest.approx(0.05)
+    assert sizing.comp1_headroom_v({"a": 0.099}) < 0 < sizing.comp1_headroom_v({"a": 0.101})
+
+
+def test_least_input_peak():
+    # hand: -0.2 V at 0.4 V and +0.1 V at 0.7 V close at 0.4 + 0.3 * 0.2 / 0.3 = 0.6 V
+    assert sizing.least_input_peak_v({0.4: -0.2, 0.7: 0.1}) == pytest.approx(0.6)
+    assert sizing.least_input_peak_v({0.7: 0.1, 0.4: -0.2}) == pytest.approx(0.6)
+    assert sizing.least_input_peak_v({0.4: 0.001, 0.7: 0.2}) == 0.4
+    assert sizing.least_input_peak_v({0.4: -0.3, 0.7: -0.001}) == math.inf
 
 
 def test_area_for_sigma():
@@ -114,20 +98,42 @@ def test_crossing_slope_limits():
     assert sizing.crossing_slope_v_per_s(0.7, 0.7, 8) == 0.0
 
 
+def built_tables():
+    folder = ROOT / "build" / "sky130" / "tables"
+    if not (folder / "build.json").is_file():
+        pytest.fail(f"no tables under {folder}: run make tables first")
+    return folder
+
+
+def rails_table(scale=1.0):
+    sizes = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
+    rails = sizes["rails"]
+    for by_peak in rails.values():
+        for rail in by_peak.values():
+            rail["predicted"] = {key: value * scale if key.endswith("_v") and not isinstance(value, dict) else value
+                                 for key, value in rail["predicted"].items()}
+    return rails
+
+
+def sized(scale=1.0):
+    limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
+    devices = {corner: supply.Devices(built_tables(), corner) for corner in limits.corners}
+    return sizing.size(limits, devices, rails_table(scale))
+
+
 def test_sizes_of_the_locked_specification():
-    sizes = sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
+    sizes = sized()
     devices = sizes["comp1"]["devices"]
     for role, device in devices.items():
-        assert device["w"] / device["nf"] >= sizing.MIN_FINGER_UM or role == "input", role
+        assert device["w"] / device["nf"] >= sizing.MIN_FINGER_UM, role
         assert device["l"] <= sizing.MAX_LENGTH_UM, role
-    assert sizes["switch_p"]["predictions"]["on_resistance_ohm"] == pytest.approx(400, rel=0.05)
-    print("predictions:", sizes["comp1"]["predictions"])
+    predictions = sizes["comp1"]["predictions"]
+    assert set(predictions["early_turnoff_mv_by_corner"]) == {"tt", "ss_cold", "ff_hot"}
+    assert predictions["early_turnoff_mv"] == pytest.approx(sizing.TRIP_TARGET_V * 1000, rel=0.1)
+    assert all(margin >= sizing.MARGIN_V for margin in predictions["fold_margin_v"].values())
+    print("predictions:", predictions)
 
 
-def test_systematic_offset_printed_at_every_corner():
-    sizes = sizing.size(spec.load("signoff/rectifier_sky130.limits.toml"))
-    by_corner = sizes["comp1"]["predictions"]["early_turnoff_mv_by_corner"]
-    assert set(by_corner) == {"tt", "ss_cold", "ff_hot"}
-    # the trip scales with kT/q alone: 358.15 K over 300.15 K
-    assert by_corner["ff_hot"] / by_corner["tt"] == pytest.approx(358.15 / 300.15, rel=2e-3)
-    assert by_corner["ss_cold"] < by_corner["tt"] < by_corner["ff_hot"]
+def test_sizing_stops_when_the_rails_leave_no_headroom():
+    with pytest.raises(ToolError, match="comp1 has no headroom at 0.7 V peak"):
+        sized(scale=0.7)

@@ -47,7 +47,8 @@ def step_sizes(args):
     study = supply.study(kit_tag(args.kit), folder(args) / "tables", limits)
     sizes = {"kit": args.kit, "source": limits.path, **supply.quadrupler_sizes(study)}
     if kit.built:
-        sizes.update(sizing.size(limits))
+        devices = {corner: supply.Devices(folder(args) / "tables", corner) for corner in limits.corners}
+        sizes.update(sizing.size(limits, devices, sizes["rails"]))
     path = folder(args) / "sizes.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(sizes, indent=2) + "\n")

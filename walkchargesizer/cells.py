@@ -61,26 +61,28 @@ def _device(name, model, size, d, g, s, b):
 
 
 def comp1(sizes):
-    """Comp1: native common-gate input, PMOS fold, current-starved output stages."""
+    """Comp1: NMOS pair folded into PMOS common-gate devices, mirror load, current-starved output stages."""
     size = sizes["comp1"]["devices"]
     pair = Group("comp1_pair", (
-        _device("MN1", NVT, size["input"], "D1", "VB", "IN", "VSSQ"),
-        _device("MN2", NVT, size["input"], "VB", "VB", "VOUTP", "VSSQ"),
+        _device("MN1", NHV, size["input"], "F1", "IN", "TAIL", "VSSQ"),
+        _device("MN2", NHV, size["input"], "F2", "VOUTP", "TAIL", "VSSQ"),
     ), ring="VSSQ")
     items = (
         _device("MNB", NHV, size["bias_sink"], "IBIAS", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNT", NHV, size["bias_sink"], "TAIL", "IBIAS", "VSSC", "VSSQ"),
         _device("MNP", NHV, size["bias_sink"], "PB", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNC", NHV, size["bias_sink"], "VCG", "IBIAS", "VSSC", "VSSQ"),
         _device("MPB", PHV, size["source"], "PB", "PB", "VDDC", "VDDC"),
-        _device("MP1", PHV, size["source_in"], "D1", "PB", "VDDC", "VDDC"),
-        _device("MP2", PHV, size["source_ref"], "VB", "PB", "VDDC", "VDDC"),
+        _device("MP1", PHV, size["source"], "F1", "PB", "VDDC", "VDDC"),
+        _device("MP2", PHV, size["source"], "F2", "PB", "VDDC", "VDDC"),
         pair,
-        _device("MP4", PHV, size["fold_ref"], "VC", "VC", "VB", "VDDC"),
-        _device("MP3", PHV, size["fold"], "Z", "VC", "D1", "VDDC"),
-        _device("MNJC", NHV, size["fold_sink"], "VC", "IBIAS", "VSSC", "VSSQ"),
-        _device("MNJ", NHV, size["fold_sink"], "Z", "IBIAS", "VSSC", "VSSQ"),
-        _device("MNS", NHV, size["return_sink"], "VOUTP", "IBIAS", "VSSC", "VSSQ"),
+        _device("MCB", PHV, size["cg_bias"], "VCG", "VCG", "VDDC", "VDDC"),
+        _device("MC1", PHV, size["cascode"], "D1", "VCG", "F1", "VDDC"),
+        _device("MC2", PHV, size["cascode"], "D2", "VCG", "F2", "VDDC"),
+        _device("MNL1", NHV, size["load"], "D1", "D1", "VSSC", "VSSQ"),
+        _device("MNL2", NHV, size["load_out"], "D2", "D1", "VSSC", "VSSQ"),
         _device("MPO1", PHV, size["starve_source"], "W1", "PB", "VDDC", "VDDC"),
-        _device("MNO1", NHV, size["stage1"], "W1", "Z", "VSSC", "VSSQ"),
+        _device("MNO1", NHV, size["stage1"], "W1", "D2", "VSSC", "VSSQ"),
         _device("MPO2", PHV, size["stage2"], "W2", "W1", "VDDC", "VDDC"),
         _device("MNO2", NHV, size["starve_sink"], "W2", "IBIAS", "VSSC", "VSSQ"),
         _device("MPO3", PHV, size["driver_p"], "GP", "W2", "VDDC", "VDDC"),

@@ -1,4 +1,4 @@
-# Kits, their models and first-cut device data
+# Kits, their models and table grids
 import dataclasses
 import os
 from pathlib import Path
@@ -8,14 +8,9 @@ from .errors import ToolError
 
 @dataclasses.dataclass(frozen=True)
 class DeviceData:
-    vgs_10n_v: float
-    vgs_1u_v: float
-    avt_mv_um: float = 0.0
-    gamma_sqrt_v: float = 0.0
-    two_phi_v: float = 0.8
-    corner_shift_v: dict = dataclasses.field(default_factory=lambda: {"tt": 0.0, "ss_cold": 0.0, "ff_hot": 0.0})
-    kp_a_per_v2: float = 0.0
-    vt_strong_v: float = 0.0
+    """Strong-inversion constants of a pass switch, for its first-cut on-resistance."""
+    kp_a_per_v2: float
+    vt_strong_v: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -42,14 +37,6 @@ class Kit:
     opvar: str = ""
     current: str = "id"
     unit_bias_a: float = 10e-9
-    quadrupler_drop_v: float = 0.1
-    offset_sigma_target_mv: float = 1.2
-    input_fraction: float = 0.9
-    reference_fraction: float = 1.2
-    fold_fraction: float = 0.15
-    return_sink_ratio: float = 1.1
-    starve_fraction: float = 0.5
-    bias_sink_aspect: float = 0.4
     switch_ohm: float = 400.0
     loaded_output_v: float = 1.28
     first_cut_delay_s: float = 20e-6
@@ -132,13 +119,6 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-# The gate voltages at 10 nA and 1 uA are Table 1 of the Rectifier sizer architecture, section
-# Headroom (W/L = 10/1, |VDS| = 0.1 V,
-# 27 C, typical). The native's body effect and corner shifts were read off ngspice operating
-# points of a 20/2 diode at 10 nA and VSB = 1.9 V. AVT is the kit's mismatch parameter
-# (sky130 models_global: 8.2 mV um drawn twice for the nfet, 12 mV um for the pfet; the
-# native has none). The pfet's kp and threshold come from one operating point at VSG = 1.9 V.
-# The device tables of the next step replace all of these.
 # Bias grids of the tables, in magnitudes (VSG, VSD and VBS for a PMOS)
 VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
 VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
@@ -155,10 +135,11 @@ VSB_1V2_SUBSTRATE = (0.0, 0.3, 0.6, 1.0, 1.6, 2.5)
 # their tables hold 10 um fingers and little body bias. Negative VSB is the forward body bias
 # of a diode whose well sits on its gate. Every table width is a finger width, since the models
 # give a current per micron that changes by up to five times between 1 um and 10 um.
+#
+# The switch PMOS's kp and threshold come from one ngspice operating point at VSG = 1.9 V, until
+# the switches are sized from the tables.
 SKY130 = Kit("sky130", True, {
-    "nfet_05v0_nvt": DeviceData(-0.06, 0.11, 0.0, 0.47, 0.8, {"tt": 0.0, "ss_cold": 0.089, "ff_hot": -0.106}),
-    "nfet_g5v0d10v5": DeviceData(0.53, 0.78, 11.6),
-    "pfet_g5v0d10v5": DeviceData(0.81, 1.05, 12.0, kp_a_per_v2=38e-6, vt_strong_v=0.9),
+    "pfet_g5v0d10v5": DeviceData(38e-6, 0.9),
 }, sweeps=(
     Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
     Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
@@ -171,12 +152,7 @@ SKY130 = Kit("sky130", True, {
 # DRC documentation), and the least widths and longest lengths are the models' valid
 # ranges in cornerMOSlv.lib and cornerMOShv.lib. An sg13_lv_nmos on the substrate sees body
 # bias beyond its rating in the supply study, so its table reaches 2.5 V to show it.
-SG13G2 = Kit("ihp-sg13g2", False, {
-    "sg13_hv_nmos": DeviceData(0.44, 0.61),
-    "sg13_hv_pmos": DeviceData(0.47, 0.68),
-    "sg13_lv_nmos": DeviceData(0.03, 0.18),
-    "sg13_lv_pmos": DeviceData(0.20, 0.36),
-}, sweeps=(
+SG13G2 = Kit("ihp-sg13g2", False, {}, sweeps=(
     Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_5V),
     Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_WELL_SG13G2),
     Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2,

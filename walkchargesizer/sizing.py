@@ -1,7 +1,7 @@
-# First-cut sizing of comp1 and switch_p
+# Sizing of comp1 and switch_p
 import math
 
-from . import kits
+from . import kits, tables
 from .errors import ToolError
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
@@ -13,70 +13,89 @@ def thermal_voltage_v(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
-def slope_factor(vgs_low_v, vgs_high_v, current_ratio, temp_c):
-    """Subthreshold slope factor n from two gate voltages a current ratio apart."""
-    if vgs_high_v <= vgs_low_v or current_ratio <= 1:
-        raise ToolError("the slope factor needs a higher gate voltage at the higher current")
-    return (vgs_high_v - vgs_low_v) / (thermal_voltage_v(temp_c) * math.log(current_ratio))
+def slope_factor(gm_over_id, temp_c):
+    """Subthreshold slope factor n of a device from its gm/ID."""
+    if gm_over_id <= 0:
+        raise ToolError("the slope factor needs a positive gm/ID")
+    return 1 / (gm_over_id * thermal_voltage_v(temp_c))
 
 
-def weak_vgs_v(current_a, aspect, ref_vgs_v, ref_current_a, ref_aspect, n, temp_c):
-    """Gate voltage in weak inversion, scaled from a reference point by current density."""
-    density = (current_a / aspect) / (ref_current_a / ref_aspect)
-    return ref_vgs_v + n * thermal_voltage_v(temp_c) * math.log(density)
+def mirror_ratio_for_trip(trip_v, n, temp_c):
+    """Load mirror ratio k that puts comp1's trip at trip_v: the pair's currents then differ by k."""
+    return math.exp(trip_v / (n * thermal_voltage_v(temp_c)))
 
 
-def body_shift_v(vsb_v, gamma_sqrt_v, two_phi_v):
-    return gamma_sqrt_v * (math.sqrt(two_phi_v + vsb_v) - math.sqrt(two_phi_v))
-
-
-def native_slope(kit):
-    device = kit.devices["nfet_05v0_nvt"]
-    return slope_factor(device.vgs_10n_v, device.vgs_1u_v, 100, 27)
-
-
-def native_diode_vgs_v(current_a, aspect, vsb_v, corner, kit):
-    """VGS of a diode-connected native at its real body bias and at one corner."""
-    device = kit.devices["nfet_05v0_nvt"]
-    n = native_slope(kit)
-    vgs = weak_vgs_v(current_a, aspect, device.vgs_10n_v, 10e-9, 10.0, n, 27)
-    return vgs + body_shift_v(vsb_v, device.gamma_sqrt_v, device.two_phi_v) + device.corner_shift_v[corner]
-
-
-def native_aspect(current_a, vsb_v, kit, margin=1.5):
-    """Widest native diode whose VGS at ff_hot is still margin times 4 kT/q."""
-    n = native_slope(kit)
-    floor_v = margin * 4 * thermal_voltage_v(85)
-    at_unit = native_diode_vgs_v(current_a, 1.0, vsb_v, "ff_hot", kit)
-    return math.exp((at_unit - floor_v) / (n * thermal_voltage_v(27)))
-
-
-def headroom_check(vpk_v, vdiode_v, native_vgs_ss_v, source_margin_v=0.1):
-    """Margin left for the PMOS source above comp1's native stage at ss_cold; raises when none is left."""
-    vddc = 2 * (vpk_v - vdiode_v)
-    margin = vddc - (vpk_v + native_vgs_ss_v)
-    if margin < source_margin_v:
-        raise ToolError(f"comp1 has no headroom at {vpk_v:.3f} V peak: VDDC {vddc:.3f} V leaves "
-                        f"{margin * 1000:.0f} mV above its native stage, {source_margin_v * 1000:.0f} mV needed")
-    return margin
+def trip_v(mirror_ratio, n, temp_c):
+    """Trip point of the folded pair, IN above VOUTP, for a load mirror ratio."""
+    if mirror_ratio <= 0:
+        raise ToolError("the load mirror ratio must be positive")
+    return n * thermal_voltage_v(temp_c) * math.log(mirror_ratio)
 
 
 def area_for_sigma_um2(avt_mv_um, sigma_mv):
     return (avt_mv_um / sigma_mv) ** 2
 
 
-def offset_sigma_mv(avt_p_mv_um, source_area_um2, avt_n_mv_um, sink_area_um2, fold_gain):
-    """Input-referred sigma: the two matched PMOS sources, and the fold sink scaled by its share of the trip current."""
-    source = avt_p_mv_um / math.sqrt(source_area_um2)
-    sink = fold_gain * avt_n_mv_um / math.sqrt(sink_area_um2)
-    return math.sqrt(2 * source ** 2 + sink ** 2)
+def offset_terms_mv(avt_n_mv_um, pair_area_um2, load_area_um2, avt_p_mv_um, source_area_um2, n_pair, n_load,
+                    n_source, mirror_ratio):
+    """Input-referred sigma of each mismatched pair of comp1, and their root sum of squares.
+
+    The pair enters one to one and the load mirror through the ratio of slope factors. Each
+    PMOS source carries twice the fold current, so its mismatch enters (1 + k)^2 / 2k times.
+    """
+    pair = avt_n_mv_um / math.sqrt(pair_area_um2)
+    load = n_pair / n_load * avt_n_mv_um / math.sqrt(load_area_um2)
+    gain = (1 + mirror_ratio) ** 2 / (2 * mirror_ratio)
+    source = gain * n_pair / n_source * avt_p_mv_um / math.sqrt(source_area_um2)
+    terms = {"pair": pair, "load": load, "sources": source}
+    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
 
 
-def early_turnoff_mv(reference_a, input_a, fold_a, n, temp_c):
-    """Trip point of the common-gate stage: IN above VOUTP by this much turns the switch on."""
-    if input_a <= fold_a:
-        raise ToolError("the fold sink takes all of the input branch's current")
-    return 1000 * n * thermal_voltage_v(temp_c) * math.log(reference_a / (input_a - fold_a))
+def comp1_static_current_a(unit_a):
+    """Current from VDDC with the switch off: the bias input, the PMOS bias diode, the two
+    sources and the cascode bias, one unit each."""
+    return 5 * unit_a
+
+
+def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
+    """Drain-source margin of each device of comp1's input stage, at a common mode of the peak."""
+    pair = devices["nfet_g5v0d10v5"]
+    pmos = devices["pfet_g5v0d10v5"]
+    pair_w, pair_l = size["input"]["w"], size["input"]["l"]
+
+    # The pair's source follows its gates down by one VGS at half the tail current
+    vgs = 0.5
+    for _ in range(20):
+        vgs = pair.vgs_at(unit_a / 2, pair_w, pair_l, vds=0.4, vsb=max(0.0, peak_v - vgs - vssc))
+    tail = peak_v - vgs
+
+    # The cascode bias holds each fold node below VDDC by the difference of two VSGs
+    bias = size["cg_bias"]
+    cascode = size["cascode"]
+    vsg_bias = pmos.vgs_at(unit_a, bias["w"], bias["l"], vds=None, fingers=bias.get("nf", 1))
+    vsg_cascode = pmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=0.1, fingers=cascode["nf"])
+    fold = vddc - (vsg_bias - vsg_cascode)
+    return {
+        "tail_sink": tail - vssc,
+        "pair": fold - tail,
+        "sources": vddc - fold,
+        "cascode_bias": (vddc - vsg_bias) - vssc,
+    }
+
+
+def comp1_headroom_v(margins, floor_v=0.1):
+    return min(margins.values()) - floor_v
+
+
+def least_input_peak_v(headroom_by_peak):
+    """Least input peak at which the headroom closes, with the rails taken linearly between two peaks."""
+    (low_peak, low), (high_peak, high) = sorted(headroom_by_peak.items())
+    if low >= 0:
+        return low_peak
+    if high < 0:
+        return math.inf
+    return low_peak + (high_peak - low_peak) * (-low) / (high - low)
 
 
 def switch_aspect(r_ohm, kp_a_per_v2, vsg_v, vt_v):
@@ -100,92 +119,110 @@ def crossing_slope_v_per_s(vpk_v, vout_v, frequency_hz):
     return 2 * math.pi * frequency_hz * vpk_v * math.sqrt(max(0.0, 1 - (vout_v / vpk_v) ** 2))
 
 
-def _device(aspect, length_um, nf=1):
-    width = max(MIN_FINGER_UM * nf, round(aspect * length_um, 2))
-    return {"w": width, "l": length_um, "nf": nf}
+# Trip target of comp1 and the least drain-source margin of its input stage
+TRIP_TARGET_V = 8e-3
+PAIR_SIGMA_MV = 1.7
+MARGIN_V = 0.1
+CG_BIAS_LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
 
 
-def size_comp1(limits, kit):
-    vpk = limits.vdd("tt")
+def size_comp1(limits, kit, devices, rails):
+    """comp1: an NMOS pair folded into PMOS common-gate devices, sized from the tables and the rails."""
     unit_a = kit.unit_bias_a
-    vsb = vpk + 2 * (vpk - kit.quadrupler_drop_v)
+    peak = limits.vdd("tt")
+    key = f"{peak:g}"
+    tt = devices["tt"]
+    nmos, pmos = tt["nfet_g5v0d10v5"], tt["pfet_g5v0d10v5"]
+    avt_n, avt_p = tables.avt(tt.folder, "nfet_g5v0d10v5"), tables.avt(tt.folder, "pfet_g5v0d10v5")
 
-    # input stage: natives with their diode held above 4 kT/q at ff_hot
-    aspect = native_aspect(unit_a, vsb, kit)
-    length = 2.0
-    native = {"w": round(aspect * length / 2, 0) * 2, "l": length, "nf": 2}
-    vgs_ss = native_diode_vgs_v(unit_a, native["w"] / length, vsb, "ss_cold", kit)
-    margin = headroom_check(vpk, kit.quadrupler_drop_v, vgs_ss)
-
-    # matched PMOS sources sized for the offset sigma
-    p, nmos = kit.devices["pfet_g5v0d10v5"], kit.devices["nfet_g5v0d10v5"]
-    sigma_target = kit.offset_sigma_target_mv
-    source_area = area_for_sigma_um2(p.avt_mv_um, sigma_target / math.sqrt(2))
-    source_w = round(source_area / MAX_LENGTH_UM, 1)
-    fold_a = kit.fold_fraction * unit_a
-    input_a = kit.input_fraction * unit_a
-    reference_a = kit.reference_fraction * unit_a - fold_a
-    n = native_slope(kit)
-    trip = early_turnoff_mv(reference_a, input_a, fold_a, n, 27)
-    bias_aspect = kit.bias_sink_aspect
-
-    def mirror_p(fraction):
-        return {"w": round(source_w * fraction, 2), "l": MAX_LENGTH_UM, "nf": 1}
-
-    def mirror_n(fraction):
-        return _device(bias_aspect * fraction, MAX_LENGTH_UM)
-
-    return_a = kit.return_sink_ratio * reference_a
-    devices = {
-        "input": native,
-        "bias_sink": mirror_n(1.0),
-        "source": mirror_p(1.0),
-        "source_in": mirror_p(kit.input_fraction),
-        "source_ref": mirror_p(kit.reference_fraction),
-        "fold_ref": {"w": 1.2, "l": 4.0, "nf": 1},
-        "fold": {"w": 4.8, "l": 4.0, "nf": 1},
-        "fold_sink": mirror_n(kit.fold_fraction),
-        "return_sink": mirror_n(return_a / unit_a),
-        "starve_source": mirror_p(kit.starve_fraction),
+    # Input pair for its share of the offset, in one 10 um finger
+    pair_l = math.ceil(area_for_sigma_um2(avt_n, PAIR_SIGMA_MV) / 10.0 * 2) / 2
+    sizes = {
+        "input": {"w": 10.0, "l": pair_l, "nf": 1},
+        "bias_sink": {"w": 2.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "source": {"w": 10.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "cascode": {"w": 20.0, "l": 1.0, "nf": 2},
+        "load": {"w": 8.0, "l": 10.0, "nf": 1},
+        "starve_source": {"w": 5.0, "l": MAX_LENGTH_UM, "nf": 1},
         "stage1": {"w": 1.2, "l": 1.0, "nf": 1},
         "stage2": {"w": 1.2, "l": 1.0, "nf": 1},
-        "starve_sink": mirror_n(kit.starve_fraction),
+        "starve_sink": {"w": 1.2, "l": MAX_LENGTH_UM, "nf": 1},
         "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
-    sink = devices["fold_sink"]
-    sigma = offset_sigma_mv(p.avt_mv_um, source_w * MAX_LENGTH_UM, nmos.avt_mv_um, sink["w"] * sink["l"],
-                            fold_a / (input_a - fold_a))
-    static_a = unit_a * (2 + kit.input_fraction + kit.reference_fraction)
+
+    # Slope factors at the bias points, from gm/ID in the tables, at the rails the pumps give
+    rail = rails["tt"][key]["predicted"]
+    n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4,
+                                                              vsb=max(0.0, peak - 0.55 - rail["vssq_v"])),
+                                     0.4, vsb=max(0.0, peak - 0.55 - rail["vssq_v"]))["gm_id"], 27)
+    load = sizes["load"]
+    n_load = slope_factor(nmos.diode(load["w"], load["l"], nmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
+    source = sizes["source"]
+    n_source = slope_factor(pmos.point(source["w"], source["l"],
+                                       pmos.vgs_at(unit_a, source["w"], source["l"], vds=0.2), 0.2)["gm_id"], 27)
+
+    # Load mirror ratio for the designed early turn-off
+    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
+    ratio = sizes["load_out"]["w"] / load["w"]
+
+    # Cascode bias: the shortest diode that keeps every fold node 100 mV below VDDC
+    margins = {}
+    for length in CG_BIAS_LENGTHS_UM:
+        sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
+        margins = {corner: comp1_margins_v(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
+                                           rails[corner][key]["predicted"]["vssq_v"], unit_a) for corner in rails}
+        if all(margin["sources"] >= MARGIN_V for margin in margins.values()):
+            break
+
+    # Headroom at both peaks, and the least input peak, at every corner
+    headroom, least_peak = {}, {}
+    for corner, by_peak in rails.items():
+        by = {}
+        for peak_key, rail in by_peak.items():
+            found = comp1_margins_v(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
+                                    rail["predicted"]["vssq_v"], unit_a)
+            by[float(peak_key)] = comp1_headroom_v(found)
+        headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
+        least_peak[corner] = least_input_peak_v(by)
+    short = [corner for corner, by in headroom.items() if by[key] < 0]
+    if short:
+        raise ToolError(f"comp1 has no headroom at {peak:g} V peak at {', '.join(short)}: "
+                        + ", ".join(f"{corner} {headroom[corner][key] * 1000:.0f} mV" for corner in short))
+
+    terms = offset_terms_mv(avt_n, 10.0 * pair_l, load["w"] * load["l"], avt_p, source["w"] * source["l"],
+                            n_pair, n_load, n_source, ratio)
     return {
-        "devices": devices,
-        "bias": {"ibias_na": unit_a * 1e9, "fold_na": fold_a * 1e9, "return_sink_na": return_a * 1e9,
-                 "input_branch_na": input_a * 1e9, "reference_branch_na": reference_a * 1e9},
+        "devices": sizes,
+        "bias": {"ibias_na": unit_a * 1e9, "tail_na": unit_a * 1e9, "source_na": unit_a * 1e9},
         "predictions": {
-            "early_turnoff_mv": round(trip, 2),
-            "early_turnoff_mv_by_corner": {name: round(early_turnoff_mv(reference_a, input_a, fold_a, n, corner["temp"]), 2)
+            "early_turnoff_mv": round(trip_v(ratio, n_pair, 27) * 1000, 2),
+            "early_turnoff_mv_by_corner": {name: round(trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
                                            for name, corner in limits.corners.items()},
-            "offset_sigma_mv": round(sigma, 2),
-            "native_vgs_ff_hot_v": round(native_diode_vgs_v(unit_a, native["w"] / length, vsb, "ff_hot", kit), 3),
-            "native_vgs_ss_cold_v": round(vgs_ss, 3),
-            "source_headroom_ss_cold_v": round(margin, 3),
-            "static_current_na": round(static_a * 1e9, 1),
+            "offset_sigma_mv": round(terms["total"], 3),
+            "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
+            "static_current_na": round(comp1_static_current_a(unit_a) * 1e9, 1),
+            "headroom_v": headroom,
+            "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
+                                   for corner, value in least_peak.items()},
+            "fold_margin_v": {corner: round(margin["sources"], 4) for corner, margin in margins.items()},
+            "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "source": round(n_source, 3)},
         },
         "equations": {
-            "input": "native_aspect: widest native diode with VGS at ff_hot of 1.5 times 4 kT/q",
-            "source": "area_for_sigma_um2: matched PMOS sources for the offset sigma target",
-            "source_in": "early_turnoff_mv: input branch below the reference branch",
-            "fold_sink": "early_turnoff_mv: fold current",
-            "return_sink": "matched sink on VOUTP, return_sink_ratio times the current that the stage puts in",
-            "others": "fixed first-cut choices of the kit table",
+            "input": "area_for_sigma_um2: pair area for its share of the offset sigma, one 10 um finger",
+            "load_out": "mirror_ratio_for_trip: load mirror ratio for the designed early turn-off",
+            "cg_bias": "comp1_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV below VDDC",
+            "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
         },
     }
 
 
-def size_switch_p(limits, kit):
+def size_switch_p(limits, kit, rails):
     vpk = limits.vdd("tt")
     p = kit.devices["pfet_g5v0d10v5"]
-    vsg = vpk + 2 * (vpk - kit.quadrupler_drop_v)
+    # Full gate drive: GP at VSSC, the source at the peak
+    vsg = vpk - rails["tt"][f"{vpk:g}"]["predicted"]["vssq_v"]
     aspect = switch_aspect(kit.switch_ohm, p.kp_a_per_v2, vsg, p.vt_strong_v)
     nf = 8
     length = 0.5
@@ -199,14 +236,14 @@ def size_switch_p(limits, kit):
     }
 
 
-def size(limits):
+def size(limits, devices, rails):
     kit = kits.kit(limits.kit)
     if not kit.built:
         raise ToolError(f"sizing on {limits.kit} is not built yet")
-    comp1 = size_comp1(limits, kit)
-    switch = size_switch_p(limits, kit)
+    comp1 = size_comp1(limits, kit, devices, rails)
+    switch = size_switch_p(limits, kit, rails)
     slope = switch["predictions"]["crossing_slope_v_per_s"]
     charge = reverse_charge_c(comp1["predictions"]["early_turnoff_mv"] / 1000, switch["predictions"]["on_resistance_ohm"],
                               98.0, slope, kit.first_cut_delay_s)
     switch["predictions"]["reverse_charge_nc"] = round(charge * 1e9, 3)
-    return {"kit": limits.kit, "source": limits.path, "comp1": comp1, "switch_p": switch}
+    return {"comp1": comp1, "switch_p": switch}

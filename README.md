@@ -81,7 +81,7 @@ The tables reproduce Table 1 of the Rectifier sizer architecture (section Headro
 | SG13G2 sg13_lv_nmos | 0.035 / 0.142 / -0.089 | 0.185 / 0.268 / 0.091 | 5.1 |
 | SG13G2 sg13_lv_pmos | 0.202 / 0.301 / 0.080 | 0.362 / 0.436 / 0.271 | 2.5 |
 
-The supply study reads the tables. The first-cut sizing of comp1 and switch_p still uses the constants of `walkchargesizer/kits.py` (Table 1 and a few operating points) and moves onto the tables when the comparators are sized.
+The supply study and the sizing of comp1 read the tables. switch_p is still sized by a first-cut on-resistance equation from constants in `walkchargesizer/kits.py`.
 
 ## Supply study and rails
 
@@ -92,34 +92,35 @@ The supply study reads the tables. The first-cut sizing of comp1 and switch_p st
 | SKY130 | substrate natives, comp1 with an NMOS pair folded into PMOS common-gate devices | nfet_05v0_nvt, 100/20 um in 10 fingers, body on VSSQ | 0.653 V and -0.904 V (0.578 V and -0.816 V, 0.756 V and -0.965 V) |
 | SG13G2 | sg13_lv_pmos in their own n-wells, the same folded input stage | sg13_lv_pmos, 400/0.3 um in 40 fingers, each n-well on its cathode | 1.000 V and -1.000 V (0.827 V and -0.827 V, 1.172 V and -1.172 V) |
 
-Every way the study rejects, and why, is in the document. The pumps bench agrees with the study's diode drops within a ratio of 1.27 at every corner on both kits, so no `predict:` row is open for the pumps. On SKY130 VDDQ sits about at the input peak, so the native common-gate stage of the first comp1 does not work there: on these rails its output stays at VSSC and holds switch_p on. The offset row is open again with that figure, and comp1's input stage is redesigned when the comparators are sized.
+Every way the study rejects, and why, is in the document. The pumps bench agrees with the study's diode drops within a ratio of 1.27 at every corner on both kits, so no `predict:` row is open for the pumps. On SKY130 VDDQ sits about at the input peak, so the native common-gate stage of the first comp1 did not work there: on these rails its output stayed at VSSC and held switch_p on. comp1 now has an NMOS pair whose gates take IN and VOUTP, folded into PMOS common-gate devices (design review entry 24).
 
 ## Cells
 
 | Cell | Ports | Contents |
 |---|---|---|
 | quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
-| comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | native common-gate input pair (subcell `comp1_pair` in a closed substrate-tap ring), matched sink on VOUTP, PMOS fold into a sink on VSSC, two current-starved stages and a driver for the switch gate GP |
+| comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | thick-oxide NMOS pair on a tail sink, gates on IN and VOUTP (subcell `comp1_pair` in a closed substrate-tap ring), folded into PMOS common-gate devices whose bias diode holds the fold nodes below VDDC, an NMOS mirror load whose ratio sets the early turn-off, two current-starved stages and a driver for the switch gate GP |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
 
 Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
-Sizes come from first-cut equations in `walkchargesizer/sizing.py`, fed by Table 1 of the Rectifier sizer architecture (section Headroom) and a few constants read off single ngspice operating points (see `walkchargesizer/kits.py`). The sizing step moves onto the device tables in a later release.
+comp1's sizes come from equations in `walkchargesizer/sizing.py` that read the device tables and the study's rails: the pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, and the shortest cascode-bias diode that keeps every fold node 100 mV below VDDC at every corner. The sizing step stops with exit 2 when comp1 has no headroom at 0.7 V peak at any corner, and prints its headroom at both peaks and its least input peak at each corner. comp1 has the headroom at 0.7 V peak (60 mV at tt, 7 mV at ss_cold, 125 mV at ff_hot beyond the 100 mV margin of every device), and its least input peak is 0.66 V at tt, 0.70 V at ss_cold and 0.58 V at ff_hot, so it does not work at 0.4 V peak at tt and ss_cold. There it holds switch_p off, as the fail-safe test shows.
 
 ## Results
 
-The figures below come from `make test`, `make tables`, `make pumps` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked limits. The comp1 operating-point figures come from `tests/cases/comp1_op.sp`, which still drives comp1 from the ideal rails of plus and minus 1.2 V that its first-cut sizing assumes, to check those predictions.
+The figures below come from `make test`, `make tables`, `make pumps` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked limits. Every comp1 bench drives comp1 from the pumps bench's mean rails at its corner.
 
 | Figure | Value | Run |
 |---|---|---|
-| offset_comp1, after extraction, on the pumps bench's rails | no trip point: at tt (VDDC 0.653 V) GP stays at VSSC over the whole sweep of plus and minus 40 mV, in every one of 30 samples (on the first build's ideal 1.2 V rails the same comp1 gave a mean of 8.6 mV) | `signoff run`, bench offset |
-| comp1 supply current, switch off | 40.1 nA at tt, 39.4 nA at ss_cold, 40.8 nA at ff_hot (predicted 41 nA) | `tests/test_comp1_sim.py` |
-| VGS of the diode-connected native at ff_hot | 0.195 V (predicted 0.186 V, 4 kT/q is 0.123 V) | `tests/test_comp1_sim.py` |
-| Net current that comp1 draws from VOUTP | 1.7 nA at tt, 2.1 nA at ss_cold, 1.5 nA at ff_hot | `tests/test_comp1_sim.py` |
-| switch_p on-resistance | 401 ohm predicted at VSG = 1.9 V (not simulated) | `make sizes` |
-| VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | tt: mean 0.6242 V, falling 1.95 mV a cycle; ff_hot: mean 0.6777 V; ss_cold: switch_p never turned on in the last cycle | `make transient` (`--corner`) |
-| Reverse charge, last cycle, on the pumps bench's rails | tt: 1372.8 nC against 1282.1 nC forward (107%); ff_hot: 117% | `make transient` |
-| CPU time of one 8 Hz cycle of comp1 with switch_p | 0.45 s at tt on the pumps bench's rails, where comp1 never switches; 2.2 s on the first build's ideal rails, which stays the figure for the budget | `make transient` |
+| offset_comp1, after extraction, on the pumps bench's rails | mean 7.1 mV, 3-sigma from -1.4 to 15.6 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 8.3 mV and sigma 3.2 mV) | `signoff run`, bench offset |
+| comp1 trip point on the schematic | 7.28 mV at tt, 5.88 mV at ss_cold, 8.69 mV at ff_hot (predicted 8.26, 6.96 and 9.85 mV) | `tests/test_comp1_sim.py` |
+| comp1 supply current, switch off | 48.5 nA at tt, 47.5 nA at ss_cold, 49.4 nA at ff_hot (predicted 50 nA) | `tests/test_comp1_sim.py` |
+| Fold nodes below VDDC | 148 mV at tt, 110 mV at ss_cold, 195 mV at ff_hot (predicted 160, 108 and 225 mV) | `tests/test_comp1_sim.py` |
+| Switch held off as VDDC falls to 0 V with IN 40 mV below VOUTP | never driven on at 0.7 V and 0.4 V common mode at any corner | `tests/test_comp1_sim.py` |
+| switch_p on-resistance | 403 ohm predicted at full gate drive on the study's rails, VSG = 1.57 V at tt (first-cut equation, not simulated) | `make sizes` |
+| VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | mean 0.6917 V at tt, 0.6924 V at ss_cold, 0.6907 V at ff_hot, still rising 0.3 mV to 0.7 mV a cycle | `make transient` (`--corner`) |
+| Reverse charge, last cycle | 0.19 pC against 17.6 nC forward at tt (0.0011%), 0.0005% at ss_cold, 0.0046% at ff_hot | `make transient` |
+| CPU time of one 8 Hz cycle of comp1 with switch_p | 1.41 s at tt, 0.94 s at ss_cold, 1.64 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient` |
 | CPU time of the device tables | SKY130 38.8 s to 45.2 s, SG13G2 43.8 s to 47.2 s over two runs (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench 18.3 s and 10.1 s, held to 2 cores | `make sizes`, `make pumps` |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios 1.00 to 1.27 on SKY130 and 1.02 to 1.09 on SG13G2 | `make predict` |
@@ -129,13 +130,11 @@ The figures below come from `make test`, `make tables`, `make pumps` and `make t
 | Whole CI run | 232 s wall time held to 2 cores with taskset, with the tables, supply study, pumps bench and predictions of both kits | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` |
 
-The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). At about 2.2 s a cycle for one active diode that switches, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 15 cycles each. The open-load output closes on its final value by a factor of about 0.65 a cycle in the transient above, so those benches must start close to their final values.
-
-The first-cut trip point of comp1 (12.4 mV) was 1.44 times the mean after extraction on the ideal rails, and comp1 has no trip point on the real ones, so it stands as a `predict:` row until the comparators are sized from the tables.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.6 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rises 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values.
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler's layout, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, sizing from the device tables, the SG13G2 block, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
+The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler's layout, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, the sizing of the switches from the device tables, the SG13G2 comparators and switches, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
 
 A probe of paused motion fails and is kept as a listed miss (`miss:sky130:pause_drain`): with the comparator rails collapsed to 0 V and the coil at rest, switch_p drains 79.5 nA from VOUTP at 0.7 V and 650 uA at 1.58 V, because nothing holds its gate at VOUTP. The fix belongs to the whole block, a turn-off path powered by the outputs, with a bench that stops and restarts the EMF.
 
