@@ -7,9 +7,13 @@ import sys
 from pathlib import Path
 
 SIZES = Path("build/sky130/sizes.json")
-DECK = """* offset: trip point of comp1 at its working common mode, on the rails of the pumps bench
+# signoff hands the bench the netlist of its cell, comp1. comp2 has no layout yet, so its
+# schematic netlist, the one that signoff holds it to, comes straight from the build.
+COMP2 = Path("build/sky130/netlists/comp2.spice")
+DECK = """* offset: trip points of comp1 and comp2 at their working common modes, on the rails of the pumps bench
 .include {header}
 .include {netlist}
+.include {comp2}
 VDD VDDC 0 {vddq}
 VSS VSSC 0 {vssq}
 VSQ VSSQ VSSC 0
@@ -17,12 +21,20 @@ VOUT VOUTP 0 {vdd}
 VDIFF IN VOUTP 0
 IBIAS VDDC IBIAS 10n
 X1 IN VOUTP GP VDDC VSSC VSSQ IBIAS comp1
+VOUTN VOUTN 0 {vneg}
+VDIFF2 IN2 VOUTN 0
+IBIAS2 VDDC IBIAS2 10n
+X2 IN2 VOUTN GN VDDC VSSC VSSQ IBIAS2 comp2
 
 .control
 dc VDIFF -0.04 0.04 0.0001
 meas dc trip when v(gp)=0 fall=1
 let comp1_mv = trip * 1000
 print comp1_mv
+dc VDIFF2 -0.04 0.04 0.0001
+meas dc trip2 when v(gn)=0 fall=1
+let comp2_mv = trip2 * 1000
+print comp2_mv
 .endc
 .end
 """
@@ -38,8 +50,10 @@ def main():
     print(f"offset: {corner}, VDDC {rail['vddq_v']:.4f} V and VSSC {rail['vssq_v']:.4f} V from the pumps bench", flush=True)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       vddq=rail["vddq_v"], vssq=rail["vssq_v"], vdd=vdd)
+    if not COMP2.is_file():
+        sys.exit(f"offset: no comp2 netlist at {COMP2}; run make netlists")
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], comp2=COMP2.resolve(),
+                       vddq=rail["vddq_v"], vssq=rail["vssq_v"], vdd=vdd, vneg=-vdd)
     (folder / "offset.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True)
     print(done.stdout)

@@ -68,7 +68,7 @@ def step_sizes(args):
             predicted = rail["predicted"]
             print(f"sizes: rails {corner} at {peak} V peak: VDDQ {predicted['vddq_v']:.3f} V, "
                   f"VSSQ {predicted['vssq_v']:.3f} V predicted")
-    for cell in ("comp1", "switch_p"):
+    for cell in ("comp1", "comp2", "switch_p", "switch_n"):
         for name, value in sizes.get(cell, {}).get("predictions", {}).items():
             for corner, figure in (value.items() if isinstance(value, dict) else [("", value)]):
                 print(f"sizes: {cell}.{name}{'.' + corner if corner else ''} = {figure}")

@@ -91,6 +91,44 @@ def comp1(sizes):
     return Cell("comp1", ("IN", "VOUTP", "GP", "VDDC", "VSSC", "VSSQ", "IBIAS"), items)
 
 
+def comp2(sizes):
+    """Comp2: PMOS pair folded into NMOS common-gate devices, PMOS mirror load, current-starved output stages."""
+    size = sizes["comp2"]["devices"]
+    pair = Group("comp2_pair", (
+        _device("MP1", PHV, size["input"], "F1", "IN", "TAIL", "VDDC"),
+        _device("MP2", PHV, size["input"], "F2", "VOUTN", "TAIL", "VDDC"),
+    ), ring="VSSQ")
+    items = (
+        _device("MNB", NHV, size["bias_sink"], "IBIAS", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNP", NHV, size["bias_sink"], "PB", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNS1", NHV, size["bias_sink"], "F1", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNS2", NHV, size["bias_sink"], "F2", "IBIAS", "VSSC", "VSSQ"),
+        _device("MPB", PHV, size["source"], "PB", "PB", "VDDC", "VDDC"),
+        _device("MPT", PHV, size["source"], "TAIL", "PB", "VDDC", "VDDC"),
+        _device("MPC", PHV, size["source"], "VCG", "PB", "VDDC", "VDDC"),
+        pair,
+        _device("MNCB", NHV, size["cg_bias"], "VCG", "VCG", "VSSC", "VSSQ"),
+        _device("MNC1", NHV, size["cascode"], "D1", "VCG", "F1", "VSSQ"),
+        _device("MNC2", NHV, size["cascode"], "D2", "VCG", "F2", "VSSQ"),
+        _device("MPL1", PHV, size["load"], "D1", "D1", "VDDC", "VDDC"),
+        _device("MPL2", PHV, size["load_out"], "D2", "D1", "VDDC", "VDDC"),
+        _device("MPO1", PHV, size["stage1"], "W1", "D2", "VDDC", "VDDC"),
+        _device("MNO1", NHV, size["starve_sink"], "W1", "IBIAS", "VSSC", "VSSQ"),
+        _device("MNO2", NHV, size["stage2"], "W2", "W1", "VSSC", "VSSQ"),
+        _device("MPO2", PHV, size["starve_source"], "W2", "PB", "VDDC", "VDDC"),
+        _device("MPO3", PHV, size["driver_p"], "GN", "W2", "VDDC", "VDDC"),
+        _device("MNO3", NHV, size["driver_n"], "GN", "W2", "VSSC", "VSSQ"),
+    )
+    return Cell("comp2", ("IN", "VOUTN", "GN", "VDDC", "VSSC", "VSSQ", "IBIAS"), items)
+
+
+def switch_n(sizes):
+    """NMOS pass switch from VOUTN to IN, its body on VSSQ, inside a substrate-tap guard ring."""
+    size = sizes["switch_n"]["devices"]["switch"]
+    device = _device("MSW", NHV, size, "VOUTN", "GN", "IN", "VSSQ")
+    return Cell("switch_n", ("IN", "VOUTN", "GN", "VSSQ"), (device,), ring="VSSQ")
+
+
 def switch_p(sizes):
     """PMOS pass switch in its own n-well on VOUTP, inside a substrate ring on VSSQ."""
     size = sizes["switch_p"]["devices"]["switch"]
@@ -114,5 +152,5 @@ def quadrupler(sizes):
     return Cell("quadrupler", ("GND", "FLYP", "FLYN", "VDDQ", "VSSQ"), tuple(devices))
 
 
-CELLS = {"comp1": comp1, "switch_p": switch_p, "quadrupler": quadrupler}
+CELLS = {"comp1": comp1, "comp2": comp2, "switch_p": switch_p, "switch_n": switch_n, "quadrupler": quadrupler}
 LAID_OUT = ("comp1", "switch_p")

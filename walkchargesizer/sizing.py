@@ -2,6 +2,7 @@
 import math
 
 from . import kits, tables
+from .supply import START_PEAK_V
 from .errors import ToolError
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
@@ -84,6 +85,31 @@ def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     }
 
 
+def comp2_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
+    """Drain-source margin of each device of comp2's input stage, at a common mode of minus the peak."""
+    pair = devices["pfet_g5v0d10v5"]
+    nmos = devices["nfet_g5v0d10v5"]
+    pair_w, pair_l = size["input"]["w"], size["input"]["l"]
+
+    # The pair's source rides one VSG above its gates, its n-well on VDDC
+    vsg = 0.5
+    for _ in range(20):
+        vsg = pair.vgs_at(unit_a / 2, pair_w, pair_l, vds=0.4, vsb=max(0.0, vddc - (-peak_v + vsg)))
+    tail = -peak_v + vsg
+
+    # The cascode bias holds each fold node above VSSC by the difference of two VGSs
+    bias, cascode = size["cg_bias"], size["cascode"]
+    vgs_bias = nmos.vgs_at(unit_a, bias["w"], bias["l"], vds=None, fingers=bias.get("nf", 1))
+    vgs_cascode = nmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=0.1, fingers=cascode["nf"])
+    fold = vssc + (vgs_bias - vgs_cascode)
+    return {
+        "tail_source": vddc - tail,
+        "pair": tail - fold,
+        "sinks": fold - vssc,
+        "cascode_bias": vddc - (vssc + vgs_bias),
+    }
+
+
 def comp1_headroom_v(margins, floor_v=0.1):
     return min(margins.values()) - floor_v
 
@@ -98,11 +124,40 @@ def least_input_peak_v(headroom_by_peak):
     return low_peak + (high_peak - low_peak) * (-low) / (high - low)
 
 
-def switch_aspect(r_ohm, kp_a_per_v2, vsg_v, vt_v):
-    """W/L of a pass switch in triode for an on-resistance."""
-    if vsg_v <= vt_v:
-        raise ToolError("the switch gate drive is below its threshold")
-    return 1 / (kp_a_per_v2 * (vsg_v - vt_v) * r_ohm)
+def switch_fingers(finger_ohm, target_ohm):
+    """Fingers in parallel for an on-resistance, each finger of finger_ohm."""
+    if finger_ohm <= 0 or target_ohm <= 0:
+        raise ToolError("switch resistances must be positive")
+    return max(1, math.ceil(finger_ohm / target_ohm))
+
+
+def finger_ohm(table, gate_drive_v, vsb_v, length_um, vds_v=0.025):
+    """Triode resistance of one 10 um finger at a gate drive, read from the tables."""
+    return vds_v / table.point(10.0, length_um, gate_drive_v, vds_v, vsb=vsb_v)["id"]
+
+
+def pump_charge_c(peak_v, output_v, resistance_ohm, frequency_hz=8.0, steps=2000):
+    """Charge that one cycle of the sine EMF pushes through a resistance into an output held at output_v."""
+    if output_v >= peak_v:
+        return 0.0
+    start = math.asin(output_v / peak_v)
+    span = math.pi - 2 * start
+    step = span / steps
+    total = sum((peak_v * math.sin(start + (i + 0.5) * step) - output_v) for i in range(steps)) * step
+    return total / (2 * math.pi * frequency_hz) / resistance_ohm
+
+
+def startup_cycles(peak_v, short_v, settled_v, capacitance_f, resistance_ohm, steps=50):
+    """8 Hz cycles in which a switch of a given resistance closes an output from short_v below the
+    peak to settled_v below it, against the 98 ohm coil."""
+    if resistance_ohm == math.inf:
+        return math.inf
+    cycles = 0.0
+    width = (short_v - settled_v) / steps
+    for i in range(steps):
+        output = peak_v - short_v + (i + 0.5) * width
+        cycles += capacitance_f * width / pump_charge_c(peak_v, output, resistance_ohm + 98.0)
+    return cycles
 
 
 def reverse_charge_c(trip_v, r_switch_ohm, r_source_ohm, slope_v_per_s, delay_s):
@@ -218,21 +273,139 @@ def size_comp1(limits, kit, devices, rails):
     }
 
 
-def size_switch_p(limits, kit, rails):
-    vpk = limits.vdd("tt")
-    p = kit.devices["pfet_g5v0d10v5"]
-    # Full gate drive: GP at VSSC, the source at the peak
-    vsg = vpk - rails["tt"][f"{vpk:g}"]["predicted"]["vssq_v"]
-    aspect = switch_aspect(kit.switch_ohm, p.kp_a_per_v2, vsg, p.vt_strong_v)
-    nf = 8
-    length = 0.5
-    width = round(aspect * length / nf, 1) * nf
-    slope = crossing_slope_v_per_s(vpk, kit.loaded_output_v / 2, 8.0)
+def size_comp2(limits, kit, devices, rails):
+    """comp2: a PMOS pair folded into NMOS common-gate devices, the mirror image of comp1."""
+    unit_a = kit.unit_bias_a
+    peak = limits.vdd("tt")
+    key = f"{peak:g}"
+    tt = devices["tt"]
+    nmos, pmos = tt["nfet_g5v0d10v5"], tt["pfet_g5v0d10v5"]
+    avt_n, avt_p = tables.avt(tt.folder, "nfet_g5v0d10v5"), tables.avt(tt.folder, "pfet_g5v0d10v5")
+
+    # PMOS pair for its share of the offset, in one 10 um finger
+    pair_l = min(MAX_LENGTH_UM, math.ceil(area_for_sigma_um2(avt_p, PAIR_SIGMA_MV) / 10.0 * 2) / 2)
+    sizes = {
+        "input": {"w": 10.0, "l": pair_l, "nf": 1},
+        "bias_sink": {"w": 10.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "source": {"w": 10.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "cascode": {"w": 20.0, "l": 1.0, "nf": 2},
+        "load": {"w": 8.0, "l": 10.0, "nf": 1},
+        "stage1": {"w": 1.2, "l": 1.0, "nf": 1},
+        "starve_sink": {"w": 5.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "stage2": {"w": 1.2, "l": 1.0, "nf": 1},
+        "starve_source": {"w": 5.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
+        "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
+    }
+
+    # Slope factors at the bias points, from gm/ID in the tables
+    rail = rails["tt"][key]["predicted"]
+    vsb = max(0.0, rail["vddq_v"] - (-peak + 0.8))
+    n_pair = slope_factor(pmos.point(10.0, pair_l, pmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
+                                     vsb=vsb)["gm_id"], 27)
+    load = sizes["load"]
+    n_load = slope_factor(pmos.diode(load["w"], load["l"], pmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
+    sink = sizes["bias_sink"]
+    n_sink = slope_factor(nmos.point(sink["w"], sink["l"], nmos.vgs_at(unit_a, sink["w"], sink["l"], vds=0.2), 0.2)["gm_id"],
+                          27)
+
+    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
+    ratio = sizes["load_out"]["w"] / load["w"]
+
+    # Cascode bias: the shortest diode that keeps every fold node 100 mV above VSSC
+    margins = {}
+    for length in CG_BIAS_LENGTHS_UM:
+        sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
+        margins = {corner: comp2_margins_v(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
+                                           rails[corner][key]["predicted"]["vssq_v"], unit_a) for corner in rails}
+        if all(margin["sinks"] >= MARGIN_V for margin in margins.values()):
+            break
+
+    headroom, least_peak = {}, {}
+    for corner, by_peak in rails.items():
+        by = {}
+        for peak_key, rail in by_peak.items():
+            found = comp2_margins_v(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
+                                    rail["predicted"]["vssq_v"], unit_a)
+            by[float(peak_key)] = comp1_headroom_v(found)
+        headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
+        least_peak[corner] = least_input_peak_v(by)
+    short = [corner for corner, by in headroom.items() if by[key] < 0]
+    if short:
+        raise ToolError(f"comp2 has no headroom at {peak:g} V peak at {', '.join(short)}: "
+                        + ", ".join(f"{corner} {headroom[corner][key] * 1000:.0f} mV" for corner in short))
+
+    terms = offset_terms_mv(avt_p, 10.0 * pair_l, load["w"] * load["l"], avt_n, sink["w"] * sink["l"],
+                            n_pair, n_load, n_sink, ratio)
     return {
-        "devices": {"switch": {"w": width, "l": length, "nf": nf}},
-        "predictions": {"on_resistance_ohm": round(1 / (p.kp_a_per_v2 * (vsg - p.vt_strong_v) * width / length), 1),
-                        "crossing_slope_v_per_s": round(slope, 2)},
-        "equations": {"switch": "switch_aspect: on-resistance in the reverse-charge window of the Rectifier sizer architecture, section Operating figures"},
+        "devices": sizes,
+        "bias": {"ibias_na": unit_a * 1e9, "tail_na": unit_a * 1e9, "sink_na": unit_a * 1e9},
+        "predictions": {
+            "early_turnoff_mv": round(-trip_v(ratio, n_pair, 27) * 1000, 2),
+            "early_turnoff_mv_by_corner": {name: round(-trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
+                                           for name, corner in limits.corners.items()},
+            "offset_sigma_mv": round(terms["total"], 3),
+            "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
+            "static_current_na": round(comp1_static_current_a(unit_a) * 1e9, 1),
+            "headroom_v": headroom,
+            "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
+                                   for corner, value in least_peak.items()},
+            "fold_margin_v": {corner: round(margin["sinks"], 4) for corner, margin in margins.items()},
+            "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "sink": round(n_sink, 3)},
+        },
+        "equations": {
+            "input": "area_for_sigma_um2: pair area for its share of the offset sigma, one 10 um finger",
+            "load_out": "mirror_ratio_for_trip: load mirror ratio for the designed early turn-off, IN below VOUTN",
+            "cg_bias": "comp2_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV above VSSC",
+            "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
+        },
+    }
+
+
+# The reverse-charge window of the Rectifier sizer architecture (section Operating figures)
+# is 300 ohm to 500 ohm
+SWITCH_OHM = 400.0
+SWITCH_LENGTH_UM = 0.5
+OUTPUT_F = 47e-6
+
+
+def size_switch(limits, devices, rails, comparator, polarity):
+    """A pass switch of 10 um fingers for the on-resistance target at full gate drive on the rails at tt,
+    and its cycles to close the startup bench's pre-charge at the start peak and ss_cold."""
+    peak = limits.vdd("tt")
+    key = f"{peak:g}"
+    device = "pfet_g5v0d10v5" if polarity < 0 else "nfet_g5v0d10v5"
+
+    def drive(corner, peak_key):
+        rail = rails[corner][peak_key]["predicted"]
+        if polarity < 0:
+            # GP at VSSC, the source at IN near +Vpk, the n-well on VOUTP
+            return float(peak_key) - rail["vssq_v"], 0.0
+        # GN at VDDC, the source at IN near -Vpk, the body on VSSQ
+        return rail["vddq_v"] + float(peak_key), max(0.0, -float(peak_key) - rail["vssq_v"])
+
+    vgs, vsb = drive("tt", key)
+    finger = finger_ohm(devices["tt"][device], vgs, vsb, SWITCH_LENGTH_UM)
+    nf = switch_fingers(finger, SWITCH_OHM)
+    predictions = {"on_resistance_ohm": round(finger / nf, 1), "gate_drive_v": round(vgs, 3)}
+
+    # Start: the comparator must work at the start peak, or the switch never closes
+    start = f"{START_PEAK_V:g}"
+    cycles = {}
+    for corner in rails:
+        if comparator["predictions"]["headroom_v"][corner][start] < 0:
+            cycles[corner] = None
+            continue
+        vgs_start, vsb_start = drive(corner, start)
+        resistance = finger_ohm(devices[corner][device], vgs_start, vsb_start, SWITCH_LENGTH_UM) / nf
+        cycles[corner] = round(startup_cycles(START_PEAK_V, 0.05, 0.03, OUTPUT_F, resistance), 1)
+    predictions["startup_cycles"] = cycles
+    return {
+        "devices": {"switch": {"w": 10.0 * nf, "l": SWITCH_LENGTH_UM, "nf": nf}},
+        "predictions": predictions,
+        "equations": {"switch": "switch_fingers, finger_ohm: on-resistance at full gate drive on the rails, from the tables",
+                      "startup_cycles": "startup_cycles: cycles to close 50 mV to 30 mV short of the start peak on 47 uF"},
     }
 
 
@@ -241,9 +414,15 @@ def size(limits, devices, rails):
     if not kit.built:
         raise ToolError(f"sizing on {limits.kit} is not built yet")
     comp1 = size_comp1(limits, kit, devices, rails)
-    switch = size_switch_p(limits, kit, rails)
-    slope = switch["predictions"]["crossing_slope_v_per_s"]
-    charge = reverse_charge_c(comp1["predictions"]["early_turnoff_mv"] / 1000, switch["predictions"]["on_resistance_ohm"],
-                              98.0, slope, kit.first_cut_delay_s)
-    switch["predictions"]["reverse_charge_nc"] = round(charge * 1e9, 3)
-    return {"comp1": comp1, "switch_p": switch}
+    comp2 = size_comp2(limits, kit, devices, rails)
+    found = {"comp1": comp1, "comp2": comp2}
+    peak = limits.vdd("tt")
+    slope = crossing_slope_v_per_s(peak, kit.loaded_output_v / 2, 8.0)
+    for name, comparator, polarity in (("switch_p", comp1, -1), ("switch_n", comp2, 1)):
+        switch = size_switch(limits, devices, rails, comparator, polarity)
+        trip = abs(comparator["predictions"]["early_turnoff_mv"]) / 1000
+        charge = reverse_charge_c(trip, switch["predictions"]["on_resistance_ohm"], 98.0, slope, kit.first_cut_delay_s)
+        switch["predictions"]["crossing_slope_v_per_s"] = round(slope, 2)
+        switch["predictions"]["reverse_charge_nc"] = round(charge * 1e9, 3)
+        found[name] = switch
+    return found
