@@ -5,10 +5,10 @@ The review of the Rectifier sizer architecture, before any design work, worked
 concrete cases from its device table and weak-inversion relations. A second
 reading of the architecture and the specification added cases 12 and 13, and
 building comp1 added case 14. Entries 15 to 20 are the architecture's second review
-round. Building the device tables added case 21, and the supply study cases 22 to
-24. The numbers in the "failing case" column of entries 1 to 11, 13 and 17 to 20 are
-hand estimates, the others come from the named runs. No limit of the
-specification was changed for any entry.
+round. Building the device tables added case 21, the supply study cases 22 to 24,
+and sizing comp2 case 25. The numbers in the "failing case" column of entries 1 to
+11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
+limit of the specification was changed for any entry.
 
 An entry whose part is not built yet names the open item in ``signoff/pending``
 that holds it.
@@ -160,8 +160,11 @@ that holds it.
      - The prediction counts every device type that the kit varies, and the
        predict step compares each term with a Monte Carlo in which every other
        type's mismatch is set to zero.
-     - Not built yet: ``todo:sky130:predictions``. The device tables give the
-       mismatch slope of every device (``make tables``).
+     - ``make predict``: each term against 30 copies with only that type's
+       mismatch on. comp1's NMOS term 2.01 mV against 2.32 mV and PMOS term
+       2.52 mV against 3.15 mV; comp2's 1.40 against 1.40 mV and 2.52 against
+       2.90 mV. comp1's total misses by 1.39 and is listed
+       (``predict:sky130:comp1_sigma_total``).
    * - 16
      - SKY130 positive pump at 0.7 V peak. The substrate natives of the output
        diode see about 1.5 V of body bias, so VDDQ settles well below the
@@ -196,8 +199,10 @@ that holds it.
      - high
      - The CI startup bench starts from pre-charged outputs, and the switch is
        sized to close that in the bench's count at ss_cold.
-     - Not built yet: ``rectifier_sky130:spec:startup``. The supply study gives
-       the rails at 0.4 V peak (0.225 V and -0.326 V at ss_cold on SKY130).
+     - Not built yet: ``rectifier_sky130:spec:startup``. Confirmed worse: on the
+       pump's rails at 0.4 V peak (0.225 V and -0.326 V at ss_cold) neither
+       comparator has headroom at tt or ss_cold, so ``make sizes`` predicts no
+       switch closure there at all.
    * - 20
      - CI budget. The plan's budget left out the pause bench, the per-term Monte
        Carlo and a fifth fault.
@@ -253,3 +258,13 @@ that holds it.
        rail to 0 V at 0.7 V and 0.4 V common mode, three corners);
        ``test_trip_against_prediction``; signoff row offset_comp1 after extraction
        on the pumps bench's rails (mean 7.1 mV, 3-sigma -1.4 mV to 15.6 mV).
+   * - 25
+     - SKY130 comp2 with VDDC alone falling below about 0.1 V while VSSC holds.
+       Its NMOS sinks stay biased and pull its output node down, so GN rises
+       to VDDC, which is still 0.7 V to 0.95 V above IN and turns switch_n on.
+     - medium
+     - None yet. In a pause the keep-off path holds VDDQ near VOUTP, so VDDC
+       should not collapse alone; a comparator that blocks by itself needs its
+       sinks to follow VDDC.
+     - ``test_comp2_never_drives_switch_n_on_as_vddc_falls`` (ngspice, three of
+       six cases kept in as a listed miss): ``miss:sky130:comp2_vddc_collapse``.

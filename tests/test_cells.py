@@ -56,6 +56,18 @@ def test_sg13g2_netlist_uses_units_and_ng(sizes):
     assert "sky130" not in text
 
 
+def test_comp2_pair_is_a_guarded_subcell(sizes):
+    group, = cells.comp2(sizes).groups()
+    assert group.name == "comp2_pair" and group.ring == "VSSQ"
+    assert {d.g for d in group.devices} == {"IN", "VOUTN"} and {d.s for d in group.devices} == {"TAIL"}
+
+
+def test_switch_n_body_on_the_substrate_in_a_ring(sizes):
+    cell = cells.switch_n(sizes)
+    device, = cell.devices()
+    assert (device.d, device.g, device.s, device.b) == ("VOUTN", "GN", "IN", "VSSQ") and cell.ring == "VSSQ"
+
+
 def test_switch_p_well_on_voutp(sizes):
     device, = cells.switch_p(sizes).devices()
     assert device.b == "VOUTP" and device.d == "VOUTP" and device.s == "IN"

@@ -86,3 +86,31 @@ def test_switch_never_driven_on_as_vddc_falls(corner, peak, predicted):
           f"(on at {on:.3f} V), GP at most {found['gp_pulled'] * 1000:.0f} mV below VDDC, "
           f"driven on: {'yes' if found['driven_anywhere'] else 'no'}")
     assert found["driven_anywhere"] == 0
+
+
+# Kept in as a listed miss where it fails: with VDDC near 0 V and VSSC held, comp2's sinks still
+# pull its output node down and GN rises to VDDC, which is above IN by more than switch_n's threshold
+MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
+    "miss:sky130:comp2_vddc_collapse GN rises to VDDC when VDDC falls below about 0.1 V with VSSC held"))
+COMP2_CASES = [pytest.param(corner, peak, marks=MISS) if (corner, peak) in
+               (("tt", 0.7), ("ss_cold", 0.7), ("ff_hot", 0.4)) else (corner, peak)
+               for corner in CORNERS for peak in (0.7, 0.4)]
+
+
+@pytest.mark.parametrize("corner, peak", COMP2_CASES)
+def test_comp2_never_drives_switch_n_on_as_vddc_falls(corner, peak):
+    # The mirror of comp1's case: IN 40 mV above VOUTN, switch_n must stay off
+    switch = json.loads(open("build/sky130/sizes.json").read())["switch_n"]["devices"]["switch"]
+    table = tables.Table.load("build/sky130/tables", "nfet_g5v0d10v5", corner)
+    vddc, vssc = rails(corner, peak)
+    vsb = max(0.0, -peak - vssc)
+    on = table.vgs_at(100e-9, switch["w"], switch["l"], vds=0.05, vsb=vsb, fingers=switch["nf"])
+    text, _ = transient.simulate("tests/cases/comp2_failsafe.sp", f"build/sky130/test_failsafe/comp2_{corner}_{peak:g}",
+                                 transient.corners()[corner], {"vddc": vddc, "vssc": vssc, "vcm": peak, "von": on},
+                                 netlists=transient.NETLISTS, cells=("comp2",))
+    found = ngspice.figures(text)
+    print(f"comp2 {corner} at {peak} V, VDDC from {vddc:.3f} V to 0 V: switch VGS at most {found['switch_vgs']:.3f} V "
+          f"(on at {on:.3f} V), GN at most {found['gn_pulled'] * 1000:.0f} mV above VSSC, "
+          f"{abs(found['drawn_pa']):.3f} pA from VOUTN, driven on: {'yes' if found['driven_anywhere'] else 'no'}")
+    assert found["driven_anywhere"] == 0
+    assert abs(found["drawn_pa"]) < 10

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import sizing, spec, supply
+from walkchargesizer import sizing, spec, supply, tables
 from walkchargesizer.errors import ToolError
 
 VT27 = 8.617333e-5 * 300.15
@@ -67,15 +67,16 @@ def test_least_input_peak():
     assert sizing.least_input_peak_v({0.4: -0.3, 0.7: -0.001}) == math.inf
 
 
+def test_switch_resistance_from_the_tables():
+    # second reading: one 10 um finger at 1.57 V of gate drive and 25 mV passes 25 mV / R
+    table = tables.Table.load(built_tables(), "pfet_g5v0d10v5", "tt")
+    finger = sizing.finger_ohm(table, 1.57, 0.0, 0.5)
+    assert finger == pytest.approx(0.025 / table.point(10.0, 0.5, 1.57, 0.025)["id"])
+    assert 500 < finger < 50000
+
+
 def test_area_for_sigma():
     assert sizing.area_for_sigma_um2(12, 0.8485) == pytest.approx(200, rel=1e-3)
-
-
-def test_switch_aspect_hand_value():
-    # 1 / (38 uA/V2 * 1.0 V * 400 ohm) = 65.79
-    assert sizing.switch_aspect(400, 38e-6, 1.9, 0.9) == pytest.approx(65.79, rel=1e-3)
-    with pytest.raises(ToolError):
-        sizing.switch_aspect(400, 38e-6, 0.8, 0.9)
 
 
 def test_reverse_charge_late_trip_hand_value():

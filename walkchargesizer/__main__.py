@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, kits, layout, netlist, predict, pumps, sizing, spec, supply, tables
+from . import cells, comparators, kits, layout, netlist, predict, pumps, sizing, spec, supply, tables
 from .errors import ToolError, read_json
 
 STEPS = ("tables", "sizes", "netlists", "pumps", "predict", "layout")
@@ -102,14 +102,31 @@ def step_pumps(args):
 def step_predict(args):
     limits = read_limits(args)
     sizes = read_sizes(args)
+    kit = kits.kit(args.kit)
     peak = f"{limits.vdd('tt'):g}"
     pairs, problems = predict.run(sizes, args.pending, kit_tag(args.kit), peak)
     for pair in pairs:
         flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
         print(f"predict: {pair['name']} at {peak} V peak: predicted {pair['predicted_v'] * 1000:.1f} mV, "
               f"pumps bench {pair['measured_v'] * 1000:.1f} mV, ratio {pair['ratio']:.2f}{flag}")
+    record = {"peak_v": float(peak), "pairs": pairs}
+
+    # Comparators, where the kit has them
+    if kit.built:
+        slope = sizes["switch_p"]["predictions"]["crossing_slope_v_per_s"]
+        measured, cpu = comparators.run(kit, limits, sizes, folder(args), slope, args.workers)
+        found = predict.comparator_pairs(sizes, measured)
+        for pair in found:
+            flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
+            print(f"predict: {pair['name']}: predicted {pair['predicted']:.3g} {pair['unit']}, "
+                  f"ngspice {pair['measured']:.3g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
+        problems += predict.check_rows(found, predict.pending_text(args.pending), kit_tag(args.kit),
+                                       managed=("comp1_", "comp2_"))
+        record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})
+        print(f"predict: comparator runs took {cpu:.1f} s of CPU")
+
     path = folder(args) / "predict.json"
-    path.write_text(json.dumps({"peak_v": float(peak), "pairs": pairs}, indent=2) + "\n")
+    path.write_text(json.dumps(record, indent=2) + "\n")
     print(f"predict: wrote {path}")
     if problems:
         raise ToolError("; ".join(problems))

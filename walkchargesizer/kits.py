@@ -7,13 +7,6 @@ from .errors import ToolError
 
 
 @dataclasses.dataclass(frozen=True)
-class DeviceData:
-    """Strong-inversion constants of a pass switch, for its first-cut on-resistance."""
-    kp_a_per_v2: float
-    vt_strong_v: float
-
-
-@dataclasses.dataclass(frozen=True)
 class Sweep:
     """One device's table: finger widths and lengths, and the bias grid in magnitudes."""
     device: str
@@ -31,15 +24,14 @@ class Sweep:
 class Kit:
     name: str
     built: bool
-    devices: dict
     sweeps: tuple = ()
     length_suffix: str = ""
     opvar: str = ""
     current: str = "id"
+    # Bias unit of every comparator stage, until the reference cell sets it
     unit_bias_a: float = 10e-9
-    switch_ohm: float = 400.0
+    # Loaded output with an ideal switch at 0.7 V peak (Rectifier sizer architecture, Operating figures)
     loaded_output_v: float = 1.28
-    first_cut_delay_s: float = 20e-6
 
     def sweep(self, device):
         for sweep in self.sweeps:
@@ -135,12 +127,7 @@ VSB_1V2_SUBSTRATE = (0.0, 0.3, 0.6, 1.0, 1.6, 2.5)
 # their tables hold 10 um fingers and little body bias. Negative VSB is the forward body bias
 # of a diode whose well sits on its gate. Every table width is a finger width, since the models
 # give a current per micron that changes by up to five times between 1 um and 10 um.
-#
-# The switch PMOS's kp and threshold come from one ngspice operating point at VSG = 1.9 V, until
-# the switches are sized from the tables.
-SKY130 = Kit("sky130", True, {
-    "pfet_g5v0d10v5": DeviceData(38e-6, 0.9),
-}, sweeps=(
+SKY130 = Kit("sky130", True, sweeps=(
     Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
     Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
     Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
@@ -152,7 +139,7 @@ SKY130 = Kit("sky130", True, {
 # DRC documentation), and the least widths and longest lengths are the models' valid
 # ranges in cornerMOSlv.lib and cornerMOShv.lib. An sg13_lv_nmos on the substrate sees body
 # bias beyond its rating in the supply study, so its table reaches 2.5 V to show it.
-SG13G2 = Kit("ihp-sg13g2", False, {}, sweeps=(
+SG13G2 = Kit("ihp-sg13g2", False, sweeps=(
     Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_5V),
     Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_WELL_SG13G2),
     Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2,

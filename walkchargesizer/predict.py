@@ -44,20 +44,55 @@ def listed_rows(pending_text, prefix):
     return rows
 
 
-def check_rows(pairs, pending_text, tag):
-    """Every pair beyond the limit must be listed, and every listed pump pair must still miss."""
-    prefix = f"predict:{tag}:pump_drop_"
+def check_rows(pairs, pending_text, tag, managed=("pump_drop_",)):
+    """Every pair beyond the limit must be listed, and every listed row of the managed kinds must still miss."""
     expected = {f"predict:{tag}:{pair['name']}" for pair in pairs if pair["ratio"] > RATIO_LIMIT}
-    listed = listed_rows(pending_text, prefix)
+    listed = set()
+    for kind in managed:
+        listed |= listed_rows(pending_text, f"predict:{tag}:{kind}")
     problems = [f"{row} misses by more than {RATIO_LIMIT} and is not in signoff/pending" for row in sorted(expected - listed)]
     problems += [f"{row} is in signoff/pending but its pair now meets {RATIO_LIMIT}" for row in sorted(listed - expected)]
     return problems
 
 
-def run(sizes, pending_path, tag, peak):
-    pairs = drop_pairs(sizes, peak)
+# Offset terms of each comparator by the device type whose mismatch makes them
+TERMS = {"comp1": {"nfet_g5v0d10v5": ("pair", "load"), "pfet_g5v0d10v5": ("sources",)},
+         "comp2": {"pfet_g5v0d10v5": ("pair", "load"), "nfet_g5v0d10v5": ("sources",)}}
+
+
+def comparator_pairs(sizes, measured):
+    """Predicted supply current, trip, delay and offset sigma of each comparator against ngspice."""
+    pairs = []
+    for name, found in measured.items():
+        predictions = sizes[name]["predictions"]
+        for corner, value in found["supply_na"].items():
+            pairs.append(pair(f"{name}_supply_{corner}", corner, predictions["static_current_na"], value, "nA"))
+        for corner, value in found["trip_mv"].items():
+            pairs.append(pair(f"{name}_trip_{corner}", corner, abs(predictions["early_turnoff_mv_by_corner"][corner]),
+                              abs(value), "mV"))
+        for corner, value in found["delay_us"].items():
+            pairs.append(pair(f"{name}_delay_{corner}", corner, predictions["delay_us"][corner], value, "us"))
+        terms = predictions["offset_terms_mv"]
+        for device, parts in TERMS[name].items():
+            predicted = sum(terms[part] ** 2 for part in parts) ** 0.5
+            pairs.append(pair(f"{name}_sigma_{device}", "tt", predicted, found["offset"][device]["sigma_mv"], "mV"))
+        pairs.append(pair(f"{name}_sigma_total", "tt", predictions["offset_sigma_mv"],
+                          found["offset"]["total"]["sigma_mv"], "mV"))
+    return pairs
+
+
+def pair(name, corner, predicted, measured, unit):
+    return {"name": name, "corner": corner, "predicted": predicted, "measured": measured, "unit": unit,
+            "ratio": ratio(predicted, measured)}
+
+
+def pending_text(pending_path):
     try:
-        text = Path(pending_path).read_text()
+        return Path(pending_path).read_text()
     except FileNotFoundError:
         raise ToolError(f"no list of open items at {pending_path}") from None
-    return pairs, check_rows(pairs, text, tag)
+
+
+def run(sizes, pending_path, tag, peak):
+    pairs = drop_pairs(sizes, peak)
+    return pairs, check_rows(pairs, pending_text(pending_path), tag)

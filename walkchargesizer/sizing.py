@@ -53,6 +53,17 @@ def offset_terms_mv(avt_n_mv_um, pair_area_um2, load_area_um2, avt_p_mv_um, sour
     return terms
 
 
+def trip_transconductance_s(tail_a, mirror_ratio, n, temp_c):
+    """Net current into the output node of the folded stage per volt of input, at the trip point."""
+    return tail_a * (1 + mirror_ratio ** 2) / ((1 + mirror_ratio) * n * thermal_voltage_v(temp_c))
+
+
+def ramp_delay_s(capacitance_f, swing_v, transconductance_s, slope_v_per_s):
+    """Delay of a node that integrates a current growing linearly with the ramp past the trip:
+    C V = G S t^2 / 2."""
+    return math.sqrt(2 * capacitance_f * swing_v / (transconductance_s * slope_v_per_s))
+
+
 def comp1_static_current_a(unit_a):
     """Current from VDDC with the switch off: the bias input, the PMOS bias diode, the two
     sources and the cascode bias, one unit each."""
@@ -181,6 +192,38 @@ MARGIN_V = 0.1
 CG_BIAS_LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
 
 
+def shortest_cascode_bias(margins_of, devices, sizes, rails, peak, unit_a, fold):
+    """The shortest cascode-bias diode that keeps every fold node MARGIN_V from its rail at every corner."""
+    key = f"{peak:g}"
+    margins = {}
+    for length in CG_BIAS_LENGTHS_UM:
+        sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
+        margins = {corner: margins_of(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
+                                      rails[corner][key]["predicted"]["vssq_v"], unit_a) for corner in rails}
+        if all(margin[fold] >= MARGIN_V for margin in margins.values()):
+            break
+    return margins
+
+
+def headroom_by_corner(name, margins_of, devices, sizes, rails, peak, unit_a):
+    """Headroom at both peaks and the least input peak at every corner; stops when 0.7 V has none."""
+    key = f"{peak:g}"
+    headroom, least_peak = {}, {}
+    for corner, by_peak in rails.items():
+        by = {}
+        for peak_key, rail in by_peak.items():
+            found = margins_of(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
+                               rail["predicted"]["vssq_v"], unit_a)
+            by[float(peak_key)] = comp1_headroom_v(found)
+        headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
+        least_peak[corner] = least_input_peak_v(by)
+    short = [corner for corner, by in headroom.items() if by[key] < 0]
+    if short:
+        raise ToolError(f"{name} has no headroom at {peak:g} V peak at {', '.join(short)}: "
+                        + ", ".join(f"{corner} {headroom[corner][key] * 1000:.0f} mV" for corner in short))
+    return headroom, least_peak
+
+
 def size_comp1(limits, kit, devices, rails):
     """comp1: an NMOS pair folded into PMOS common-gate devices, sized from the tables and the rails."""
     unit_a = kit.unit_bias_a
@@ -206,6 +249,9 @@ def size_comp1(limits, kit, devices, rails):
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
 
+    # Delays are stated on the EMF's ramp as it falls through the loaded output
+    slope = crossing_slope_v_per_s(peak, kit.loaded_output_v / 2, 8.0)
+
     # Slope factors at the bias points, from gm/ID in the tables, at the rails the pumps give
     rail = rails["tt"][key]["predicted"]
     n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4,
@@ -222,29 +268,9 @@ def size_comp1(limits, kit, devices, rails):
     sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
     ratio = sizes["load_out"]["w"] / load["w"]
 
-    # Cascode bias: the shortest diode that keeps every fold node 100 mV below VDDC
-    margins = {}
-    for length in CG_BIAS_LENGTHS_UM:
-        sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
-        margins = {corner: comp1_margins_v(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
-                                           rails[corner][key]["predicted"]["vssq_v"], unit_a) for corner in rails}
-        if all(margin["sources"] >= MARGIN_V for margin in margins.values()):
-            break
-
-    # Headroom at both peaks, and the least input peak, at every corner
-    headroom, least_peak = {}, {}
-    for corner, by_peak in rails.items():
-        by = {}
-        for peak_key, rail in by_peak.items():
-            found = comp1_margins_v(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
-                                    rail["predicted"]["vssq_v"], unit_a)
-            by[float(peak_key)] = comp1_headroom_v(found)
-        headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
-        least_peak[corner] = least_input_peak_v(by)
-    short = [corner for corner, by in headroom.items() if by[key] < 0]
-    if short:
-        raise ToolError(f"comp1 has no headroom at {peak:g} V peak at {', '.join(short)}: "
-                        + ", ".join(f"{corner} {headroom[corner][key] * 1000:.0f} mV" for corner in short))
+    # Cascode bias for the fold nodes below VDDC, then the headroom at every corner
+    margins = shortest_cascode_bias(comp1_margins_v, devices, sizes, rails, peak, unit_a, "sources")
+    headroom, least_peak = headroom_by_corner("comp1", comp1_margins_v, devices, sizes, rails, peak, unit_a)
 
     terms = offset_terms_mv(avt_n, 10.0 * pair_l, load["w"] * load["l"], avt_p, source["w"] * source["l"],
                             n_pair, n_load, n_source, ratio)
@@ -262,6 +288,9 @@ def size_comp1(limits, kit, devices, rails):
             "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
                                    for corner, value in least_peak.items()},
             "fold_margin_v": {corner: round(margin["sources"], 4) for corner, margin in margins.items()},
+            "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, "nfet_g5v0d10v5", "stage1", unit_a, ratio,
+                                                             n_pair, corner["temp"], slope, name), 1)
+                         for name, corner in limits.corners.items()},
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "source": round(n_source, 3)},
         },
         "equations": {
@@ -271,6 +300,22 @@ def size_comp1(limits, kit, devices, rails):
             "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
         },
     }
+
+
+# Drain junction and overlap capacitance of the thick-oxide devices, per micron of width, an
+# estimate that the predict step compares with ngspice
+DRAIN_F_PER_UM = 1.0e-15
+
+
+def output_node_delay(devices, size, stage_device, stage, unit_a, ratio, n_pair, temp_c, slope_v_per_s, corner):
+    """Delay of the folded stage's output node to the first stage's threshold on a ramp."""
+    table = devices[corner][stage_device]
+    stage_size = size[stage]
+    gate = table.point(stage_size["w"], stage_size["l"], table.vgs_at(unit_a / 2, stage_size["w"], stage_size["l"], vds=0.5),
+                       0.5)["cgg"]
+    capacitance = gate + DRAIN_F_PER_UM * (size["load_out"]["w"] + size["cascode"]["w"])
+    swing = table.vgs_at(unit_a / 2, stage_size["w"], stage_size["l"], vds=0.5)
+    return ramp_delay_s(capacitance, swing, trip_transconductance_s(unit_a, ratio, n_pair, temp_c), slope_v_per_s)
 
 
 def size_comp2(limits, kit, devices, rails):
@@ -298,6 +343,8 @@ def size_comp2(limits, kit, devices, rails):
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
 
+    slope = crossing_slope_v_per_s(peak, kit.loaded_output_v / 2, 8.0)
+
     # Slope factors at the bias points, from gm/ID in the tables
     rail = rails["tt"][key]["predicted"]
     vsb = max(0.0, rail["vddq_v"] - (-peak + 0.8))
@@ -313,28 +360,9 @@ def size_comp2(limits, kit, devices, rails):
     sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
     ratio = sizes["load_out"]["w"] / load["w"]
 
-    # Cascode bias: the shortest diode that keeps every fold node 100 mV above VSSC
-    margins = {}
-    for length in CG_BIAS_LENGTHS_UM:
-        sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
-        margins = {corner: comp2_margins_v(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
-                                           rails[corner][key]["predicted"]["vssq_v"], unit_a) for corner in rails}
-        if all(margin["sinks"] >= MARGIN_V for margin in margins.values()):
-            break
-
-    headroom, least_peak = {}, {}
-    for corner, by_peak in rails.items():
-        by = {}
-        for peak_key, rail in by_peak.items():
-            found = comp2_margins_v(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
-                                    rail["predicted"]["vssq_v"], unit_a)
-            by[float(peak_key)] = comp1_headroom_v(found)
-        headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
-        least_peak[corner] = least_input_peak_v(by)
-    short = [corner for corner, by in headroom.items() if by[key] < 0]
-    if short:
-        raise ToolError(f"comp2 has no headroom at {peak:g} V peak at {', '.join(short)}: "
-                        + ", ".join(f"{corner} {headroom[corner][key] * 1000:.0f} mV" for corner in short))
+    # Cascode bias for the fold nodes above VSSC, then the headroom at every corner
+    margins = shortest_cascode_bias(comp2_margins_v, devices, sizes, rails, peak, unit_a, "sinks")
+    headroom, least_peak = headroom_by_corner("comp2", comp2_margins_v, devices, sizes, rails, peak, unit_a)
 
     terms = offset_terms_mv(avt_p, 10.0 * pair_l, load["w"] * load["l"], avt_n, sink["w"] * sink["l"],
                             n_pair, n_load, n_sink, ratio)
@@ -352,6 +380,9 @@ def size_comp2(limits, kit, devices, rails):
             "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
                                    for corner, value in least_peak.items()},
             "fold_margin_v": {corner: round(margin["sinks"], 4) for corner, margin in margins.items()},
+            "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, "pfet_g5v0d10v5", "stage1", unit_a, ratio,
+                                                             n_pair, corner["temp"], slope, name), 1)
+                         for name, corner in limits.corners.items()},
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "sink": round(n_sink, 3)},
         },
         "equations": {
@@ -421,7 +452,8 @@ def size(limits, devices, rails):
     for name, comparator, polarity in (("switch_p", comp1, -1), ("switch_n", comp2, 1)):
         switch = size_switch(limits, devices, rails, comparator, polarity)
         trip = abs(comparator["predictions"]["early_turnoff_mv"]) / 1000
-        charge = reverse_charge_c(trip, switch["predictions"]["on_resistance_ohm"], 98.0, slope, kit.first_cut_delay_s)
+        delay = comparator["predictions"]["delay_us"]["tt"] * 1e-6
+        charge = reverse_charge_c(trip, switch["predictions"]["on_resistance_ohm"], 98.0, slope, delay)
         switch["predictions"]["crossing_slope_v_per_s"] = round(slope, 2)
         switch["predictions"]["reverse_charge_nc"] = round(charge * 1e9, 3)
         found[name] = switch

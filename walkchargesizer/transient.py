@@ -29,7 +29,7 @@ def corners(limits=LIMITS):
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def render(deck, corner, params, netlists=NETLISTS):
+def render(deck, corner, params, netlists=NETLISTS, cells=CELLS):
     """Put the models, temperature, parameters and cells under the deck's title line."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
@@ -37,7 +37,7 @@ def render(deck, corner, params, netlists=NETLISTS):
 
     header = [f".lib {library} {corner['process']}", f".temp {corner['temp']}"]
     header += [f".param {name}={value}" for name, value in params.items()]
-    for cell in CELLS:
+    for cell in cells:
         path = Path(netlists) / f"{cell}.spice"
         if not path.is_file():
             raise ToolError(f"no netlist {path} (write the netlists first)")
@@ -47,10 +47,10 @@ def render(deck, corner, params, netlists=NETLISTS):
     return "\n".join([title, *header, body])
 
 
-def simulate(deck, folder, corner, params, netlists=NETLISTS):
+def simulate(deck, folder, corner, params, netlists=NETLISTS, cells=CELLS):
     """Run one deck in its own folder and return the log and ngspice's CPU seconds."""
     ngspice.executable()
-    return ngspice.run(render(deck, corner, params, netlists), folder, SPICEINIT)
+    return ngspice.run(render(deck, corner, params, netlists, cells), folder, SPICEINIT)
 
 
 def read_waves(path):

@@ -1,0 +1,108 @@
+# Comparator and switch equations, and the predict step's comparator pairs
+import math
+from pathlib import Path
+
+import pytest
+
+from walkchargesizer import comparators, kits, predict, sizing, spec
+from walkchargesizer.errors import ToolError
+
+VT27 = 8.617333e-5 * 300.15
+
+
+def test_trip_transconductance_by_hand():
+    # hand: at k = 1 the net current is 2 gm = 10 nA / (1.5 * 0.025865 V) = 257.8 nS
+    assert sizing.trip_transconductance_s(10e-9, 1.0, 1.5, 27) == pytest.approx(10e-9 / (1.5 * VT27), rel=1e-9)
+
+
+def test_ramp_delay_by_hand():
+    # hand: sqrt(2 * 20 fF * 0.5 V / (200 nS * 10 V/s)) = sqrt(1e-8) = 100 us
+    assert sizing.ramp_delay_s(20e-15, 0.5, 200e-9, 10.0) == pytest.approx(100e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("trip_mv, start_mv", [(8.0, 40.0), (-8.0, -40.0)])
+def test_measured_delay_counts_from_the_ramp_crossing(trip_mv, start_mv):
+    # hand: 32 mV at 14.25 V/s is 2245.6 us, so a switch at 2345.6 us is 100 us late
+    assert comparators.ramp_delay_us(2345.6, trip_mv, start_mv, 14.25) == pytest.approx(100.0, abs=0.1)
+
+
+def test_switch_fingers_just_inside_and_past():
+    assert sizing.switch_fingers(4000, 400) == 10
+    assert sizing.switch_fingers(4001, 400) == 11
+    assert sizing.switch_fingers(100, 400) == 1
+    with pytest.raises(ToolError):
+        sizing.switch_fingers(0, 400)
+
+
+def test_pump_charge_by_hand():
+    # hand: a whole half-sine into 0 V through 1 kohm carries 2 Vpk / (2 pi f R)
+    assert sizing.pump_charge_c(0.4, 0.0, 1000.0) == pytest.approx(0.8 / (2 * math.pi * 8 * 1000), rel=1e-5)
+    assert sizing.pump_charge_c(0.4, 0.4, 1000.0) == 0.0
+
+
+def test_startup_cycles():
+    # hand: near the peak the charge per cycle is small, so closing 20 mV on 47 uF takes cycles
+    cycles = sizing.startup_cycles(0.4, 0.05, 0.03, 47e-6, 400.0)
+    charge = sizing.pump_charge_c(0.4, 0.36, 498.0)
+    assert cycles > 47e-6 * 0.02 / charge
+    assert sizing.startup_cycles(0.4, 0.05, 0.03, 47e-6, math.inf) == math.inf
+
+
+def measured(supply=48.0, trip=7.0, delay=100.0, sigma=3.0):
+    corners = ("tt", "ss_cold", "ff_hot")
+    offset = {label: {"mean_mv": trip, "sigma_mv": sigma} for label in ("total",) + comparators.MISMATCH_TYPES}
+    return {"supply_na": dict.fromkeys(corners, supply), "trip_mv": dict.fromkeys(corners, trip),
+            "delay_us": dict.fromkeys(corners, delay), "offset": offset}
+
+
+def predicted(sign=1):
+    corners = ("tt", "ss_cold", "ff_hot")
+    return {"predictions": {"static_current_na": 50.0, "early_turnoff_mv_by_corner": dict.fromkeys(corners, sign * 8.0),
+                            "delay_us": dict.fromkeys(corners, 100.0), "offset_sigma_mv": 3.0,
+                            "offset_terms_mv": {"pair": 1.2, "load": 1.6, "sources": 2.0}}}
+
+
+def test_comparator_pairs_by_hand():
+    sizes = {"comp1": predicted(), "comp2": predicted(-1)}
+    pairs = {pair["name"]: pair for pair in predict.comparator_pairs(sizes, {"comp1": measured(),
+                                                                            "comp2": measured(trip=-7.0)})}
+    assert pairs["comp1_supply_tt"]["ratio"] == pytest.approx(50 / 48)
+    assert pairs["comp2_trip_tt"]["ratio"] == pytest.approx(8 / 7)
+    # hand: comp1's NMOS term joins the pair and the load, sqrt(1.2^2 + 1.6^2) = 2.0 mV
+    assert pairs["comp1_sigma_nfet_g5v0d10v5"]["predicted"] == pytest.approx(2.0)
+    assert pairs["comp2_sigma_nfet_g5v0d10v5"]["predicted"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("delay, listed", [(130.1, True), (129.9, False), (76.8, True), (77.0, False)])
+def test_comparator_rows_just_past_and_inside(delay, listed):
+    sizes = {"comp1": predicted(), "comp2": predicted(-1)}
+    pairs = predict.comparator_pairs(sizes, {"comp1": measured(delay=delay), "comp2": measured(trip=-8.0)})
+    names = {pair["name"] for pair in pairs if pair["ratio"] > predict.RATIO_LIMIT}
+    assert ("comp1_delay_tt" in names) is listed
+
+
+def test_comparator_rows_against_the_list():
+    pairs = [{"name": "comp1_delay_tt", "ratio": 1.4}, {"name": "comp2_delay_tt", "ratio": 1.1}]
+    listed = "predict:sky130:comp1_delay_tt   x\npredict:sky130:pump_drop_positive_tt  y\n"
+    assert predict.check_rows(pairs, listed, "sky130", managed=("comp1_", "comp2_")) == []
+    stale = listed + "predict:sky130:comp2_delay_tt   old\n"
+    assert "now meets" in predict.check_rows(pairs, stale, "sky130", managed=("comp1_", "comp2_"))[0]
+    assert "is not in signoff/pending" in predict.check_rows(pairs, "", "sky130", managed=("comp1_", "comp2_"))[0]
+
+
+def test_offset_deck_zeroes_the_other_type():
+    limits = spec.load(Path(__file__).resolve().parent.parent / "signoff" / "rectifier_sky130.limits.toml")
+    rail = {"vddq_v": 0.65, "vssq_v": -0.9}
+    deck = comparators.offset_deck(kits.SKY130, limits.corners["tt"], "comp1", "comp1.spice", rail, 0.7, 3,
+                                   ("nfet_g5v0d10v5",))
+    assert ".param sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5=0" in deck
+    assert "nfet_g5v0d10v5=0" not in deck
+    assert deck.count(" comp1\n") == 3 and "X2 IN VOUTP GP2" in deck
+
+
+def test_offset_run_needs_every_trip():
+    text = "trip_mv0 = 7.1\ntrip_mv2 = 6.9\n"
+    with pytest.raises(ToolError, match=r"copies \[1\]"):
+        comparators.read_trips(text, 3, "run.log")
+    with pytest.raises(ToolError, match="not a finite number"):
+        comparators.read_trips("trip_mv0 = 7.x\n", 1, "run.log")

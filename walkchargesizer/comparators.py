@@ -1,0 +1,147 @@
+# Comparator benches for the predict step
+import concurrent.futures
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .errors import ToolError
+
+# Per comparator: its output, the output's sense on a falling input, and its common mode's sign
+COMPARATORS = {
+    "comp1": {"output": "GP", "reference": "VOUTP", "sign": 1, "fall": "rise"},
+    "comp2": {"output": "GN", "reference": "VOUTN", "sign": -1, "fall": "fall"},
+}
+MISMATCH_TYPES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+SWEEP_MV = 40.0
+STEP_MV = 0.25
+# The offset runs sweep only from 15 mV behind the designed trip to 35 mV past it, in 0.5 mV
+# steps between which meas interpolates, to keep 30 copies affordable
+OFFSET_WINDOW_MV = (-15.0, 35.0)
+OFFSET_STEP_MV = 0.5
+COPIES = 30
+SEED = 17
+
+
+def instance(name, copy, cell):
+    spec = COMPARATORS[name]
+    out = f"{spec['output']}{copy}"
+    return f"X{copy} IN {spec['reference']} {out} VDDC VSSC VSSQ IB{copy} {name}\nIB{copy} VDDC IB{copy} 10n", out
+
+
+def supplies(name, rail, peak):
+    spec = COMPARATORS[name]
+    return [f"VDD VDDC 0 {rail['vddq_v']}", f"VSS VSSC 0 {rail['vssq_v']}", "VSQ VSSQ VSSC 0",
+            f"VREF {spec['reference']} 0 {spec['sign'] * peak}", f"VDIFF IN {spec['reference']} 0"]
+
+
+def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied):
+    """Copies of one comparator on shared inputs, each with its own mismatch, swept together.
+
+    varied lists the device types whose mismatch stays on; the others' are set to zero.
+    """
+    lines = [f"* offset of {copies} copies of {name}, mismatch of {', '.join(varied) or 'nothing'}",
+             *kit.mosfet_models(corner["process"], mismatch=True), f".option seed={SEED}", f".temp {corner['temp']}"]
+    lines += [f".param sw_mm_vth0_sky130_fd_pr__{device}=0" for device in MISMATCH_TYPES if device not in varied]
+    lines += [f".include {netlist}", *supplies(name, rail, peak)]
+    outputs = []
+    for copy in range(copies):
+        text, out = instance(name, copy, name)
+        lines.append(text)
+        outputs.append(out)
+    low, high = (value * COMPARATORS[name]["sign"] for value in OFFSET_WINDOW_MV)
+    low, high = min(low, high), max(low, high)
+    lines += [".control", f"dc VDIFF {low / 1000} {high / 1000} {OFFSET_STEP_MV / 1000}"]
+    lines += [f"meas dc trip{copy} when v({out})=0 fall=1" for copy, out in enumerate(outputs)]
+    lines += [f"let trip_mv{copy} = trip{copy} * 1000" for copy in range(copies)]
+    lines += [f"print trip_mv{copy}" for copy in range(copies)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s):
+    """Supply current with the switch off, the trip point, and the delay on a ramp through it."""
+    spec = COMPARATORS[name]
+    out = spec["output"]
+    # The input falls for comp1 and rises for comp2, from the switch on to the switch off
+    start, end = spec["sign"] * SWEEP_MV / 1000, -spec["sign"] * SWEEP_MV / 1000
+    duration = 2 * SWEEP_MV / 1000 / slope_v_per_s
+    lines = [f"* {name}: supply current, trip point and ramp delay", *kit.mosfet_models(corner["process"]),
+             f".temp {corner['temp']}", f".include {netlist}", *supplies(name, rail, peak)[:-1],
+             f"VDIFF IN {spec['reference']} PWL(0 {start} {duration} {end})",
+             f"X1 IN {spec['reference']} {out} VDDC VSSC VSSQ IB1 {name}", "IB1 VDDC IB1 10n",
+             ".control", f"alter VDIFF dc = {-spec['sign'] * 0.02}", "op", "let supply_na = -i(vdd) * 1e9",
+             "print supply_na",
+             f"dc VDIFF {-SWEEP_MV / 1000} {SWEEP_MV / 1000} {STEP_MV / 2000}",
+             f"meas dc trip when v({out})=0 fall=1", "let trip_mv = trip * 1000", "print trip_mv",
+             f"tran {duration / 4000} {duration} 0 {duration / 2000}",
+             f"meas tran switched when v({out})=0 {spec['fall']}=1", "let switched_us = switched * 1e6",
+             "print switched_us", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_delay_us(switched_us, trip_mv, start_mv, slope_v_per_s):
+    """Delay from the ramp's crossing of the trip point to the output's crossing of 0 V."""
+    crossing_us = abs(start_mv - trip_mv) / 1000 / slope_v_per_s * 1e6
+    return switched_us - crossing_us
+
+
+def read_trips(text, copies, where):
+    found = ngspice.figures(text)
+    trips = [found.get(f"trip_mv{copy}") for copy in range(copies)]
+    missing = [copy for copy, value in enumerate(trips) if value is None]
+    if missing:
+        raise ToolError(f"copies {missing} of the offset run found no trip point, see {where}")
+    return np.array(trips)
+
+
+def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
+    """Every comparator's measured figures: supply current, trip and delay at each corner, and the
+    offset sigma with each mismatch type alone and together at tt."""
+    peak = limits.vdd("tt")
+    key = f"{peak:g}"
+    netlists = Path(build) / "netlists"
+    jobs = {}
+    for name in COMPARATORS:
+        netlist = (netlists / f"{name}.spice").resolve()
+        if not netlist.is_file():
+            raise ToolError(f"no netlist at {netlist}: run the netlists step first (make netlists)")
+        for corner_name, corner in limits.corners.items():
+            rail = sizes["rails"][corner_name][key]["simulated"]
+            jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s)
+        rail = sizes["rails"]["tt"][key]["simulated"]
+        for label, varied in (("total", MISMATCH_TYPES),) + tuple((device, (device,)) for device in MISMATCH_TYPES):
+            jobs[(name, "offset", label)] = offset_deck(kit, limits.corners["tt"], name, netlist, rail, peak,
+                                                        COPIES, varied)
+
+    def one(job):
+        folder = Path(build) / "predict" / "_".join(job)
+        text, cpu = ngspice.run(jobs[job], folder, kit.spiceinit(), kit.environment())
+        print(f"predict: {' '.join(job)} took {cpu:.1f} s of CPU", flush=True)
+        return text, cpu, folder / "run.log"
+
+    count = workers or len(os.sched_getaffinity(0))
+    print(f"predict: {len(jobs)} comparator runs, {count} at once", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+        done = {job: pool.submit(one, job) for job in jobs}
+        done = {job: future.result() for job, future in done.items()}
+
+    measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}, "offset": {}} for name in COMPARATORS}
+    for (name, kind, label), (text, _, where) in done.items():
+        if kind == "timing":
+            found = ngspice.figures(text)
+            for figure in ("supply_na", "trip_mv", "switched_us"):
+                if figure not in found:
+                    raise ToolError(f"{name} at {label} printed no {figure}, see {where}")
+            measured[name]["supply_na"][label] = found["supply_na"]
+            measured[name]["trip_mv"][label] = found["trip_mv"]
+            start_mv = COMPARATORS[name]["sign"] * SWEEP_MV
+            measured[name]["delay_us"][label] = ramp_delay_us(found["switched_us"], found["trip_mv"], start_mv,
+                                                              slope_v_per_s)
+        else:
+            trips = read_trips(text, COPIES, where)
+            measured[name]["offset"][label] = {"mean_mv": float(trips.mean()), "sigma_mv": float(trips.std(ddof=1))}
+    cpu = sum(value[1] for value in done.values())
+    return measured, cpu

@@ -2,7 +2,7 @@
 
 walkchargesizer sizes a self-powered dual-rail rectifier for a low-frequency electromagnetic vibration harvester (a coil of 1100 turns and 98 ohm, about 1.4 V peak-to-peak at 8 Hz). The rectifier is an AC/DC doubler with two active diodes, whose comparators run on tens of nanoamps from a passive quadrupler. The tool sizes the cells from the specification's limits file, writes their SPICE netlists and Magic layouts from one description of each cell, and hands them to the sign-off command.
 
-This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On SKY130 it also builds the positive active diode, the comparator comp1 and the PMOS pass switch switch_p, through layout, DRC, LVS, extraction and the offset bench, which now runs on the pumps bench's rails.
+This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On SKY130 it also sizes both active diodes from the tables: the comparators comp1 and comp2 and the pass switches switch_p and switch_n. comp1 and switch_p go through layout, DRC, LVS, extraction and the offset bench on the pumps bench's rails; comp2 and switch_n are netlists, held to their schematics.
 
 ## Set-up and test
 
@@ -31,10 +31,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | Command | What it does |
 |---|---|
 | `make tables` | the kit's device tables under `build/KIT/tables/` |
-| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails and, on SKY130, comp1 and switch_p, with the equation behind each size |
-| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler on both kits, comp1 and switch_p on SKY130) |
+| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails and, on SKY130, comp1, comp2, switch_p and switch_n, with the equation behind each size |
+| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler on both kits, comp1, comp2, switch_p and switch_n on SKY130) |
 | `make pumps` | the pumps bench at every corner; writes the simulated rails into `build/KIT/sizes.json` |
-| `make predict` | the study's diode drops against the pumps bench, and a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make predict` | the study's diode drops against the pumps bench and, on SKY130, each comparator's supply current, trip point, delay and offset sigma against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
 | `make signoff` | `signoff run signoff/rectifier_sky130.toml` |
 | `make transient` | comp1 with switch_p for four 8 Hz cycles on the pumps bench's rails; prints the settled output, the reverse charge and the CPU time of one cycle |
@@ -81,7 +81,7 @@ The tables reproduce Table 1 of the Rectifier sizer architecture (section Headro
 | SG13G2 sg13_lv_nmos | 0.035 / 0.142 / -0.089 | 0.185 / 0.268 / 0.091 | 5.1 |
 | SG13G2 sg13_lv_pmos | 0.202 / 0.301 / 0.080 | 0.362 / 0.436 / 0.271 | 2.5 |
 
-The supply study and the sizing of comp1 read the tables. switch_p is still sized by a first-cut on-resistance equation from constants in `walkchargesizer/kits.py`.
+The supply study and the sizing of the comparators and switches read the tables.
 
 ## Supply study and rails
 
@@ -99,12 +99,41 @@ Every way the study rejects, and why, is in the document. The pumps bench agrees
 | Cell | Ports | Contents |
 |---|---|---|
 | quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
+| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver for GN (netlist only) |
+| switch_n | IN VOUTN GN VSSQ | NMOS pass switch from VOUTN to IN, body on VSSQ, in a substrate-tap guard ring (netlist only) |
 | comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | thick-oxide NMOS pair on a tail sink, gates on IN and VOUTP (subcell `comp1_pair` in a closed substrate-tap ring), folded into PMOS common-gate devices whose bias diode holds the fold nodes below VDDC, an NMOS mirror load whose ratio sets the early turn-off, two current-starved stages and a driver for the switch gate GP |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
 
 Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
-comp1's sizes come from equations in `walkchargesizer/sizing.py` that read the device tables and the study's rails: the pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, and the shortest cascode-bias diode that keeps every fold node 100 mV below VDDC at every corner. The sizing step stops with exit 2 when comp1 has no headroom at 0.7 V peak at any corner, and prints its headroom at both peaks and its least input peak at each corner. comp1 has the headroom at 0.7 V peak (60 mV at tt, 7 mV at ss_cold, 125 mV at ff_hot beyond the 100 mV margin of every device), and its least input peak is 0.66 V at tt, 0.70 V at ss_cold and 0.58 V at ff_hot, so it does not work at 0.4 V peak at tt and ss_cold. There it holds switch_p off, as the fail-safe test shows.
+comp1's and comp2's sizes come from equations in `walkchargesizer/sizing.py` that read the device tables and the study's predicted rails: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner. Both switches get 10 um fingers for 400 ohm at full gate drive on the rails at tt, their resistance read from the tables. The sizing step stops with exit 2 when a comparator has no headroom at 0.7 V peak at any corner, and prints each comparator's headroom at both peaks, its least input peak and each switch's cycles to close the startup bench's pre-charge at 400 mV. Figures from `make sizes` on 2026-12-24:
+
+| Cell | Devices, W/L um and fingers |
+|---|---|
+| comp1 | pair MN1, MN2 10/5; tail and bias sinks MNT, MNB, MNP, MNC 2/20; PMOS sources MPB, MP1, MP2 10/20; cascodes MC1, MC2 20/1 in 2; cascode bias MCB 1.2/5; loads MNL1 8/10, MNL2 9.4/10; starve source MPO1 5/20, stage 1 MNO1 1.2/1, stage 2 MPO2 1.2/1, starve sink MNO2 1.2/20; driver MPO3 4/0.5, MNO3 2/0.5 |
+| comp2 | pair MP1, MP2 10/11.5; sinks MNB, MNP, MNS1, MNS2 10/20; PMOS tail and bias MPB, MPT, MPC 10/20; cascodes MNC1, MNC2 20/1 in 2; cascode bias MNCB 1.2/1; loads MPL1 8/10, MPL2 9.5/10; stage 1 MPO1 1.2/1, starve sink MNO1 5/20, stage 2 MNO2 1.2/1, starve source MPO2 5/20; driver MPO3 4/0.5, MNO3 2/0.5 |
+| switch_p | MSW 50/0.5 in 5 fingers: 379 ohm at VSG = 1.57 V |
+| switch_n | MSW 20/0.5 in 2 fingers: 346 ohm at VGS = 1.36 V, VSB = 0.17 V |
+
+| Comparator | Headroom at 0.7 V peak, tt / ss_cold / ff_hot | Least input peak, tt / ss_cold / ff_hot |
+|---|---|---|
+| comp1 | 60 / 7 / 125 mV | 0.66 / 0.70 / 0.58 V |
+| comp2 | 50 / 32 / 74 mV | 0.66 / 0.68 / 0.57 V |
+
+Neither comparator works at 0.4 V peak, so neither switch ever closes the startup bench's pre-charge there and the sizing step prints no cycle count; the startup row stays open. Below the rails at which it works, comp1 holds switch_p off all the way down to VDDC = 0 V. comp2 holds switch_n off too, except where VDDC alone falls below about 0.1 V with VSSC held, which is a listed miss (`miss:sky130:comp2_vddc_collapse`).
+
+`make predict` runs each comparator's schematic on the pumps bench's rails: the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameter of the other type set to zero). Figures from `make predict` on 2026-12-24, 194 s of CPU for the comparator runs:
+
+| Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
+|---|---|---|
+| supply current, tt | 50 / 48.5 nA (1.03) | 50 / 49.1 nA (1.02) |
+| trip point, tt / ss_cold / ff_hot | 8.26 / 7.18 mV (1.15), 6.96 / 5.80 (1.20), 9.85 / 8.68 (1.13) | -8.10 / -7.95 mV (1.02), -6.83 / -7.45 (1.09), -9.66 / -8.57 (1.13) |
+| delay, tt / ss_cold / ff_hot | 111 / 113 us (1.02), 113 / 87 (1.30), 103 / 137 (1.34) | 121 / 43 us (2.81), 122 / 34 (3.61), 116 / 48 (2.45) |
+| offset sigma, NMOS term | 2.01 / 2.32 mV (1.15) | 1.40 / 1.40 mV (1.00) |
+| offset sigma, PMOS term | 2.52 / 3.15 mV (1.25) | 2.52 / 2.90 mV (1.15) |
+| offset sigma, total | 3.23 / 4.48 mV (1.39) | 2.89 / 3.17 mV (1.10) |
+
+The six pairs beyond a factor of 1.3 are `predict:` rows in `signoff/pending`. The delay equation integrates the stage's net current on the node before the first output stage, whose capacitance it estimates from the tables' gate capacitance and 1 fF a micron of drain, and it overstates comp2's delay about threefold. comp1's total sigma from its 30 copies is above the root sum of its two terms (3.91 mV), and signoff's own 30 samples after extraction give 2.83 mV, so 30 copies are too few to settle this pair.
 
 ## Results
 
@@ -113,14 +142,15 @@ The figures below come from `make test`, `make tables`, `make pumps` and `make t
 | Figure | Value | Run |
 |---|---|---|
 | offset_comp1, after extraction, on the pumps bench's rails | mean 7.1 mV, 3-sigma from -1.4 to 15.6 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 8.3 mV and sigma 3.2 mV) | `signoff run`, bench offset |
+| offset_comp2, schematic, on the pumps bench's rails | mean -8.3 mV, 3-sigma from -17.0 to 0.3 mV over 30 samples at tt (predicted trip -8.1 mV and sigma 2.9 mV) | `signoff run`, bench offset |
 | comp1 trip point on the schematic | 7.28 mV at tt, 5.88 mV at ss_cold, 8.69 mV at ff_hot (predicted 8.26, 6.96 and 9.85 mV) | `tests/test_comp1_sim.py` |
 | comp1 supply current, switch off | 48.5 nA at tt, 47.5 nA at ss_cold, 49.4 nA at ff_hot (predicted 50 nA) | `tests/test_comp1_sim.py` |
 | Fold nodes below VDDC | 148 mV at tt, 110 mV at ss_cold, 195 mV at ff_hot (predicted 160, 108 and 225 mV) | `tests/test_comp1_sim.py` |
 | Switch held off as VDDC falls to 0 V with IN 40 mV below VOUTP | never driven on at 0.7 V and 0.4 V common mode at any corner | `tests/test_comp1_sim.py` |
 | switch_p on-resistance | 403 ohm predicted at full gate drive on the study's rails, VSG = 1.57 V at tt (first-cut equation, not simulated) | `make sizes` |
 | VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | mean 0.6917 V at tt, 0.6924 V at ss_cold, 0.6907 V at ff_hot, still rising 0.3 mV to 0.7 mV a cycle | `make transient` (`--corner`) |
-| Reverse charge, last cycle | 0.19 pC against 17.6 nC forward at tt (0.0011%), 0.0005% at ss_cold, 0.0046% at ff_hot | `make transient` |
-| CPU time of one 8 Hz cycle of comp1 with switch_p | 1.41 s at tt, 0.94 s at ss_cold, 1.64 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient` |
+| Reverse charge, last cycle | 0.18 pC against 17.4 nC forward at tt (0.0010%), 0.0006% at ss_cold, 0.0038% at ff_hot | `make transient` |
+| CPU time of one 8 Hz cycle of comp1 with switch_p | 1.39 s at tt, 0.85 s at ss_cold, 1.46 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient` |
 | CPU time of the device tables | SKY130 38.8 s to 45.2 s, SG13G2 43.8 s to 47.2 s over two runs (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench 18.3 s and 10.1 s, held to 2 cores | `make sizes`, `make pumps` |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios 1.00 to 1.27 on SKY130 and 1.02 to 1.09 on SG13G2 | `make predict` |
@@ -130,11 +160,11 @@ The figures below come from `make test`, `make tables`, `make pumps` and `make t
 | Whole CI run | 232 s wall time held to 2 cores with taskset, with the tables, supply study, pumps bench and predictions of both kits | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` |
 
-The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.6 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rises 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rises 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values.
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler's layout, the reference, the clamp and the whole rectifier layout, the benches open_load, loaded and startup, the planted faults, the sizing of the switches from the device tables, the SG13G2 comparators and switches, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
+The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler's layout, the reference, the clamp and the whole rectifier layout, the layouts of comp2 and switch_n, the benches open_load, loaded and startup, the planted faults, the SG13G2 comparators and switches, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
 
 A probe of paused motion fails and is kept as a listed miss (`miss:sky130:pause_drain`): with the comparator rails collapsed to 0 V and the coil at rest, switch_p drains 79.5 nA from VOUTP at 0.7 V and 650 uA at 1.58 V, because nothing holds its gate at VOUTP. The fix belongs to the whole block, a turn-off path powered by the outputs, with a bench that stops and restarts the EMF.
 
