@@ -120,9 +120,9 @@ comp1's and comp2's sizes come from equations in `walkchargesizer/sizing.py` tha
 | comp1 | 60 / 7 / 125 mV | 0.66 / 0.70 / 0.58 V |
 | comp2 | 50 / 32 / 74 mV | 0.66 / 0.68 / 0.57 V |
 
-Neither comparator works at 0.4 V peak, so neither switch ever closes the startup bench's pre-charge there and the sizing step prints no cycle count; the startup row stays open. Below the rails at which it works, comp1 holds switch_p off all the way down to VDDC = 0 V. comp2 holds switch_n off too, except where VDDC alone falls below about 0.1 V with VSSC held, which is a listed miss (`miss:sky130:comp2_vddc_collapse`).
+Neither comparator works at 0.4 V peak at tt and ss_cold, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count; this is a listed miss (`miss:sky130:comparators_at_0v4`) and the startup row stays open. Below the rails at which it works, comp1 holds switch_p off all the way down to VDDC = 0 V. comp2 holds switch_n off too, except where VDDC alone falls below about 0.1 V with VSSC held, which is a listed miss (`miss:sky130:comp2_vddc_collapse`).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails: the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameter of the other type set to zero). Figures from `make predict` on 2026-12-24, 194 s of CPU for the comparator runs:
+`make predict` runs each comparator's schematic on the pumps bench's rails: the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameter of the other type set to zero). Figures from `make predict` on 2026-12-24, 194 s to 221 s of CPU for the comparator runs:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
@@ -151,13 +151,13 @@ The figures below come from `make test`, `make tables`, `make pumps` and `make t
 | VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | mean 0.6917 V at tt, 0.6924 V at ss_cold, 0.6907 V at ff_hot, still rising 0.3 mV to 0.7 mV a cycle | `make transient` (`--corner`) |
 | Reverse charge, last cycle | 0.18 pC against 17.4 nC forward at tt (0.0010%), 0.0006% at ss_cold, 0.0038% at ff_hot | `make transient` |
 | CPU time of one 8 Hz cycle of comp1 with switch_p | 1.39 s at tt, 0.85 s at ss_cold, 1.46 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient` |
-| CPU time of the device tables | SKY130 38.8 s to 45.2 s, SG13G2 43.8 s to 47.2 s over two runs (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
+| CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench 18.3 s and 10.1 s, held to 2 cores | `make sizes`, `make pumps` |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios 1.00 to 1.27 on SKY130 and 1.02 to 1.09 on SG13G2 | `make predict` |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 232 s wall time held to 2 cores with taskset, with the tables, supply study, pumps bench and predictions of both kits | `.ci/run` on a clean clone |
+| Whole CI run | 783 s wall time held to 2 cores with taskset, with the tables, supply study, pumps bench and predictions of both kits; signoff's offset bench, 30 samples of comp1 and comp2, takes 377 s of it | `.ci/run` on a clean clone |
 | Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rises 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values.
