@@ -50,13 +50,13 @@ def test_offset_terms_by_hand():
 
 
 def test_static_current_by_hand():
-    assert sizing.comp1_static_current_a(10e-9) == pytest.approx(50e-9)
+    assert sizing.comparator_static_current_a(10e-9) == pytest.approx(50e-9)
 
 
 def test_headroom_is_the_least_margin_less_the_floor():
-    assert sizing.comp1_headroom_v({"a": 0.3, "b": 0.15}) == pytest.approx(0.05)
-    assert sizing.comp1_headroom_v({"b": 0.15, "a": 0.3}) == pytest.approx(0.05)
-    assert sizing.comp1_headroom_v({"a": 0.099}) < 0 < sizing.comp1_headroom_v({"a": 0.101})
+    assert sizing.headroom_v({"a": 0.3, "b": 0.15}) == pytest.approx(0.05)
+    assert sizing.headroom_v({"b": 0.15, "a": 0.3}) == pytest.approx(0.05)
+    assert sizing.headroom_v({"a": 0.099}) < 0 < sizing.headroom_v({"a": 0.101})
 
 
 def test_least_input_peak():

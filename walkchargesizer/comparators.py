@@ -1,7 +1,4 @@
 # Comparator benches for the predict step
-import concurrent.futures
-import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -116,20 +113,16 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
             jobs[(name, "offset", label)] = offset_deck(kit, limits.corners["tt"], name, netlist, rail, peak,
                                                         COPIES, varied)
 
-    def one(job):
-        folder = Path(build) / "predict" / "_".join(job)
-        text, cpu = ngspice.run(jobs[job], folder, kit.spiceinit(), kit.environment())
-        print(f"predict: {' '.join(job)} took {cpu:.1f} s of CPU", flush=True)
-        return text, cpu, folder / "run.log"
-
-    count = workers or len(os.sched_getaffinity(0))
+    folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
+    count = ngspice.workers_for(workers)
     print(f"predict: {len(jobs)} comparator runs, {count} at once", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        done = {job: pool.submit(one, job) for job in jobs}
-        done = {job: future.result() for job, future in done.items()}
+    done = ngspice.run_many({job: (deck, folders[job]) for job, deck in jobs.items()}, kit.spiceinit(),
+                            kit.environment(), count,
+                            report=lambda job, cpu: print(f"predict: {' '.join(job)} took {cpu:.1f} s of CPU", flush=True))
 
     measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}, "offset": {}} for name in COMPARATORS}
-    for (name, kind, label), (text, _, where) in done.items():
+    for (name, kind, label), (text, _) in done.items():
+        where = folders[(name, kind, label)] / "run.log"
         if kind == "timing":
             found = ngspice.figures(text)
             for figure in ("supply_na", "trip_mv", "switched_us"):
@@ -143,5 +136,5 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
         else:
             trips = read_trips(text, COPIES, where)
             measured[name]["offset"][label] = {"mean_mv": float(trips.mean()), "sigma_mv": float(trips.std(ddof=1))}
-    cpu = sum(value[1] for value in done.values())
+    cpu = sum(cpu for _, cpu in done.values())
     return measured, cpu

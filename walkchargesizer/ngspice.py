@@ -1,4 +1,5 @@
 # Batch ngspice runs
+import concurrent.futures
 import os
 import re
 import shutil
@@ -54,6 +55,26 @@ def run(deck, folder, spiceinit, env=None, stale=("*.dat",)):
         if FAILURE.search(line):
             raise ToolError(f"ngspice reported '{line.strip()}', see {folder / 'run.log'}")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def workers_for(workers):
+    """Runs at once: the count given, or one a core that this process may use."""
+    return workers or len(os.sched_getaffinity(0))
+
+
+def run_many(decks, spiceinit, env=None, workers=None, report=None):
+    """Run decks at once, each {key: (deck, folder)} in its own folder on one thread, and return
+    {key: (log, CPU seconds)}. report(key, cpu) is called as each run ends."""
+    def one(key):
+        deck, folder = decks[key]
+        text, cpu = run(deck, folder, spiceinit, env)
+        if report:
+            report(key, cpu)
+        return text, cpu
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers_for(workers)) as pool:
+        futures = {key: pool.submit(one, key) for key in decks}
+        return {key: future.result() for key, future in futures.items()}
 
 
 def read_columns(path, names=None, rows=None):

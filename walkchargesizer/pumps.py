@@ -1,7 +1,5 @@
 # Pumps bench: the quadrupler behind the coil
-import concurrent.futures
 import json
-import os
 from pathlib import Path
 
 from . import kits, ngspice, spec, supply
@@ -60,18 +58,13 @@ def run(kit_name, build, limits_path, cycles=CYCLES, workers=None):
         raise ToolError("the pumps bench needs at least 2 cycles")
     peak_values = peaks(limits)
 
-    def one(corner):
-        deck = render(kit, corner, limits.corners[corner], sizes, netlist, cycles, peak_values)
-        out = folder / "pumps" / corner
-        text, cpu = ngspice.run(deck, out, kit.spiceinit(), kit.environment())
-        return read_figures(text, out), cpu
-
-    count = workers or len(os.sched_getaffinity(0))
+    decks = {corner: (render(kit, corner, limits.corners[corner], sizes, netlist, cycles, peak_values),
+                      folder / "pumps" / corner) for corner in limits.corners}
+    count = ngspice.workers_for(workers)
     print(f"pumps: {len(limits.corners)} corners of {kit_name}, {cycles} cycles from the study's rails, {count} at once",
           flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        results = {corner: pool.submit(one, corner) for corner in limits.corners}
-        results = {corner: future.result() for corner, future in results.items()}
+    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count)
+    results = {corner: (read_figures(text, decks[corner][1]), cpu) for corner, (text, cpu) in done.items()}
 
     for corner, (found, _) in results.items():
         for copy, peak_v in peak_values.items():

@@ -1,4 +1,4 @@
-# Sizing of comp1 and switch_p
+# Sizing of the comparators and pass switches
 import math
 
 from . import kits, tables
@@ -64,9 +64,9 @@ def ramp_delay_s(capacitance_f, swing_v, transconductance_s, slope_v_per_s):
     return math.sqrt(2 * capacitance_f * swing_v / (transconductance_s * slope_v_per_s))
 
 
-def comp1_static_current_a(unit_a):
+def comparator_static_current_a(unit_a):
     """Current from VDDC with the switch off: the bias input, the PMOS bias diode, the two
-    sources and the cascode bias, one unit each."""
+    sources (the tail, in comp2) and the cascode bias, one unit each."""
     return 5 * unit_a
 
 
@@ -121,7 +121,7 @@ def comp2_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     }
 
 
-def comp1_headroom_v(margins, floor_v=0.1):
+def headroom_v(margins, floor_v=0.1):
     return min(margins.values()) - floor_v
 
 
@@ -214,7 +214,7 @@ def headroom_by_corner(name, margins_of, devices, sizes, rails, peak, unit_a):
         for peak_key, rail in by_peak.items():
             found = margins_of(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
                                rail["predicted"]["vssq_v"], unit_a)
-            by[float(peak_key)] = comp1_headroom_v(found)
+            by[float(peak_key)] = headroom_v(found)
         headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
         least_peak[corner] = least_input_peak_v(by)
     short = [corner for corner, by in headroom.items() if by[key] < 0]
@@ -222,6 +222,27 @@ def headroom_by_corner(name, margins_of, devices, sizes, rails, peak, unit_a):
         raise ToolError(f"{name} has no headroom at {peak:g} V peak at {', '.join(short)}: "
                         + ", ".join(f"{corner} {headroom[corner][key] * 1000:.0f} mV" for corner in short))
     return headroom, least_peak
+
+
+def comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, sign, terms, headroom, least_peak,
+                           margins, fold, stage_device, slope):
+    """The predictions that both comparators report; sign is +1 where IN trips above its output's
+    rail, -1 where below."""
+    return {
+        "early_turnoff_mv": round(sign * trip_v(ratio, n_pair, 27) * 1000, 2),
+        "early_turnoff_mv_by_corner": {name: round(sign * trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
+                                       for name, corner in limits.corners.items()},
+        "offset_sigma_mv": round(terms["total"], 3),
+        "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
+        "static_current_na": round(comparator_static_current_a(unit_a) * 1e9, 1),
+        "headroom_v": headroom,
+        "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
+                               for corner, value in least_peak.items()},
+        "fold_margin_v": {corner: round(margin[fold], 4) for corner, margin in margins.items()},
+        "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, stage_device, "stage1", unit_a, ratio,
+                                                         n_pair, corner["temp"], slope, name), 1)
+                     for name, corner in limits.corners.items()},
+    }
 
 
 def size_comp1(limits, kit, devices, rails):
@@ -254,9 +275,9 @@ def size_comp1(limits, kit, devices, rails):
 
     # Slope factors at the bias points, from gm/ID in the tables, at the rails the pumps give
     rail = rails["tt"][key]["predicted"]
-    n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4,
-                                                              vsb=max(0.0, peak - 0.55 - rail["vssq_v"])),
-                                     0.4, vsb=max(0.0, peak - 0.55 - rail["vssq_v"]))["gm_id"], 27)
+    vsb = max(0.0, peak - 0.55 - rail["vssq_v"])
+    n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
+                                     vsb=vsb)["gm_id"], 27)
     load = sizes["load"]
     n_load = slope_factor(nmos.diode(load["w"], load["l"], nmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     source = sizes["source"]
@@ -278,19 +299,8 @@ def size_comp1(limits, kit, devices, rails):
         "devices": sizes,
         "bias": {"ibias_na": unit_a * 1e9, "tail_na": unit_a * 1e9, "source_na": unit_a * 1e9},
         "predictions": {
-            "early_turnoff_mv": round(trip_v(ratio, n_pair, 27) * 1000, 2),
-            "early_turnoff_mv_by_corner": {name: round(trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
-                                           for name, corner in limits.corners.items()},
-            "offset_sigma_mv": round(terms["total"], 3),
-            "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
-            "static_current_na": round(comp1_static_current_a(unit_a) * 1e9, 1),
-            "headroom_v": headroom,
-            "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
-                                   for corner, value in least_peak.items()},
-            "fold_margin_v": {corner: round(margin["sources"], 4) for corner, margin in margins.items()},
-            "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, "nfet_g5v0d10v5", "stage1", unit_a, ratio,
-                                                             n_pair, corner["temp"], slope, name), 1)
-                         for name, corner in limits.corners.items()},
+            **comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, 1, terms, headroom, least_peak,
+                                     margins, "sources", "nfet_g5v0d10v5", slope),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "source": round(n_source, 3)},
         },
         "equations": {
@@ -311,10 +321,9 @@ def output_node_delay(devices, size, stage_device, stage, unit_a, ratio, n_pair,
     """Delay of the folded stage's output node to the first stage's threshold on a ramp."""
     table = devices[corner][stage_device]
     stage_size = size[stage]
-    gate = table.point(stage_size["w"], stage_size["l"], table.vgs_at(unit_a / 2, stage_size["w"], stage_size["l"], vds=0.5),
-                       0.5)["cgg"]
-    capacitance = gate + DRAIN_F_PER_UM * (size["load_out"]["w"] + size["cascode"]["w"])
     swing = table.vgs_at(unit_a / 2, stage_size["w"], stage_size["l"], vds=0.5)
+    gate = table.point(stage_size["w"], stage_size["l"], swing, 0.5)["cgg"]
+    capacitance = gate + DRAIN_F_PER_UM * (size["load_out"]["w"] + size["cascode"]["w"])
     return ramp_delay_s(capacitance, swing, trip_transconductance_s(unit_a, ratio, n_pair, temp_c), slope_v_per_s)
 
 
@@ -370,19 +379,8 @@ def size_comp2(limits, kit, devices, rails):
         "devices": sizes,
         "bias": {"ibias_na": unit_a * 1e9, "tail_na": unit_a * 1e9, "sink_na": unit_a * 1e9},
         "predictions": {
-            "early_turnoff_mv": round(-trip_v(ratio, n_pair, 27) * 1000, 2),
-            "early_turnoff_mv_by_corner": {name: round(-trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
-                                           for name, corner in limits.corners.items()},
-            "offset_sigma_mv": round(terms["total"], 3),
-            "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
-            "static_current_na": round(comp1_static_current_a(unit_a) * 1e9, 1),
-            "headroom_v": headroom,
-            "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
-                                   for corner, value in least_peak.items()},
-            "fold_margin_v": {corner: round(margin["sinks"], 4) for corner, margin in margins.items()},
-            "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, "pfet_g5v0d10v5", "stage1", unit_a, ratio,
-                                                             n_pair, corner["temp"], slope, name), 1)
-                         for name, corner in limits.corners.items()},
+            **comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, -1, terms, headroom, least_peak,
+                                     margins, "sinks", "pfet_g5v0d10v5", slope),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "sink": round(n_sink, 3)},
         },
         "equations": {

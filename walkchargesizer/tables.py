@@ -1,8 +1,6 @@
 # Device tables
-import concurrent.futures
 import json
 import math
-import os
 import resource
 from pathlib import Path
 
@@ -150,14 +148,11 @@ def build(kit, limits, out, workers=None):
     jobs["mismatch"] = mismatch_deck(kit, limits.corners["tt"])
 
     # One folder and one single-threaded ngspice a run
-    def launch(name):
-        return ngspice.run(jobs[name], out / "runs" / name, kit.spiceinit(), kit.environment())
-
-    count = workers if workers is not None else len(os.sched_getaffinity(0))
+    count = ngspice.workers_for(workers)
     print(f"tables: {len(jobs)} ngspice runs for {kit.name} ({', '.join(jobs)}), {count} at once", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = {name: pool.submit(launch, name) for name in jobs}
-        cpu = {name: future.result()[1] for name, future in futures.items()}
+    done = ngspice.run_many({name: (deck, out / "runs" / name) for name, deck in jobs.items()}, kit.spiceinit(),
+                            kit.environment(), count)
+    cpu = {name: result[1] for name, result in done.items()}
 
     summary = {}
     for name, corner in limits.corners.items():
