@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build/$(KIT)
 TOOL := $(PYTHON) -m walkchargesizer --kit $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 
-.PHONY: all tables sizes netlists pumps predict layout views signoff transient test clean
+.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient test clean
 
 all: layout
 
@@ -21,6 +21,12 @@ netlists: sizes
 
 pumps: netlists
 	$(TOOL) pumps
+
+benches: pumps
+	$(TOOL) benches --bench reference --bench clamp
+
+pause: pumps
+	$(TOOL) benches --bench pause
 
 predict: pumps
 	$(TOOL) predict

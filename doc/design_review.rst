@@ -6,7 +6,8 @@ concrete cases from its device table and weak-inversion relations. A second
 reading of the architecture and the specification added cases 12 and 13, and
 building comp1 added case 14. Entries 15 to 20 are the architecture's second review
 round. Building the device tables added case 21, the supply study cases 22 to 24,
-and sizing comp2 case 25. The numbers in the "failing case" column of entries 1 to
+sizing comp2 case 25, and sizing the reference, clamp and keep-off path with the
+pause bench cases 26 to 32. The numbers in the "failing case" column of entries 1 to
 11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
 limit of the specification was changed for any entry.
 
@@ -112,21 +113,22 @@ that holds it.
      - Tails biased from a flat reference voltage change about fourfold from
        27 C to 85 C, and slow output inverters draw crowbar current.
      - medium
-     - Bias is a mirrored current (an IBIAS pin until the reference exists),
+     - Bias is the reference's current mirrored into each comparator's IBIAS,
        and comp1's first two output stages are current-starved, drawing
-       current only while the switch is on.
-     - ``test_supply_current_against_prediction`` (47 nA to 49 nA, 50 nA
-       predicted).
-       The row is open: ``rectifier_sky130:spec:supply_current``.
+       current only while the switch is on. The bias unit is set from the
+       supply current at ff_hot (entry 28).
+     - ``test_supply_current_against_prediction`` and ``make predict``: the
+       whole supply current at ff_hot 120.5 nA predicted, 122.4 nA from the
+       cell benches. The row is open until the whole block's bench exists:
+       ``rectifier_sky130:spec:supply_current``.
    * - 12
      - Motion pauses: the comparator rails decay, comp1 can no longer hold
        the switch gate high, and switch_p drains VOUTP back into the coil.
        VSSQ also rises above VOUTN.
      - high
-     - None yet. The suggested turn-off path powered by the outputs belongs
-       to the whole block, with a bench that stops and restarts the EMF.
-     - ``tests/test_pause_probe.py`` (kept in as a listed miss):
-       ``miss:sky130:pause_drain``.
+     - The keep-off path and the drivers' off paths to the outputs (entry 26).
+     - ``tests/test_pause_probe.py``, which now passes (under 0.002 nA through
+       switch_p with both rails at 0 V); pause bench rows.
    * - 13
      - SG13G2 supply study. sg13_lv_nmos diodes of the positive pump see
        about 2.4 V from their VDDQ terminal to their body on VSSQ at 0.7 V
@@ -163,8 +165,8 @@ that holds it.
      - ``make predict``: each term against 30 copies with only that type's
        mismatch on. comp1's NMOS term 2.01 mV against 2.32 mV and PMOS term
        2.52 mV against 3.15 mV; comp2's 1.40 against 1.40 mV and 2.52 against
-       2.90 mV. comp1's total misses by 1.39 and is listed
-       (``predict:sky130:comp1_sigma_total``).
+       2.90 mV. On the reference's current, comp1's terms read 2.03 against
+       2.13 mV and 2.60 against 2.49 mV, and its total 3.30 against 2.90 mV.
    * - 16
      - SKY130 positive pump at 0.7 V peak. The substrate natives of the output
        diode see about 1.5 V of body bias, so VDDQ settles well below the
@@ -182,8 +184,11 @@ that holds it.
        from VOUTN into VSSQ, which the supply-current bench never sees.
      - high
      - Each keep-off device blocks at the VGS and VSB that it has while the pumps
-       run, and the keep-off currents run through 0 V sources.
-     - Not built yet: ``miss:sky130:pause_drain``.
+       run, and the keep-off currents run through 0 V sources. The negative
+       device is a thick-oxide NMOS, 40/5.
+     - clamp bench: the negative device passes 2 pA to 5 pA from VOUTN into
+       VSSQ while running; ``make sizes`` holds each device under 1 nA at every
+       corner. The whole block's open_load bench is not built yet.
    * - 18
      - Pause bench. Restarting the 1.58 V case at 0.7 V leaves VOUTP above the
        EMF, and rails starting at 0 V make the pause-averaged drain exceed
@@ -191,7 +196,8 @@ that holds it.
      - high
      - Rails preset to the keep-off's predicted pause values, the drain taken
        over the late half of the pause, each level restarted at its own peak.
-     - Not built yet: ``miss:sky130:pause_drain``.
+     - pause bench, rows pause_drain and pause_restart; restart 14 mV to 34 mV
+       at every corner and level.
    * - 19
      - Startup at 400 mV. The real pump gives switch_p about 1 V of gate drive,
        so a switch of about 400 ohm is tens of kilohms there and charging 47 uF
@@ -266,5 +272,90 @@ that holds it.
      - None yet. In a pause the keep-off path holds VDDQ near VOUTP, so VDDC
        should not collapse alone; a comparator that blocks by itself needs its
        sinks to follow VDDC.
-     - ``test_comp2_never_drives_switch_n_on_as_vddc_falls`` (ngspice, three of
-       six cases kept in as a listed miss): ``miss:sky130:comp2_vddc_collapse``.
+     - ``test_comp2_never_drives_switch_n_on_as_vddc_falls`` (ngspice, four of
+       six cases kept in as a listed miss since comp2's driver sinks to VOUTN,
+       entry 26): ``miss:sky130:comp2_vddc_collapse``.
+   * - 26
+     - SKY130 paused motion at 0.7 V. The keep-off pair alone leaves a span of
+       0.84 V to 0.88 V, below the 1.2 V that the reference and comparators need at
+       ss_cold, so the comparators do not keep running from the outputs as the
+       architecture expects. Pause runs of two trial versions (prototype
+       decks, 2 s at rest from preset rails): with the pair alone, at tt, GP
+       sat at VSSQ and GN at VDDQ for most of the rest and the switches passed
+       1.2 uA and 1.4 uA; with each driver's off level also on its output, at
+       ss_cold, the same state held and they passed 0.8 uA and 2.0 uA.
+     - high
+     - A deviation from the architecture (Paused motion). Each driver returns
+       its switch's off level to the switch's output: comp1's PMOS driver
+       sources from VOUTP in its own n-well, comp2's NMOS driver sinks to VOUTN.
+       Each driver's on path runs through a device gated by IN, so switch_p can
+       close only while IN is high and switch_n only while IN is low. The
+       keep-off cell adds two bias-free pull devices gated by IN that hold each
+       gate on its output while IN rests far from it.
+     - pause bench, rows pause_drain and pause_restart at three corners;
+       ``tests/test_pause_probe.py`` (rails at 0 V, no bias: under 0.002 nA
+       through switch_p at 0.7 V and 1.58 V); ``make sizes`` gate margins in a
+       pause at ff_hot.
+   * - 27
+     - SKY130 pause at ff_hot. The negative pump's natives (100/20) sit at
+       VGS = 0 and VSB = 0 while the pump rests and leak from GND into VSSQ,
+       and the keep-off device passes that on from VOUTN: 246 nA out of VOUTN
+       at 0.7 V with the comparators nearly stopped.
+     - high
+     - The supply study narrows the negative pump to the narrowest diode that
+       keeps both comparators' headroom and the reference's span at every
+       corner (10/20). D4 has no body bias while it conducts, so that pump had
+       drop to spare. VSSQ is 0.2 V less negative at 0.7 V peak, and the start
+       at 0.4 V moves further off.
+     - ``supply.narrow_negative_pump``; pumps bench; pause bench (drain 141 nA
+       at 0.7 V, ff_hot).
+   * - 28
+     - SKY130 pause at 1.58 V, ff_hot. The comparators and the reference run
+       there, so the drain is their supply current with the negative pump's
+       leakage on top: 215.7 nA at a 10 nA bias unit, over the 200 nA row.
+     - high
+     - The sizing step takes the largest bias unit on a 0.5 nA step whose
+       supply current at ff_hot and every predicted pause drain fit 80% of
+       200 nA: 7.5 nA at tt. The comparators are sized and simulated on the
+       reference's current at each corner.
+     - pause bench (179 nA at ff_hot, 1.58 V); ``test_unit_for_budget_by_hand``;
+       ``make predict`` supply pairs.
+   * - 29
+     - SKY130 reference. The beta multiplier's current is about PTAT over a
+       resistor whose value ngspice holds at every temperature in this kit's
+       model (the resistor runs of the tables step read exactly the corner's
+       sheet ratio, 1.15 and 0.85), so it rises 1.37 times from tt to ff_hot.
+       The hand equation (kT/q) ln K / R reads 35% low, since the core sits in
+       moderate inversion.
+     - medium
+     - The sizing step solves the core from the tables at each corner's
+       resistance, and the scale from tt to ff_hot sets the bias unit (entry
+       28).
+     - ``make predict`` reference current pairs (ratios 1.03 to 1.11);
+       ``test_tables_and_hand_equation_agree_within_the_slope_factor``.
+   * - 30
+     - The pause bench with a 2 ms step. The switches conduct for a few
+       milliseconds near each peak, and the step let the restart slip between
+       them: restart_mv read -70.7 mV at ff_hot where 100 us reads +37.8 mV.
+     - medium
+     - The bench's largest step is 200 us (+38.5 mV at 1.58 V, ff_hot, 4
+       cycles).
+     - pause bench.
+   * - 31
+     - comp1's driver sources from VOUTP, so VOUTP feeds the driver's leakage
+       with the switch off: up to 132 pA at ff_hot, where it fed only a gate
+       before.
+     - low
+     - None needed: 1 nA over a cycle moves the 47 uF output by 2.7 uV.
+     - ``test_voutp_feeds_only_a_gate_and_the_driver_leakage`` (bound 1 nA).
+   * - 32
+     - SKY130 running rails against the keep-off pair. The architecture takes
+       the positive keep-off device as reversed by about Vpk - 2Vd while the
+       pumps run; with substrate natives VDDQ sits about at VOUTP (0.71 V at
+       tt, 0.63 V at ss_cold against 0.68 V), so it is forward-biased by up to
+       50 mV there.
+     - low
+     - The positive device is a substrate native whose body, on VSSQ, raises
+       its threshold by the span: it passes 0.3 nA at ff_hot, within the 1 nA
+       that the sizing step allows each keep-off device.
+     - ``make predict`` pair keepoff_positive_ff_hot; clamp bench.

@@ -204,6 +204,40 @@ and its body.
 Each lv PMOS diode sits in its own n-well on its cathode, so no diode sees more than
 about twice the input peak, and the n-wells block against the substrate on VSSQ.
 
+The negative pump
+-----------------
+
+While motion pauses, the pumps rest and their diodes sit at VGS = 0. The positive pump's
+natives have their sources far above the substrate and leak little, but D4's source is
+VSSQ, so it has no body bias, and the negative pump's leakage runs from GND into VSSQ and,
+through the keep-off path, out of VOUTN for as long as the pause lasts. With the chosen
+100/20 natives this was 246 nA at ff_hot, more than the pause bench allows (design review
+entry 27). D4 also has no body bias while it conducts, so the negative pump has drop to
+spare. After the choice of way, the study therefore narrows the negative pump's two
+diodes, at the chosen length, to the narrowest width that still closes both comparators'
+headroom at 0.7 V and leaves the reference the span that it needs at every corner
+(``supply.narrow_negative_pump``). The quadrupler's netlist takes these sizes for MD3 and
+MD4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Positive pump (D1, D2)
+     - Negative pump (D3, D4)
+     - Span at 0.4 V peak, worst corner, equal widths / narrowed
+   * - SKY130
+     - nfet_05v0_nvt 100/20 in 10 fingers
+     - nfet_05v0_nvt 10/20
+     - 0.51 V / 0.33 V (ss_cold)
+   * - SG13G2
+     - sg13_lv_pmos 400/0.3 in 40 fingers
+     - sg13_lv_pmos 20/0.3 in 2 fingers
+     - 0.49 V / 0.34 V (ss_cold)
+
+The start at 400 mV, open on both kits, moves further off. On SKY130 VDDQ rises at the
+same time, because D2's body bias falls with VSSQ.
+
 Rails
 -----
 
@@ -211,9 +245,9 @@ The pumps bench (``benches/pumps.sp``) runs the quadrupler netlist behind the co
 a sine EMF behind 98 ohm at 0.7 V and 0.4 V peak, with 2.2 uF flying and storage
 capacitors and a 200 nA load from VDDQ to VSSQ. It starts every node at the study's
 predicted rails, each flying capacitor charged to the peak less its clamp drop, and runs
-16 cycles. The figures are the means over the last cycle, whose change is below 1 mV on
-every rail. This table from ``make pumps`` on 2026-12-23 is the one that the offset bench
-and ``make transient`` read from ``build/KIT/sizes.json``.
+24 cycles. The figures are the means over the last cycle, whose change is below 2 mV on
+every rail. This table from ``make pumps`` on 2026-12-24 is the one that the offset and
+pause benches and ``make transient`` read from ``build/KIT/sizes.json``.
 
 .. list-table::
    :header-rows: 1
@@ -224,50 +258,52 @@ and ``make transient`` read from ``build/KIT/sizes.json``.
      - VDDQ at 0.4 V, bench (study)
      - VSSQ at 0.4 V, bench (study)
    * - SKY130 tt
-     - 0.653 V (0.660 V)
-     - -0.904 V (-0.870 V)
-     - 0.296 V (0.289 V)
-     - -0.416 V (-0.364 V)
+     - 0.710 V (0.731 V)
+     - -0.701 V (-0.621 V)
+     - 0.354 V (0.350 V)
+     - -0.231 V (-0.120 V)
    * - SKY130 ss_cold
-     - 0.578 V (0.589 V)
-     - -0.816 V (-0.788 V)
-     - 0.225 V (0.228 V)
-     - -0.326 V (-0.282 V)
+     - 0.631 V (0.656 V)
+     - -0.632 V (-0.555 V)
+     - 0.279 V (0.274 V)
+     - -0.160 V (-0.057 V)
    * - SKY130 ff_hot
-     - 0.756 V (0.768 V)
-     - -0.965 V (-0.862 V)
-     - 0.386 V (0.353 V)
-     - -0.480 V (-0.357 V)
+     - 0.809 V (0.818 V)
+     - -0.764 V (-0.647 V)
+     - 0.435 V (0.359 V)
+     - -0.298 V (-0.144 V)
    * - SG13G2 tt
-     - 1.000 V (1.013 V)
-     - -1.000 V (-1.013 V)
+     - 0.999 V (1.013 V)
+     - -0.829 V (-0.842 V)
      - 0.415 V (0.413 V)
-     - -0.415 V (-0.413 V)
+     - -0.246 V (-0.242 V)
    * - SG13G2 ss_cold
      - 0.827 V (0.844 V)
-     - -0.827 V (-0.844 V)
+     - -0.683 V (-0.699 V)
      - 0.240 V (0.244 V)
-     - -0.240 V (-0.244 V)
+     - -0.098 V (-0.099 V)
    * - SG13G2 ff_hot
      - 1.172 V (1.160 V)
-     - -1.172 V (-1.160 V)
-     - 0.592 V (0.561 V)
-     - -0.592 V (-0.561 V)
+     - -1.004 V (-1.010 V)
+     - 0.593 V (0.561 V)
+     - -0.424 V (-0.410 V)
 
 The ripple is 8 mV to 11 mV at tt and ss_cold, close to the 10.2 mV that 200 nA takes
-from 2.2 uF over the nine tenths of a cycle in which a pump is off. At ff_hot the reversed
-diodes leak and the ripple grows to 16 mV on SG13G2 and to 23 mV on VSSQ of SKY130. ``make predict`` compares each pump's mean
-drop with the bench's, at 0.7 V peak. The worst pair is the negative pump of SKY130 at
-ff_hot, 269 mV predicted against 212 mV, a ratio of 1.27. No pair misses by more than
-1.3, so no ``predict:`` row is open for the pumps.
+from 2.2 uF over the nine tenths of a cycle in which a pump is off, and up to 16 mV at
+ff_hot, where the reversed diodes leak. ``make predict`` compares each pump's mean drop
+with the bench's, at 0.7 V peak. No pair misses by more than 1.3, so no ``predict:`` row
+is open for the pumps. The study reads the narrowed negative pump's rail at 0.4 V peak
+about 0.1 V short of the bench on SKY130; no pair is kept at 0.4 V.
 
 What the rails mean for the rest of the block
 ---------------------------------------------
 
-* The first comp1 had no trip point on these rails: at tt, with VDDC 0.653 V, its output
-  stayed at VSSC and held switch_p on over the whole offset sweep, after extraction too.
-  Its input stage is now the folded NMOS pair that the study assumes, and it meets the
-  offset row on these rails (README, Results).
+* The first comp1 had no trip point on the first rails of this study: at tt, with VDDC
+  0.653 V, its output stayed at VSSC and held switch_p on over the whole offset sweep,
+  after extraction too. Its input stage is now the folded NMOS pair that the study
+  assumes, and it meets the offset row on these rails (README, Results).
+* The reference needs 1.08 V to 1.20 V of span at 0.7 V peak; the narrowest, ss_cold's
+  1.26 V on the bench, leaves it 65 mV.
 * At 0.4 V peak comp2's PMOS pair with a thick-oxide tail lacks headroom on every way
   at ss_cold, so the startup row stays open until comp2 is sized for the start.
 * No isolated well is chosen on either kit, so no device in one is laid out yet.
@@ -278,5 +314,5 @@ CPU time
 --------
 
 On this machine on 2026-12-23, the study takes about 23 s of CPU a kit (``make sizes``,
-one process), and the pumps bench 18 s on SKY130 and 10 s on SG13G2 (three corners, two
-runs at once, held to two cores).
+one process). On 2026-12-24 the pumps bench of 24 cycles took 15.8 s on SKY130 and
+12.9 s on SG13G2 (three corners at once).

@@ -94,10 +94,12 @@ def test_offset_deck_zeroes_the_other_type():
     limits = spec.load(Path(__file__).resolve().parent.parent / "signoff" / "rectifier_sky130.limits.toml")
     rail = {"vddq_v": 0.65, "vssq_v": -0.9}
     deck = comparators.offset_deck(kits.SKY130, limits.corners["tt"], "comp1", "comp1.spice", rail, 0.7, 3,
-                                   ("nfet_g5v0d10v5",))
+                                   ("nfet_g5v0d10v5",), 7.5)
     assert ".param sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5=0" in deck
     assert "nfet_g5v0d10v5=0" not in deck
     assert deck.count(" comp1\n") == 3 and "X2 IN VOUTP GP2" in deck
+    # each copy's bias is the reference's current, 7.5 nA
+    assert deck.count("IB2 VDDC IB2 7.5n") == 1
 
 
 def test_offset_run_needs_every_trip():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import sizing, spec, supply, tables
+from walkchargesizer import kits, predict, sizing, spec, supply, tables
 from walkchargesizer.errors import ToolError
 
 VT27 = 8.617333e-5 * 300.15
@@ -119,7 +119,8 @@ def rails_table(scale=1.0):
 def sized(scale=1.0):
     limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
     devices = {corner: supply.Devices(built_tables(), corner) for corner in limits.corners}
-    return sizing.size(limits, devices, rails_table(scale))
+    quadrupler = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())["quadrupler"]
+    return sizing.size(limits, devices, rails_table(scale), built_tables(), quadrupler)
 
 
 def test_sizes_of_the_locked_specification():
@@ -136,5 +137,13 @@ def test_sizes_of_the_locked_specification():
 
 
 def test_sizing_stops_when_the_rails_leave_no_headroom():
-    with pytest.raises(ToolError, match="comp1 has no headroom at 0.7 V peak"):
+    # The reference is sized first and needs the widest span, so it stops the step
+    with pytest.raises(ToolError, match="the reference lacks span at 0.7 V peak"):
         sized(scale=0.7)
+
+
+def test_comp1_stops_when_the_rails_leave_no_headroom():
+    limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
+    devices = {corner: supply.Devices(built_tables(), corner) for corner in limits.corners}
+    with pytest.raises(ToolError, match="comp1 has no headroom at 0.7 V peak"):
+        sizing.size_comp1(limits, kits.SKY130, devices, rails_table(0.7))

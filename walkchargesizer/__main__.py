@@ -4,10 +4,11 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, comparators, kits, layout, netlist, predict, pumps, sizing, spec, supply, tables
+from . import (cellbench, cells, comparators, kits, layout, netlist, predict, protection, pumps, reference, sizing,
+               spec, supply, tables)
 from .errors import ToolError, read_json
 
-STEPS = ("tables", "sizes", "netlists", "pumps", "predict", "layout")
+STEPS = ("tables", "sizes", "netlists", "pumps", "benches", "predict", "layout")
 
 
 def folder(args):
@@ -44,11 +45,12 @@ def step_tables(args):
 def step_sizes(args):
     kit = kits.kit(args.kit)
     limits = read_limits(args)
-    study = supply.study(kit_tag(args.kit), folder(args) / "tables", limits)
+    devices = {corner: supply.Devices(folder(args) / "tables", corner) for corner in limits.corners}
+    spans = reference.spans_needed_v(limits, devices, folder(args) / "tables", kit.unit_bias_a) if kit.built else None
+    study = supply.study(kit_tag(args.kit), folder(args) / "tables", limits, spans)
     sizes = {"kit": args.kit, "source": limits.path, **supply.quadrupler_sizes(study)}
     if kit.built:
-        devices = {corner: supply.Devices(folder(args) / "tables", corner) for corner in limits.corners}
-        sizes.update(sizing.size(limits, devices, sizes["rails"]))
+        sizes.update(sizing.size(limits, devices, sizes["rails"], folder(args) / "tables", sizes["quadrupler"]))
     path = folder(args) / "sizes.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(sizes, indent=2) + "\n")
@@ -68,10 +70,20 @@ def step_sizes(args):
             predicted = rail["predicted"]
             print(f"sizes: rails {corner} at {peak} V peak: VDDQ {predicted['vddq_v']:.3f} V, "
                   f"VSSQ {predicted['vssq_v']:.3f} V predicted")
-    for cell in ("comp1", "comp2", "switch_p", "switch_n"):
+    for cell in ("reference", "clamp", "comp1", "comp2", "switch_p", "switch_n"):
         for name, value in sizes.get(cell, {}).get("predictions", {}).items():
             for corner, figure in (value.items() if isinstance(value, dict) else [("", value)]):
                 print(f"sizes: {cell}.{name}{'.' + corner if corner else ''} = {figure}")
+    if "reference" in sizes:
+        unit = sizes["reference"]["unit"]
+        print(f"sizes: bias unit {unit['unit_na']} nA at tt, worst predicted supply or pause drain "
+              f"{unit['worst_na']:.1f} nA against a budget of {unit['budget_na']:.0f} nA")
+        for corner, figure in sizes["supply_current"].items():
+            print(f"sizes: supply current at {corner}: {figure['total_na']:.1f} nA predicted")
+        for corner, levels in sizes["pause"]["levels"].items():
+            for level, figure in levels.items():
+                print(f"sizes: pause at {corner}, {level} V: VDDQ {figure['vddq_v']:.3f} V, VSSQ {figure['vssq_v']:.3f} V, "
+                      f"drain at most {figure['drain_na']:.1f} nA predicted")
     print(f"sizes: wrote {path}")
 
 
@@ -97,6 +109,33 @@ def step_pumps(args):
                   f"predicted {predicted['vssq_v']:.3f} V)")
     print(f"pumps: wrote the simulated rails into {folder(args) / 'sizes.json'}, "
           f"{sizes['rails_bench']['cpu_s']:.1f} s of CPU")
+
+
+def step_benches(args):
+    kit = kits.kit(args.kit)
+    if not kit.built:
+        raise ToolError(f"kit {args.kit} has no cell benches in this release")
+    limits = read_limits(args)
+    record = cellbench.run(args.kit, args.build, limits.path, tuple(args.bench or cellbench.CELLS), args.workers)
+    for bench, corners in record.items():
+        for corner, figures in corners.items():
+            said = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
+            print(f"benches: {bench} at {corner}: {said}")
+    print(f"benches: wrote {folder(args) / 'benches.json'}")
+    failures = []
+    if "reference" in record:
+        failures += [f"reference {item}" for item in cellbench.reference_failures(record["reference"])]
+    if "clamp" in record:
+        failures += [f"clamp {item}" for item in cellbench.clamp_failures(
+            record["clamp"], supply.RATINGS_V[protection.PMOS], protection.CLAMP_LEAK_LIMIT_A * 1e9)]
+    if failures:
+        raise ToolError("the cell benches fail: " + "; ".join(failures))
+    if "pause" in record:
+        failures = cellbench.pause_failures(record["pause"])
+        if failures:
+            raise ToolError("the pause rows fail: " + "; ".join(failures))
+        print(f"benches: pause rows met at every corner and level (drain at most "
+              f"{cellbench.PAUSE_DRAIN_MAX_NA:g} nA, restart at least {cellbench.PAUSE_RESTART_MIN_MV:g} mV)")
 
 
 def step_predict(args):
@@ -125,11 +164,40 @@ def step_predict(args):
         record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})
         print(f"predict: comparator runs took {cpu:.1f} s of CPU")
 
+        # The reference, clamp and keep-off against their cell benches, and the whole supply current
+        benches = cellbench.run(args.kit, args.build, limits.path, ("reference", "clamp"), args.workers)
+        leaks = leaks_at_simulated_rails(limits, sizes, folder(args) / "tables")
+        cells_found = predict.cell_pairs(sizes, benches, measured, leaks)
+        for pair in cells_found:
+            flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
+            print(f"predict: {pair['name']}: predicted {pair['predicted']:.4g} {pair['unit']}, "
+                  f"ngspice {pair['measured']:.4g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
+        problems += predict.check_rows(cells_found, predict.pending_text(args.pending), kit_tag(args.kit),
+                                       managed=("reference_", "supply_", "clamp_", "keepoff_"))
+        record.update({"cells": cells_found, "benches": benches,
+                       "bench_cpu_s": round(sum(figures["cpu_s"] for corners in benches.values()
+                                                for figures in corners.values()), 2)})
+
     path = folder(args) / "predict.json"
     path.write_text(json.dumps(record, indent=2) + "\n")
     print(f"predict: wrote {path}")
     if problems:
         raise ToolError("; ".join(problems))
+
+
+def leaks_at_simulated_rails(limits, sizes, tables_folder):
+    """The clamp's and the positive keep-off device's predicted leakage at ff_hot, at the rails
+    that the pumps bench gave, where their benches hold them."""
+    peak = f"{limits.vdd('tt'):g}"
+    rail = sizes["rails"]["ff_hot"][peak]["simulated"]
+    devices = supply.Devices(tables_folder, "ff_hot")
+    clamp = sizes["clamp"]["devices"]
+    keepoff = sizes["keepoff"]["devices"]
+    clamp_a = protection.clamp_current_a(devices[protection.PMOS], clamp["diode"], clamp["count"],
+                                         rail["vddq_v"] - rail["vssq_v"])
+    positive, _ = protection.keepoff_running_a(devices, keepoff["positive"], keepoff["negative"], rail,
+                                               limits.vdd("tt") - supply.PAUSE_SHORT_V)
+    return {"clamp_na": clamp_a * 1e9, "keepoff_positive_na": positive * 1e9}
 
 
 def step_layout(args):
@@ -152,12 +220,15 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core that this process may use)")
     parser.add_argument("--cycles", type=int, default=pumps.CYCLES, help="8 Hz cycles of the pumps bench")
+    parser.add_argument("--bench", action="append", choices=tuple(cellbench.CELLS),
+                        help="a cell bench to run (default: every one); may be given more than once")
     parser.add_argument("--pending", default="signoff/pending", help="the list of open items that predict checks")
     args = parser.parse_args(argv)
     try:
         if args.step == "layout" and not kits.kit(args.kit).built:
             raise ToolError(f"kit {args.kit} is known but not built yet in this release")
         steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "pumps": step_pumps,
+                 "benches": step_benches,
                  "predict": step_predict, "layout": step_layout}
         steps[args.step](args)
     except ToolError as error:

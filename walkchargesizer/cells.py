@@ -19,7 +19,8 @@ class Device:
         return round(self.w / self.nf, 3)
 
     def terminals(self):
-        return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
+        """The device's nets by terminal; a resistor has no gate."""
+        return {name: net for name, net in (("d", self.d), ("g", self.g), ("s", self.s), ("b", self.b)) if net}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -52,12 +53,19 @@ class Cell:
 
 
 NVT = "nfet_05v0_nvt"
+XHIGH_PO = "res_xhigh_po"
 NHV = "nfet_g5v0d10v5"
 PHV = "pfet_g5v0d10v5"
 
 
 def _device(name, model, size, d, g, s, b):
     return Device(name, model, size["w"], size["l"], size.get("nf", 1), d, g, s, b)
+
+
+def gated(comparator):
+    """Size of the output stage's device that IN gates (walkchargesizer.protection.GATED)."""
+    from .protection import GATED
+    return GATED[comparator]
 
 
 def comp1(sizes):
@@ -85,8 +93,12 @@ def comp1(sizes):
         _device("MNO1", NHV, size["stage1"], "W1", "D2", "VSSC", "VSSQ"),
         _device("MPO2", PHV, size["stage2"], "W2", "W1", "VDDC", "VDDC"),
         _device("MNO2", NHV, size["starve_sink"], "W2", "IBIAS", "VSSC", "VSSQ"),
-        _device("MPO3", PHV, size["driver_p"], "GP", "W2", "VDDC", "VDDC"),
-        _device("MNO3", NHV, size["driver_n"], "GP", "W2", "VSSC", "VSSQ"),
+        # The driver lifts GP to VOUTP, where switch_p is off with no gate drive, from its own n-well
+        # on VOUTP, and pulls it down only through a device gated by IN, so that switch_p cannot
+        # close while IN rests far below VOUTP
+        _device("MPO3", PHV, size["driver_p"], "GP", "W2", "VOUTP", "VOUTP"),
+        _device("MNO3", NHV, size["driver_n"], "GP", "W2", "GX", "VSSQ"),
+        _device("MNG", NHV, gated("comp1"), "GX", "IN", "VSSC", "VSSQ"),
     )
     return Cell("comp1", ("IN", "VOUTP", "GP", "VDDC", "VSSC", "VSSQ", "IBIAS"), items)
 
@@ -116,8 +128,10 @@ def comp2(sizes):
         _device("MNO1", NHV, size["starve_sink"], "W1", "IBIAS", "VSSC", "VSSQ"),
         _device("MNO2", NHV, size["stage2"], "W2", "W1", "VSSC", "VSSQ"),
         _device("MPO2", PHV, size["starve_source"], "W2", "PB", "VDDC", "VDDC"),
-        _device("MPO3", PHV, size["driver_p"], "GN", "W2", "VDDC", "VDDC"),
-        _device("MNO3", NHV, size["driver_n"], "GN", "W2", "VSSC", "VSSQ"),
+        # The mirror image: GN falls to VOUTN, and rises only through a device gated by IN
+        _device("MPO3", PHV, size["driver_p"], "GN", "W2", "GX", "VDDC"),
+        _device("MPG", PHV, gated("comp2"), "GX", "IN", "VDDC", "VDDC"),
+        _device("MNO3", NHV, size["driver_n"], "GN", "W2", "VOUTN", "VSSQ"),
     )
     return Cell("comp2", ("IN", "VOUTN", "GN", "VDDC", "VSSC", "VSSQ", "IBIAS"), items)
 
@@ -138,19 +152,67 @@ def switch_p(sizes):
 
 # Pump diodes: anode, cathode
 PUMP_DIODES = (("MD1", "GND", "FLYP"), ("MD2", "FLYP", "VDDQ"), ("MD3", "FLYN", "GND"), ("MD4", "VSSQ", "FLYN"))
+NEGATIVE_PUMP = ("MD3", "MD4")
 
 
 def quadrupler(sizes):
     """Two Greinacher pumps of diode-connected transistors; the flying and storage capacitors are outside."""
-    size = sizes["quadrupler"]["devices"]["diode"]
-    model, polarity, body = size["model"], size["polarity"], size["body"]
+    found = sizes["quadrupler"]["devices"]
+    model, polarity, body = found["diode"]["model"], found["diode"]["polarity"], found["diode"]["body"]
     devices = []
     for name, anode, cathode in PUMP_DIODES:
+        # The negative pump's diodes may be narrower (Supply study, negative pump)
+        size = found.get("diode_negative", found["diode"]) if name in NEGATIVE_PUMP else found["diode"]
         gate = anode if polarity > 0 else cathode
         source = cathode if polarity > 0 else anode
         devices.append(_device(name, model, size, gate, gate, source, "VSSQ" if body == "substrate" else gate))
     return Cell("quadrupler", ("GND", "FLYP", "FLYN", "VDDQ", "VSSQ"), tuple(devices))
 
 
-CELLS = {"comp1": comp1, "comp2": comp2, "switch_p": switch_p, "switch_n": switch_n, "quadrupler": quadrupler}
+def reference(sizes):
+    """Beta multiplier in weak inversion with a start-up native, and one PMOS output for each
+    comparator's IBIAS. The resistor's body is the substrate, VSSQ."""
+    size = sizes["reference"]["devices"]
+    resistor = size["resistor"]
+    items = (
+        _device("MN1", NHV, size["core"], "NG", "NG", "VSSC", "VSSQ"),
+        _device("MN2", NHV, size["core_wide"], "NP", "NG", "NR", "VSSQ"),
+        Device("RR", XHIGH_PO, resistor["w"], resistor["l"], 1, "NR", "", "VSSC", "VSSQ"),
+        _device("MP1", PHV, size["mirror"], "NG", "NP", "VDDC", "VDDC"),
+        _device("MP2", PHV, size["mirror"], "NP", "NP", "VDDC", "VDDC"),
+        _device("MP3", PHV, size["output"], "IBIAS1", "NP", "VDDC", "VDDC"),
+        _device("MP4", PHV, size["output"], "IBIAS2", "NP", "VDDC", "VDDC"),
+        # Off once NG sits one VGS above VSSC; with no current it pulls NP down and NG up
+        _device("MS", NVT, size["startup"], "NP", "VSSC", "NG", "VSSQ"),
+    )
+    return Cell("reference", ("VDDC", "VSSC", "VSSQ", "IBIAS1", "IBIAS2"), items)
+
+
+def keepoff(sizes):
+    """The keep-off path: a substrate native from VOUTP into VDDQ and a thick NMOS from VSSQ into
+    VOUTN, each diode-connected, and the pull devices that hold each switch's gate on its output
+    while IN rests far from it, with no bias."""
+    size = sizes["keepoff"]["devices"]
+    from .protection import PULL
+    items = (
+        _device("MKP", NVT, size["positive"], "VOUTP", "VOUTP", "VDDQ", "VSSQ"),
+        _device("MKN", NHV, size["negative"], "VSSQ", "VSSQ", "VOUTN", "VSSQ"),
+        _device("MPU", PHV, PULL["pull_up"], "GP", "IN", "VOUTP", "VOUTP"),
+        _device("MPD", NHV, PULL["pull_down"], "GN", "IN", "VOUTN", "VSSQ"),
+    )
+    return Cell("keepoff", ("IN", "VOUTP", "VOUTN", "GP", "GN", "VDDQ", "VSSQ"), items)
+
+
+def clamp(sizes):
+    """A stack of diode-connected PMOS from VDDQ to VSSQ, each in its own n-well on its source."""
+    size = sizes["clamp"]["devices"]
+    count = size["count"]
+    nodes = ["VDDQ"] + [f"C{index}" for index in range(1, count)] + ["VSSQ"]
+    items = tuple(_device(f"MC{index}", PHV, size["diode"], nodes[index + 1], nodes[index + 1], nodes[index],
+                          nodes[index]) for index in range(count))
+    return Cell("clamp", ("VDDQ", "VSSQ"), items)
+
+
+CELLS = {"comp1": comp1, "comp2": comp2, "switch_p": switch_p, "switch_n": switch_n, "quadrupler": quadrupler,
+         "reference": reference, "keepoff": keepoff, "clamp": clamp}
 LAID_OUT = ("comp1", "switch_p")

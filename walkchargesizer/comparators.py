@@ -22,10 +22,10 @@ COPIES = 30
 SEED = 17
 
 
-def instance(name, copy, cell):
+def instance(name, copy, cell, bias_na):
     spec = COMPARATORS[name]
     out = f"{spec['output']}{copy}"
-    return f"X{copy} IN {spec['reference']} {out} VDDC VSSC VSSQ IB{copy} {name}\nIB{copy} VDDC IB{copy} 10n", out
+    return f"X{copy} IN {spec['reference']} {out} VDDC VSSC VSSQ IB{copy} {name}\nIB{copy} VDDC IB{copy} {bias_na}n", out
 
 
 def supplies(name, rail, peak):
@@ -34,7 +34,7 @@ def supplies(name, rail, peak):
             f"VREF {spec['reference']} 0 {spec['sign'] * peak}", f"VDIFF IN {spec['reference']} 0"]
 
 
-def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied):
+def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na):
     """Copies of one comparator on shared inputs, each with its own mismatch, swept together.
 
     varied lists the device types whose mismatch stays on; the others' are set to zero.
@@ -45,7 +45,7 @@ def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied):
     lines += [f".include {netlist}", *supplies(name, rail, peak)]
     outputs = []
     for copy in range(copies):
-        text, out = instance(name, copy, name)
+        text, out = instance(name, copy, name, bias_na)
         lines.append(text)
         outputs.append(out)
     low, high = (value * COMPARATORS[name]["sign"] for value in OFFSET_WINDOW_MV)
@@ -58,8 +58,9 @@ def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied):
     return "\n".join(lines) + "\n"
 
 
-def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s):
-    """Supply current with the switch off, the trip point, and the delay on a ramp through it."""
+def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
+    """Supply current with the switch off, the trip point, and the delay on a ramp through it, with
+    the bias current that the reference gives at the corner."""
     spec = COMPARATORS[name]
     out = spec["output"]
     # The input falls for comp1 and rises for comp2, from the switch on to the switch off
@@ -68,7 +69,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s):
     lines = [f"* {name}: supply current, trip point and ramp delay", *kit.mosfet_models(corner["process"]),
              f".temp {corner['temp']}", f".include {netlist}", *supplies(name, rail, peak)[:-1],
              f"VDIFF IN {spec['reference']} PWL(0 {start} {duration} {end})",
-             f"X1 IN {spec['reference']} {out} VDDC VSSC VSSQ IB1 {name}", "IB1 VDDC IB1 10n",
+             f"X1 IN {spec['reference']} {out} VDDC VSSC VSSQ IB1 {name}", f"IB1 VDDC IB1 {bias_na}n",
              ".control", f"alter VDIFF dc = {-spec['sign'] * 0.02}", "op", "let supply_na = -i(vdd) * 1e9",
              "print supply_na",
              f"dc VDIFF {-SWEEP_MV / 1000} {SWEEP_MV / 1000} {STEP_MV / 2000}",
@@ -107,11 +108,13 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
             raise ToolError(f"no netlist at {netlist}: run the netlists step first (make netlists)")
         for corner_name, corner in limits.corners.items():
             rail = sizes["rails"][corner_name][key]["simulated"]
-            jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s)
+            bias = sizes[name]["bias"]["ibias_na_by_corner"][corner_name]
+            jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s,
+                                                              bias)
         rail = sizes["rails"]["tt"][key]["simulated"]
         for label, varied in (("total", MISMATCH_TYPES),) + tuple((device, (device,)) for device in MISMATCH_TYPES):
             jobs[(name, "offset", label)] = offset_deck(kit, limits.corners["tt"], name, netlist, rail, peak,
-                                                        COPIES, varied)
+                                                        COPIES, varied, sizes[name]["bias"]["ibias_na_by_corner"]["tt"])
 
     folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
     count = ngspice.workers_for(workers)

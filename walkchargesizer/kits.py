@@ -28,8 +28,12 @@ class Kit:
     length_suffix: str = ""
     opvar: str = ""
     current: str = "id"
-    # Bias unit of every comparator stage, until the reference cell sets it
+    # The most bias unit that any stage takes: the reference's trial current, and the cap on the
+    # unit that the supply budget sets
     unit_bias_a: float = 10e-9
+    # The reference's resistor (the kit's highest-sheet poly) and the width it is drawn at
+    resistor: str = ""
+    resistor_width_um: float = 0.0
     # Loaded output with an ideal switch at 0.7 V peak (Rectifier sizer architecture, Operating figures)
     loaded_output_v: float = 1.28
 
@@ -86,6 +90,44 @@ class Kit:
             raise ToolError(f"no MOSFET models in section {section} of {library}")
         return lines
 
+    def corner_models(self, corner):
+        """Every model of one corner of the specification, resistors and capacitors at its res
+        and cap corner, as the kit's library section of the process reads them.
+
+        SKY130's sections tie resistors and capacitors to the typical corner, so the lines of the
+        process's section are taken with their resistor and capacitor files swapped for the
+        corner's. SG13G2's MOSFET sections are the whole of what its benches need.
+        """
+        if self.name != "sky130":
+            return self.models(corner["process"])
+        res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
+        for value in (res, cap):
+            if value not in RESCAP:
+                raise ToolError(f"unknown res or cap corner {value!r}: the tool knows {', '.join(RESCAP)}")
+        library = self.present_model_files()[0]
+        lines, inside = [], False
+        for line in library.read_text().splitlines():
+            words = line.split()
+            if words[:2] == [".lib", corner["process"]]:
+                inside = True
+            elif words[:1] == [".endl"] and inside:
+                break
+            elif inside and words[:1] == [".param"]:
+                lines.append(line)
+            elif inside and words[:1] == [".include"]:
+                name = words[1].strip(chr(34))
+                name = name.replace("parameters_res_nom", f"parameters_res_{res}")
+                name = name.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+                name = name.replace("res_typical__cap_typical", f"res_{RESCAP[res]}__cap_{RESCAP[cap]}")
+                lines.append(f".include {library.parent / name}")
+        if not lines:
+            raise ToolError(f"no section {corner['process']} in {library}")
+        for line in lines[1:]:
+            path = Path(line.split(maxsplit=1)[1])
+            if line.startswith(".include") and not path.is_file():
+                raise ToolError(f"no model file {path} for the corner {res} resistors, {cap} capacitors")
+        return lines
+
     def spiceinit(self):
         """ngspice's start-up file for a run folder: the kit's own where it has one, on one thread."""
         if self.name == "sky130":
@@ -102,6 +144,9 @@ class Kit:
     def model(self, sweep):
         return f"sky130_fd_pr__{sweep.device}" if self.name == "sky130" else sweep.device
 
+
+# The names of SKY130's resistor and capacitor corner files for the specification's res and cap
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 # Files of a SKY130 library section that the MOSFET models need
 MOSFET_FILES = ("parameters_fet", "parameters_res", "parameters_cap", "models_global", "models_fet")
@@ -133,7 +178,7 @@ SKY130 = Kit("sky130", True, sweeps=(
     Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
     Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
     Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
-), opvar="m.{instance}.m{model}", current="id")
+), opvar="m.{instance}.m{model}", current="id", resistor="res_xhigh_po", resistor_width_um=0.35)
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout
 # DRC documentation), and the least widths and longest lengths are the models' valid

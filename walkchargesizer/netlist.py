@@ -1,6 +1,7 @@
 # SPICE writer
 from pathlib import Path
 
+from .errors import ToolError
 from .layout import templates
 
 
@@ -13,6 +14,11 @@ def group_ports(group):
 
 def instance_line(device, kit="sky130"):
     """One device as the kit's subcircuit call: SKY130 in microns with nf, SG13G2 with units and ng."""
+    if device.model.startswith("res_"):
+        # A resistor: its two ends and its body
+        if kit != "sky130":
+            raise ToolError(f"no resistor {device.model} on kit {kit}")
+        return f"X{device.name} {device.d} {device.s} {device.b} sky130_fd_pr__{device.model} w={device.w} l={device.l}"
     nodes = f"X{device.name} {device.d} {device.g} {device.s} {device.b}"
     if kit == "sky130":
         return f"{nodes} sky130_fd_pr__{device.model} W={device.w} L={device.l} nf={device.nf}"

@@ -66,7 +66,8 @@ def comparator_pairs(sizes, measured):
     for name, found in measured.items():
         predictions = sizes[name]["predictions"]
         for corner, value in found["supply_na"].items():
-            pairs.append(pair(f"{name}_supply_{corner}", corner, predictions["static_current_na"], value, "nA"))
+            predicted = predictions.get("static_current_na_by_corner", {}).get(corner, predictions["static_current_na"])
+            pairs.append(pair(f"{name}_supply_{corner}", corner, predicted, value, "nA"))
         for corner, value in found["trip_mv"].items():
             pairs.append(pair(f"{name}_trip_{corner}", corner, abs(predictions["early_turnoff_mv_by_corner"][corner]),
                               abs(value), "mV"))
@@ -78,6 +79,35 @@ def comparator_pairs(sizes, measured):
             pairs.append(pair(f"{name}_sigma_{device}", "tt", predicted, found["offset"][device]["sigma_mv"], "mV"))
         pairs.append(pair(f"{name}_sigma_total", "tt", predictions["offset_sigma_mv"],
                           found["offset"]["total"]["sigma_mv"], "mV"))
+    return pairs
+
+
+def cell_pairs(sizes, benches, comparators_measured, leaks_at_simulated):
+    """The reference's current at each corner against its bench, the whole supply current at each
+    corner against the cell benches, and the clamp's and the positive keep-off device's leakage at
+    ff_hot against theirs.
+
+    The whole measured supply is each comparator's current from its timing run, scaled by the
+    reference bench's current over the predicted one (the timing runs take the predicted current
+    as an ideal source), with the reference bench's own two branches (its supply less its two
+    outputs), the clamp bench's current and both keep-off devices' currents.
+    leaks_at_simulated holds the clamp and keep-off predictions at the pumps bench's rails.
+    """
+    pairs = []
+    reference = sizes["reference"]["predictions"]["current_na"]
+    for corner, predicted in reference.items():
+        bench = benches["reference"][corner]
+        pairs.append(pair(f"reference_current_{corner}", corner, predicted, bench["current_na"], "nA"))
+        ratio_bias = bench["current_na"] / predicted
+        clamp = benches["clamp"][corner]
+        measured = (sum(comparators_measured[name]["supply_na"][corner] for name in ("comp1", "comp2")) * ratio_bias
+                    + bench["supply_na"] - 2 * bench["current_na"] + clamp["current_na"]
+                    + abs(clamp["keepoff_positive_na"]) + abs(clamp["keepoff_negative_na"]))
+        pairs.append(pair(f"supply_{corner}", corner, sizes["supply_current"][corner]["total_na"], measured, "nA"))
+    hot = benches["clamp"]["ff_hot"]
+    pairs.append(pair("clamp_leak_ff_hot", "ff_hot", leaks_at_simulated["clamp_na"], hot["current_na"], "nA"))
+    pairs.append(pair("keepoff_positive_ff_hot", "ff_hot", leaks_at_simulated["keepoff_positive_na"],
+                      abs(hot["keepoff_positive_na"]), "nA"))
     return pairs
 
 

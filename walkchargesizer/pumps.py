@@ -7,7 +7,7 @@ from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "pumps.sp"
-CYCLES = 16
+CYCLES = 24
 COPIES = {"a": None, "b": supply.START_PEAK_V}
 FIGURES = ("vddq", "vssq", "vddq_top", "vssq_bottom", "vddq_ripple", "vssq_ripple", "vddq_change", "vssq_change")
 

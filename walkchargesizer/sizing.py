@@ -1,7 +1,7 @@
 # Sizing of the comparators and pass switches
 import math
 
-from . import kits, tables
+from . import kits, supply, tables
 from .supply import START_PEAK_V
 from .errors import ToolError
 
@@ -85,9 +85,14 @@ def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     # The cascode bias holds each fold node below VDDC by the difference of two VSGs
     bias = size["cg_bias"]
     cascode = size["cascode"]
+    # The cascode's source is the fold node and its n-well is VDDC, so its VSB is the margin itself
     vsg_bias = pmos.vgs_at(unit_a, bias["w"], bias["l"], vds=None, fingers=bias.get("nf", 1))
-    vsg_cascode = pmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=0.1, fingers=cascode["nf"])
-    fold = vddc - (vsg_bias - vsg_cascode)
+    margin = 0.1
+    for _ in range(10):
+        vsg_cascode = pmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=max(0.0, margin),
+                                  fingers=cascode["nf"])
+        margin = vsg_bias - vsg_cascode
+    fold = vddc - margin
     return {
         "tail_sink": tail - vssc,
         "pair": fold - tail,
@@ -110,9 +115,14 @@ def comp2_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
 
     # The cascode bias holds each fold node above VSSC by the difference of two VGSs
     bias, cascode = size["cg_bias"], size["cascode"]
+    # The cascode's source is the fold node and its body VSSQ, so its VSB is the margin itself
     vgs_bias = nmos.vgs_at(unit_a, bias["w"], bias["l"], vds=None, fingers=bias.get("nf", 1))
-    vgs_cascode = nmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=0.1, fingers=cascode["nf"])
-    fold = vssc + (vgs_bias - vgs_cascode)
+    margin = 0.1
+    for _ in range(10):
+        vgs_cascode = nmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=max(0.0, margin),
+                                  fingers=cascode["nf"])
+        margin = vgs_bias - vgs_cascode
+    fold = vssc + margin
     return {
         "tail_source": vddc - tail,
         "pair": tail - fold,
@@ -199,21 +209,28 @@ def shortest_cascode_bias(margins_of, devices, sizes, rails, peak, unit_a, fold)
     for length in CG_BIAS_LENGTHS_UM:
         sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
         margins = {corner: margins_of(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
-                                      rails[corner][key]["predicted"]["vssq_v"], unit_a) for corner in rails}
+                                      rails[corner][key]["predicted"]["vssq_v"], per_corner(unit_a, corner))
+                   for corner in rails}
         if all(margin[fold] >= MARGIN_V for margin in margins.values()):
             break
     return margins
 
 
+def per_corner(unit, corner):
+    """A bias unit that is one value for every corner, or a dict of one for each."""
+    return unit[corner] if isinstance(unit, dict) else unit
+
+
 def headroom_by_corner(name, margins_of, devices, sizes, rails, peak, unit_a):
-    """Headroom at both peaks and the least input peak at every corner; stops when 0.7 V has none."""
+    """Headroom at both peaks and the least input peak at every corner; stops when 0.7 V has none.
+    unit_a is one bias unit, or one for each corner."""
     key = f"{peak:g}"
     headroom, least_peak = {}, {}
     for corner, by_peak in rails.items():
         by = {}
         for peak_key, rail in by_peak.items():
             found = margins_of(devices[corner], sizes, float(peak_key), rail["predicted"]["vddq_v"],
-                               rail["predicted"]["vssq_v"], unit_a)
+                               rail["predicted"]["vssq_v"], per_corner(unit_a, corner))
             by[float(peak_key)] = headroom_v(found)
         headroom[corner] = {f"{value:g}": round(room, 4) for value, room in by.items()}
         least_peak[corner] = least_input_peak_v(by)
@@ -234,20 +251,25 @@ def comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, sign, 
                                        for name, corner in limits.corners.items()},
         "offset_sigma_mv": round(terms["total"], 3),
         "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
-        "static_current_na": round(comparator_static_current_a(unit_a) * 1e9, 1),
+        "static_current_na": round(comparator_static_current_a(per_corner(unit_a, "tt")) * 1e9, 2),
+        "static_current_na_by_corner": {name: round(comparator_static_current_a(per_corner(unit_a, name)) * 1e9, 2)
+                                        for name in limits.corners},
         "headroom_v": headroom,
         "least_input_peak_v": {corner: (round(value, 3) if math.isfinite(value) else None)
                                for corner, value in least_peak.items()},
         "fold_margin_v": {corner: round(margin[fold], 4) for corner, margin in margins.items()},
-        "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, stage_device, "stage1", unit_a, ratio,
-                                                         n_pair, corner["temp"], slope, name), 1)
+        "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, stage_device, "stage1",
+                                                         per_corner(unit_a, name), ratio, n_pair, corner["temp"],
+                                                         slope, name), 1)
                      for name, corner in limits.corners.items()},
     }
 
 
-def size_comp1(limits, kit, devices, rails):
-    """comp1: an NMOS pair folded into PMOS common-gate devices, sized from the tables and the rails."""
-    unit_a = kit.unit_bias_a
+def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
+    """comp1: an NMOS pair folded into PMOS common-gate devices, sized from the tables and the rails,
+    on the reference's current at each corner (unit_by_corner), or on the kit's unit at every one."""
+    unit_by_corner = unit_by_corner or dict.fromkeys(limits.corners, kit.unit_bias_a)
+    unit_a = unit_by_corner["tt"]
     peak = limits.vdd("tt")
     key = f"{peak:g}"
     tt = devices["tt"]
@@ -290,16 +312,17 @@ def size_comp1(limits, kit, devices, rails):
     ratio = sizes["load_out"]["w"] / load["w"]
 
     # Cascode bias for the fold nodes below VDDC, then the headroom at every corner
-    margins = shortest_cascode_bias(comp1_margins_v, devices, sizes, rails, peak, unit_a, "sources")
-    headroom, least_peak = headroom_by_corner("comp1", comp1_margins_v, devices, sizes, rails, peak, unit_a)
+    margins = shortest_cascode_bias(comp1_margins_v, devices, sizes, rails, peak, unit_by_corner, "sources")
+    headroom, least_peak = headroom_by_corner("comp1", comp1_margins_v, devices, sizes, rails, peak, unit_by_corner)
 
     terms = offset_terms_mv(avt_n, 10.0 * pair_l, load["w"] * load["l"], avt_p, source["w"] * source["l"],
                             n_pair, n_load, n_source, ratio)
     return {
         "devices": sizes,
-        "bias": {"ibias_na": unit_a * 1e9, "tail_na": unit_a * 1e9, "source_na": unit_a * 1e9},
+        "bias": {"ibias_na": round(unit_a * 1e9, 3), "tail_na": round(unit_a * 1e9, 3), "source_na": round(unit_a * 1e9, 3),
+                 "ibias_na_by_corner": {name: round(value * 1e9, 3) for name, value in unit_by_corner.items()}},
         "predictions": {
-            **comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, 1, terms, headroom, least_peak,
+            **comparator_predictions(limits, devices, sizes, unit_by_corner, ratio, n_pair, 1, terms, headroom, least_peak,
                                      margins, "sources", "nfet_g5v0d10v5", slope),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "source": round(n_source, 3)},
         },
@@ -327,9 +350,10 @@ def output_node_delay(devices, size, stage_device, stage, unit_a, ratio, n_pair,
     return ramp_delay_s(capacitance, swing, trip_transconductance_s(unit_a, ratio, n_pair, temp_c), slope_v_per_s)
 
 
-def size_comp2(limits, kit, devices, rails):
+def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     """comp2: a PMOS pair folded into NMOS common-gate devices, the mirror image of comp1."""
-    unit_a = kit.unit_bias_a
+    unit_by_corner = unit_by_corner or dict.fromkeys(limits.corners, kit.unit_bias_a)
+    unit_a = unit_by_corner["tt"]
     peak = limits.vdd("tt")
     key = f"{peak:g}"
     tt = devices["tt"]
@@ -370,16 +394,17 @@ def size_comp2(limits, kit, devices, rails):
     ratio = sizes["load_out"]["w"] / load["w"]
 
     # Cascode bias for the fold nodes above VSSC, then the headroom at every corner
-    margins = shortest_cascode_bias(comp2_margins_v, devices, sizes, rails, peak, unit_a, "sinks")
-    headroom, least_peak = headroom_by_corner("comp2", comp2_margins_v, devices, sizes, rails, peak, unit_a)
+    margins = shortest_cascode_bias(comp2_margins_v, devices, sizes, rails, peak, unit_by_corner, "sinks")
+    headroom, least_peak = headroom_by_corner("comp2", comp2_margins_v, devices, sizes, rails, peak, unit_by_corner)
 
     terms = offset_terms_mv(avt_p, 10.0 * pair_l, load["w"] * load["l"], avt_n, sink["w"] * sink["l"],
                             n_pair, n_load, n_sink, ratio)
     return {
         "devices": sizes,
-        "bias": {"ibias_na": unit_a * 1e9, "tail_na": unit_a * 1e9, "sink_na": unit_a * 1e9},
+        "bias": {"ibias_na": round(unit_a * 1e9, 3), "tail_na": round(unit_a * 1e9, 3), "sink_na": round(unit_a * 1e9, 3),
+                 "ibias_na_by_corner": {name: round(value * 1e9, 3) for name, value in unit_by_corner.items()}},
         "predictions": {
-            **comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, -1, terms, headroom, least_peak,
+            **comparator_predictions(limits, devices, sizes, unit_by_corner, ratio, n_pair, -1, terms, headroom, least_peak,
                                      margins, "sinks", "pfet_g5v0d10v5", slope),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "sink": round(n_sink, 3)},
         },
@@ -438,14 +463,94 @@ def size_switch(limits, devices, rails, comparator, polarity):
     }
 
 
-def size(limits, devices, rails):
+# Bias units drawn from VDDC: each comparator's five, and the reference's two branches
+COMPARATOR_UNITS = 2 * 5
+REFERENCE_UNITS = 2
+
+
+def size(limits, devices, rails, tables_folder, quadrupler):
+    """Every SKY130 cell: the keep-off path and the clamp, the reference and the bias unit that the
+    supply current allows, the comparators and switches on that unit, and the pause predictions."""
+    from . import protection, reference
+
     kit = kits.kit(limits.kit)
     if not kit.built:
         raise ToolError(f"sizing on {limits.kit} is not built yet")
-    comp1 = size_comp1(limits, kit, devices, rails)
-    comp2 = size_comp2(limits, kit, devices, rails)
-    found = {"comp1": comp1, "comp2": comp2}
+    units = COMPARATOR_UNITS + REFERENCE_UNITS
     peak = limits.vdd("tt")
+    key = f"{peak:g}"
+
+    # The reference at the largest unit gives each corner's current as a share of tt's
+    trial = reference.size_reference(limits, devices, tables_folder, kit.unit_bias_a, rails, kit.resistor_width_um)
+    scale = {corner: value / trial["predictions"]["current_na"]["tt"]
+             for corner, value in trial["predictions"]["current_na"].items()}
+    most_a = {corner: kit.unit_bias_a * units * value for corner, value in scale.items()}
+
+    # The keep-off pair, and the clamp for the span that it leaves in a pause at the waist peak
+    keepoff = {"devices": protection.size_keepoff(limits, devices, rails, most_a)}
+    waist = protection.WAIST_PEAK_V - supply.PAUSE_SHORT_V
+    pause_spans, pause_vssq = {}, {}
+    for corner in limits.corners:
+        drop_p, drop_n = protection.keepoff_drops_v(devices[corner], keepoff["devices"]["positive"],
+                                                    keepoff["devices"]["negative"], most_a[corner], waist)
+        pause_spans[corner] = 2 * waist - drop_p - drop_n
+        pause_vssq[corner] = -waist + drop_n
+    clamp = protection.size_clamp(limits, devices, rails, pause_spans)
+
+    # Leakage at ff_hot, running and in a pause at the waist peak, and the unit that fits both
+    hot = rails["ff_hot"][key]["predicted"]
+    keepoff_a = sum(protection.keepoff_running_a(devices["ff_hot"], keepoff["devices"]["positive"],
+                                                 keepoff["devices"]["negative"], hot, peak - supply.PAUSE_SHORT_V))
+    clamp_a = clamp["predictions"]["leak_na_at_running_span_ff_hot"] * 1e-9
+    negative = quadrupler["devices"].get("diode_negative", quadrupler["devices"]["diode"])
+    pump_pause_a = supply.pause_leakage_a(devices["ff_hot"][negative["model"]], (negative["w"], negative["l"]),
+                                          pause_vssq["ff_hot"])
+    pause_leak_a = clamp["predictions"]["pause_leak_na_ff_hot"] * 1e-9 + pump_pause_a
+    leakage = max(keepoff_a + clamp_a, pause_leak_a)
+    budget = protection.SUPPLY_SHARE * min(protection.SUPPLY_LIMIT_A, protection.PAUSE_LIMIT_A)
+    first = protection.unit_for_budget_a(budget, leakage, units, scale["ff_hot"], kit.unit_bias_a)
+
+    # Step the unit down until the supply current at ff_hot and every predicted pause drain,
+    # switch leakage included, fit the budget
+    unit = first
+    while True:
+        found = size_at_unit(limits, kit, devices, rails, tables_folder, dict(quadrupler=quadrupler, keepoff=keepoff,
+                                                                              clamp=clamp), unit)
+        worst = max([found["supply_current"]["ff_hot"]["total_na"]]
+                    + [figure["drain_na"] for levels in found["pause"]["levels"].values() for figure in levels.values()])
+        if worst <= budget * 1e9:
+            break
+        unit = round(unit - UNIT_STEP_A, 12)
+        if unit <= 0:
+            raise ToolError(f"no bias unit fits {budget * 1e9:.0f} nA of supply and pause drain")
+    found["reference"]["unit"] = {
+        "unit_na": round(unit * 1e9, 3), "first_na": round(first * 1e9, 3), "budget_na": round(budget * 1e9, 2),
+        "leakage_na": round(leakage * 1e9, 3), "units": units, "scale_ff_hot": round(scale["ff_hot"], 4),
+        "worst_na": round(worst, 3),
+        "equation": "unit_for_budget_a gives the first unit, the largest on a 0.5 nA step whose ff_hot current, "
+                    "12 units, fits the budget with the leakage known before the switches are sized; the unit then "
+                    "steps down until the supply current at ff_hot and every pause drain fit"}
+    return found
+
+
+UNIT_STEP_A = 0.5e-9
+
+
+def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
+    """The reference, comparators and switches at one bias unit, with the supply-current and pause
+    predictions; fixed holds the quadrupler, keep-off and clamp sizes, which no unit changes."""
+    from . import reference
+
+    peak = limits.vdd("tt")
+    bias = reference.size_reference(limits, devices, tables_folder, unit, rails, kit.resistor_width_um)
+    short = [corner for corner, room in bias["predictions"]["headroom_v"].items() if room < 0]
+    if short:
+        raise ToolError(f"the reference lacks span at {peak:g} V peak at {', '.join(short)}: "
+                        + ", ".join(f"{corner} {bias['predictions']['headroom_v'][corner] * 1000:.0f} mV" for corner in short))
+    unit_by_corner = {corner: value * 1e-9 for corner, value in bias["predictions"]["current_na"].items()}
+    comp1 = size_comp1(limits, kit, devices, rails, unit_by_corner)
+    comp2 = size_comp2(limits, kit, devices, rails, unit_by_corner)
+    found = {"reference": bias, "comp1": comp1, "comp2": comp2}
     slope = crossing_slope_v_per_s(peak, kit.loaded_output_v / 2, 8.0)
     for name, comparator, polarity in (("switch_p", comp1, -1), ("switch_n", comp2, 1)):
         switch = size_switch(limits, devices, rails, comparator, polarity)
@@ -455,4 +560,56 @@ def size(limits, devices, rails):
         switch["predictions"]["crossing_slope_v_per_s"] = round(slope, 2)
         switch["predictions"]["reverse_charge_nc"] = round(charge * 1e9, 3)
         found[name] = switch
+    found.update(keepoff=fixed["keepoff"], clamp=fixed["clamp"])
+    found["supply_current"] = supply_current_predictions(limits, devices, rails, found, unit_by_corner)
+    found["pause"] = pause_predictions(limits, devices, dict(found, quadrupler=fixed["quadrupler"]), unit_by_corner)
     return found
+
+
+def supply_current_predictions(limits, devices, rails, found, unit_by_corner):
+    """Comparators, reference, clamp and keep-off at each corner at the specification's peak; stops
+    when ff_hot passes the supply-current row's limit."""
+    from . import protection
+
+    key = f"{limits.vdd('tt'):g}"
+    output = limits.vdd("tt") - supply.PAUSE_SHORT_V
+    keepoff = found["keepoff"]["devices"]
+    clamp = found["clamp"]["devices"]
+    figures = {}
+    for corner in limits.corners:
+        rail = rails[corner][key]["predicted"]
+        positive, negative = protection.keepoff_running_a(devices[corner], keepoff["positive"], keepoff["negative"],
+                                                          rail, output)
+        clamp_a = protection.clamp_current_a(devices[corner][protection.PMOS], clamp["diode"], clamp["count"],
+                                             rail["vddq_v"] - rail["vssq_v"])
+        total = protection.supply_current_a(unit_by_corner[corner], COMPARATOR_UNITS, REFERENCE_UNITS, clamp_a,
+                                            positive + negative)
+        figures[corner] = {"comparators_na": round(unit_by_corner[corner] * COMPARATOR_UNITS * 1e9, 3),
+                           "reference_na": round(unit_by_corner[corner] * REFERENCE_UNITS * 1e9, 3),
+                           "clamp_na": round(clamp_a * 1e9, 5), "keepoff_positive_na": round(positive * 1e9, 5),
+                           "keepoff_negative_na": round(negative * 1e9, 5), "total_na": round(total * 1e9, 3)}
+    return figures
+
+
+def pause_predictions(limits, devices, found, unit_by_corner):
+    """The pause rails and drain at each corner and level, and the switches' gate margins at ff_hot."""
+    from . import protection
+
+    figures = protection.pause_figures(limits, devices, found, unit_by_corner, COMPARATOR_UNITS, REFERENCE_UNITS)
+    margins = {}
+    for name, device in (("switch_p", "pfet_g5v0d10v5"), ("switch_n", "nfet_g5v0d10v5")):
+        size = found[name]["devices"]["switch"]
+        # The pull devices hold each gate on its switch's output, so the gate drive in a pause is 0 V
+        margin, needed = protection.gate_margin_v(devices["ff_hot"][device], size, 0.0,
+                                                  limits.vdd("tt") - supply.PAUSE_SHORT_V,
+                                                  protection.PAUSE_LIMIT_A, limits.corners["ff_hot"]["temp"])
+        if margin < needed:
+            raise ToolError(f"{name}'s gate in a pause is {margin * 1000:.0f} mV below the VGS that drains "
+                            f"{protection.PAUSE_LIMIT_A * 1e9:.0f} nA at ff_hot, short of 4 n kT/q = {needed * 1000:.0f} mV")
+        margins[name] = {"margin_v": round(margin, 4), "needed_v": round(needed, 4)}
+    return {"levels": figures, "gate_margin_ff_hot": margins,
+            "equations": {"levels": "pause_figures: keep-off drops at the supply current, the comparators and the "
+                                    "reference at their running current (an upper bound), the clamp, the "
+                                    "negative pump and the switches at VGS = 0",
+                          "gate_margin_ff_hot": "gate_margin_v: VGS that passes 200 nA less the pause drive, "
+                                                "against 4 n kT/q"}}

@@ -26,7 +26,8 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise ToolError(f"{path} is not valid TOML: {error}") from None
     try:
-        corners = {c["name"]: {"vdd": float(c["vdd"]), "temp": float(c["temp"]), "process": c["process"]}
+        corners = {c["name"]: {"vdd": float(c["vdd"]), "temp": float(c["temp"]), "process": c["process"],
+                               "res": c.get("res", "nom"), "cap": c.get("cap", "nom")}
                    for c in data["corner"]}
         rows = {row["name"]: row for row in data["spec"]}
         kit = data["kit"]

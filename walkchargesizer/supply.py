@@ -21,6 +21,8 @@ START_PEAK_V = 0.4
 FINGER_UM = 10.0
 DIODE_WIDTHS_UM = (10.0, 20.0, 50.0, 100.0, 200.0, 400.0)
 RAIL_ITERATIONS = 200
+
+from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
 RAIL_TOLERANCE_V = 1e-4
 
 
@@ -172,25 +174,37 @@ def reverse_leakage_a(way, table, size, role, reverse_v, vsb):
     return table.point(width, length, 0.0, reverse_v, vsb=vsb, fingers=int(round(width / FINGER_UM)))["id"]
 
 
+def role_sizes(size):
+    """Each pump diode's (W, L): one size for all four, or a size for each role."""
+    if isinstance(size, dict):
+        if set(size) != {"D1", "D2", "D3", "D4"}:
+            raise ToolError(f"pump diode sizes need the roles D1 to D4, not {', '.join(sorted(size))}")
+        return size
+    return dict.fromkeys(("D1", "D2", "D3", "D4"), tuple(size))
+
+
 def rails(way, devices, peak_v, size):
     """VDDQ, VSSQ and the four drops at the pump's peak current, with each diode at its real body bias.
+
+    size is one (W, L) for all four diodes, or a dict of one for each role.
 
     Each pump carries the load and the leakage of its two reversed diodes, read at half their
     largest reverse voltage, in a tenth of the cycle.
     """
     table = devices[way.diode]
+    sizes = role_sizes(size)
     vddq, vssq = pump_rail_v(peak_v, 0.1, 0.1), -pump_rail_v(peak_v, 0.1, 0.1)
     drops = dict.fromkeys(("D1", "D2", "D3", "D4"), 0.1)
     for _ in range(RAIL_ITERATIONS):
         leakage = {}
         for role in drops:
             reverse, vsb = reverse_bias(role, way.body, peak_v, vddq, vssq, drops)
-            leakage[role] = reverse_leakage_a(way, table, size, role, reverse / 2, vsb)
+            leakage[role] = reverse_leakage_a(way, table, sizes[role], role, reverse / 2, vsb)
         positive = peak_current_a(PUMP_LOAD_A + leakage["D1"] + leakage["D2"], CONDUCTION_FRACTION)
         negative = peak_current_a(PUMP_LOAD_A + leakage["D3"] + leakage["D4"], CONDUCTION_FRACTION)
         current = {"D1": positive, "D2": positive, "D3": negative, "D4": negative}
         low = float(table.vsb[0])
-        new = {role: diode_drop_v(table, size, current[role],
+        new = {role: diode_drop_v(table, sizes[role], current[role],
                                   max(low, conducting_vsb(role, way.body, vddq, vssq, drops)))
                for role in drops}
         next_vddq = pump_rail_v(peak_v, new["D1"], new["D2"])
@@ -272,10 +286,11 @@ def stage_rating_v(stage):
 def leakage_a(way, devices, peak_v, size, result):
     """Worst reverse leakage of the four diodes at their largest reverse voltage."""
     table = devices[way.diode]
+    sizes = role_sizes(size)
     worst_leak = 0.0
     for role in result["drops_v"]:
         reverse, vsb = reverse_bias(role, way.body, peak_v, result["vddq_v"], result["vssq_v"], result["drops_v"])
-        worst_leak = max(worst_leak, reverse_leakage_a(way, table, size, role, reverse, vsb))
+        worst_leak = max(worst_leak, reverse_leakage_a(way, table, sizes[role], role, reverse, vsb))
     return worst_leak
 
 
@@ -334,6 +349,42 @@ def choose_size(candidates):
     return min(candidates, key=lambda candidate: candidate["leakage_a"])
 
 
+def pause_leakage_a(table, size, vssq_v):
+    """Reverse leakage of the negative pump while motion pauses, from GND through D3 and D4 into VSSQ.
+
+    Both diodes sit at VGS = 0. FLYN settles where their currents match, near VSSQ, since D4's
+    source is VSSQ and it has no body bias; D3 then takes nearly the whole span with little body
+    bias. One diode at VGS = 0, VSB = 0 across the whole span bounds the chain from above.
+    """
+    width, length = size
+    span = min(max(abs(vssq_v), float(table.vds[0])), float(table.vds[-1]))
+    return table.point(width, length, 0.0, span, vsb=0.0, fingers=int(round(width / FINGER_UM)))["id"]
+
+
+def narrow_negative_pump(way, tables, peak_v, size, spans_needed=None):
+    """The narrowest negative-pump diode, at the chosen length, whose rails keep both comparators'
+    headroom, and the span that the reference needs (spans_needed, by corner), at every corner at
+    the specification's peak.
+
+    The negative pump's diodes leak from GND into VSSQ for as long as motion pauses, and the
+    keep-off path passes that current on from VOUTN, so they are made as narrow as the headroom
+    allows. D4 has no body bias while it conducts, so the negative pump has drop to spare.
+    """
+    for width in sorted(w for w in DIODE_WIDTHS_UM if w <= size[0]):
+        sizes = {"D1": tuple(size), "D2": tuple(size), "D3": (width, size[1]), "D4": (width, size[1])}
+        try:
+            figures = evaluate(way, tables, peak_v, sizes)
+        except ToolError:
+            continue
+        peak = f"{peak_v:g}"
+        if all(min(figures[corner][peak]["comp1_headroom_v"], figures[corner][peak]["comp2_headroom_v"]) >= 0
+               and figures[corner][peak]["span_v"] >= (spans_needed or {}).get(corner, 0.0)
+               for corner in figures):
+            return (width, size[1]), figures
+    raise ToolError(f"no negative-pump diode of way {way.name} keeps the comparators' headroom and the "
+                    f"reference's span")
+
+
 def worst(figures, peak, key):
     """Least value of a figure over the corners at one peak, with its corner."""
     corner = min(figures, key=lambda name: figures[name][peak][key])
@@ -369,8 +420,9 @@ def judge(way, figures, peak_v, window_open):
             "stage_rating_v": stage_rating}
 
 
-def study(kit_tag, folder, limits):
-    """Every way of the kit, sized and judged, and the choice."""
+def study(kit_tag, folder, limits, spans_needed=None):
+    """Every way of the kit, sized and judged, and the choice. spans_needed, by corner, is the
+    span that the reference needs, where the kit's reference is sized."""
     peak_v = limits.vdd("tt")
     output_v = float(limits.rows["loaded_output"]["min"])
     tables = {corner: Devices(folder, corner) for corner in limits.corners}
@@ -397,7 +449,22 @@ def study(kit_tag, folder, limits):
                        if candidate["inside"]],
             "figures": figures, "verdict": verdict,
         }
-    return {"peak_v": peak_v, "ways": ways, **choose_way(ways)}
+    choice = choose_way(ways)
+    chosen = ways[choice["chosen"]]
+    if choice["chosen_passes"]:
+        way = next(way for way in WAYS[kit_tag] if way.name == choice["chosen"])
+        size = (chosen["size"]["w_um"], chosen["size"]["l_um"])
+        negative, figures = narrow_negative_pump(way, tables, peak_v, size, spans_needed)
+        chosen["negative_size"] = {"w_um": negative[0], "l_um": negative[1], "nf": int(round(negative[0] / FINGER_UM))}
+        chosen["figures_equal_widths"] = chosen["figures"]
+        chosen["figures"] = figures
+        # The choice was made on equal widths; the record's verdict is the narrowed quadrupler's
+        chosen["verdict_equal_widths"] = chosen["verdict"]
+        chosen["verdict"] = judge(way, figures, peak_v, True)
+        chosen["pause_leakage_ff_hot_a"] = {
+            f"{level:g}": pause_leakage_a(tables["ff_hot"][way.diode], negative, -(level - PAUSE_SHORT_V))
+            for level in PAUSE_LEVELS_V}
+    return {"peak_v": peak_v, "ways": ways, **choice}
 
 
 def choose_way(ways):
@@ -433,8 +500,12 @@ def quadrupler_sizes(study):
     diode = dict(way["size"], model=way["diode"], body=way["body"],
                  polarity=-1 if "pfet" in way["diode"] or "pmos" in way["diode"] else 1)
     diode = {"w": diode.pop("w_um"), "l": diode.pop("l_um"), **diode}
+    devices = {"diode": diode}
+    if "negative_size" in way:
+        negative = way["negative_size"]
+        devices["diode_negative"] = dict(diode, w=negative["w_um"], l=negative["l_um"], nf=negative["nf"])
     rails = {corner: {peak: {"predicted": {"vddq_v": figure["vddq_v"], "vssq_v": figure["vssq_v"],
                                            "drops_v": figure["drops_v"]}}
                       for peak, figure in peaks.items()}
              for corner, peaks in way["figures"].items()}
-    return {"supply": study, "quadrupler": {"way": name, "devices": {"diode": diode}}, "rails": rails}
+    return {"supply": study, "quadrupler": {"way": name, "devices": devices}, "rails": rails}

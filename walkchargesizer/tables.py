@@ -21,6 +21,10 @@ MISMATCH_SIZES_UM = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0))
 MISMATCH_SAMPLES = 60
 MISMATCH_SEED = 11
 
+# The reference's resistor is measured at two lengths a corner, for its end and body parts
+RESISTOR_LENGTHS_UM = (100.0, 500.0)
+RESISTOR_BIAS_V = 0.05
+
 
 def grid(start, stop, step):
     count = int(round((stop - start) / step)) + 1
@@ -131,6 +135,39 @@ def avt_fit(sizes):
     return float(np.sum(sigma * slope) / np.sum(slope * slope))
 
 
+def resistor_deck(kit, corner):
+    """The kit's resistor at two lengths, each with a small bias across it and its body on the low end."""
+    lines = [f"* {kit.resistor}: resistance at two lengths", *kit.corner_models(corner), f".temp {corner['temp']}"]
+    for index, length in enumerate(RESISTOR_LENGTHS_UM):
+        lines += [f"V{index} A{index} 0 {RESISTOR_BIAS_V}",
+                  f"XR{index} A{index} 0 0 sky130_fd_pr__{kit.resistor} w={kit.resistor_width_um} l={length}"]
+    lines += [".control", "op"]
+    lines += [f"let r{index} = {-RESISTOR_BIAS_V} / i(v{index})" for index in range(len(RESISTOR_LENGTHS_UM))]
+    lines += [f"print r{index}" for index in range(len(RESISTOR_LENGTHS_UM))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_resistor(text, where):
+    """The fixed and per-micron parts of the resistance from the two lengths."""
+    found = ngspice.figures(text)
+    values = [found.get(f"r{index}") for index in range(len(RESISTOR_LENGTHS_UM))]
+    if any(value is None or value <= 0 for value in values):
+        raise ToolError(f"the resistor run printed no positive resistance at every length, see {where}")
+    (short, long_), (first, second) = RESISTOR_LENGTHS_UM, values
+    per_um = (second - first) / (long_ - short)
+    return {"ohm_per_um": per_um, "ohm_fixed": first - per_um * short}
+
+
+def resistor_ohm(folder, corner, length_um):
+    """Resistance of the kit's resistor at one corner and length, from the tables step's runs."""
+    path = Path(folder) / "resistor.json"
+    table = read_json(path, "resistor table", "tables")
+    if corner not in table:
+        raise ToolError(f"{path} has no resistance at {corner}")
+    return table[corner]["ohm_fixed"] + table[corner]["ohm_per_um"] * length_um
+
+
 def build(kit, limits, out, workers=None):
     """Run every corner's sweep and the mismatch run, and write the tables under out."""
     if not kit.sweeps:
@@ -139,13 +176,15 @@ def build(kit, limits, out, workers=None):
         raise ToolError(f"cannot run ngspice on {workers} workers")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for old in list(out.glob("*.npz")) + [out / "mismatch.json", out / "build.json"]:
+    for old in list(out.glob("*.npz")) + [out / "mismatch.json", out / "resistor.json", out / "build.json"]:
         old.unlink(missing_ok=True)
     own_start = resource.getrusage(resource.RUSAGE_SELF)
 
     # Render every deck first, so that a missing model file stops the step before any run
     jobs = {name: sweep_deck(kit, name, corner) for name, corner in limits.corners.items()}
     jobs["mismatch"] = mismatch_deck(kit, limits.corners["tt"])
+    if kit.resistor:
+        jobs.update({f"resistor_{name}": resistor_deck(kit, corner) for name, corner in limits.corners.items()})
 
     # One folder and one single-threaded ngspice a run
     count = ngspice.workers_for(workers)
@@ -164,6 +203,10 @@ def build(kit, limits, out, workers=None):
             summary.setdefault(group["device"], {})[name] = table.reference_point()
     mismatch = read_mismatch(out / "runs" / "mismatch", kit)
     (out / "mismatch.json").write_text(json.dumps(mismatch, indent=2) + "\n")
+    if kit.resistor:
+        resistor = {name: read_resistor(done[f"resistor_{name}"][0], out / "runs" / f"resistor_{name}" / "run.log")
+                    for name in limits.corners}
+        (out / "resistor.json").write_text(json.dumps(resistor, indent=2) + "\n")
 
     own_end = resource.getrusage(resource.RUSAGE_SELF)
     own = (own_end.ru_utime - own_start.ru_utime) + (own_end.ru_stime - own_start.ru_stime)

@@ -4,7 +4,7 @@ VSS VSSC 0 {vssc}
 VSQ VSSQ VSSC 0
 VOUT VOUTP 0 {vcm}
 VDIFF IN VOUTP -0.04
-IBIAS VDDC IBIAS 10n
+IBIAS VDDC IBIAS {ibias*1e-9}
 X1 IN VOUTP GP VDDC VSSC VSSQ IBIAS comp1
 
 .csparam top = {vddc}

@@ -5,7 +5,7 @@ VSQ VSSQ VSSC 0
 VOUT VOUTP 0 {vdd}
 VDIFF IN VOUTP -0.02
 VSENSE VOUTP PINP 0
-IBIAS VDDC IBIAS 10n
+IBIAS VDDC IBIAS {ibias*1e-9}
 X1 IN PINP GP VDDC VSSC VSSQ IBIAS comp1
 
 .control

@@ -5,7 +5,7 @@ VSQ VSSQ VSSC 0
 VOUT VOUTN 0 {-vcm}
 VDIFF IN VOUTN 0.04
 VSENSE VOUTN NINP 0
-IBIAS VDDC IBIAS 10n
+IBIAS VDDC IBIAS {ibias*1e-9}
 X1 IN NINP GN VDDC VSSC VSSQ IBIAS comp2
 
 .csparam top = {vddc}

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+# Pause bench for signoff: comp1 from signoff's netlist, every other cell from its schematic
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from walkchargesizer import pausedeck  # noqa: E402  (standard library only)
+
+SIZES = Path("build/sky130/sizes.json")
+NETLISTS = Path("build/sky130/netlists")
+BENCH = Path("benches/pause.sp")
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    try:
+        sizes = json.loads(SIZES.read_text())
+        lines = pausedeck.parameters(sizes, corner)
+    except (FileNotFoundError, KeyError, json.JSONDecodeError) as error:
+        sys.exit(f"pause: no pause rails for {corner} in {SIZES} ({error!r}); run make pumps")
+
+    # signoff hands the bench only its own cell, comp1; the others have no layout yet, so their
+    # schematic netlists, the ones that signoff holds them to, come straight from the build
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for cell in pausedeck.CELLS:
+        if cell == "comp1":
+            continue
+        path = NETLISTS / f"{cell}.spice"
+        if not path.is_file():
+            sys.exit(f"pause: no {cell} netlist at {path}; run make netlists")
+        includes.append(f".include {path.resolve()}")
+    title, _, body = BENCH.read_text().partition("\n")
+    deck = "\n".join([title, *includes, *lines, body])
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / "pause.sp").write_text(deck)
+    print(f"pause: {corner}, rails preset from the sizes, {pausedeck.PAUSE_REST_S} s at rest, "
+          f"{pausedeck.PAUSE_CYCLES} cycles after the restart", flush=True)
+    done = subprocess.run(["ngspice", "-b", "pause.sp"], cwd=folder, capture_output=True, text=True)
+    print(done.stdout)
+    if done.returncode != 0 or "error" in done.stdout.lower():
+        sys.exit(f"pause: ngspice exited with {done.returncode} or reported an error")
+
+
+if __name__ == "__main__":
+    main()

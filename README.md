@@ -2,7 +2,7 @@
 
 walkchargesizer sizes a self-powered dual-rail rectifier for a low-frequency electromagnetic vibration harvester (a coil of 1100 turns and 98 ohm, about 1.4 V peak-to-peak at 8 Hz). The rectifier is an AC/DC doubler with two active diodes, whose comparators run on tens of nanoamps from a passive quadrupler. The tool sizes the cells from the specification's limits file, writes their SPICE netlists and Magic layouts from one description of each cell, and hands them to the sign-off command.
 
-This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On SKY130 it also sizes both active diodes from the tables: the comparators comp1 and comp2 and the pass switches switch_p and switch_n. comp1 and switch_p go through layout, DRC, LVS, extraction and the offset bench on the pumps bench's rails; comp2 and switch_n are netlists, held to their schematics.
+This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On SKY130 it also sizes every cell from the tables: the comparators comp1 and comp2, the pass switches switch_p and switch_n, the four-transistor reference that biases them, the clamp across the pump rails and the keep-off path that holds the block while motion pauses. comp1 and switch_p go through layout, DRC, LVS, extraction and the offset and pause benches; the other cells are netlists, held to their schematics, each with a cell bench.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`), then the SKY130 layouts, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which on SKY130 also runs the reference and clamp benches), then the SKY130 layouts, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`, whose benches are offset and pause. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -31,16 +31,18 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | Command | What it does |
 |---|---|
 | `make tables` | the kit's device tables under `build/KIT/tables/` |
-| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails and, on SKY130, comp1, comp2, switch_p and switch_n, with the equation behind each size |
-| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler on both kits, comp1, comp2, switch_p and switch_n on SKY130) |
+| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails and, on SKY130, the keep-off path, the clamp, the reference and its bias unit, comp1, comp2, switch_p and switch_n, with the equation behind each size, the supply current at each corner and the rails and drain of a pause |
+| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler on both kits, comp1, comp2, switch_p, switch_n, reference, keepoff and clamp on SKY130) |
 | `make pumps` | the pumps bench at every corner; writes the simulated rails into `build/KIT/sizes.json` |
-| `make predict` | the study's diode drops against the pumps bench and, on SKY130, each comparator's supply current, trip point, delay and offset sigma against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make benches` | the reference and clamp cell benches at every corner (SKY130), into `build/sky130/benches.json` |
+| `make pause` | the pause bench at every corner on the schematics (SKY130); stops with exit 2 when a pause row fails |
+| `make predict` | the study's diode drops against the pumps bench and, on SKY130, each comparator's supply current, trip point, delay and offset sigma, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
 | `make signoff` | `signoff run signoff/rectifier_sky130.toml` |
 | `make transient` | comp1 with switch_p for four 8 Hz cycles on the pumps bench's rails; prints the settled output, the reverse charge and the CPU time of one cycle |
 | `make views` | not built in this release; it stops with a message |
 
-Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout, signoff and transient are SKY130 only in this release.
+Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout, signoff, transient and the cell benches are SKY130 only in this release.
 
 You can point the sizing step at another limits file with the same rows: `.venv/bin/python -m walkchargesizer sizes --limits FILE`. An unknown kit, a missing sizes file or a garbled limits file stops the tool with an error message and exit code 2.
 
@@ -85,87 +87,137 @@ The supply study and the sizing of the comparators and switches read the tables.
 
 ## Supply study and rails
 
-`doc/supply_study.rst` describes the study, its rules and its figures. In short, with the figures of `make sizes` and `make pumps` on 2026-12-23:
+`doc/supply_study.rst` describes the study, its rules and its figures. In short, with the figures of `make sizes` and `make pumps` on 2026-12-24:
 
 | Kit | Chosen way | Quadrupler diodes | Rails at 0.7 V peak on the pumps bench, tt (ss_cold, ff_hot) |
 |---|---|---|---|
-| SKY130 | substrate natives, comp1 with an NMOS pair folded into PMOS common-gate devices | nfet_05v0_nvt, 100/20 um in 10 fingers, body on VSSQ | 0.653 V and -0.904 V (0.578 V and -0.816 V, 0.756 V and -0.965 V) |
-| SG13G2 | sg13_lv_pmos in their own n-wells, the same folded input stage | sg13_lv_pmos, 400/0.3 um in 40 fingers, each n-well on its cathode | 1.000 V and -1.000 V (0.827 V and -0.827 V, 1.172 V and -1.172 V) |
+| SKY130 | substrate natives, comp1 with an NMOS pair folded into PMOS common-gate devices | nfet_05v0_nvt, body on VSSQ: 100/20 um in 10 fingers in the positive pump, 10/20 um in the negative one | 0.710 V and -0.701 V (0.631 V and -0.632 V, 0.809 V and -0.764 V) |
+| SG13G2 | sg13_lv_pmos in their own n-wells, the same folded input stage | sg13_lv_pmos, each n-well on its cathode: 400/0.3 um in 40 fingers in the positive pump, 20/0.3 um in 2 in the negative one | 0.999 V and -0.829 V (0.827 V and -0.683 V, 1.172 V and -1.004 V) |
 
-Every way the study rejects, and why, is in the document. The pumps bench agrees with the study's diode drops within a ratio of 1.27 at every corner on both kits, so no `predict:` row is open for the pumps. On SKY130 VDDQ sits about at the input peak, so the native common-gate stage of the first comp1 did not work there: on these rails its output stayed at VSSC and held switch_p on. comp1 now has an NMOS pair whose gates take IN and VOUTP, folded into PMOS common-gate devices (design review entry 24).
+Every way the study rejects, and why, is in the document. The pumps bench agrees with the study's diode drops within a ratio of 1.3 at every corner on both kits, so no `predict:` row is open for the pumps. The negative pump's diodes are the narrowest that keep both comparators' headroom and the reference's span, because while motion pauses they leak from GND into VSSQ and the keep-off path passes that on from VOUTN (design review entry 27). On SKY130 VDDQ sits about at the input peak, so only an input stage whose sources sit a VGS below its inputs works there: comp1 is an NMOS pair whose gates take IN and VOUTP, folded into PMOS common-gate devices (design review entry 24).
 
 ## Cells
 
 | Cell | Ports | Contents |
 |---|---|---|
-| quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
-| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver for GN (netlist only) |
-| switch_n | IN VOUTN GN VSSQ | NMOS pass switch from VOUTN to IN, body on VSSQ, in a substrate-tap guard ring (netlist only) |
-| comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | thick-oxide NMOS pair on a tail sink, gates on IN and VOUTP (subcell `comp1_pair` in a closed substrate-tap ring), folded into PMOS common-gate devices whose bias diode holds the fold nodes below VDDC, an NMOS mirror load whose ratio sets the early turn-off, two current-starved stages and a driver for the switch gate GP |
+| comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | thick-oxide NMOS pair on a tail sink, gates on IN and VOUTP (subcell `comp1_pair` in a closed substrate-tap ring), folded into PMOS common-gate devices whose bias diode holds the fold nodes below VDDC, an NMOS mirror load whose ratio sets the early turn-off, two current-starved stages and a driver for the switch gate GP. The driver lifts GP to VOUTP from its own n-well and pulls it down only through a device gated by IN |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
+| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver that pulls GN to VOUTN and lifts it only through a device gated by IN (netlist only) |
+| switch_n | IN VOUTN GN VSSQ | NMOS pass switch from VOUTN to IN, body on VSSQ, in a substrate-tap guard ring (netlist only) |
+| quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
+| reference | VDDC VSSC VSSQ IBIAS1 IBIAS2 | a beta multiplier in weak inversion: an NMOS diode, an NMOS of eight of its fingers over a high-sheet poly resistor (sky130_fd_pr__res_xhigh_po), a 1:1 PMOS mirror, a start-up native, and one PMOS output for each comparator's IBIAS (netlist only) |
+| keepoff | IN VOUTP VOUTN GP GN VDDQ VSSQ | a substrate native from VOUTP into VDDQ and a thick-oxide NMOS from VSSQ into VOUTN, each diode-connected, and two pull devices gated by IN that hold GP on VOUTP and GN on VOUTN while IN rests far from them (netlist only) |
+| clamp | VDDQ VSSQ | a stack of diode-connected thick-oxide PMOS, each in its own n-well on its source (netlist only) |
 
-Bias comes in as a current into IBIAS (10 nA) until the reference cell exists. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
+Bias comes from the reference, whose current is mirrored into each comparator's IBIAS. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
-comp1's and comp2's sizes come from equations in `walkchargesizer/sizing.py` that read the device tables and the study's predicted rails: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner. Both switches get 10 um fingers for 400 ohm at full gate drive on the rails at tt, their resistance read from the tables. The sizing step stops with exit 2 when a comparator has no headroom at 0.7 V peak at any corner, and prints each comparator's headroom at both peaks, its least input peak and each switch's cycles to close the startup bench's pre-charge at 400 mV. Figures from `make sizes` on 2026-12-24:
+The reference has four transistors and a resistor, a reading of the plan's four-transistor reference (the reference paper, section II.A) as a current source: the plan's kit-device column names no resistor, and none of the kit's MOSFETs alone gives a current that holds at tens of nanoamps over the corners. Its zero-current state ends through the start-up native, whose gate sits on VSSC: with no current it conducts at VGS = 0 and pulls the PMOS gate down; once the reference runs, its VGS is minus the NMOS diode's, about -0.6 V, and the tables, read at their lowest VGS of -0.4 V, bound its current at 0.01 pA.
+
+### How the cells are sized
+
+Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` and `protection.py` that read the device tables and the study's predicted rails, in this order:
+
+1. The keep-off pair: for each side, the size with the least drop in a pause at ss_cold among those that pass under 1 nA at every corner while the pumps run (`size_keepoff`).
+2. The clamp: among stacks of 3 to 6 PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's 5.5 V rating at least the most that a pump can push at 1.58 V peak with no diode drop (8 Hz times 2.2 uF times 2 Vpk less half the span: 7.2 uA), the one that draws least at the span that the keep-off path leaves in a pause at 1.58 V (`size_clamp`). The rating is the SkyWater SKY130 PDK documentation's, section Device Details (operating voltages where the SPICE models are valid, the gate limit of the 5 V devices).
+3. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
+4. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
+5. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, the cascode's body bias taken as the margin itself.
+6. Both switches: 10 um fingers for 400 ohm at full gate drive on the rails at tt.
+7. The supply current at every corner and a pause's rails and drain at every corner and level, with each switch's gate margin in a pause at ff_hot: the VGS at which the switch would pass 200 nA, less the 0 V that its pull device leaves, against 4 n kT/q.
+
+The sizing step stops with exit 2 when the reference or a comparator has no headroom at 0.7 V peak at any corner, when no clamp or keep-off device meets its window, or when a switch's gate margin in a pause is short. Figures from `make sizes` on 2026-12-24:
 
 | Cell | Devices, W/L um and fingers |
 |---|---|
-| comp1 | pair MN1, MN2 10/5; tail and bias sinks MNT, MNB, MNP, MNC 2/20; PMOS sources MPB, MP1, MP2 10/20; cascodes MC1, MC2 20/1 in 2; cascode bias MCB 1.2/5; loads MNL1 8/10, MNL2 9.4/10; starve source MPO1 5/20, stage 1 MNO1 1.2/1, stage 2 MPO2 1.2/1, starve sink MNO2 1.2/20; driver MPO3 4/0.5, MNO3 2/0.5 |
-| comp2 | pair MP1, MP2 10/11.5; sinks MNB, MNP, MNS1, MNS2 10/20; PMOS tail and bias MPB, MPT, MPC 10/20; cascodes MNC1, MNC2 20/1 in 2; cascode bias MNCB 1.2/1; loads MPL1 8/10, MPL2 9.5/10; stage 1 MPO1 1.2/1, starve sink MNO1 5/20, stage 2 MNO2 1.2/1, starve source MPO2 5/20; driver MPO3 4/0.5, MNO3 2/0.5 |
-| switch_p | MSW 50/0.5 in 5 fingers: 379 ohm at VSG = 1.57 V |
-| switch_n | MSW 20/0.5 in 2 fingers: 346 ohm at VGS = 1.36 V, VSB = 0.17 V |
+| comp1 | pair MN1, MN2 10/5; tail and bias sinks MNT, MNB, MNP, MNC 2/20; PMOS sources MPB, MP1, MP2 10/20; cascodes MC1, MC2 20/1 in 2; cascode bias MCB 1.2/5; loads MNL1 8/10, MNL2 9.4/10; starve source MPO1 5/20, stage 1 MNO1 1.2/1, stage 2 MPO2 1.2/1, starve sink MNO2 1.2/20; driver MPO3 4/0.5 (n-well on VOUTP), MNO3 2/0.5 through MNG 4/0.5 gated by IN |
+| comp2 | pair MP1, MP2 10/11.5; sinks MNB, MNP, MNS1, MNS2 10/20; PMOS tail and bias MPB, MPT, MPC 10/20; cascodes MNC1, MNC2 20/1 in 2; cascode bias MNCB 1.2/1; loads MPL1 8/10, MPL2 9.5/10; stage 1 MPO1 1.2/1, starve sink MNO1 5/20, stage 2 MNO2 1.2/1, starve source MPO2 5/20; driver MPO3 4/0.5 through MPG 8/0.5 gated by IN, MNO3 2/0.5 to VOUTN |
+| switch_p | MSW 80/0.5 in 8 fingers: 385 ohm at VSG = 1.32 V |
+| switch_n | MSW 20/0.5 in 2 fingers: 286 ohm at VGS = 1.43 V |
+| reference | MN1 5/5; MN2 40/5 in 8; RR 0.35/1466.9 (10.8 Mohm at tt); MP1, MP2 and the outputs MP3, MP4 20/10 in 2; start-up MS 1/20 native |
+| keepoff | MKP 40/5 in 4 native; MKN 40/5 in 4; pull-up MPU 4/0.5; pull-down MPD 2/0.5 |
+| clamp | four PMOS diodes MC0 to MC3, 40/5 in 4 |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Reference current, predicted / reference bench | 7.50 / 7.27 nA (1.03) | 5.64 / 5.07 nA (1.11) | 10.00 / 10.27 nA (1.03) |
+| Reference current from the hand equation (kT/q) ln 8 / R | 4.97 nA | 3.65 nA | 6.98 nA |
+| Span the reference needs / the pumps bench's span | 1.07 / 1.41 V | 1.18 / 1.26 V | 0.93 / 1.57 V |
+| Reference after starting from 0 V on ramping rails (12 cycles) / at the bench's rails | 7.23 / 7.27 nA | 5.07 / 5.07 nA | 10.19 / 10.27 nA |
+| Whole supply current, predicted / cell benches | 90.0 / 85.5 nA (1.05) | 67.6 / 58.7 nA (1.15) | 120.5 / 122.4 nA (1.02) |
+| Clamp at the pumps bench's span, predicted / bench | below 1 pA | below 1 pA | 0.096 / 0.097 nA (1.01) |
+| Positive keep-off device while running, predicted / bench | 6 pA on the bench | 0.5 pA on the bench | 0.307 / 0.303 nA (1.01) |
+| Clamp's largest span at 1.58 V peak, quadrupler and clamp from 0 V, 8 cycles | 3.66 V | 3.59 V | 3.65 V |
+| Clamp's span at the 7.2 uA that a pump can push at the rating, predicted | 4.93 V | 5.35 V | 4.47 V |
+
+The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's rails and reads each output through a 0 V source into a diode load like a comparator's IBIAS, and starts another copy with the quadrupler from every node at 0 V behind the coil, so that its rails ramp as the pumps' do. The clamp bench (`benches/clamp.sp`) reads the clamp and each keep-off device through 0 V sources on the pumps bench's rails, and runs the quadrupler with the clamp alone at 1.58 V peak from 0 V. The whole measured supply current is each comparator's current from its timing run, scaled by the reference bench's current over the predicted one, with the reference's own two branches, the clamp and both keep-off devices. At 1.58 V the pumps stay near 3.65 V, well inside the 5.5 V rating, so the clamp's window at the rating is not reached on this bench: without the clamp the same pumps reach 3.667 V at tt against 3.660 V with it (`tests/test_clamp_sim.py`, a second simulation). `make benches` stops with exit 2 when the reference's start ends below 90% of its running current, or when the clamp passes the rating or draws over 1 nA at ff_hot. CPU time on 2026-12-24, three corners at once: reference bench 1.1 s a corner, clamp bench 0.5 s a corner, pause bench 27 s to 50 s a corner (`make benches`, `make pause`).
 
 | Comparator | Headroom at 0.7 V peak, tt / ss_cold / ff_hot | Least input peak, tt / ss_cold / ff_hot |
 |---|---|---|
-| comp1 | 60 / 7 / 125 mV | 0.66 / 0.70 / 0.58 V |
-| comp2 | 50 / 32 / 74 mV | 0.66 / 0.68 / 0.57 V |
+| comp1 | 42 / 1 / 91 mV | 0.68 / 0.70 / 0.64 V |
+| comp2 | 35 / 22 / 52 mV | 0.66 / 0.69 / 0.59 V |
 
-Neither comparator works at 0.4 V peak at tt and ss_cold, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count; this is a listed miss (`miss:sky130:comparators_at_0v4`) and the startup row stays open. Below the rails at which it works, comp1 holds switch_p off all the way down to VDDC = 0 V. comp2 holds switch_n off too, except where VDDC alone falls below about 0.1 V with VSSC held, which is a listed miss (`miss:sky130:comp2_vddc_collapse`).
+Neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count; this is a listed miss (`miss:sky130:comparators_at_0v4`) and the startup row stays open. Below the rails at which it works, comp1 holds switch_p off all the way down to VDDC = 0 V. comp2 holds switch_n off too, except where VDDC alone falls toward 0 V with VSSC held, which is a listed miss (`miss:sky130:comp2_vddc_collapse`).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails: the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameter of the other type set to zero). Figures from `make predict` on 2026-12-24, 194 s to 221 s of CPU for the comparator runs:
+`make predict` runs each comparator's schematic on the pumps bench's rails with the reference's predicted current at the corner as an ideal source: the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameter of the other type set to zero). Figures from `make predict` on 2026-12-24, 269 s of CPU for the comparator runs:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
-| supply current, tt | 50 / 48.5 nA (1.03) | 50 / 49.1 nA (1.02) |
-| trip point, tt / ss_cold / ff_hot | 8.26 / 7.18 mV (1.15), 6.96 / 5.80 (1.20), 9.85 / 8.68 (1.13) | -8.10 / -7.95 mV (1.02), -6.83 / -7.45 (1.09), -9.66 / -8.57 (1.13) |
-| delay, tt / ss_cold / ff_hot | 111 / 113 us (1.02), 113 / 87 (1.30), 103 / 137 (1.34) | 121 / 43 us (2.81), 122 / 34 (3.61), 116 / 48 (2.45) |
-| offset sigma, NMOS term | 2.01 / 2.32 mV (1.15) | 1.40 / 1.40 mV (1.00) |
-| offset sigma, PMOS term | 2.52 / 3.15 mV (1.25) | 2.52 / 2.90 mV (1.15) |
-| offset sigma, total | 3.23 / 4.48 mV (1.39) | 2.89 / 3.17 mV (1.10) |
+| supply current, tt / ss_cold / ff_hot | 37.5 / 36.2 nA (1.04), 28.2 / 26.4 (1.07), 50.0 / 49.1 (1.02) | 37.5 / 36.7 nA (1.02), 28.2 / 27.0 (1.04), 50.0 / 49.6 (1.01) |
+| trip point, tt / ss_cold / ff_hot | 7.89 / 6.81 mV (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.19 (1.15) | -7.97 / -7.81 mV (1.02), -6.72 / -7.32 (1.09), -9.51 / -8.56 (1.11) |
+| delay, tt / ss_cold / ff_hot | 128 / 132 us (1.03), 150 / 118 (1.27), 104 / 130 (1.25) | 138 / 56 us (2.44), 159 / 61 (2.61), 116 / 50 (2.32) |
+| offset sigma, NMOS term | 2.03 / 2.13 mV (1.05) | 1.37 / 1.39 mV (1.01) |
+| offset sigma, PMOS term | 2.60 / 2.49 mV (1.05) | 2.51 / 2.46 mV (1.02) |
+| offset sigma, total | 3.30 / 2.90 mV (1.14) | 2.86 / 2.92 mV (1.02) |
 
-The six pairs beyond a factor of 1.3 are `predict:` rows in `signoff/pending`. The delay equation integrates the stage's net current on the node before the first output stage, whose capacitance it estimates from the tables' gate capacitance and 1 fF a micron of drain, and it overstates comp2's delay about threefold. comp1's total sigma from its 30 copies is above the root sum of its two terms (3.91 mV), and signoff's own 30 samples after extraction give 2.83 mV, so 30 copies are too few to settle this pair.
+The three pairs beyond a factor of 1.3 are `predict:` rows in `signoff/pending`. The delay equation integrates the stage's net current on the node before the first output stage, whose capacitance it estimates from the tables' gate capacitance and 1 fF a micron of drain, and it overstates comp2's delay about 2.5 times. comp1's total sigma now meets 1.3; the run before this release read 4.48 mV from its 30 copies, and adding a device to comp1 changed each copy's random draws, so 30 copies are still few for this pair.
+
+### Paused motion
+
+When the wearer stands still the pumps rest. On SKY130 the keep-off pair then holds VDDQ 0.12 V to 0.19 V below VOUTP and VSSQ 0.33 V to 0.37 V above VOUTN, so at 0.7 V the span is 0.84 V to 0.88 V, below the 1.2 V that the reference and comparators need at ss_cold: unlike the plan's expectation, they do not keep running from the outputs (design review entry 26). What holds the switches off there is the drivers' off paths to the outputs, the pull devices gated by IN, and the IN-gated on paths, none of which needs bias. At 1.58 V the span is about 2.3 V and the comparators run.
+
+The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V and one at 1.58 V peak: quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n, with ideal bench capacitors. The outputs start 20 mV short of each peak and the pump rails at the keep-off's predicted pause values; the coil rests for 2 s, then the EMF restarts at the same peak for 3 cycles. drain_na is the current that leaves the worse output over the last second of the rest, and restart_mv the change of VOUTP - VOUTN over the restart. Both are the project's own rows of `signoff/rectifier_sky130.toml` (pause_drain at most 200 nA, pause_restart at least 0 mV), judged by signoff on the extracted comp1 and the other cells' schematics; `make pause` runs it on the schematics and checks the same rows. Figures from `make pause` on 2026-12-24:
+
+| Corner | drain at 0.7 V: VOUTP / VOUTN | drain at 1.58 V: VOUTP / VOUTN | restart at 0.7 V / 1.58 V | rails at rest, 0.7 V / 1.58 V |
+|---|---|---|---|---|
+| tt | 15.5 / 53.0 nA | 76.8 / 110.4 nA | 25.3 / 33.0 mV | 0.534 and -0.312 V / 1.122 and -1.161 V |
+| ss_cold | 3.8 / 37.0 nA | 37.2 / 80.7 nA | 14.3 / 33.8 mV | 0.487 and -0.353 V / 1.065 and -1.209 V |
+| ff_hot | 81.9 / 141.1 nA | 121.7 / 179.2 nA | 27.9 / 31.4 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
+
+The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
 ## Results
 
-The figures below come from `make test`, `make tables`, `make pumps` and `make transient` on this machine (8 cores) on 2026-12-23, with the sizes that `make sizes` writes from the locked limits. Every comp1 bench drives comp1 from the pumps bench's mean rails at its corner.
+The figures below come from `make test`, `make tables`, `make pumps`, `make pause` and `make transient` on this machine (8 cores), with the sizes that `make sizes` writes from the locked limits; the date is given where a row was run again on 2026-12-24. Every comparator bench drives its comparator from the pumps bench's mean rails at its corner and, since 2026-12-24, with the reference's predicted current at that corner.
 
 | Figure | Value | Run |
 |---|---|---|
-| offset_comp1, after extraction, on the pumps bench's rails | mean 7.1 mV, 3-sigma from -1.4 to 15.6 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 8.3 mV and sigma 3.2 mV) | `signoff run`, bench offset |
-| offset_comp2, schematic, on the pumps bench's rails | mean -8.3 mV, 3-sigma from -17.0 to 0.3 mV over 30 samples at tt (predicted trip -8.1 mV and sigma 2.9 mV) | `signoff run`, bench offset |
-| comp1 trip point on the schematic | 7.28 mV at tt, 5.88 mV at ss_cold, 8.69 mV at ff_hot (predicted 8.26, 6.96 and 9.85 mV) | `tests/test_comp1_sim.py` |
-| comp1 supply current, switch off | 48.5 nA at tt, 47.5 nA at ss_cold, 49.4 nA at ff_hot (predicted 50 nA) | `tests/test_comp1_sim.py` |
-| Fold nodes below VDDC | 148 mV at tt, 110 mV at ss_cold, 195 mV at ff_hot (predicted 160, 108 and 225 mV) | `tests/test_comp1_sim.py` |
-| Switch held off as VDDC falls to 0 V with IN 40 mV below VOUTP | never driven on at 0.7 V and 0.4 V common mode at any corner | `tests/test_comp1_sim.py` |
-| switch_p on-resistance | 403 ohm predicted at full gate drive on the study's rails, VSG = 1.57 V at tt (first-cut equation, not simulated) | `make sizes` |
-| VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | mean 0.6917 V at tt, 0.6924 V at ss_cold, 0.6907 V at ff_hot, still rising 0.3 mV to 0.7 mV a cycle | `make transient` (`--corner`) |
-| Reverse charge, last cycle | 0.18 pC against 17.4 nC forward at tt (0.0010%), 0.0006% at ss_cold, 0.0038% at ff_hot | `make transient` |
-| CPU time of one 8 Hz cycle of comp1 with switch_p | 1.39 s at tt, 0.85 s at ss_cold, 1.46 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient` |
-| CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit) | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
-| CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench 18.3 s and 10.1 s, held to 2 cores | `make sizes`, `make pumps` |
-| Pumps bench against the study's diode drops, 0.7 V peak | ratios 1.00 to 1.27 on SKY130 and 1.02 to 1.09 on SG13G2 | `make predict` |
+| offset_comp1, after extraction, on the pumps bench's rails | mean 6.9 mV, 3-sigma from -1.8 to 15.7 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 7.9 mV and sigma 3.3 mV) | `signoff run`, bench offset, 2026-12-24 |
+| offset_comp2, schematic, on the pumps bench's rails | mean -7.0 mV, 3-sigma from -15.7 to 1.8 mV over 30 samples at tt (predicted trip -8.0 mV and sigma 2.9 mV) | `signoff run`, bench offset, 2026-12-24 |
+| pause_drain and pause_restart, comp1 extracted and the other cells' schematics | worst drain 179.2 nA (ff_hot, 1.58 V; limit 200 nA), least restart 14.2 mV (ss_cold, 0.7 V; limit 0 mV), over 3 corners and 2 levels | `signoff run`, bench pause, 2026-12-24 |
+| comp1 trip point on the schematic | 6.90 mV at tt, 5.31 mV at ss_cold, 8.10 mV at ff_hot on the reference's predicted current (predicted 7.89, 6.65 and 9.42 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
+| comp1 supply current, switch off | 36.2 nA at tt, 26.4 nA at ss_cold, 49.1 nA at ff_hot on the reference's predicted current (predicted 37.5, 28.2 and 50.0 nA) | `make predict`, 2026-12-24 |
+| Fold nodes below VDDC | 146 mV at tt, 106 mV at ss_cold, 195 mV at ff_hot (predicted 142, 101 and 191 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
+| Switch held off as VDDC falls to 0 V with IN 40 mV below VOUTP | never driven on at 0.7 V and 0.4 V common mode at any corner | `tests/test_comp1_sim.py`, 2026-12-24 |
+| switch_p on-resistance | 385 ohm predicted at full gate drive on the study's rails, VSG = 1.32 V at tt (from the tables, not simulated) | `make sizes`, 2026-12-24 |
+| VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | mean 0.6917 V at tt, 0.6924 V at ss_cold, 0.6907 V at ff_hot, still rising 0.3 mV to 0.7 mV a cycle | `make transient` (`--corner`), 2026-12-23, with the earlier comp1 and rails |
+| Reverse charge, last cycle | 0.18 pC against 17.4 nC forward at tt (0.0010%), 0.0006% at ss_cold, 0.0038% at ff_hot | `make transient`, 2026-12-23, with the earlier comp1 and rails |
+| CPU time of one 8 Hz cycle of comp1 with switch_p | 1.39 s at tt, 0.85 s at ss_cold, 1.46 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient`, 2026-12-23 |
+| CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit); 36 s to 40 s on SKY130 with the resistor runs on 2026-12-24 | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
+| CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench of 24 cycles 15.8 s and 12.9 s on 2026-12-24 | `make sizes`, `make pumps` |
+| CPU time of the cell benches | reference 1.1 s, clamp 0.5 s, pause 27 s to 50 s, a corner | `make benches`, `make pause`, 2026-12-24 |
+| Pumps bench against the study's diode drops, 0.7 V peak | ratios within 1.3 on both kits | `make predict`, 2026-12-24 |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 783 s wall time held to 2 cores with taskset, with the tables, supply study, pumps bench and predictions of both kits; signoff's offset bench, 30 samples of comp1 and comp2, takes 377 s of it | `.ci/run` on a clean clone |
-| Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` |
+| Whole CI run | CI_WALL | `.ci/run` on a clean clone |
+| Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; offset and pause rows met; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml`, 2026-12-24 |
 
-The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rises 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line.
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: comp2, switch_n, the quadrupler's layout, the reference, the clamp and the whole rectifier layout, the layouts of comp2 and switch_n, the benches open_load, loaded and startup, the planted faults, the SG13G2 comparators and switches, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs.
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the clamp and the whole rectifier, the benches open_load, loaded and startup, the planted faults, the SG13G2 comparators, switches and supply cells, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs. The keep-off cell's layout is not drawn either; the locked list of open items names no row for it, so it is written here and will go into the whole rectifier's layout.
 
-A probe of paused motion fails and is kept as a listed miss (`miss:sky130:pause_drain`): with the comparator rails collapsed to 0 V and the coil at rest, switch_p drains 79.5 nA from VOUTP at 0.7 V and 650 uA at 1.58 V, because nothing holds its gate at VOUTP. The fix belongs to the whole block, a turn-off path powered by the outputs, with a bench that stops and restarts the EMF.
+The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
 The review cases and what covers each are in `doc/design_review.rst`.
