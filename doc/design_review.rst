@@ -75,7 +75,12 @@ that holds it.
        ratings of both kits, and signoff does not judge device voltages.
      - high
      - A clamp across VDDQ and VSSQ, and an own rating bench at 1.58 V peak.
-     - Not built: ``todo:sky130:cell/clamp``, ``todo:sky130:rating``.
+     - SKY130 clamp sized and on its bench: with the chosen quadrupler the
+       pumps reach 3.65 V of span at 1.58 V peak with or without it, inside
+       the 5.5 V rating, which refutes the 6 V estimate for this quadrupler;
+       the clamp holds 5.35 V at ss_cold against the 7.2 uA that a pump could
+       push at the rating. Its layout and the rating bench are open:
+       ``todo:sky130:cell/clamp``, ``todo:sky130:rating``.
    * - 7
      - CI on 2 cores. Faults, corners and start-up from 0 V exceed 60 minutes
        if run one kit after the other.
@@ -214,8 +219,9 @@ that holds it.
        Carlo and a fifth fault.
      - medium
      - Budget lines for each bench, measured before any count is fixed.
-     - README: CPU time of the tables, the supply study and the pumps bench, and
-       the wall time of CI on two cores.
+     - README: CPU time of the tables, the supply study, the pumps bench and
+       the cell benches (pause: 27 s to 59 s a corner, about 2 minutes for
+       three), and the wall time of CI on two cores.
    * - 21
      - Device tables as the architecture drew them: current density ID/(W/L)
        at one width, scaled by W. In weak inversion at tt the SKY130

@@ -147,3 +147,17 @@ def test_comp1_stops_when_the_rails_leave_no_headroom():
     devices = {corner: supply.Devices(built_tables(), corner) for corner in limits.corners}
     with pytest.raises(ToolError, match="comp1 has no headroom at 0.7 V peak"):
         sizing.size_comp1(limits, kits.SKY130, devices, rails_table(0.7))
+
+
+def test_cascode_margin_is_its_own_body_bias():
+    # second reading: at the fixed point the cascode's VGS, read with VSB equal to the margin,
+    # leaves exactly that margin below the bias diode's VGS
+    table = tables.Table.load(built_tables(), "pfet_g5v0d10v5", "tt")
+    cascode = {"w": 20.0, "l": 1.0, "nf": 2}
+    bias_vgs = table.vgs_at(7.5e-9, 1.2, 5.0, vds=None)
+    margin = sizing.cascode_margin_v(table, bias_vgs, cascode, 7.5e-9)
+    again = bias_vgs - table.vgs_at(3.75e-9, 20.0, 1.0, vds=0.4, vsb=margin, fingers=2)
+    print(f"margin {margin * 1000:.2f} mV, read again {again * 1000:.2f} mV")
+    assert again == pytest.approx(margin, abs=1e-4)
+    # body bias raises the cascode's VGS, so the margin is less than with none
+    assert margin < bias_vgs - table.vgs_at(3.75e-9, 20.0, 1.0, vds=0.4, vsb=0.0, fingers=2)

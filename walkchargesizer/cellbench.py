@@ -6,10 +6,10 @@ from . import kits, ngspice, spec
 from .errors import ToolError, read_json
 from . import pausedeck
 from .pausedeck import PAUSE_LEVELS_V
+from .protection import WAIST_PEAK_V
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-WAIST_PEAK_V = PAUSE_LEVELS_V[-1]
 
 # Counts of each bench, fixed so that CI's CPU time is known
 REFERENCE_CYCLES = 12

@@ -3,7 +3,8 @@ import math
 
 from .errors import ToolError
 from .sizing import thermal_voltage_v, slope_factor
-from .supply import PAUSE_LEVELS_V, PAUSE_SHORT_V, RATINGS_V, pause_leakage_a
+from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
+from .supply import RATINGS_V, pause_leakage_a
 
 NATIVE = "nfet_05v0_nvt"
 NMOS = "nfet_g5v0d10v5"
@@ -23,7 +24,7 @@ KEEPOFF_LEAK_LIMIT_A = 1e-9
 PUMP_FREQUENCY_HZ = 8.0
 FLYING_F = 2.2e-6
 # The reference paper's waist peak (section III, jogger test)
-WAIST_PEAK_V = 1.58
+WAIST_PEAK_V = PAUSE_LEVELS_V[-1]
 
 # Candidate sizes, each a finger width the tables hold
 KEEPOFF_SIZES = ({"w": 1.0, "l": 20.0, "nf": 1}, {"w": 3.0, "l": 20.0, "nf": 1}, {"w": 10.0, "l": 20.0, "nf": 1},

@@ -1,4 +1,4 @@
-# Sizing of the comparators and pass switches
+# Sizing of the comparators and pass switches, and the order in which every SKY130 cell is sized
 import math
 
 from . import kits, supply, tables
@@ -70,6 +70,18 @@ def comparator_static_current_a(unit_a):
     return 5 * unit_a
 
 
+def cascode_margin_v(table, bias_vgs, cascode, unit_a, iterations=10):
+    """How far the cascode bias holds a fold node from its rail: the bias diode's VGS less the
+    cascode's at half the unit. The cascode's source is the fold node and its body the rail, so
+    its VSB is that margin itself, found in a fixed point."""
+    margin = 0.1
+    for _ in range(iterations):
+        vgs = table.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=max(0.0, margin),
+                           fingers=cascode["nf"])
+        margin = bias_vgs - vgs
+    return margin
+
+
 def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     """Drain-source margin of each device of comp1's input stage, at a common mode of the peak."""
     pair = devices["nfet_g5v0d10v5"]
@@ -85,14 +97,8 @@ def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     # The cascode bias holds each fold node below VDDC by the difference of two VSGs
     bias = size["cg_bias"]
     cascode = size["cascode"]
-    # The cascode's source is the fold node and its n-well is VDDC, so its VSB is the margin itself
     vsg_bias = pmos.vgs_at(unit_a, bias["w"], bias["l"], vds=None, fingers=bias.get("nf", 1))
-    margin = 0.1
-    for _ in range(10):
-        vsg_cascode = pmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=max(0.0, margin),
-                                  fingers=cascode["nf"])
-        margin = vsg_bias - vsg_cascode
-    fold = vddc - margin
+    fold = vddc - cascode_margin_v(pmos, vsg_bias, cascode, unit_a)
     return {
         "tail_sink": tail - vssc,
         "pair": fold - tail,
@@ -115,14 +121,8 @@ def comp2_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
 
     # The cascode bias holds each fold node above VSSC by the difference of two VGSs
     bias, cascode = size["cg_bias"], size["cascode"]
-    # The cascode's source is the fold node and its body VSSQ, so its VSB is the margin itself
     vgs_bias = nmos.vgs_at(unit_a, bias["w"], bias["l"], vds=None, fingers=bias.get("nf", 1))
-    margin = 0.1
-    for _ in range(10):
-        vgs_cascode = nmos.vgs_at(unit_a / 2, cascode["w"], cascode["l"], vds=0.4, vsb=max(0.0, margin),
-                                  fingers=cascode["nf"])
-        margin = vgs_bias - vgs_cascode
-    fold = vssc + margin
+    fold = vssc + cascode_margin_v(nmos, vgs_bias, cascode, unit_a)
     return {
         "tail_source": vddc - tail,
         "pair": tail - fold,
