@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Pause bench for signoff: comp1 from signoff's netlist, every other cell from its schematic
+# Pause bench for signoff
 import json
 import os
 import subprocess

@@ -1,6 +1,7 @@
-# The pause bench's parameters, shared by the project's runner and signoff's command bench.
-# This module imports nothing outside the standard library, since signoff runs the bench with
-# the system's Python.
+# Pause bench parameters
+
+# Import nothing outside the standard library here: signoff runs its command bench, which reads
+# this module, with the system's Python
 
 # Pause levels: the specification's peak and the reference paper's waist peak (section III,
 # jogger test), with the outputs stored 20 mV short of each
