@@ -57,7 +57,8 @@ def measured(supply=48.0, trip=7.0, delay=100.0, sigma=3.0):
 
 def predicted(sign=1):
     corners = ("tt", "ss_cold", "ff_hot")
-    return {"predictions": {"static_current_na": 50.0, "early_turnoff_mv_by_corner": dict.fromkeys(corners, sign * 8.0),
+    return {"predictions": {"static_current_na": 50.0, "static_current_na_by_corner": dict.fromkeys(corners, 50.0),
+                            "early_turnoff_mv_by_corner": dict.fromkeys(corners, sign * 8.0),
                             "delay_us": dict.fromkeys(corners, 100.0), "offset_sigma_mv": 3.0,
                             "offset_terms_mv": {"pair": 1.2, "load": 1.6, "sources": 2.0}}}
 

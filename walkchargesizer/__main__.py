@@ -155,10 +155,7 @@ def step_predict(args):
         slope = sizes["switch_p"]["predictions"]["crossing_slope_v_per_s"]
         measured, cpu = comparators.run(kit, limits, sizes, folder(args), slope, args.workers)
         found = predict.comparator_pairs(sizes, measured)
-        for pair in found:
-            flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
-            print(f"predict: {pair['name']}: predicted {pair['predicted']:.3g} {pair['unit']}, "
-                  f"ngspice {pair['measured']:.3g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
+        print_pairs(found, 3)
         problems += predict.check_rows(found, predict.pending_text(args.pending), kit_tag(args.kit),
                                        managed=("comp1_", "comp2_"))
         record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})
@@ -168,10 +165,7 @@ def step_predict(args):
         benches = cellbench.run(args.kit, args.build, limits.path, ("reference", "clamp"), args.workers)
         leaks = leaks_at_simulated_rails(limits, sizes, folder(args) / "tables")
         cells_found = predict.cell_pairs(sizes, benches, measured, leaks)
-        for pair in cells_found:
-            flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
-            print(f"predict: {pair['name']}: predicted {pair['predicted']:.4g} {pair['unit']}, "
-                  f"ngspice {pair['measured']:.4g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
+        print_pairs(cells_found, 4)
         problems += predict.check_rows(cells_found, predict.pending_text(args.pending), kit_tag(args.kit),
                                        managed=("reference_", "supply_", "clamp_", "keepoff_"))
         record.update({"cells": cells_found, "benches": benches,
@@ -183,6 +177,13 @@ def step_predict(args):
     print(f"predict: wrote {path}")
     if problems:
         raise ToolError("; ".join(problems))
+
+
+def print_pairs(pairs, digits):
+    for pair in pairs:
+        flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
+        print(f"predict: {pair['name']}: predicted {pair['predicted']:.{digits}g} {pair['unit']}, "
+              f"ngspice {pair['measured']:.{digits}g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
 
 
 def leaks_at_simulated_rails(limits, sizes, tables_folder):

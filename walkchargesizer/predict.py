@@ -66,8 +66,8 @@ def comparator_pairs(sizes, measured):
     for name, found in measured.items():
         predictions = sizes[name]["predictions"]
         for corner, value in found["supply_na"].items():
-            predicted = predictions.get("static_current_na_by_corner", {}).get(corner, predictions["static_current_na"])
-            pairs.append(pair(f"{name}_supply_{corner}", corner, predicted, value, "nA"))
+            pairs.append(pair(f"{name}_supply_{corner}", corner, predictions["static_current_na_by_corner"][corner],
+                              value, "nA"))
         for corner, value in found["trip_mv"].items():
             pairs.append(pair(f"{name}_trip_{corner}", corner, abs(predictions["early_turnoff_mv_by_corner"][corner]),
                               abs(value), "mV"))

@@ -5,6 +5,7 @@ from .errors import ToolError
 from .sizing import thermal_voltage_v, slope_factor
 from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
 from .supply import RATINGS_V, pause_leakage_a
+from .tables import clip
 
 NATIVE = "nfet_05v0_nvt"
 NMOS = "nfet_g5v0d10v5"
@@ -37,10 +38,6 @@ CLAMP_WIDTHS_UM = (20.0, 40.0, 80.0, 160.0)
 # devices that the comparators' output stages switch through IN
 PULL = {"pull_up": {"w": 4.0, "l": 0.5, "nf": 1}, "pull_down": {"w": 2.0, "l": 0.5, "nf": 1}}
 GATED = {"comp1": {"w": 4.0, "l": 0.5, "nf": 1}, "comp2": {"w": 8.0, "l": 0.5, "nf": 1}}
-
-
-def clip(value, axis):
-    return min(max(value, float(axis[0])), float(axis[-1]))
 
 
 def pump_current_at_span_a(peak_v, span_v, flying_f=FLYING_F, frequency_hz=PUMP_FREQUENCY_HZ):
@@ -96,21 +93,18 @@ def size_keepoff(limits, devices, rails, supply_a):
     running leakage stays under KEEPOFF_LEAK_LIMIT_A at every corner."""
     peak = f"{limits.vdd('tt'):g}"
     output = limits.vdd("tt") - PAUSE_SHORT_V
-    chosen = {}
-    for side in ("positive", "negative"):
-        candidates = []
-        for size in KEEPOFF_SIZES:
-            try:
-                leaks = []
-                for corner in limits.corners:
-                    pair = keepoff_running_a(devices[corner], size, size, rails[corner][peak]["predicted"], output)
-                    leaks.append(pair[0] if side == "positive" else pair[1])
-                drop = keepoff_drops_v(devices["ss_cold"], size, size, supply_a["ss_cold"], output)
-            except ToolError:
-                continue
-            candidates.append({"size": size, "leak_a": max(leaks), "drop_v": drop[0] if side == "positive" else drop[1]})
-        chosen[side] = dict(choose_keepoff(candidates, side)["size"])
-    return chosen
+    candidates = {"positive": [], "negative": []}
+    for size in KEEPOFF_SIZES:
+        try:
+            leaks = [keepoff_running_a(devices[corner], size, size, rails[corner][peak]["predicted"], output)
+                     for corner in limits.corners]
+            drops = keepoff_drops_v(devices["ss_cold"], size, size, supply_a["ss_cold"], output)
+        except ToolError:
+            continue
+        for index, side in enumerate(candidates):
+            candidates[side].append({"size": size, "leak_a": max(leak[index] for leak in leaks),
+                                     "drop_v": drops[index]})
+    return {side: dict(choose_keepoff(found, side)["size"]) for side, found in candidates.items()}
 
 
 def choose_keepoff(candidates, side):
@@ -124,10 +118,7 @@ def choose_keepoff(candidates, side):
 def clamp_current_a(pmos, size, count, span_v):
     """Current of a stack of count diode-connected PMOS, each in its own n-well on its source, so
     that each takes span / count with no body bias."""
-    vsg = span_v / count
-    if vsg <= float(pmos.diode_vgs[0]):
-        vsg = float(pmos.diode_vgs[0])
-    return pmos.diode(size["w"], size["l"], clip(vsg, pmos.diode_vgs), fingers=size["nf"])["id"]
+    return pmos.diode(size["w"], size["l"], clip(span_v / count, pmos.diode_vgs), fingers=size["nf"])["id"]
 
 
 def clamp_span_v(pmos, size, count, current_a):
@@ -265,15 +256,14 @@ def pause_figures(limits, devices, sizes, unit_by_corner, comparator_units, refe
             vddq, vssq = output - drop_p, -output + drop_n
             span = vddq - vssq
             covered = span >= sizes["reference"]["predictions"]["span_needed_v"][corner]
-            supply_a = running_a
             clamp_a = clamp_current_a(table[PMOS], clamp["diode"], clamp["count"], span)
             pump_a = pause_leakage_a(table[negative["model"]], (negative["w"], negative["l"]), vssq)
             switch_p, switch_n = switch_leaks_a(table, sizes, output)
-            drain_p = supply_a + clamp_a + switch_p
-            drain_n = supply_a + clamp_a + pump_a + switch_n
+            drain_p = running_a + clamp_a + switch_p
+            drain_n = running_a + clamp_a + pump_a + switch_n
             found.setdefault(corner, {})[f"{level:g}"] = {
                 "vddq_v": round(vddq, 4), "vssq_v": round(vssq, 4), "span_v": round(span, 4),
-                "span_meets_reference_need": covered, "supply_na": round(supply_a * 1e9, 3), "clamp_na": round(clamp_a * 1e9, 4),
+                "span_meets_reference_need": covered, "supply_na": round(running_a * 1e9, 3), "clamp_na": round(clamp_a * 1e9, 4),
                 "pump_na": round(pump_a * 1e9, 4), "switch_p_na": round(switch_p * 1e9, 4),
                 "switch_n_na": round(switch_n * 1e9, 4), "drain_positive_na": round(drain_p * 1e9, 3),
                 "drain_negative_na": round(drain_n * 1e9, 3), "drain_na": round(max(drain_p, drain_n) * 1e9, 3)}

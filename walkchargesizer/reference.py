@@ -2,6 +2,7 @@
 import math
 
 from . import tables
+from .tables import clip
 from .errors import ToolError
 from .sizing import thermal_voltage_v
 
@@ -62,10 +63,7 @@ def resistance_for_ohm(nmos, current_a, k=K, core=CORE):
     """The resistance that sets a current: R = (VGS1 - VGS2) / I, with VSB2 = I R in a fixed point."""
     resistance = hand_current_a(nmos.temp, k, 1.0) / current_a
     for _ in range(50):
-        vgs_diode = nmos.vgs_at(current_a, core["w"], core["l"], vds=None)
-        vgs_wide = nmos.vgs_at(current_a, core["w"] * k, core["l"], vds=SATURATED_V, vsb=current_a * resistance,
-                               fingers=k)
-        new = (vgs_diode - vgs_wide) / current_a
+        new = resistance + core_drop_v(nmos, current_a, resistance, k, core) / current_a
         if new <= 0:
             raise ToolError(f"the reference's core gives no drop for the resistor at {current_a:g} A")
         if abs(new - resistance) < 1e-6 * resistance:
@@ -92,39 +90,42 @@ def span_needed_v(nmos, pmos, current_a, resistance_ohm, k=K, core=CORE, mirror=
 def startup_leak_a(native, vgs_diode_v, vds_v, size=STARTUP):
     """Current of the start-up native once the reference runs: its gate on VSSC, its source on the
     NMOS diode's gate, so VGS = -VGS1 and VSB = VGS1. The table's lowest VGS bounds it from above."""
-    vgs = max(-vgs_diode_v, float(native.vgs[0]))
-    vds = min(max(vds_v, float(native.vds[0])), float(native.vds[-1]))
-    vsb = min(vgs_diode_v, float(native.vsb[-1]))
-    return native.point(size["w"], size["l"], vgs, vds, vsb=vsb)["id"]
+    return native.point(size["w"], size["l"], clip(-vgs_diode_v, native.vgs), clip(vds_v, native.vds),
+                        vsb=clip(vgs_diode_v, native.vsb))["id"]
+
+
+def operating_points(limits, devices, folder, unit_a):
+    """The resistance and resistor length that set unit_a at tt, and at every corner that corner's
+    resistance, the current there and the span that the reference needs."""
+    resistance = resistance_for_ohm(devices["tt"][NMOS], unit_a)
+    length = resistor_length_um(folder, "tt", resistance)
+    points = {}
+    for corner in limits.corners:
+        r_corner = tables.resistor_ohm(folder, corner, length)
+        found = current_at_a(devices[corner][NMOS], r_corner)
+        points[corner] = {"resistance_ohm": r_corner, "current_a": found,
+                          "span_v": span_needed_v(devices[corner][NMOS], devices[corner][PMOS], found, r_corner)}
+    return resistance, length, points
 
 
 def spans_needed_v(limits, devices, folder, unit_a):
     """The span that the reference needs at every corner, for the supply study's choice of the
     negative pump, at the largest unit current that the sizing step may give it."""
-    resistance = resistance_for_ohm(devices["tt"][NMOS], unit_a)
-    length = resistor_length_um(folder, "tt", resistance)
-    needs = {}
-    for corner in limits.corners:
-        r_corner = tables.resistor_ohm(folder, corner, length)
-        found = current_at_a(devices[corner][NMOS], r_corner)
-        needs[corner] = span_needed_v(devices[corner][NMOS], devices[corner][PMOS], found, r_corner)
-    return needs
+    _, _, points = operating_points(limits, devices, folder, unit_a)
+    return {corner: point["span_v"] for corner, point in points.items()}
 
 
 def size_reference(limits, devices, folder, unit_a, rails, width_um):
     """The reference for a current of unit_a at tt, with its current and needed span at every corner."""
-    tt = devices["tt"]
-    resistance = resistance_for_ohm(tt[NMOS], unit_a)
-    length = resistor_length_um(folder, "tt", resistance)
+    resistance, length, points = operating_points(limits, devices, folder, unit_a)
     peak = f"{limits.vdd('tt'):g}"
     current, need, headroom, hand, leak = {}, {}, {}, {}, {}
     for corner, spec_corner in limits.corners.items():
         nmos, pmos = devices[corner][NMOS], devices[corner][PMOS]
-        r_corner = tables.resistor_ohm(folder, corner, length)
-        found = current_at_a(nmos, r_corner)
-        current[corner] = found
-        hand[corner] = hand_current_a(spec_corner["temp"], K, r_corner)
-        need[corner] = span_needed_v(nmos, pmos, found, r_corner)
+        point = points[corner]
+        found = current[corner] = point["current_a"]
+        hand[corner] = hand_current_a(spec_corner["temp"], K, point["resistance_ohm"])
+        need[corner] = point["span_v"]
         rail = rails[corner][peak]["predicted"]
         span = rail["vddq_v"] - rail["vssq_v"]
         headroom[corner] = span - need[corner]

@@ -567,8 +567,8 @@ def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
 
 
 def supply_current_predictions(limits, devices, rails, found, unit_by_corner):
-    """Comparators, reference, clamp and keep-off at each corner at the specification's peak; stops
-    when ff_hot passes the supply-current row's limit."""
+    """Comparators, reference, clamp and keep-off at each corner at the specification's peak; the
+    caller holds ff_hot to the budget."""
     from . import protection
 
     key = f"{limits.vdd('tt'):g}"

@@ -3,7 +3,7 @@ import dataclasses
 import math
 
 from .errors import ToolError
-from .tables import Table
+from .tables import Table, clip
 
 # Pump load and conduction: 200 nA delivered in about a tenth of each cycle
 PUMP_LOAD_A = 200e-9
@@ -170,7 +170,7 @@ def reverse_bias(role, body, peak_v, vddq, vssq, drops):
 def reverse_leakage_a(way, table, size, role, reverse_v, vsb):
     """Leakage of a reversed pump diode: VGS = 0 at the reverse voltage."""
     width, length = size
-    reverse_v = min(max(reverse_v, float(table.vds[0])), float(table.vds[-1]))
+    reverse_v = clip(reverse_v, table.vds)
     return table.point(width, length, 0.0, reverse_v, vsb=vsb, fingers=int(round(width / FINGER_UM)))["id"]
 
 
@@ -357,8 +357,7 @@ def pause_leakage_a(table, size, vssq_v):
     bias. One diode at VGS = 0, VSB = 0 across the whole span bounds the chain from above.
     """
     width, length = size
-    span = min(max(abs(vssq_v), float(table.vds[0])), float(table.vds[-1]))
-    return table.point(width, length, 0.0, span, vsb=0.0, fingers=int(round(width / FINGER_UM)))["id"]
+    return table.point(width, length, 0.0, clip(abs(vssq_v), table.vds), vsb=0.0, fingers=int(round(width / FINGER_UM)))["id"]
 
 
 def narrow_negative_pump(way, tables, peak_v, size, spans_needed=None):

@@ -227,6 +227,11 @@ def save(path, kit, sweep, corner_name, corner, vgs, main, diode):
         vgs=vgs, **arrays)
 
 
+def clip(value, axis):
+    """A bias held inside one of a table's axes."""
+    return min(max(value, float(axis[0])), float(axis[-1]))
+
+
 def avt(folder, device):
     path = Path(folder) / "mismatch.json"
     table = read_json(path, "mismatch table", "tables")
