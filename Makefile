@@ -2,9 +2,10 @@
 KIT ?= sky130
 PYTHON ?= .venv/bin/python
 BUILD := build/$(KIT)
-TOOL := $(PYTHON) -m walkchargesizer --kit $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
+KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
+TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient test clean
+.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient snapshot test clean
 
 all: layout
 
@@ -42,7 +43,13 @@ signoff: layout pumps
 	signoff run signoff/rectifier_$(KIT).toml
 
 transient: netlists
-	$(PYTHON) -m walkchargesizer.transient --corner tt --cycles 4 --out $(BUILD)/transient
+	$(PYTHON) -m walkchargesizer.transient --kit $(KIT_NAME) --corner tt --cycles 4 --out $(BUILD)/transient
+
+# The SKY130 snapshot that tests/test_snapshot.py holds the build to, written from the build
+snapshot:
+	mkdir -p tests/cases/sky130_snapshot/netlists
+	cp build/sky130/sizes.json tests/cases/sky130_snapshot/
+	cp build/sky130/netlists/*.spice tests/cases/sky130_snapshot/netlists/
 
 test:
 	bash .ci/test

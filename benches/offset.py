@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-# Offset bench of comp1 on the pumps bench's rails
+# Offset bench of comp1 and comp2 on the pumps bench's rails
 import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-SIZES = Path("build/sky130/sizes.json")
-# signoff hands the bench the netlist of its cell, comp1. comp2 has no layout yet, so its
-# schematic netlist, the one that signoff holds it to, comes straight from the build.
-COMP2 = Path("build/sky130/netlists/comp2.spice")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from walkchargesizer import kits  # noqa: E402  (standard library only)
+
 DECK = """* offset: trip points of comp1 and comp2 at their working common modes, on the rails of the pumps bench
 .include {header}
 .include {netlist}
@@ -41,25 +40,39 @@ print comp2_mv
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: offset.py KIT (the tag of the kit's build folder)")
+    kit = next((kit for kit in kits.KITS.values() if kit.tag == sys.argv[1]), None)
+    if kit is None:
+        sys.exit(f"offset: unknown kit {sys.argv[1]!r}")
+    sizes_path = Path(f"build/{kit.tag}/sizes.json")
+    # signoff hands the bench the netlist of its cell, comp1; comp2's netlist, the schematic that
+    # signoff holds it to until its layout exists, comes straight from the build
+    comp2 = Path(f"build/{kit.tag}/netlists/comp2.spice")
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+
     # Take the mean rails that the pumps bench gave at this corner and peak, and the bias current
-    # that the reference gives each comparator there
+    # that each comparator takes there
     try:
-        sizes = json.loads(SIZES.read_text())
+        sizes = json.loads(sizes_path.read_text())
         rail = sizes["rails"][corner][f"{vdd:g}"]["simulated"]
         bias = {name: sizes[name]["bias"]["ibias_na_by_corner"][corner] for name in ("comp1", "comp2")}
     except (FileNotFoundError, KeyError, json.JSONDecodeError) as error:
-        sys.exit(f"offset: no simulated rails or bias for {corner} at {vdd:g} V in {SIZES} ({error!r}); run make pumps")
-    print(f"offset: {corner}, VDDC {rail['vddq_v']:.4f} V and VSSC {rail['vssq_v']:.4f} V from the pumps bench", flush=True)
+        sys.exit(f"offset: no simulated rails or bias for {corner} at {vdd:g} V in {sizes_path} ({error!r}); "
+                 f"run make pumps KIT={kit.tag}")
+    print(f"offset: {kit.tag} {corner}, VDDC {rail['vddq_v']:.4f} V and VSSC {rail['vssq_v']:.4f} V from the pumps bench",
+          flush=True)
+    if not comp2.is_file():
+        sys.exit(f"offset: no comp2 netlist at {comp2}; run make netlists KIT={kit.tag}")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if not COMP2.is_file():
-        sys.exit(f"offset: no comp2 netlist at {COMP2}; run make netlists")
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], comp2=COMP2.resolve(),
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], comp2=comp2.resolve(),
                        vddq=rail["vddq_v"], vssq=rail["vssq_v"], vdd=vdd, vneg=-vdd, bias1=bias["comp1"],
                        bias2=bias["comp2"])
     (folder / "offset.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, **kit.environment()))
     print(done.stdout)
     if done.returncode != 0:
         sys.exit(f"offset: ngspice exited with {done.returncode}")

@@ -7,20 +7,25 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from walkchargesizer import pausedeck  # noqa: E402  (standard library only)
+from walkchargesizer import kits, pausedeck  # noqa: E402  (standard library only)
 
-SIZES = Path("build/sky130/sizes.json")
-NETLISTS = Path("build/sky130/netlists")
 BENCH = Path("benches/pause.sp")
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: pause.py KIT (the tag of the kit's build folder)")
+    kit = next((kit for kit in kits.KITS.values() if kit.tag == sys.argv[1]), None)
+    if kit is None:
+        sys.exit(f"pause: unknown kit {sys.argv[1]!r}")
+    sizes_path = Path(f"build/{kit.tag}/sizes.json")
+    netlists = Path(f"build/{kit.tag}/netlists")
     corner = os.environ["SIGNOFF_CORNER"]
     try:
-        sizes = json.loads(SIZES.read_text())
+        sizes = json.loads(sizes_path.read_text())
         lines = pausedeck.parameters(sizes, corner)
     except (FileNotFoundError, KeyError, json.JSONDecodeError) as error:
-        sys.exit(f"pause: no pause rails for {corner} in {SIZES} ({error!r}); run make pumps")
+        sys.exit(f"pause: no pause rails for {corner} in {sizes_path} ({error!r}); run make pumps KIT={kit.tag}")
 
     # signoff hands the bench only its own cell, comp1; the others have no layout yet, so their
     # schematic netlists, the ones that signoff holds them to, come straight from the build
@@ -28,18 +33,20 @@ def main():
     for cell in pausedeck.CELLS:
         if cell == "comp1":
             continue
-        path = NETLISTS / f"{cell}.spice"
+        path = netlists / f"{cell}.spice"
         if not path.is_file():
-            sys.exit(f"pause: no {cell} netlist at {path}; run make netlists")
+            sys.exit(f"pause: no {cell} netlist at {path}; run make netlists KIT={kit.tag}")
         includes.append(f".include {path.resolve()}")
     title, _, body = BENCH.read_text().partition("\n")
     deck = "\n".join([title, *includes, *lines, body])
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / "pause.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
     print(f"pause: {corner}, rails preset from the sizes, {pausedeck.PAUSE_REST_S} s at rest, "
           f"{pausedeck.PAUSE_CYCLES} cycles after the restart", flush=True)
-    done = subprocess.run(["ngspice", "-b", "pause.sp"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "pause.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, **kit.environment()))
     print(done.stdout)
     if done.returncode != 0 or "error" in done.stdout.lower():
         sys.exit(f"pause: ngspice exited with {done.returncode} or reported an error")

@@ -72,14 +72,28 @@ def test_pause_rows_missing_figure_fails():
         cellbench.pause_failures({"tt": found})
 
 
-def test_signoff_pause_bench_fails_without_sizes(tmp_path):
-    # The command bench must exit non-zero, not print nothing, when the build is missing
-    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="none",
-                       SIGNOFF_NETLIST="none")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "pause.py")], cwd=tmp_path, env=environment,
+def command_bench(bench, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7", SIGNOFF_DIR=str(folder),
+                       SIGNOFF_HEADER="none", SIGNOFF_NETLIST="none")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / bench), *arguments], cwd=folder, env=environment,
                           capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("bench", ["pause.py", "offset.py"])
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_signoff_command_bench_fails_without_sizes(tmp_path, bench, kit):
+    # The command bench must exit non-zero, not print nothing, when the build is missing
+    done = command_bench(bench, tmp_path, kit)
     assert done.returncode != 0
-    assert "run make pumps" in done.stderr
+    assert f"run make pumps KIT={kit}" in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["pause.py", "offset.py"])
+def test_signoff_command_bench_needs_a_known_kit(tmp_path, bench):
+    done = command_bench(bench, tmp_path, "nokit")
+    assert done.returncode != 0 and "unknown kit 'nokit'" in done.stderr
+    done = command_bench(bench, tmp_path)
+    assert done.returncode != 0 and "usage" in done.stderr
 
 
 def test_whole_supply_by_hand():

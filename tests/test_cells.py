@@ -26,7 +26,7 @@ def sizes():
 def test_one_net_taps_the_substrate(sizes):
     for make in cells.CELLS.values():
         cell = make(sizes)
-        nmos_bodies = {d.b for d in cell.devices() if d.model.startswith("nfet")}
+        nmos_bodies = {d.b for d in cell.devices() if kits.SKY130.part_of(d).polarity > 0}
         rings = {g.ring for g in cell.groups()} | ({cell.ring} if cell.ring else set())
         print(cell.name, nmos_bodies, rings)
         assert nmos_bodies <= {"VSSQ"} and rings <= {"VSSQ"}
@@ -51,7 +51,7 @@ def test_quadrupler_diodes_point_from_gnd_to_vddq_and_from_vssq_to_gnd(sizes):
 
 def test_sg13g2_netlist_uses_units_and_ng(sizes):
     pmos = dict(sizes, quadrupler={"devices": {"diode": dict(PMOS_DIODE, model="sg13_lv_pmos", l=0.3)}})
-    text = netlist.spice(cells.quadrupler(pmos), "sizes.json", "sg13g2")
+    text = netlist.spice(cells.quadrupler(pmos), "sizes.json", kits.SG13G2)
     assert "XMD1 FLYP FLYP GND FLYP sg13_lv_pmos w=400.0u l=0.3u ng=40" in text
     assert "sky130" not in text
 
@@ -80,7 +80,7 @@ def test_comp1_pair_is_a_guarded_subcell(sizes):
 
 
 def test_netlist_carries_the_sizes_and_no_multiplier(sizes):
-    text = netlist.spice(cells.comp1(sizes), "sizes.json")
+    text = netlist.spice(cells.comp1(sizes), "sizes.json", kits.SKY130)
     assert not re.search(r"\bm\s*=", text, re.I)
     source = sizes["comp1"]["devices"]["source"]
     assert f"XMP1 F1 PB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 W={source['w']} L={source['l']}" in text
@@ -94,7 +94,8 @@ def footprint():
 
 def test_plan_labels_every_port_once(sizes):
     cell = cells.switch_p(sizes)
-    plan = layout.Plan(cell, {layout.cell_name(d): footprint() for d in cell.devices()})
+    plan = layout.Plan(cell, {layout.cell_name(d, kits.SKY130): footprint() for d in cell.devices()},
+                       {d.name: layout.cell_name(d, kits.SKY130) for d in cell.devices()})
     assert sorted(net for net, _ in plan.labels) == sorted(cell.ports)
     assert len(set(plan.track_y.values())) == len(plan.track_y)
 
@@ -102,7 +103,8 @@ def test_plan_labels_every_port_once(sizes):
 def test_plan_refuses_a_port_that_reaches_no_device(sizes):
     cell = cells.Cell("lonely", ("IN", "NOWHERE"), cells.switch_p(sizes).items)
     with pytest.raises(ToolError, match="NOWHERE"):
-        layout.Plan(cell, {layout.cell_name(d): footprint() for d in cell.devices()})
+        layout.Plan(cell, {layout.cell_name(d, kits.SKY130): footprint() for d in cell.devices()},
+                       {d.name: layout.cell_name(d, kits.SKY130) for d in cell.devices()})
 
 
 def test_footprint_of_a_garbled_gds(tmp_path):

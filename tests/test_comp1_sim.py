@@ -1,39 +1,48 @@
-# comp1 in ngspice on the pumps bench's rails against the sizing step's predictions
+# Both comparators in ngspice on the pumps bench's rails against the sizing step's predictions, on each kit
 import json
 
 import pytest
 
-from walkchargesizer import ngspice, tables, transient
+from walkchargesizer import kits, ngspice, tables, transient
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+KITS = (kits.SKY130, kits.SG13G2)
 
 
-def rails(corner, peak):
-    return transient.pump_rails(corner, peak)
+def sizes_of(kit):
+    path = transient.sizes_of(kit)
+    if not path.is_file():
+        pytest.fail(f"no sizes at {path}: run make predict KIT={kit.tag} first")
+    return json.loads(path.read_text())
 
 
-def bias_na(corner, name="comp1"):
-    """The reference's predicted current at a corner, which each comparator's IBIAS takes."""
-    return json.loads(open("build/sky130/sizes.json").read())[name]["bias"]["ibias_na_by_corner"][corner]
+def bias_na(kit, corner, name="comp1"):
+    """The bias current that each comparator's IBIAS takes at a corner."""
+    return sizes_of(kit)[name]["bias"]["ibias_na_by_corner"][corner]
+
+
+@pytest.fixture(scope="module", params=KITS, ids=lambda kit: kit.tag)
+def kit(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def points():
-    corners = transient.corners()
+def points(kit):
+    corners = transient.corners(kit)
     found = {}
     for name in CORNERS:
         vdd = corners[name]["vdd"]
-        vddc, vssc = rails(name, vdd)
-        text, _ = transient.simulate("tests/cases/comp1_op.sp", f"build/sky130/test_op/{name}", corners[name],
-                                     {"vdd": vdd, "vddc": vddc, "vssc": vssc, "ibias": bias_na(name)})
+        vddc, vssc = transient.pump_rails(kit, name, vdd)
+        text, _ = transient.simulate("tests/cases/comp1_op.sp", f"build/{kit.tag}/test_op/{name}", corners[name],
+                                     {"vdd": vdd, "vddc": vddc, "vssc": vssc, "ibias": bias_na(kit, name)}, kit)
         found[name] = ngspice.figures(text)
-        print(name, found[name])
+        print(kit.tag, name, found[name])
     return found
 
 
 @pytest.fixture(scope="module")
-def predicted():
-    return json.loads(open("build/sky130/sizes.json").read())["comp1"]
+def predicted(kit):
+    return sizes_of(kit)["comp1"]
 
 
 def test_supply_current_against_prediction(points, predicted):
@@ -74,57 +83,70 @@ def test_voutp_feeds_only_a_gate_and_the_driver_leakage(points):
         assert abs(points[name]["drawn_pa"]) < VOUTP_DRAWN_PA
 
 
-def test_switch_held_off_below_the_trip(points):
+def test_switch_held_off_below_the_trip(kit, points):
     # The driver lifts GP to VOUTP, where switch_p has no gate drive
     for name in CORNERS:
-        assert points[name]["gp_v"] > transient.corners()[name]["vdd"] - 0.01
+        assert points[name]["gp_v"] > transient.corners(kit)[name]["vdd"] - 0.01
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("peak", [0.7, 0.4])
-def test_switch_never_driven_on_as_vddc_falls(corner, peak, predicted):
+def switch_on_vgs(kit, name, corner, vsb=0.0):
+    """The switch's |VGS| at which it conducts 100 nA at 50 mV, from the kit's tables."""
+    switch = sizes_of(kit)[name]["devices"]["switch"]
+    role = "pmos" if name == "switch_p" else "nmos"
+    table = tables.Table.load(f"build/{kit.tag}/tables", kit.device(role), corner)
+    return table.vgs_at(100e-9, switch["w"], switch["l"], vds=0.05, vsb=vsb, fingers=switch["nf"])
+
+
+# Cases of the fail-safe tests that fail, each kept in and listed in signoff/pending
+COMP2_COLLAPSE = ("miss:sky130:comp2_vddc_collapse GN rises to VDDC when VDDC falls below about 0.1 V with "
+                  "VSSC held")
+MISSES = {("sky130", "comp2", corner, peak): COMP2_COLLAPSE
+          for corner, peak in (("tt", 0.7), ("ss_cold", 0.7), ("ff_hot", 0.7), ("ff_hot", 0.4))}
+MISSES.update({("sg13g2", "comp2", corner, peak): COMP2_COLLAPSE.replace("sky130", "sg13g2")
+               for corner, peak in (("tt", 0.4), ("ss_cold", 0.7))})
+
+
+def cases(comparator):
+    found = []
+    for kit in KITS:
+        for corner in CORNERS:
+            for peak in (0.7, 0.4):
+                row = MISSES.get((kit.tag, comparator, corner, peak))
+                marks = [pytest.mark.xfail(strict=False, raises=AssertionError, reason=row)] if row else []
+                found.append(pytest.param(kit, corner, peak, marks=marks, id=f"{kit.tag}-{corner}-{peak:g}"))
+    return found
+
+
+@pytest.mark.parametrize("kit, corner, peak", cases("comp1"))
+def test_comp1_never_drives_switch_p_on_as_vddc_falls(kit, corner, peak):
     # With IN 40 mV below VOUTP comp1 must never drive the switch on as VDDC falls from the
     # pump's rail to 0 V: no point where the switch's VSG passes the one at which it conducts
     # 100 nA at 50 mV while GP sits more than 50 mV below VDDC. A GP at VDDC is all that comp1
     # can give; holding VDDC up when the rails collapse is the keep-off path's task.
-    switch = json.loads(open("build/sky130/sizes.json").read())["switch_p"]["devices"]["switch"]
-    table = tables.Table.load("build/sky130/tables", "pfet_g5v0d10v5", corner)
-    on = table.vgs_at(100e-9, switch["w"], switch["l"], vds=0.05, fingers=switch["nf"])
-    vddc, vssc = rails(corner, peak)
-    text, _ = transient.simulate("tests/cases/comp1_failsafe.sp", f"build/sky130/test_failsafe/{corner}_{peak:g}",
-                                 transient.corners()[corner], {"vddc": vddc, "vssc": vssc, "vcm": peak, "von": on,
-                                                               "ibias": bias_na(corner)})
+    on = switch_on_vgs(kit, "switch_p", corner)
+    vddc, vssc = transient.pump_rails(kit, corner, peak)
+    text, _ = transient.simulate("tests/cases/comp1_failsafe.sp", f"build/{kit.tag}/test_failsafe/{corner}_{peak:g}",
+                                 transient.corners(kit)[corner], {"vddc": vddc, "vssc": vssc, "vcm": peak, "von": on,
+                                                                  "ibias": bias_na(kit, corner)}, kit)
     found = ngspice.figures(text)
-    print(f"{corner} at {peak} V, VDDC from {vddc:.3f} V to 0 V: switch VSG at most {found['switch_vsg']:.3f} V "
-          f"(on at {on:.3f} V), GP at most {found['gp_pulled'] * 1000:.0f} mV below VDDC, "
+    print(f"{kit.tag} {corner} at {peak} V, VDDC from {vddc:.3f} V to 0 V: switch VSG at most "
+          f"{found['switch_vsg']:.3f} V (on at {on:.3f} V), GP at most {found['gp_pulled'] * 1000:.0f} mV below VDDC, "
           f"driven on: {'yes' if found['driven_anywhere'] else 'no'}")
     assert found["driven_anywhere"] == 0
 
 
-# Kept in as a listed miss where it fails: with VDDC near 0 V and VSSC held, comp2's sinks still
-# pull its output node down and GN rises to VDDC, which is above IN by more than switch_n's threshold
-MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
-    "miss:sky130:comp2_vddc_collapse GN rises to VDDC when VDDC falls below about 0.1 V with VSSC held"))
-COMP2_CASES = [pytest.param(corner, peak, marks=MISS) if (corner, peak) in
-               (("tt", 0.7), ("ss_cold", 0.7), ("ff_hot", 0.7), ("ff_hot", 0.4)) else (corner, peak)
-               for corner in CORNERS for peak in (0.7, 0.4)]
-
-
-@pytest.mark.parametrize("corner, peak", COMP2_CASES)
-def test_comp2_never_drives_switch_n_on_as_vddc_falls(corner, peak):
+@pytest.mark.parametrize("kit, corner, peak", cases("comp2"))
+def test_comp2_never_drives_switch_n_on_as_vddc_falls(kit, corner, peak):
     # The mirror of comp1's case: IN 40 mV above VOUTN, switch_n must stay off
-    switch = json.loads(open("build/sky130/sizes.json").read())["switch_n"]["devices"]["switch"]
-    table = tables.Table.load("build/sky130/tables", "nfet_g5v0d10v5", corner)
-    vddc, vssc = rails(corner, peak)
-    vsb = max(0.0, -peak - vssc)
-    on = table.vgs_at(100e-9, switch["w"], switch["l"], vds=0.05, vsb=vsb, fingers=switch["nf"])
-    text, _ = transient.simulate("tests/cases/comp2_failsafe.sp", f"build/sky130/test_failsafe/comp2_{corner}_{peak:g}",
-                                 transient.corners()[corner], {"vddc": vddc, "vssc": vssc, "vcm": peak, "von": on,
-                                                               "ibias": bias_na(corner, "comp2")},
-                                 netlists=transient.NETLISTS, cells=("comp2",))
+    vddc, vssc = transient.pump_rails(kit, corner, peak)
+    on = switch_on_vgs(kit, "switch_n", corner, vsb=max(0.0, -peak - vssc))
+    text, _ = transient.simulate("tests/cases/comp2_failsafe.sp",
+                                 f"build/{kit.tag}/test_failsafe/comp2_{corner}_{peak:g}", transient.corners(kit)[corner],
+                                 {"vddc": vddc, "vssc": vssc, "vcm": peak, "von": on,
+                                  "ibias": bias_na(kit, corner, "comp2")}, kit, cells=("comp2",))
     found = ngspice.figures(text)
-    print(f"comp2 {corner} at {peak} V, VDDC from {vddc:.3f} V to 0 V: switch VGS at most {found['switch_vgs']:.3f} V "
-          f"(on at {on:.3f} V), GN at most {found['gn_pulled'] * 1000:.0f} mV above VSSC, "
+    print(f"comp2 {kit.tag} {corner} at {peak} V, VDDC from {vddc:.3f} V to 0 V: switch VGS at most "
+          f"{found['switch_vgs']:.3f} V (on at {on:.3f} V), GN at most {found['gn_pulled'] * 1000:.0f} mV above VSSC, "
           f"{abs(found['drawn_pa']):.3f} pA from VOUTN, driven on: {'yes' if found['driven_anywhere'] else 'no'}")
     assert found["driven_anywhere"] == 0
     assert abs(found["drawn_pa"]) < VOUTP_DRAWN_PA

@@ -70,8 +70,8 @@ def test_comparator_pairs_by_hand():
     assert pairs["comp1_supply_tt"]["ratio"] == pytest.approx(50 / 48)
     assert pairs["comp2_trip_tt"]["ratio"] == pytest.approx(8 / 7)
     # hand: comp1's NMOS term joins the pair and the load, sqrt(1.2^2 + 1.6^2) = 2.0 mV
-    assert pairs["comp1_sigma_nfet_g5v0d10v5"]["predicted"] == pytest.approx(2.0)
-    assert pairs["comp2_sigma_nfet_g5v0d10v5"]["predicted"] == pytest.approx(2.0)
+    assert pairs["comp1_sigma_nmos"]["predicted"] == pytest.approx(2.0)
+    assert pairs["comp2_sigma_nmos"]["predicted"] == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("delay, listed", [(130.1, True), (129.9, False), (76.8, True), (77.0, False)])
@@ -95,12 +95,23 @@ def test_offset_deck_zeroes_the_other_type():
     limits = spec.load(Path(__file__).resolve().parent.parent / "signoff" / "rectifier_sky130.limits.toml")
     rail = {"vddq_v": 0.65, "vssq_v": -0.9}
     deck = comparators.offset_deck(kits.SKY130, limits.corners["tt"], "comp1", "comp1.spice", rail, 0.7, 3,
-                                   ("nfet_g5v0d10v5",), 7.5)
+                                   ("nmos",), 7.5)
     assert ".param sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5=0" in deck
     assert "nfet_g5v0d10v5=0" not in deck
     assert deck.count(" comp1\n") == 3 and "X2 IN VOUTP GP2" in deck
     # each copy's bias is the reference's current, 7.5 nA
     assert deck.count("IB2 VDDC IB2 7.5n") == 1
+
+
+def test_offset_deck_zeroes_every_mismatch_parameter_of_an_sg13g2_type():
+    # The kit's mismatch file varies threshold, mobility, width and length of each device
+    limits = spec.load(Path(__file__).resolve().parent.parent / "signoff" / "rectifier_sg13g2.limits.toml")
+    rail = {"vddq_v": 1.0, "vssq_v": -0.83}
+    deck = comparators.offset_deck(kits.SG13G2, limits.corners["tt"], "comp2", "comp2.spice", rail, 0.7, 2,
+                                   ("pmos",), 10)
+    zeroed = [line for line in deck.splitlines() if line.startswith(".param ") and line.endswith("=0")]
+    assert zeroed == [f".param sg13g2_hv_nmos_{name}_mm=0" for name in ("delvto", "factuo", "dw", "dl")]
+    assert ".lib" in deck and "mos_tt_mismatch" in deck
 
 
 def test_offset_run_needs_every_trip():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import protection, spec, supply, tables
+from walkchargesizer import kits, protection, spec, supply, tables
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,7 +85,7 @@ def test_keepoff_choice_in_both_orders():
 
 
 def test_keepoff_reads_forward_and_reversed():
-    native = supply.Devices(TABLES, "ff_hot")
+    native = supply.Devices(TABLES, "ff_hot", kits.SKY130)
     size = {"w": 40.0, "l": 5.0, "nf": 4}
     # VOUTP 0.68 V above VDDQ 0.55 V: forward, a diode at 0.13 V with VSB = VDDQ - VSSQ
     rail = {"vddq_v": 0.55, "vssq_v": -0.75}
@@ -144,7 +144,7 @@ def test_sized_supply_and_pause_fit_the_budget(sizes):
 def test_pause_rails_by_hand(sizes):
     # hand: the outputs 20 mV short of each level, less each keep-off device's drop
     limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
-    devices = supply.Devices(TABLES, "tt")
+    devices = supply.Devices(TABLES, "tt", kits.SKY130)
     keepoff = sizes["keepoff"]["devices"]
     running = sizes["reference"]["predictions"]["current_na"]["tt"] * 1e-9 * 12
     drop_p, drop_n = protection.keepoff_drops_v(devices, keepoff["positive"], keepoff["negative"], running, 1.56)

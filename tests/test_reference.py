@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import reference, spec, supply, tables
+from walkchargesizer import kits, reference, spec, supply, tables
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,7 +116,7 @@ def test_reference_span_fits_the_rails_at_every_corner():
 
 
 def test_negative_pump_pause_leakage_bounds_from_above():
-    table = supply.Devices(TABLES, "ff_hot")["nfet_05v0_nvt"]
+    table = supply.Devices(TABLES, "ff_hot", kits.SKY130)["nfet_05v0_nvt"]
     # one diode at VGS = 0 and VSB = 0 across the whole span, at 0.6 V and at 1.2 V
     low = supply.pause_leakage_a(table, (10.0, 20.0), -0.6)
     high = supply.pause_leakage_a(table, (10.0, 20.0), -1.2)

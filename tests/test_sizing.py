@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import kits, predict, sizing, spec, supply, tables
+from walkchargesizer import kits, sizing, spec, supply, tables
 from walkchargesizer.errors import ToolError
 
 VT27 = 8.617333e-5 * 300.15
@@ -20,7 +20,7 @@ def test_thermal_voltage_at_27c():
 def test_slope_factor_from_gm_over_id():
     # hand: gm/ID = 25 1/V at 27 C gives n = 1 / (25 * 0.025865) = 1.5465
     assert sizing.slope_factor(25.0, 27) == pytest.approx(1.5465, rel=1e-4)
-    with pytest.raises(ToolError):
+    with pytest.raises(ValueError):
         sizing.slope_factor(0.0, 27)
 
 
@@ -118,7 +118,7 @@ def rails_table(scale=1.0):
 
 def sized(scale=1.0):
     limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
-    devices = {corner: supply.Devices(built_tables(), corner) for corner in limits.corners}
+    devices = {corner: supply.Devices(built_tables(), corner, kits.SKY130) for corner in limits.corners}
     quadrupler = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())["quadrupler"]
     return sizing.size(limits, devices, rails_table(scale), built_tables(), quadrupler)
 
@@ -128,7 +128,7 @@ def test_sizes_of_the_locked_specification():
     devices = sizes["comp1"]["devices"]
     for role, device in devices.items():
         assert device["w"] / device["nf"] >= sizing.MIN_FINGER_UM, role
-        assert device["l"] <= sizing.MAX_LENGTH_UM, role
+        assert device["l"] <= kits.SKY130.longest_um("nmos", "pmos"), role
     predictions = sizes["comp1"]["predictions"]
     assert set(predictions["early_turnoff_mv_by_corner"]) == {"tt", "ss_cold", "ff_hot"}
     assert predictions["early_turnoff_mv"] == pytest.approx(sizing.TRIP_TARGET_V * 1000, rel=0.1)
@@ -144,7 +144,7 @@ def test_sizing_stops_when_the_rails_leave_no_headroom():
 
 def test_comp1_stops_when_the_rails_leave_no_headroom():
     limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
-    devices = {corner: supply.Devices(built_tables(), corner) for corner in limits.corners}
+    devices = {corner: supply.Devices(built_tables(), corner, kits.SKY130) for corner in limits.corners}
     with pytest.raises(ToolError, match="comp1 has no headroom at 0.7 V peak"):
         sizing.size_comp1(limits, kits.SKY130, devices, rails_table(0.7))
 

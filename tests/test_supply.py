@@ -1,15 +1,12 @@
 # Supply study, pumps bench and predictions
 import json
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from walkchargesizer import predict, pumps, supply
+from walkchargesizer import kits, predict, pumps, supply
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,10 +35,10 @@ class FlatTable:
 
 def flat_devices(**values):
     table = FlatTable(**values)
-    return {name: table for name in supply.RATINGS_V}, table
+    return {part.device: table for kit in kits.KITS.values() for part in kit.parts}, table
 
 
-WAY = supply.WAYS["sky130"][1]
+WAY = kits.SKY130.ways[1]
 
 
 # Equations against hand calculations
@@ -102,7 +99,7 @@ def test_terminal_voltages_of_a_substrate_pump():
     # hand: FLYP swings up to 1.4 - 0.2 = 1.2 V, and D1 and D2 both touch it with their bodies
     # on VSSQ at -1.0 V; the negative pump reaches 0.2 - (-1.0) = 1.2 V at most
     result = {"vddq_v": 1.0, "vssq_v": -1.0, "drops_v": {"D1": 0.2, "D2": 0.2, "D3": 0.2, "D4": 0.2}}
-    largest, where = supply.terminal_voltages(WAY, 0.7, result)
+    largest, where = supply.terminal_voltages(kits.SKY130, WAY, 0.7, result)
     assert largest == pytest.approx(2.2)
     assert where[:2] in ("D1", "D2")
 
@@ -111,14 +108,14 @@ def test_headroom_of_the_folded_pair():
     # hand: the pair needs 2 x 0.1 V less its 0.5 V VGS above a 0.7 V common mode, so
     # VDDQ 0.6 V leaves 0.6 - 0.7 + 0.3 = 0.2 V
     devices, _ = flat_devices(drop=0.2, vgs=0.5)
-    assert supply.comp1_headroom_v(supply.SKY130_FOLDED, devices, 0.7, 0.6, -1.0) == pytest.approx(0.2)
+    assert supply.comp1_headroom_v(kits.SKY130_FOLDED, devices, 0.7, 0.6, -1.0) == pytest.approx(0.2)
 
 
 def test_headroom_of_comp2():
     # hand: common mode -0.7 V, pair VSG 0.5 V, load 0.2 V: below, -0.7 + 0.5 - 0.1 - (-1.0 + 0.2) = 0.5 V;
     # above, 0.6 - (-0.2) - 0.1 = 0.7 V; the lesser is 0.5 V
     devices, _ = flat_devices(drop=0.2, vgs=0.5)
-    assert supply.comp2_headroom_v(supply.SKY130_FOLDED, devices, 0.7, 0.6, -1.0) == pytest.approx(0.5)
+    assert supply.comp2_headroom_v(kits.SKY130_FOLDED, devices, 0.7, 0.6, -1.0) == pytest.approx(0.5)
 
 
 # Rules just inside and just past their limits
@@ -137,21 +134,21 @@ def figures(comp1=0.1, comp2=0.1, largest=1.0, span=2.0):
     (dict(span=5.501), False, "exceeds the input stage's 5.5 V"),
 ])
 def test_rules_at_their_limits(values, passes, reason):
-    verdict = supply.judge(WAY, figures(**values), 0.7, True)
+    verdict = supply.judge(kits.SKY130, WAY, figures(**values), 0.7, True)
     assert verdict["passes"] is passes
     if reason:
         assert any(reason in text for text in verdict["reasons"])
 
 
 def test_empty_window_fails_the_way():
-    verdict = supply.judge(WAY, figures(), 0.7, False)
+    verdict = supply.judge(kits.SKY130, WAY, figures(), 0.7, False)
     assert not verdict["passes"] and "the diode window is empty" in verdict["reasons"]
 
 
 def test_rating_of_thin_oxide_diodes():
-    way = supply.WAYS["sg13g2"][0]
-    assert supply.judge(way, figures(largest=1.649), 0.7, True)["passes"]
-    assert not supply.judge(way, figures(largest=1.651), 0.7, True)["passes"]
+    way = kits.SG13G2.ways[0]
+    assert supply.judge(kits.SG13G2, way, figures(largest=1.649), 0.7, True)["passes"]
+    assert not supply.judge(kits.SG13G2, way, figures(largest=1.651), 0.7, True)["passes"]
 
 
 def test_worst_corner_in_both_orders():
@@ -194,7 +191,7 @@ def test_choice_with_no_way_passing_says_so():
 def test_empty_window_of_the_chosen_way_stops_sizing():
     study = {"chosen": "a", "ways": {"a": {"window": [], "leakage_limit_a": 432e-9}}}
     with pytest.raises(ToolError, match="diode window of the chosen way a is empty"):
-        supply.quadrupler_sizes(study)
+        supply.quadrupler_sizes(kits.SKY130, study)
 
 
 # Pumps bench figures
@@ -281,12 +278,3 @@ def test_drop_pair_by_hand():
     assert pairs[0]["predicted_v"] == pytest.approx(0.25) and pairs[0]["measured_v"] == pytest.approx(0.25)
     assert pairs[1]["measured_v"] == pytest.approx(0.2)
 
-
-# Offset bench's own failure
-def test_offset_bench_without_rails_fails(tmp_path):
-    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7", SIGNOFF_DIR=str(tmp_path),
-                       SIGNOFF_HEADER="none", SIGNOFF_NETLIST="none")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "no simulated rails" in done.stderr

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from walkchargesizer import ngspice, transient
+from walkchargesizer import kits, ngspice, transient
 from walkchargesizer.errors import ToolError
 
 PERIOD = 1 / transient.FREQUENCY
@@ -110,19 +110,19 @@ def test_figures_refuse_a_non_number():
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="ngspice is not on PATH"):
-        transient.simulate(transient.BENCH, tmp_path / "run", transient.corners()["tt"], {})
+        transient.simulate(transient.BENCH, tmp_path / "run", transient.corners(kits.SKY130)["tt"], {}, kits.SKY130)
 
 
 def test_missing_netlist_raises(tmp_path):
     with pytest.raises(ToolError, match="no netlist"):
-        transient.simulate(transient.BENCH, tmp_path / "run", transient.corners()["tt"], {}, netlists=tmp_path)
+        transient.simulate(transient.BENCH, tmp_path / "run", transient.corners(kits.SKY130)["tt"], {}, kits.SKY130, netlists=tmp_path)
 
 
 def test_ngspice_error_line_raises(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("* bad vector\nV1 A 0 1\nR1 A 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(ToolError, match="not available"):
-        transient.simulate(deck, tmp_path / "run", transient.corners()["tt"], {})
+        transient.simulate(deck, tmp_path / "run", transient.corners(kits.SKY130)["tt"], {}, kits.SKY130)
 
 
 def test_unknown_corner_exits_non_zero(tmp_path):
@@ -135,7 +135,7 @@ def test_unknown_corner_exits_non_zero(tmp_path):
 
 
 def test_bench_settles_near_the_peak_at_tt(tmp_path):
-    results = transient.run("tt", 2, tmp_path)
+    results = transient.run(kits.SKY130, "tt", 2, tmp_path)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     assert abs(results["voutp_mean_v"] - 0.7) < 0.1

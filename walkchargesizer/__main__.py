@@ -45,11 +45,13 @@ def step_tables(args):
 def step_sizes(args):
     kit = kits.kit(args.kit)
     limits = read_limits(args)
-    devices = {corner: supply.Devices(folder(args) / "tables", corner) for corner in limits.corners}
-    spans = reference.spans_needed_v(limits, devices, folder(args) / "tables", kit.unit_bias_a) if kit.built else None
-    study = supply.study(kit_tag(args.kit), folder(args) / "tables", limits, spans)
-    sizes = {"kit": args.kit, "source": limits.path, **supply.quadrupler_sizes(study)}
-    if kit.built:
+    devices = {corner: supply.Devices(folder(args) / "tables", corner, kit) for corner in limits.corners}
+    spans = None
+    if kit.sizes("reference"):
+        spans = reference.spans_needed_v(limits, devices, folder(args) / "tables", kit.unit_bias_a)
+    study = supply.study(kit, folder(args) / "tables", limits, spans)
+    sizes = {"kit": args.kit, "source": limits.path, **supply.quadrupler_sizes(kit, study)}
+    if kit.sizes("comp1"):
         sizes.update(sizing.size(limits, devices, sizes["rails"], folder(args) / "tables", sizes["quadrupler"]))
     path = folder(args) / "sizes.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -74,6 +76,15 @@ def step_sizes(args):
         for name, value in sizes.get(cell, {}).get("predictions", {}).items():
             for corner, figure in (value.items() if isinstance(value, dict) else [("", value)]):
                 print(f"sizes: {cell}.{name}{'.' + corner if corner else ''} = {figure}")
+    for cell in ("comp1", "comp2"):
+        if cell not in sizes:
+            continue
+        predictions = sizes[cell]["predictions"]
+        for corner, by_peak in predictions["headroom_v"].items():
+            least = predictions["least_input_peak_v"][corner]
+            said = ", ".join(f"{room * 1000:.0f} mV at {peak} V peak" for peak, room in by_peak.items())
+            print(f"sizes: {cell} at {corner}: headroom {said}; least input peak "
+                  + (f"{least:.3f} V" if least is not None else "above the highest peak studied"))
     if "reference" in sizes:
         unit = sizes["reference"]["unit"]
         print(f"sizes: bias unit {unit['unit_na']} nA at tt, worst predicted supply or pause drain "
@@ -89,10 +100,11 @@ def step_sizes(args):
 
 def step_netlists(args):
     sizes = read_sizes(args)
+    kit = kits.kit(args.kit)
     for name, make in cells.CELLS.items():
         if name not in sizes:
             continue
-        path = netlist.write(make(sizes), folder(args) / "netlists", folder(args) / "sizes.json", kit_tag(args.kit))
+        path = netlist.write(make(sizes), folder(args) / "netlists", folder(args) / "sizes.json", kit)
         print(f"netlists: wrote {path}")
 
 
@@ -113,7 +125,7 @@ def step_pumps(args):
 
 def step_benches(args):
     kit = kits.kit(args.kit)
-    if not kit.built:
+    if not kit.sizes("reference"):
         raise ToolError(f"kit {args.kit} has no cell benches in this release")
     limits = read_limits(args)
     record = cellbench.run(args.kit, args.build, limits.path, tuple(args.bench or cellbench.CELLS), args.workers)
@@ -127,7 +139,7 @@ def step_benches(args):
         failures += [f"reference {item}" for item in cellbench.reference_failures(record["reference"])]
     if "clamp" in record:
         failures += [f"clamp {item}" for item in cellbench.clamp_failures(
-            record["clamp"], supply.RATINGS_V[protection.PMOS], protection.CLAMP_LEAK_LIMIT_A * 1e9)]
+            record["clamp"], kit.part(kit.device(protection.PMOS)).rating_v, protection.CLAMP_LEAK_LIMIT_A * 1e9)]
     if failures:
         raise ToolError("the cell benches fail: " + "; ".join(failures))
     if "pause" in record:
@@ -151,7 +163,7 @@ def step_predict(args):
     record = {"peak_v": float(peak), "pairs": pairs}
 
     # Comparators, where the kit has them
-    if kit.built:
+    if kit.sizes("comp1"):
         slope = sizes["switch_p"]["predictions"]["crossing_slope_v_per_s"]
         measured, cpu = comparators.run(kit, limits, sizes, folder(args), slope, args.workers)
         found = predict.comparator_pairs(sizes, measured)
@@ -161,9 +173,10 @@ def step_predict(args):
         record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})
         print(f"predict: comparator runs took {cpu:.1f} s of CPU")
 
-        # The reference, clamp and keep-off against their cell benches, and the whole supply current
+    # The reference, clamp and keep-off against their cell benches, and the whole supply current
+    if kit.sizes("reference"):
         benches = cellbench.run(args.kit, args.build, limits.path, ("reference", "clamp"), args.workers)
-        leaks = leaks_at_simulated_rails(limits, sizes, folder(args) / "tables")
+        leaks = leaks_at_simulated_rails(kit, limits, sizes, folder(args) / "tables")
         cells_found = predict.cell_pairs(sizes, benches, measured, leaks)
         print_pairs(cells_found, 4)
         problems += predict.check_rows(cells_found, predict.pending_text(args.pending), kit_tag(args.kit),
@@ -186,12 +199,12 @@ def print_pairs(pairs, digits):
               f"ngspice {pair['measured']:.{digits}g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
 
 
-def leaks_at_simulated_rails(limits, sizes, tables_folder):
+def leaks_at_simulated_rails(kit, limits, sizes, tables_folder):
     """The clamp's and the positive keep-off device's predicted leakage at ff_hot, at the rails
     that the pumps bench gave, where their benches hold them."""
     peak = f"{limits.vdd('tt'):g}"
     rail = sizes["rails"]["ff_hot"][peak]["simulated"]
-    devices = supply.Devices(tables_folder, "ff_hot")
+    devices = supply.Devices(tables_folder, "ff_hot", kit)
     clamp = sizes["clamp"]["devices"]
     keepoff = sizes["keepoff"]["devices"]
     clamp_a = protection.clamp_current_a(devices[protection.PMOS], clamp["diode"], clamp["count"],
@@ -203,14 +216,15 @@ def leaks_at_simulated_rails(limits, sizes, tables_folder):
 
 def step_layout(args):
     sizes = read_sizes(args)
-    for name in cells.LAID_OUT:
+    kit = kits.kit(args.kit)
+    for name in kit.laid_out:
         make = cells.CELLS[name]
-        plan = layout.build(make(sizes), folder(args) / "layout")
+        plan = layout.build(make(sizes), folder(args) / "layout", kit)
         print(f"layout: wrote {folder(args) / 'layout' / (name + '.gds')}, {plan.width:.1f} x {plan.top:.1f} um")
 
 
 def kit_tag(kit):
-    return {"ihp-sg13g2": "sg13g2"}.get(kit, kit)
+    return kits.kit(kit).tag
 
 
 def main(argv=None):
@@ -226,8 +240,8 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending", help="the list of open items that predict checks")
     args = parser.parse_args(argv)
     try:
-        if args.step == "layout" and not kits.kit(args.kit).built:
-            raise ToolError(f"kit {args.kit} is known but not built yet in this release")
+        if args.step == "layout" and not kits.kit(args.kit).laid_out:
+            raise ToolError(f"layout on kit {args.kit} is known but not built yet in this release")
         steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "pumps": step_pumps,
                  "benches": step_benches,
                  "predict": step_predict, "layout": step_layout}

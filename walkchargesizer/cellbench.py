@@ -122,8 +122,7 @@ def run(kit_name, build, limits_path, benches=("reference", "clamp", "pause"), w
     """Every named bench at every corner; the figures and CPU seconds, written beside the sizes."""
     kit = kits.kit(kit_name)
     limits = spec.load(limits_path)
-    tag = {"ihp-sg13g2": "sg13g2"}.get(kit_name, kit_name)
-    folder = Path(build) / tag
+    folder = Path(build) / kit.tag
     sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
     for bench in benches:
         if bench not in CELLS:

@@ -4,8 +4,10 @@ import dataclasses
 
 @dataclasses.dataclass(frozen=True)
 class Device:
+    """One device by its role (walkchargesizer.kits.ROLES); choice names the device of a role
+    that sizing chooses, the pump diode."""
     name: str
-    model: str
+    role: str
     w: float
     l: float
     nf: int
@@ -13,6 +15,7 @@ class Device:
     g: str
     s: str
     b: str
+    choice: str = ""
 
     @property
     def finger_width(self):
@@ -52,19 +55,23 @@ class Cell:
         return list(seen)
 
 
-NVT = "nfet_05v0_nvt"
-XHIGH_PO = "res_xhigh_po"
-NHV = "nfet_g5v0d10v5"
-PHV = "pfet_g5v0d10v5"
+NVT = "native"
+RESISTOR = "resistor"
+NHV = "nmos"
+PHV = "pmos"
+PUMP = "pump_diode"
+
+# The pull devices that hold each switch's gate on its output when IN is far from it, and the
+# devices of the comparators' output stages that IN gates
+PULL = {"pull_up": {"w": 4.0, "l": 0.5, "nf": 1}, "pull_down": {"w": 2.0, "l": 0.5, "nf": 1}}
+GATED = {"comp1": {"w": 4.0, "l": 0.5, "nf": 1}, "comp2": {"w": 8.0, "l": 0.5, "nf": 1}}
 
 
-def _device(name, model, size, d, g, s, b):
-    return Device(name, model, size["w"], size["l"], size.get("nf", 1), d, g, s, b)
+def _device(name, role, size, d, g, s, b, choice=""):
+    return Device(name, role, size["w"], size["l"], size.get("nf", 1), d, g, s, b, choice)
 
 
 def gated(comparator):
-    """Size of the output stage's device that IN gates (walkchargesizer.protection.GATED)."""
-    from .protection import GATED
     return GATED[comparator]
 
 
@@ -165,7 +172,7 @@ def quadrupler(sizes):
         size = found.get("diode_negative", found["diode"]) if name in NEGATIVE_PUMP else found["diode"]
         gate = anode if polarity > 0 else cathode
         source = cathode if polarity > 0 else anode
-        devices.append(_device(name, model, size, gate, gate, source, "VSSQ" if body == "substrate" else gate))
+        devices.append(_device(name, PUMP, size, gate, gate, source, "VSSQ" if body == "substrate" else gate, model))
     return Cell("quadrupler", ("GND", "FLYP", "FLYN", "VDDQ", "VSSQ"), tuple(devices))
 
 
@@ -177,7 +184,7 @@ def reference(sizes):
     items = (
         _device("MN1", NHV, size["core"], "NG", "NG", "VSSC", "VSSQ"),
         _device("MN2", NHV, size["core_wide"], "NP", "NG", "NR", "VSSQ"),
-        Device("RR", XHIGH_PO, resistor["w"], resistor["l"], 1, "NR", "", "VSSC", "VSSQ"),
+        Device("RR", RESISTOR, resistor["w"], resistor["l"], 1, "NR", "", "VSSC", "VSSQ"),
         _device("MP1", PHV, size["mirror"], "NG", "NP", "VDDC", "VDDC"),
         _device("MP2", PHV, size["mirror"], "NP", "NP", "VDDC", "VDDC"),
         _device("MP3", PHV, size["output"], "IBIAS1", "NP", "VDDC", "VDDC"),
@@ -193,7 +200,6 @@ def keepoff(sizes):
     VOUTN, each diode-connected, and the pull devices that hold each switch's gate on its output
     while IN rests far from it, with no bias."""
     size = sizes["keepoff"]["devices"]
-    from .protection import PULL
     items = (
         _device("MKP", NVT, size["positive"], "VOUTP", "VOUTP", "VDDQ", "VSSQ"),
         _device("MKN", NHV, size["negative"], "VSSQ", "VSSQ", "VOUTN", "VSSQ"),
@@ -215,4 +221,3 @@ def clamp(sizes):
 
 CELLS = {"comp1": comp1, "comp2": comp2, "switch_p": switch_p, "switch_n": switch_n, "quadrupler": quadrupler,
          "reference": reference, "keepoff": keepoff, "clamp": clamp}
-LAID_OUT = ("comp1", "switch_p")

@@ -11,7 +11,8 @@ COMPARATORS = {
     "comp1": {"output": "GP", "reference": "VOUTP", "sign": 1, "fall": "rise"},
     "comp2": {"output": "GN", "reference": "VOUTN", "sign": -1, "fall": "fall"},
 }
-MISMATCH_TYPES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+# Roles of the device types whose mismatch the offset runs vary
+MISMATCH_TYPES = ("nmos", "pmos")
 SWEEP_MV = 40.0
 STEP_MV = 0.25
 # The offset runs sweep only from 15 mV behind the designed trip to 35 mV past it, in 0.5 mV
@@ -37,11 +38,13 @@ def supplies(name, rail, peak):
 def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na):
     """Copies of one comparator on shared inputs, each with its own mismatch, swept together.
 
-    varied lists the device types whose mismatch stays on; the others' are set to zero.
+    varied lists the roles whose mismatch stays on; the kit's mismatch parameters of the others'
+    devices are set to zero.
     """
     lines = [f"* offset of {copies} copies of {name}, mismatch of {', '.join(varied) or 'nothing'}",
              *kit.mosfet_models(corner["process"], mismatch=True), f".option seed={SEED}", f".temp {corner['temp']}"]
-    lines += [f".param sw_mm_vth0_sky130_fd_pr__{device}=0" for device in MISMATCH_TYPES if device not in varied]
+    lines += [f".param {parameter}=0" for role in MISMATCH_TYPES if role not in varied
+              for parameter in kit.mismatch_parameters(kit.device(role))]
     lines += [f".include {netlist}", *supplies(name, rail, peak)]
     outputs = []
     for copy in range(copies):

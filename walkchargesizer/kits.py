@@ -1,9 +1,36 @@
-# Kits, their models and table grids
+# Kits: roles, models, instance forms, ratings and table grids
 import dataclasses
+import functools
 import os
+import re
 from pathlib import Path
 
 from .errors import ToolError
+
+# The roles that cell descriptions and sizing name devices by. The pump diode is the supply
+# study's choice among the ways of the kit, so its device travels with the sizes.
+ROLES = {
+    "nmos": "thick-oxide NMOS",
+    "pmos": "thick-oxide PMOS",
+    "native": "substrate native NMOS",
+    "resistor": "high-sheet poly resistor",
+    "pump_diode": "pump diode",
+}
+CHOSEN = "pump_diode"
+
+
+@dataclasses.dataclass(frozen=True)
+class Part:
+    """One device of a kit: the name that its tables use, its model, its sense and its rating.
+
+    polarity is 1 for an NMOS, -1 for a PMOS and 0 for a resistor. form is the instance line,
+    with the fields name, d, g, s, b, model, w, l and nf.
+    """
+    device: str
+    model: str
+    polarity: int
+    rating_v: float
+    form: str
 
 
 @dataclasses.dataclass(frozen=True)
@@ -21,21 +48,97 @@ class Sweep:
 
 
 @dataclasses.dataclass(frozen=True)
+class Stage:
+    """A comparator input stage of the supply study: the devices it uses and their sizes (um).
+
+    common_gate marks comp1 as a common-gate stage of diode-connected devices, whose headroom
+    is a diode's VGS above the input, not a pair's VGS below it.
+    """
+    name: str
+    comp1: str
+    comp1_size: tuple
+    comp2_pair: str
+    comp2_load: str
+    comp2_size: tuple
+    comp2_load_size: tuple
+    follower_n: str = ""
+    follower_p: str = ""
+    common_gate: bool = False
+
+
+@dataclasses.dataclass(frozen=True)
+class Way:
+    """One way of powering the comparators: the pump diode, its body and the input stage."""
+    name: str
+    diode: str
+    body: str
+    stage: Stage
+    summary: str
+    isolated: bool = False
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
-    built: bool
-    sweeps: tuple = ()
+    tag: str
+    parts: tuple
+    roles: dict
+    sweeps: tuple
+    ways: tuple
+    # The cells that this release sizes on the kit, and those that it lays out
+    cells: tuple
+    laid_out: tuple = ()
     length_suffix: str = ""
     opvar: str = ""
     current: str = "id"
-    # The most bias unit that any stage takes: the reference's trial current, and the cap on the
-    # unit that the supply budget sets
+    # The most bias unit that any stage takes: the reference's trial current, the cap on the
+    # unit that the supply budget sets, and the comparators' unit where no reference is sized
     unit_bias_a: float = 10e-9
-    # The reference's resistor (the kit's highest-sheet poly) and the width it is drawn at
-    resistor: str = ""
+    # Width at which the reference's resistor is drawn
     resistor_width_um: float = 0.0
     # Loaded output with an ideal switch at 0.7 V peak (Rectifier sizer architecture, Operating figures)
     loaded_output_v: float = 1.28
+
+    # Devices and roles
+    def part(self, device):
+        for part in self.parts:
+            if part.device == device:
+                return part
+        raise ToolError(f"kit {self.name} has no device {device!r} (have {', '.join(p.device for p in self.parts)})")
+
+    def device(self, role, choice=""):
+        """The kit's device for a role; the pump diode is the one that the supply study chose."""
+        if role == CHOSEN:
+            allowed = {way.diode for way in self.ways}
+            if choice not in allowed:
+                raise ToolError(f"kit {self.name} has no pump diode {choice!r} (the supply study chooses among "
+                                f"{', '.join(sorted(allowed))})")
+            return choice
+        if role not in ROLES:
+            raise ToolError(f"no role {role!r}: the roles are {', '.join(ROLES)}")
+        if role not in self.roles:
+            raise ToolError(f"kit {self.name} has no {ROLES[role]} (role {role!r}) in this release")
+        return self.roles[role]
+
+    def part_of(self, device):
+        """The part of a cell description's device."""
+        return self.part(self.device(device.role, device.choice))
+
+    def has(self, role):
+        return role in self.roles
+
+    def sizes(self, cell):
+        return cell in self.cells
+
+    def instance_line(self, device):
+        """One cell device as the kit's instance line."""
+        part = self.part_of(device)
+        return part.form.format(name=device.name, d=device.d, g=device.g, s=device.s, b=device.b, model=part.model,
+                                w=device.w, l=device.l, nf=device.nf)
+
+    def longest_um(self, *roles):
+        """The longest length that the tables of every role's device hold."""
+        return float(min(max(self.sweep(self.device(role)).lengths_um) for role in roles))
 
     def sweep(self, device):
         for sweep in self.sweeps:
@@ -43,12 +146,16 @@ class Kit:
                 return sweep
         raise ToolError(f"kit {self.name} has no table of {device!r} (have {', '.join(s.device for s in self.sweeps)})")
 
+    def model(self, sweep):
+        return self.part(sweep.device).model
+
+    def instance(self, sweep, name):
+        """The model's own device inside the kit's subcircuit, as ngspice names it in @...[gm]."""
+        return self.opvar.format(instance=name, model=self.model(sweep))
+
+    # Model files, for each kit
     def model_files(self):
-        root = pdk_root()
-        if self.name == "sky130":
-            return [root / "sky130A/libs.tech/combined/sky130.lib.spice"]
-        models = root / "ihp-sg13g2/libs.tech/ngspice/models"
-        return [models / "cornerMOSlv.lib", models / "cornerMOShv.lib", root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"]
+        raise NotImplementedError
 
     def present_model_files(self):
         files = self.model_files()
@@ -57,22 +164,30 @@ class Kit:
                 raise ToolError(f"no model file {path} for kit {self.name} (check PDK_ROOT)")
         return files
 
+    def mismatch_parameters(self, device):
+        """The parameters of the kit's model files that set a device's mismatch; all of them set
+        to zero leave that device type without mismatch."""
+        names = self._mismatch_names(device)
+        if not names:
+            raise ToolError(f"kit {self.name}: no mismatch parameter of {device} in its model files")
+        return names
+
+
+class Sky130(Kit):
+    def model_files(self):
+        return [pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"]
+
     def models(self, process, mismatch=False):
-        """The .lib lines of one process corner, with or without device mismatch."""
-        files = self.present_model_files()
-        if self.name == "sky130":
-            return [f".lib {files[0]} {process}{'_mm' if mismatch else ''}"]
-        return [f".lib {path} mos_{process}{'_mismatch' if mismatch else ''}" for path in files[:2]]
+        """The .lib line of one process corner, with or without device mismatch."""
+        return [f".lib {self.present_model_files()[0]} {process}{'_mm' if mismatch else ''}"]
 
     def mosfet_models(self, process, mismatch=False):
-        """The corner's MOSFET models alone, for the tables.
+        """The corner's MOSFET models alone, for the tables and the comparator runs.
 
-        SKY130's combined library spends about five seconds a run reading bipolar, passive and
+        The combined library spends about five seconds a run reading bipolar, passive and
         legacy models that no table sweeps, so only the section's parameters and its MOSFET
         files are read. The models themselves are the kit's, read in place.
         """
-        if self.name != "sky130":
-            return self.models(process, mismatch)
         library = self.present_model_files()[0]
         section = f"{process}{'_mm' if mismatch else ''}"
         lines, inside = [], False
@@ -92,14 +207,12 @@ class Kit:
 
     def corner_models(self, corner):
         """Every model of one corner of the specification, resistors and capacitors at its res
-        and cap corner, as the kit's library section of the process reads them.
+        and cap corner.
 
-        SKY130's sections tie resistors and capacitors to the typical corner, so the lines of the
-        process's section are taken with their resistor and capacitor files swapped for the
-        corner's. SG13G2's MOSFET sections are the whole of what its benches need.
+        The library's sections tie resistors and capacitors to the typical corner, so the lines of
+        the process's section are taken with their resistor and capacitor files swapped for the
+        corner's.
         """
-        if self.name != "sky130":
-            return self.models(corner["process"])
         res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
         for value in (res, cap):
             if value not in RESCAP:
@@ -129,20 +242,64 @@ class Kit:
         return lines
 
     def spiceinit(self):
-        """ngspice's start-up file for a run folder: the kit's own where it has one, on one thread."""
-        if self.name == "sky130":
-            return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        """ngspice's start-up file for a run folder, on one thread."""
+        return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+    def environment(self):
+        return {}
+
+    def magicrc(self):
+        return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+    def _mismatch_names(self, device):
+        # The global model parameters hold one sw_mm_ slope for each device that varies
+        library = self.present_model_files()[0].parent / "continuous" / "models_global.spice"
+        pattern = rf"\b(sw_mm_\w+?_{re.escape(self.part(device).model)})\s*="
+        return parameter_names(library, pattern)
+
+
+class Sg13g2(Kit):
+    def model_files(self):
+        models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+        return [models / "cornerMOSlv.lib", models / "cornerMOShv.lib", pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"]
+
+    def models(self, process, mismatch=False):
+        files = self.present_model_files()
+        return [f".lib {path} mos_{process}{'_mismatch' if mismatch else ''}" for path in files[:2]]
+
+    def mosfet_models(self, process, mismatch=False):
+        return self.models(process, mismatch)
+
+    def corner_models(self, corner):
+        """The MOSFET sections are the whole of what the benches of this release need."""
+        return self.models(corner["process"])
+
+    def spiceinit(self):
+        """The kit's own start-up file, which loads the compiled models, on one thread."""
         return self.model_files()[2].read_text() + "\nset num_threads=1\n"
 
     def environment(self):
-        return {"PDK_ROOT": str(pdk_root()), "PDK": "ihp-sg13g2"} if self.name == "ihp-sg13g2" else {}
+        return {"PDK_ROOT": str(pdk_root()), "PDK": "ihp-sg13g2"}
 
-    def instance(self, sweep, name):
-        """The model's own device inside the kit's subcircuit, as ngspice names it in @...[gm]."""
-        return self.opvar.format(instance=name, model=self.model(sweep))
+    def magicrc(self):
+        raise ToolError(f"kit {self.name} has no Magic layout writer in this release")
 
-    def model(self, sweep):
-        return f"sky130_fd_pr__{sweep.device}" if self.name == "sky130" else sweep.device
+    def _mismatch_names(self, device):
+        # Each device's mismatch file sets threshold, mobility, width and length slopes
+        flavour = "hv" if "_hv_" in device else "lv"
+        library = self.present_model_files()[0].parent / f"sg13g2_mos{flavour}_mismatch.lib"
+        prefix = device.replace("sg13_", "sg13g2_", 1)
+        return parameter_names(library, rf"^\.param\s+({re.escape(prefix)}_\w+_mm)\s*=")
+
+
+@functools.lru_cache(maxsize=None)
+def parameter_names(path, pattern):
+    """Every distinct name that a pattern's first group finds in a model file, in file order."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ToolError(f"no model file {path} (check PDK_ROOT)") from None
+    return tuple(dict.fromkeys(re.findall(pattern, text, re.MULTILINE)))
 
 
 # The names of SKY130's resistor and capacitor corner files for the specification's res and cap
@@ -156,6 +313,11 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+# Instance lines: SKY130 in microns with nf, SG13G2 with units and ng
+SKY130_MOS = "X{name} {d} {g} {s} {b} {model} W={w} L={l} nf={nf}"
+SKY130_RESISTOR = "X{name} {d} {s} {b} {model} w={w} l={l}"
+SG13G2_MOS = "X{name} {d} {g} {s} {b} {model} w={w}u l={l}u ng={nf}"
+
 # Bias grids of the tables, in magnitudes (VSG, VSD and VBS for a PMOS)
 VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
 VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
@@ -165,6 +327,64 @@ VSB_GATE = (-0.4, -0.2, 0.0, 0.4)
 VSB_WELL_SG13G2 = VSB_WELL[:-1]
 VDS_1V2 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5)
 VSB_1V2_SUBSTRATE = (0.0, 0.3, 0.6, 1.0, 1.6, 2.5)
+# comp2's PMOS pair has its n-well on VDDC and its sources one VSG above minus the peak, which
+# on SG13G2's rails is up to about 1.45 V of body bias at ff_hot
+VSB_WELL_HV_SG13G2 = VSB_WELL + (1.8,)
+
+# Ratings: the largest voltage across any two terminals, body included. SKY130 from the
+# SkyWater SKY130 PDK documentation, section Device Details (operating voltages where the
+# SPICE models are valid, gate limit); SG13G2 from the SG13G2 Process Specification,
+# sections 2.1, 2.2 (VGS up to 1.65 V), 2.4 and 2.5 (VGS up to 3.3 V).
+SKY130_PARTS = (
+    Part("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", 1, 5.5, SKY130_MOS),
+    Part("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", -1, 5.5, SKY130_MOS),
+    Part("nfet_05v0_nvt", "sky130_fd_pr__nfet_05v0_nvt", 1, 5.5, SKY130_MOS),
+    Part("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", 1, 1.95, SKY130_MOS),
+    Part("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", -1, 1.95, SKY130_MOS),
+    Part("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", 0, 5.5, SKY130_RESISTOR),
+)
+SG13G2_PARTS = (
+    Part("sg13_hv_nmos", "sg13_hv_nmos", 1, 3.3, SG13G2_MOS),
+    Part("sg13_hv_pmos", "sg13_hv_pmos", -1, 3.3, SG13G2_MOS),
+    Part("sg13_lv_nmos", "sg13_lv_nmos", 1, 1.65, SG13G2_MOS),
+    Part("sg13_lv_pmos", "sg13_lv_pmos", -1, 1.65, SG13G2_MOS),
+)
+
+# Supply study: the ways of each kit. comp2's native loads are long and narrow so that their VGS
+# stays above 4 kT/q.
+SKY130_COMMON_GATE = Stage("native common-gate", "nfet_05v0_nvt", (20.0, 2.0), "pfet_g5v0d10v5", "nfet_05v0_nvt",
+                           (10.0, 5.0), (1.0, 20.0), common_gate=True)
+SKY130_FOLDED = Stage("NMOS pair folded into PMOS common-gate devices", "nfet_g5v0d10v5", (10.0, 5.0),
+                      "pfet_g5v0d10v5", "nfet_05v0_nvt", (10.0, 5.0), (1.0, 20.0))
+SG13G2_FOLDED = Stage("NMOS pair folded into PMOS common-gate devices", "sg13_hv_nmos", (10.0, 3.0),
+                      "sg13_hv_pmos", "sg13_hv_nmos", (10.0, 3.0), (10.0, 3.0))
+SG13G2_FOLLOWERS = dataclasses.replace(SG13G2_FOLDED, name="source followers, then the folded NMOS pair",
+                                       follower_n="sg13_hv_nmos", follower_p="sg13_hv_pmos")
+
+SKY130_WAYS = (
+    Way("native", "nfet_05v0_nvt", "substrate", SKY130_COMMON_GATE,
+        "substrate natives, comp1's native common-gate stage"),
+    Way("native_folded", "nfet_05v0_nvt", "substrate", SKY130_FOLDED,
+        "substrate natives, folded NMOS input pair"),
+    Way("lvt_isolated", "nfet_01v8_lvt", "gate", SKY130_COMMON_GATE,
+        "low-threshold NMOS in an isolated p-well (deep n-well), native common-gate stage", isolated=True),
+    Way("lvt_isolated_folded", "nfet_01v8_lvt", "gate", SKY130_FOLDED,
+        "low-threshold NMOS in an isolated p-well (deep n-well), folded NMOS input pair", isolated=True),
+    Way("pmos_well", "pfet_g5v0d10v5", "gate", SKY130_FOLDED,
+        "thick-oxide PMOS in their own n-wells, folded NMOS input pair"),
+    Way("lvt_pmos_well", "pfet_01v8_lvt", "gate", SKY130_FOLDED,
+        "low-threshold PMOS in their own n-wells, folded NMOS input pair"),
+)
+SG13G2_WAYS = (
+    Way("lv_nmos", "sg13_lv_nmos", "substrate", SG13G2_FOLDED,
+        "sg13_lv_nmos on the substrate, folded NMOS input pair"),
+    Way("hv_pmos_well", "sg13_hv_pmos", "gate", SG13G2_FOLDED,
+        "sg13_hv_pmos in their own n-wells, folded NMOS input pair"),
+    Way("hv_nmos_followers", "sg13_hv_nmos", "substrate", SG13G2_FOLLOWERS,
+        "sg13_hv_nmos on the substrate, source followers in front of the comparators"),
+    Way("lv_pmos_well", "sg13_lv_pmos", "gate", SG13G2_FOLDED,
+        "sg13_lv_pmos in their own n-wells, folded NMOS input pair"),
+)
 
 # The least sizes are those of Magic's SKY130 device generators, and the longest model bin
 # of the thick-oxide devices is 20 um. A PMOS sits in its own n-well, and the supply study
@@ -172,26 +392,40 @@ VSB_1V2_SUBSTRATE = (0.0, 0.3, 0.6, 1.0, 1.6, 2.5)
 # their tables hold 10 um fingers and little body bias. Negative VSB is the forward body bias
 # of a diode whose well sits on its gate. Every table width is a finger width, since the models
 # give a current per micron that changes by up to five times between 1 um and 10 um.
-SKY130 = Kit("sky130", True, sweeps=(
-    Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
-    Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
-    Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
-    Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
-    Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
-), opvar="m.{instance}.m{model}", current="id", resistor="res_xhigh_po", resistor_width_um=0.35)
+SKY130 = Sky130(
+    "sky130", "sky130", SKY130_PARTS,
+    roles={"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "native": "nfet_05v0_nvt", "resistor": "res_xhigh_po"},
+    sweeps=(
+        Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
+        Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
+        Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
+        Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
+        Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
+    ),
+    ways=SKY130_WAYS,
+    cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
+    laid_out=("comp1", "switch_p"),
+    opvar="m.{instance}.m{model}", current="id", resistor_width_um=0.35)
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout
 # DRC documentation), and the least widths and longest lengths are the models' valid
 # ranges in cornerMOSlv.lib and cornerMOShv.lib. An sg13_lv_nmos on the substrate sees body
 # bias beyond its rating in the supply study, so its table reaches 2.5 V to show it.
-SG13G2 = Kit("ihp-sg13g2", False, sweeps=(
-    Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_5V),
-    Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_WELL_SG13G2),
-    Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2,
-          VSB_1V2_SUBSTRATE),
-    Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2,
-          VSB_WELL_SG13G2),
-), length_suffix="u", opvar="n.{instance}.n{model}", current="ids")
+SG13G2 = Sg13g2(
+    "ihp-sg13g2", "sg13g2", SG13G2_PARTS,
+    roles={"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"},
+    sweeps=(
+        Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_5V),
+        Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.0, 0.025), VDS_5V,
+              VSB_WELL_HV_SG13G2),
+        Sweep("sg13_lv_nmos", 1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.4, 1.5, 0.025), VDS_1V2,
+              VSB_1V2_SUBSTRATE),
+        Sweep("sg13_lv_pmos", -1, (1, 3, 10), (0.13, 0.3, 1, 3, 10), 0.13, 0.15, (-0.3, 1.5, 0.025), VDS_1V2,
+              VSB_WELL_SG13G2),
+    ),
+    ways=SG13G2_WAYS,
+    cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n"),
+    length_suffix="u", opvar="n.{instance}.n{model}", current="ids")
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -1,13 +1,11 @@
 # Magic layout writer for SKY130
 import dataclasses
-import os
 import subprocess
 from pathlib import Path
 
-import jinja2
-
 from . import cells as cellmod
 from .errors import ToolError
+from .templating import templates
 
 GRID = 0.005
 VIA1 = 0.26
@@ -23,11 +21,6 @@ RING_CLEAR = 1.00
 
 # Metal1 of the generated devices, read back from their GDS
 M1 = (68, 20)
-
-templates = jinja2.Environment(loader=jinja2.PackageLoader("walkchargesizer", "templates"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                               trim_blocks=True, lstrip_blocks=True)
-
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -65,8 +58,8 @@ class Footprint:
     guard_bottom: Rect
 
 
-def cell_name(device):
-    return f"{device.name.lower()}_{device.model}"
+def cell_name(device, kit):
+    return f"{device.name.lower()}_{kit.device(device.role, device.choice)}"
 
 
 def generator_parameters(device):
@@ -108,9 +101,10 @@ def footprint(gds):
 class Plan:
     """Placement and wiring of one cell, as rectangles in the cell's coordinates."""
 
-    def __init__(self, cell, footprints):
+    def __init__(self, cell, footprints, names):
         self.cell = cell
         self.footprints = footprints
+        self.names = names           # device name -> generated cell name
         self.instances = []          # (cell name, instance name, x, y, group)
         self.rings = []              # (group, ring net, Rect)
         self.paint = []              # (layer, Rect)
@@ -120,7 +114,7 @@ class Plan:
         self._route()
 
     def _device_span(self, device):
-        fp = self.footprints[cell_name(device)]
+        fp = self.footprints[self.names[device.name]]
         slots = len(dict.fromkeys(device.terminals().values()))
         return fp, fp.bbox.x2 - fp.bbox.x1 + DEVICE_GAP + slots * SLOT_PITCH
 
@@ -136,7 +130,7 @@ class Plan:
                     self._put(device, fp, x, item.name)
                     x += span
                 x = snap(x - DEVICE_GAP + RING_CLEAR)
-                top = max(fp.bbox.y2 - fp.bbox.y1 for fp in (self.footprints[cell_name(d)] for d in item.devices))
+                top = max(fp.bbox.y2 - fp.bbox.y1 for fp in (self.footprints[self.names[d.name]] for d in item.devices))
                 self.rings.append((item.name, item.ring, Rect(snap(start + RING_MARGIN), -RING_CLEAR, x, snap(top + RING_CLEAR))))
                 x = snap(x + RING_MARGIN + DEVICE_GAP)
             else:
@@ -151,7 +145,7 @@ class Plan:
     def _put(self, device, fp, x, group):
         # Align the bottom of each device with y = 0 and its left edge with x.
         dx, dy = snap(x - fp.bbox.x1), snap(-fp.bbox.y1)
-        self.instances.append((cell_name(device), device.name.lower(), dx, dy, group))
+        self.instances.append((self.names[device.name], device.name.lower(), dx, dy, group))
         self.placed.append((device, fp, dx, dy, group))
 
     def _route(self):
@@ -242,18 +236,18 @@ class Plan:
         self.top = snap(base + len(order) * TRACK_PITCH)
 
 
-def tcl_for_devices(cell, folder):
-    devices = {cell_name(d): d for d in cell.devices()}
+def tcl_for_devices(cell, folder, kit):
+    devices = {cell_name(d, kit): d for d in cell.devices()}
     return templates.get_template("devices.tcl.j2").render(
-        devices=[(name, d.model, generator_parameters(d)) for name, d in devices.items()], folder=folder)
+        devices=[(name, kit.part_of(d).model, generator_parameters(d)) for name, d in devices.items()], folder=folder)
 
 
 def tcl_for_cell(plan, folder):
     return templates.get_template("cell.tcl.j2").render(plan=plan, cell=plan.cell, folder=folder)
 
 
-def run_magic(script, folder, log):
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+def run_magic(script, folder, log, kit):
+    rc = kit.magicrc()
     if not rc.exists():
         raise ToolError(f"Magic's start-up file {rc} is missing: set PDK_ROOT")
     try:
@@ -268,21 +262,22 @@ def run_magic(script, folder, log):
     return done.stdout
 
 
-def build(cell, folder):
+def build(cell, folder, kit):
     """Generate the devices, place and wire them, and write CELL.gds under folder; Magic's DRC must be clean."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     devices = folder / f"{cell.name}_devices.tcl"
     print(f"layout: generating the devices of {cell.name}", flush=True)
-    devices.write_text(tcl_for_devices(cell, "."))
-    run_magic(devices.name, folder, folder / f"{cell.name}_devices.log")
-    footprints = {name: footprint(folder / f"{name}.gds") for name in {cell_name(d) for d in cell.devices()}}
-    plan = Plan(cell, footprints)
+    devices.write_text(tcl_for_devices(cell, ".", kit))
+    run_magic(devices.name, folder, folder / f"{cell.name}_devices.log", kit)
+    names = {d.name: cell_name(d, kit) for d in cell.devices()}
+    footprints = {name: footprint(folder / f"{name}.gds") for name in set(names.values())}
+    plan = Plan(cell, footprints, names)
     script = folder / f"{cell.name}.tcl"
     script.write_text(tcl_for_cell(plan, "."))
     print(f"layout: placing and wiring {cell.name}", flush=True)
     log = folder / f"{cell.name}.log"
-    out = run_magic(script.name, folder, log)
+    out = run_magic(script.name, folder, log, kit)
     counts = [line.split()[1] for line in out.splitlines() if line.startswith("DRC-COUNT")]
     if counts != ["0"]:
         raise ToolError(f"Magic's DRC of {cell.name} did not come out clean (counts {counts or 'not printed'}); see {log}")

@@ -55,9 +55,9 @@ def check_rows(pairs, pending_text, tag, managed=("pump_drop_",)):
     return problems
 
 
-# Offset terms of each comparator by the device type whose mismatch makes them
-TERMS = {"comp1": {"nfet_g5v0d10v5": ("pair", "load"), "pfet_g5v0d10v5": ("sources",)},
-         "comp2": {"pfet_g5v0d10v5": ("pair", "load"), "nfet_g5v0d10v5": ("sources",)}}
+# Offset terms of each comparator by the role of the device type whose mismatch makes them
+TERMS = {"comp1": {"nmos": ("pair", "load"), "pmos": ("sources",)},
+         "comp2": {"pmos": ("pair", "load"), "nmos": ("sources",)}}
 
 
 def comparator_pairs(sizes, measured):

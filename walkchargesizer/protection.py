@@ -2,14 +2,15 @@
 import math
 
 from .errors import ToolError
-from .sizing import thermal_voltage_v, slope_factor
 from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
-from .supply import RATINGS_V, pause_leakage_a
+from .physics import slope_factor, thermal_voltage_v
+from .supply import pause_leakage_a
 from .tables import clip
 
-NATIVE = "nfet_05v0_nvt"
-NMOS = "nfet_g5v0d10v5"
-PMOS = "pfet_g5v0d10v5"
+# Roles of the devices that the keep-off path and the clamp use
+NATIVE = "native"
+NMOS = "nmos"
+PMOS = "pmos"
 
 # The supply-current row's limit, and the pause drain's (Rectifier sizer architecture, Benches)
 SUPPLY_LIMIT_A = 200e-9
@@ -34,10 +35,6 @@ CLAMP_COUNTS = (3, 4, 5, 6)
 CLAMP_LENGTHS_UM = (1.0, 2.0, 5.0)
 CLAMP_WIDTHS_UM = (20.0, 40.0, 80.0, 160.0)
 
-# The pull devices that hold each switch's gate on its output when IN is far from it, and the
-# devices that the comparators' output stages switch through IN
-PULL = {"pull_up": {"w": 4.0, "l": 0.5, "nf": 1}, "pull_down": {"w": 2.0, "l": 0.5, "nf": 1}}
-GATED = {"comp1": {"w": 4.0, "l": 0.5, "nf": 1}, "comp2": {"w": 8.0, "l": 0.5, "nf": 1}}
 
 
 def pump_current_at_span_a(peak_v, span_v, flying_f=FLYING_F, frequency_hz=PUMP_FREQUENCY_HZ):
@@ -133,7 +130,7 @@ def size_clamp(limits, devices, rails, pause_spans):
     peak = f"{limits.vdd('tt'):g}"
     hot = rails["ff_hot"][peak]["predicted"]
     running_span = hot["vddq_v"] - hot["vssq_v"]
-    rating = RATINGS_V[PMOS]
+    rating = devices["ff_hot"].part(PMOS).rating_v
     pump_a = pump_current_at_span_a(WAIST_PEAK_V, rating)
     candidates = []
     for count in CLAMP_COUNTS:

@@ -47,8 +47,7 @@ def run(kit_name, build, limits_path, cycles=CYCLES, workers=None):
     """Run the pumps bench at every corner and write the simulated rails into the sizes."""
     kit = kits.kit(kit_name)
     limits = spec.load(limits_path)
-    tag = {"ihp-sg13g2": "sg13g2"}.get(kit_name, kit_name)
-    folder = Path(build) / tag
+    folder = Path(build) / kit.tag
     sizes_path = folder / "sizes.json"
     sizes = read_json(sizes_path, "sizes file", "sizes")
     netlist = (folder / "netlists" / "quadrupler.spice").resolve()

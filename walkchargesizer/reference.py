@@ -2,13 +2,14 @@
 import math
 
 from . import tables
-from .tables import clip
 from .errors import ToolError
-from .sizing import thermal_voltage_v
+from .physics import thermal_voltage_v
+from .tables import clip
 
-NMOS = "nfet_g5v0d10v5"
-PMOS = "pfet_g5v0d10v5"
-NATIVE = "nfet_05v0_nvt"
+# Roles of the reference's devices
+NMOS = "nmos"
+PMOS = "pmos"
+NATIVE = "native"
 
 # The wide device is K fingers of the diode's size, so that the two match finger for finger
 K = 8

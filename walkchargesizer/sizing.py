@@ -1,24 +1,16 @@
-# Sizing of the comparators and pass switches, and the order in which every SKY130 cell is sized
+# Sizing of the comparators and pass switches, and the order in which every cell is sized
 import math
 
-from . import kits, supply, tables
-from .supply import START_PEAK_V
+from . import kits, protection, reference, supply, tables
 from .errors import ToolError
+from .physics import slope_factor, thermal_voltage_v
+from .supply import START_PEAK_V
 
-BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
-MAX_LENGTH_UM = 20.0            # longest length the kit's thick-oxide model bins take
 MIN_FINGER_UM = 1.2             # narrowest finger the layout writer can wire
 
-
-def thermal_voltage_v(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
-
-
-def slope_factor(gm_over_id, temp_c):
-    """Subthreshold slope factor n of a device from its gm/ID."""
-    if gm_over_id <= 0:
-        raise ToolError("the slope factor needs a positive gm/ID")
-    return 1 / (gm_over_id * thermal_voltage_v(temp_c))
+# Roles of the comparators' and switches' devices
+NMOS = "nmos"
+PMOS = "pmos"
 
 
 def mirror_ratio_for_trip(trip_v, n, temp_c):
@@ -84,8 +76,8 @@ def cascode_margin_v(table, bias_vgs, cascode, unit_a, iterations=10):
 
 def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     """Drain-source margin of each device of comp1's input stage, at a common mode of the peak."""
-    pair = devices["nfet_g5v0d10v5"]
-    pmos = devices["pfet_g5v0d10v5"]
+    pair = devices[NMOS]
+    pmos = devices[PMOS]
     pair_w, pair_l = size["input"]["w"], size["input"]["l"]
 
     # The pair's source follows its gates down by one VGS at half the tail current
@@ -109,8 +101,8 @@ def comp1_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
 
 def comp2_margins_v(devices, size, peak_v, vddc, vssc, unit_a):
     """Drain-source margin of each device of comp2's input stage, at a common mode of minus the peak."""
-    pair = devices["pfet_g5v0d10v5"]
-    nmos = devices["nfet_g5v0d10v5"]
+    pair = devices[PMOS]
+    nmos = devices[NMOS]
     pair_w, pair_l = size["input"]["w"], size["input"]["l"]
 
     # The pair's source rides one VSG above its gates, its n-well on VDDC
@@ -202,11 +194,11 @@ MARGIN_V = 0.1
 CG_BIAS_LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
 
 
-def shortest_cascode_bias(margins_of, devices, sizes, rails, peak, unit_a, fold):
+def shortest_cascode_bias(margins_of, devices, sizes, rails, peak, unit_a, fold, longest_um):
     """The shortest cascode-bias diode that keeps every fold node MARGIN_V from its rail at every corner."""
     key = f"{peak:g}"
     margins = {}
-    for length in CG_BIAS_LENGTHS_UM:
+    for length in (length for length in CG_BIAS_LENGTHS_UM if length <= longest_um):
         sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
         margins = {corner: margins_of(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
                                       rails[corner][key]["predicted"]["vssq_v"], per_corner(unit_a, corner))
@@ -273,21 +265,22 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     peak = limits.vdd("tt")
     key = f"{peak:g}"
     tt = devices["tt"]
-    nmos, pmos = tt["nfet_g5v0d10v5"], tt["pfet_g5v0d10v5"]
-    avt_n, avt_p = tables.avt(tt.folder, "nfet_g5v0d10v5"), tables.avt(tt.folder, "pfet_g5v0d10v5")
+    nmos, pmos = tt[NMOS], tt[PMOS]
+    avt_n, avt_p = tables.avt(tt.folder, kit.device(NMOS)), tables.avt(tt.folder, kit.device(PMOS))
+    longest = kit.longest_um(NMOS, PMOS)
 
     # Input pair for its share of the offset, in one 10 um finger
     pair_l = math.ceil(area_for_sigma_um2(avt_n, PAIR_SIGMA_MV) / 10.0 * 2) / 2
     sizes = {
         "input": {"w": 10.0, "l": pair_l, "nf": 1},
-        "bias_sink": {"w": 2.0, "l": MAX_LENGTH_UM, "nf": 1},
-        "source": {"w": 10.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "bias_sink": {"w": 2.0, "l": longest, "nf": 1},
+        "source": {"w": 10.0, "l": longest, "nf": 1},
         "cascode": {"w": 20.0, "l": 1.0, "nf": 2},
         "load": {"w": 8.0, "l": 10.0, "nf": 1},
-        "starve_source": {"w": 5.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "starve_source": {"w": 5.0, "l": longest, "nf": 1},
         "stage1": {"w": 1.2, "l": 1.0, "nf": 1},
         "stage2": {"w": 1.2, "l": 1.0, "nf": 1},
-        "starve_sink": {"w": 1.2, "l": MAX_LENGTH_UM, "nf": 1},
+        "starve_sink": {"w": 1.2, "l": longest, "nf": 1},
         "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
@@ -312,7 +305,8 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     ratio = sizes["load_out"]["w"] / load["w"]
 
     # Cascode bias for the fold nodes below VDDC, then the headroom at every corner
-    margins = shortest_cascode_bias(comp1_margins_v, devices, sizes, rails, peak, unit_by_corner, "sources")
+    margins = shortest_cascode_bias(comp1_margins_v, devices, sizes, rails, peak, unit_by_corner, "sources",
+                                    longest)
     headroom, least_peak = headroom_by_corner("comp1", comp1_margins_v, devices, sizes, rails, peak, unit_by_corner)
 
     terms = offset_terms_mv(avt_n, 10.0 * pair_l, load["w"] * load["l"], avt_p, source["w"] * source["l"],
@@ -323,7 +317,7 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
                  "ibias_na_by_corner": {name: round(value * 1e9, 3) for name, value in unit_by_corner.items()}},
         "predictions": {
             **comparator_predictions(limits, devices, sizes, unit_by_corner, ratio, n_pair, 1, terms, headroom, least_peak,
-                                     margins, "sources", "nfet_g5v0d10v5", slope),
+                                     margins, "sources", NMOS, slope),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "source": round(n_source, 3)},
         },
         "equations": {
@@ -357,21 +351,22 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     peak = limits.vdd("tt")
     key = f"{peak:g}"
     tt = devices["tt"]
-    nmos, pmos = tt["nfet_g5v0d10v5"], tt["pfet_g5v0d10v5"]
-    avt_n, avt_p = tables.avt(tt.folder, "nfet_g5v0d10v5"), tables.avt(tt.folder, "pfet_g5v0d10v5")
+    nmos, pmos = tt[NMOS], tt[PMOS]
+    avt_n, avt_p = tables.avt(tt.folder, kit.device(NMOS)), tables.avt(tt.folder, kit.device(PMOS))
+    longest = kit.longest_um(NMOS, PMOS)
 
     # PMOS pair for its share of the offset, in one 10 um finger
-    pair_l = min(MAX_LENGTH_UM, math.ceil(area_for_sigma_um2(avt_p, PAIR_SIGMA_MV) / 10.0 * 2) / 2)
+    pair_l = min(longest, math.ceil(area_for_sigma_um2(avt_p, PAIR_SIGMA_MV) / 10.0 * 2) / 2)
     sizes = {
         "input": {"w": 10.0, "l": pair_l, "nf": 1},
-        "bias_sink": {"w": 10.0, "l": MAX_LENGTH_UM, "nf": 1},
-        "source": {"w": 10.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "bias_sink": {"w": 10.0, "l": longest, "nf": 1},
+        "source": {"w": 10.0, "l": longest, "nf": 1},
         "cascode": {"w": 20.0, "l": 1.0, "nf": 2},
         "load": {"w": 8.0, "l": 10.0, "nf": 1},
         "stage1": {"w": 1.2, "l": 1.0, "nf": 1},
-        "starve_sink": {"w": 5.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "starve_sink": {"w": 5.0, "l": longest, "nf": 1},
         "stage2": {"w": 1.2, "l": 1.0, "nf": 1},
-        "starve_source": {"w": 5.0, "l": MAX_LENGTH_UM, "nf": 1},
+        "starve_source": {"w": 5.0, "l": longest, "nf": 1},
         "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
@@ -394,7 +389,8 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     ratio = sizes["load_out"]["w"] / load["w"]
 
     # Cascode bias for the fold nodes above VSSC, then the headroom at every corner
-    margins = shortest_cascode_bias(comp2_margins_v, devices, sizes, rails, peak, unit_by_corner, "sinks")
+    margins = shortest_cascode_bias(comp2_margins_v, devices, sizes, rails, peak, unit_by_corner, "sinks",
+                                    longest)
     headroom, least_peak = headroom_by_corner("comp2", comp2_margins_v, devices, sizes, rails, peak, unit_by_corner)
 
     terms = offset_terms_mv(avt_p, 10.0 * pair_l, load["w"] * load["l"], avt_n, sink["w"] * sink["l"],
@@ -405,7 +401,7 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
                  "ibias_na_by_corner": {name: round(value * 1e9, 3) for name, value in unit_by_corner.items()}},
         "predictions": {
             **comparator_predictions(limits, devices, sizes, unit_by_corner, ratio, n_pair, -1, terms, headroom, least_peak,
-                                     margins, "sinks", "pfet_g5v0d10v5", slope),
+                                     margins, "sinks", PMOS, slope),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "sink": round(n_sink, 3)},
         },
         "equations": {
@@ -429,7 +425,7 @@ def size_switch(limits, devices, rails, comparator, polarity):
     and its cycles to close the startup bench's pre-charge at the start peak and ss_cold."""
     peak = limits.vdd("tt")
     key = f"{peak:g}"
-    device = "pfet_g5v0d10v5" if polarity < 0 else "nfet_g5v0d10v5"
+    device = PMOS if polarity < 0 else NMOS
 
     def drive(corner, peak_key):
         rail = rails[corner][peak_key]["predicted"]
@@ -469,13 +465,15 @@ REFERENCE_UNITS = 2
 
 
 def size(limits, devices, rails, tables_folder, quadrupler):
-    """Every SKY130 cell: the keep-off path and the clamp, the reference and the bias unit that the
-    supply current allows, the comparators and switches on that unit, and the pause predictions."""
-    from . import protection, reference
-
+    """Every cell that the kit sizes in this release: the keep-off path and the clamp, the reference
+    and the bias unit that the supply current allows, the comparators and switches on that unit,
+    and the pause predictions. A kit whose reference is not sized yet takes its own unit at every
+    corner for the comparators and switches alone."""
     kit = kits.kit(limits.kit)
-    if not kit.built:
-        raise ToolError(f"sizing on {limits.kit} is not built yet")
+    if not kit.sizes("comp1"):
+        raise ToolError(f"sizing of the comparators on {limits.kit} is not built yet")
+    if not kit.sizes("reference"):
+        return size_comparators(limits, kit, devices, rails, dict.fromkeys(limits.corners, kit.unit_bias_a))
     units = COMPARATOR_UNITS + REFERENCE_UNITS
     peak = limits.vdd("tt")
     key = f"{peak:g}"
@@ -536,21 +534,12 @@ def size(limits, devices, rails, tables_folder, quadrupler):
 UNIT_STEP_A = 0.5e-9
 
 
-def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
-    """The reference, comparators and switches at one bias unit, with the supply-current and pause
-    predictions; fixed holds the quadrupler, keep-off and clamp sizes, which no unit changes."""
-    from . import reference
-
+def size_comparators(limits, kit, devices, rails, unit_by_corner):
+    """Both comparators on a bias unit at each corner, and each switch with its reverse charge."""
     peak = limits.vdd("tt")
-    bias = reference.size_reference(limits, devices, tables_folder, unit, rails, kit.resistor_width_um)
-    short = [corner for corner, room in bias["predictions"]["headroom_v"].items() if room < 0]
-    if short:
-        raise ToolError(f"the reference lacks span at {peak:g} V peak at {', '.join(short)}: "
-                        + ", ".join(f"{corner} {bias['predictions']['headroom_v'][corner] * 1000:.0f} mV" for corner in short))
-    unit_by_corner = {corner: value * 1e-9 for corner, value in bias["predictions"]["current_na"].items()}
     comp1 = size_comp1(limits, kit, devices, rails, unit_by_corner)
     comp2 = size_comp2(limits, kit, devices, rails, unit_by_corner)
-    found = {"reference": bias, "comp1": comp1, "comp2": comp2}
+    found = {"comp1": comp1, "comp2": comp2}
     slope = crossing_slope_v_per_s(peak, kit.loaded_output_v / 2, 8.0)
     for name, comparator, polarity in (("switch_p", comp1, -1), ("switch_n", comp2, 1)):
         switch = size_switch(limits, devices, rails, comparator, polarity)
@@ -560,6 +549,20 @@ def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
         switch["predictions"]["crossing_slope_v_per_s"] = round(slope, 2)
         switch["predictions"]["reverse_charge_nc"] = round(charge * 1e9, 3)
         found[name] = switch
+    return found
+
+
+def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
+    """The reference, comparators and switches at one bias unit, with the supply-current and pause
+    predictions; fixed holds the quadrupler, keep-off and clamp sizes, which no unit changes."""
+    peak = limits.vdd("tt")
+    bias = reference.size_reference(limits, devices, tables_folder, unit, rails, kit.resistor_width_um)
+    short = [corner for corner, room in bias["predictions"]["headroom_v"].items() if room < 0]
+    if short:
+        raise ToolError(f"the reference lacks span at {peak:g} V peak at {', '.join(short)}: "
+                        + ", ".join(f"{corner} {bias['predictions']['headroom_v'][corner] * 1000:.0f} mV" for corner in short))
+    unit_by_corner = {corner: value * 1e-9 for corner, value in bias["predictions"]["current_na"].items()}
+    found = {"reference": bias, **size_comparators(limits, kit, devices, rails, unit_by_corner)}
     found.update(keepoff=fixed["keepoff"], clamp=fixed["clamp"])
     found["supply_current"] = supply_current_predictions(limits, devices, rails, found, unit_by_corner)
     found["pause"] = pause_predictions(limits, devices, dict(found, quadrupler=fixed["quadrupler"]), unit_by_corner)
@@ -569,8 +572,6 @@ def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
 def supply_current_predictions(limits, devices, rails, found, unit_by_corner):
     """Comparators, reference, clamp and keep-off at each corner at the specification's peak; the
     caller holds ff_hot to the budget."""
-    from . import protection
-
     key = f"{limits.vdd('tt'):g}"
     output = limits.vdd("tt") - supply.PAUSE_SHORT_V
     keepoff = found["keepoff"]["devices"]
@@ -593,11 +594,9 @@ def supply_current_predictions(limits, devices, rails, found, unit_by_corner):
 
 def pause_predictions(limits, devices, found, unit_by_corner):
     """The pause rails and drain at each corner and level, and the switches' gate margins at ff_hot."""
-    from . import protection
-
     figures = protection.pause_figures(limits, devices, found, unit_by_corner, COMPARATOR_UNITS, REFERENCE_UNITS)
     margins = {}
-    for name, device in (("switch_p", "pfet_g5v0d10v5"), ("switch_n", "nfet_g5v0d10v5")):
+    for name, device in (("switch_p", PMOS), ("switch_n", NMOS)):
         size = found[name]["devices"]["switch"]
         # The pull devices hold each gate on its switch's output, so the gate drive in a pause is 0 V
         margin, needed = protection.gate_margin_v(devices["ff_hot"][device], size, 0.0,

@@ -1,8 +1,9 @@
 # Supply study and quadrupler sizing
-import dataclasses
 import math
 
 from .errors import ToolError
+from .kits import ROLES
+from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
 from .tables import Table, clip
 
 # Pump load and conduction: 200 nA delivered in about a tenth of each cycle
@@ -21,81 +22,8 @@ START_PEAK_V = 0.4
 FINGER_UM = 10.0
 DIODE_WIDTHS_UM = (10.0, 20.0, 50.0, 100.0, 200.0, 400.0)
 RAIL_ITERATIONS = 200
-
-from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
 RAIL_TOLERANCE_V = 1e-4
 
-
-@dataclasses.dataclass(frozen=True)
-class Stage:
-    """A comparator input stage: the device kinds it uses and their sizes (um)."""
-    name: str
-    comp1: str
-    comp1_size: tuple
-    comp2_pair: str
-    comp2_load: str
-    comp2_size: tuple
-    comp2_load_size: tuple
-    follower_n: str = ""
-    follower_p: str = ""
-
-
-@dataclasses.dataclass(frozen=True)
-class Way:
-    name: str
-    diode: str
-    body: str
-    stage: Stage
-    summary: str
-    isolated: bool = False
-
-
-# Ratings: the largest voltage across any two terminals, body included. SKY130 from the
-# SkyWater SKY130 PDK documentation, section Device Details (operating voltages where the
-# SPICE models are valid, gate limit); SG13G2 from the SG13G2 Process Specification,
-# sections 2.1, 2.2 (VGS up to 1.65 V), 2.4 and 2.5 (VGS up to 3.3 V).
-RATINGS_V = {
-    "nfet_05v0_nvt": 5.5, "nfet_g5v0d10v5": 5.5, "pfet_g5v0d10v5": 5.5,
-    "nfet_01v8_lvt": 1.95, "pfet_01v8_lvt": 1.95,
-    "sg13_lv_nmos": 1.65, "sg13_lv_pmos": 1.65, "sg13_hv_nmos": 3.3, "sg13_hv_pmos": 3.3,
-}
-
-# comp2's native loads are long and narrow so that their VGS stays above 4 kT/q
-SKY130_COMMON_GATE = Stage("native common-gate", "nfet_05v0_nvt", (20.0, 2.0), "pfet_g5v0d10v5", "nfet_05v0_nvt",
-                           (10.0, 5.0), (1.0, 20.0))
-SKY130_FOLDED = Stage("NMOS pair folded into PMOS common-gate devices", "nfet_g5v0d10v5", (10.0, 5.0),
-                      "pfet_g5v0d10v5", "nfet_05v0_nvt", (10.0, 5.0), (1.0, 20.0))
-SG13G2_FOLDED = Stage("NMOS pair folded into PMOS common-gate devices", "sg13_hv_nmos", (10.0, 3.0),
-                      "sg13_hv_pmos", "sg13_hv_nmos", (10.0, 3.0), (10.0, 3.0))
-SG13G2_FOLLOWERS = dataclasses.replace(SG13G2_FOLDED, name="source followers, then the folded NMOS pair",
-                                       follower_n="sg13_hv_nmos", follower_p="sg13_hv_pmos")
-
-WAYS = {
-    "sky130": (
-        Way("native", "nfet_05v0_nvt", "substrate", SKY130_COMMON_GATE,
-            "substrate natives, comp1's native common-gate stage"),
-        Way("native_folded", "nfet_05v0_nvt", "substrate", SKY130_FOLDED,
-            "substrate natives, folded NMOS input pair"),
-        Way("lvt_isolated", "nfet_01v8_lvt", "gate", SKY130_COMMON_GATE,
-            "low-threshold NMOS in an isolated p-well (deep n-well), native common-gate stage", isolated=True),
-        Way("lvt_isolated_folded", "nfet_01v8_lvt", "gate", SKY130_FOLDED,
-            "low-threshold NMOS in an isolated p-well (deep n-well), folded NMOS input pair", isolated=True),
-        Way("pmos_well", "pfet_g5v0d10v5", "gate", SKY130_FOLDED,
-            "thick-oxide PMOS in their own n-wells, folded NMOS input pair"),
-        Way("lvt_pmos_well", "pfet_01v8_lvt", "gate", SKY130_FOLDED,
-            "low-threshold PMOS in their own n-wells, folded NMOS input pair"),
-    ),
-    "sg13g2": (
-        Way("lv_nmos", "sg13_lv_nmos", "substrate", SG13G2_FOLDED,
-            "sg13_lv_nmos on the substrate, folded NMOS input pair"),
-        Way("hv_pmos_well", "sg13_hv_pmos", "gate", SG13G2_FOLDED,
-            "sg13_hv_pmos in their own n-wells, folded NMOS input pair"),
-        Way("hv_nmos_followers", "sg13_hv_nmos", "substrate", SG13G2_FOLLOWERS,
-            "sg13_hv_nmos on the substrate, source followers in front of the comparators"),
-        Way("lv_pmos_well", "sg13_lv_pmos", "gate", SG13G2_FOLDED,
-            "sg13_lv_pmos in their own n-wells, folded NMOS input pair"),
-    ),
-}
 
 # Pump diodes: anode, cathode, and the node that moves with IN
 DIODES = (("D1", "GND", "FLYP"), ("D2", "FLYP", "VDDQ"), ("D3", "FLYN", "GND"), ("D4", "VSSQ", "FLYN"))
@@ -117,15 +45,19 @@ def leakage_limit_a(load_a, output_v, share, peak_v):
 
 
 class Devices:
-    """The kit's tables at one corner, read once."""
+    """The kit's tables at one corner, read once, by device or by role."""
 
-    def __init__(self, folder, corner):
-        self.folder, self.corner, self.found = folder, corner, {}
+    def __init__(self, folder, corner, kit):
+        self.folder, self.corner, self.kit, self.found = folder, corner, kit, {}
 
-    def __getitem__(self, device):
+    def __getitem__(self, name):
+        device = self.kit.device(name) if name in ROLES else name
         if device not in self.found:
             self.found[device] = Table.load(self.folder, device, self.corner)
         return self.found[device]
+
+    def part(self, name):
+        return self.kit.part(self.kit.device(name) if name in ROLES else name)
 
 
 def conducting_vsb(role, body, vddq, vssq, drops):
@@ -228,7 +160,7 @@ def comp1_headroom_v(stage, devices, peak_v, vddq, vssq):
     width, length = stage.comp1_size
     table = devices[stage.comp1]
     fingers = int(round(width / FINGER_UM))
-    if stage.comp1 == "nfet_05v0_nvt":
+    if stage.common_gate:
         vgs = diode_vgs_at_most(table, UNIT_BIAS_A, width, length, vsb=max(0.0, common - vssq), fingers=fingers)
         need = vgs + SATURATION_MARGIN_V
     else:
@@ -256,12 +188,12 @@ def comp2_headroom_v(stage, devices, peak_v, vddq, vssq):
     return min(margin, below, above)
 
 
-def terminal_voltages(way, peak_v, result):
+def terminal_voltages(kit, way, peak_v, result):
     """Largest voltage across two terminals of a pump diode over a cycle, and where."""
     vddq, vssq, drops = result["vddq_v"], result["vssq_v"], result["drops_v"]
     swings = {"FLYP": (-drops["D1"], 2 * peak_v - drops["D1"]), "FLYN": (drops["D3"] - 2 * peak_v, drops["D3"])}
     fixed = {"GND": 0.0, "VDDQ": vddq, "VSSQ": vssq}
-    polarity = -1 if "pfet" in way.diode or "pmos" in way.diode else 1
+    polarity = kit.part(way.diode).polarity
     largest, where = 0.0, ""
     for role, anode, cathode in DIODES:
         moving = anode if anode in swings else cathode
@@ -277,9 +209,9 @@ def terminal_voltages(way, peak_v, result):
     return largest, where
 
 
-def stage_rating_v(stage):
+def stage_rating_v(kit, stage):
     """The input stages sit between the rails, so the span across them meets their lowest rating."""
-    return min(RATINGS_V[device] for device in (stage.comp1, stage.comp2_pair, stage.comp2_load,
+    return min(kit.part(device).rating_v for device in (stage.comp1, stage.comp2_pair, stage.comp2_load,
                                                stage.follower_n or stage.comp1, stage.follower_p or stage.comp2_pair))
 
 
@@ -294,7 +226,7 @@ def leakage_a(way, devices, peak_v, size, result):
     return worst_leak
 
 
-def evaluate(way, tables, peak_v, size):
+def evaluate(kit, way, tables, peak_v, size):
     """Every figure of one way at one diode size: corners by peak."""
     figures = {}
     for corner, devices in tables.items():
@@ -302,7 +234,7 @@ def evaluate(way, tables, peak_v, size):
             result = rails(way, devices, peak, size)
             comp1 = comp1_headroom_v(way.stage, devices, peak, result["vddq_v"], result["vssq_v"])
             comp2 = comp2_headroom_v(way.stage, devices, peak, result["vddq_v"], result["vssq_v"])
-            largest, where = terminal_voltages(way, peak, result)
+            largest, where = terminal_voltages(kit, way, peak, result)
             figures.setdefault(corner, {})[f"{peak:g}"] = {
                 "vddq_v": round(result["vddq_v"], 4), "vssq_v": round(result["vssq_v"], 4),
                 "drops_v": {role: round(value, 4) for role, value in result["drops_v"].items()},
@@ -360,7 +292,7 @@ def pause_leakage_a(table, size, vssq_v):
     return table.point(width, length, 0.0, clip(abs(vssq_v), table.vds), vsb=0.0, fingers=int(round(width / FINGER_UM)))["id"]
 
 
-def narrow_negative_pump(way, tables, peak_v, size, spans_needed=None):
+def narrow_negative_pump(kit, way, tables, peak_v, size, spans_needed=None):
     """The narrowest negative-pump diode, at the chosen length, whose rails keep both comparators'
     headroom, and the span that the reference needs (spans_needed, by corner), at every corner at
     the specification's peak.
@@ -372,7 +304,7 @@ def narrow_negative_pump(way, tables, peak_v, size, spans_needed=None):
     for width in sorted(w for w in DIODE_WIDTHS_UM if w <= size[0]):
         sizes = {"D1": tuple(size), "D2": tuple(size), "D3": (width, size[1]), "D4": (width, size[1])}
         try:
-            figures = evaluate(way, tables, peak_v, sizes)
+            figures = evaluate(kit, way, tables, peak_v, sizes)
         except ToolError:
             continue
         peak = f"{peak_v:g}"
@@ -390,7 +322,7 @@ def worst(figures, peak, key):
     return figures[corner][peak][key], corner
 
 
-def judge(way, figures, peak_v, window_open):
+def judge(kit, way, figures, peak_v, window_open):
     """The study's rules: headroom at every corner, ratings at every corner, and a diode window."""
     peak = f"{peak_v:g}"
     comp1, corner1 = worst(figures, peak, "comp1_headroom_v")
@@ -399,7 +331,7 @@ def judge(way, figures, peak_v, window_open):
     largest = figures[hottest][peak]["largest_terminal_v"]
     widest = max(figures, key=lambda name: figures[name][peak]["span_v"])
     span = figures[widest][peak]["span_v"]
-    rating, stage_rating = RATINGS_V[way.diode], stage_rating_v(way.stage)
+    rating, stage_rating = kit.part(way.diode).rating_v, stage_rating_v(kit, way.stage)
     reasons = []
     if comp1 < 0:
         reasons.append(f"comp1 lacks {-comp1 * 1000:.0f} mV of headroom at {corner1}")
@@ -419,26 +351,26 @@ def judge(way, figures, peak_v, window_open):
             "stage_rating_v": stage_rating}
 
 
-def study(kit_tag, folder, limits, spans_needed=None):
+def study(kit, folder, limits, spans_needed=None):
     """Every way of the kit, sized and judged, and the choice. spans_needed, by corner, is the
     span that the reference needs, where the kit's reference is sized."""
     peak_v = limits.vdd("tt")
     output_v = float(limits.rows["loaded_output"]["min"])
-    tables = {corner: Devices(folder, corner) for corner in limits.corners}
+    tables = {corner: Devices(folder, corner, kit) for corner in limits.corners}
     if not {"tt", "ss_cold", "ff_hot"} <= set(tables):
         raise ToolError("the supply study needs the corners tt, ss_cold and ff_hot")
     ways = {}
-    for way in WAYS[kit_tag]:
+    for way in kit.ways:
         limit, candidates = window(way, tables, peak_v, output_v)
         chosen = choose_size(candidates)
         size = (chosen["w_um"], chosen["l_um"])
         try:
-            figures = evaluate(way, tables, peak_v, size)
+            figures = evaluate(kit, way, tables, peak_v, size)
         except ToolError as error:
             ways[way.name] = {"summary": way.summary, "diode": way.diode, "verdict": {
                 "passes": False, "reasons": [f"a bias point leaves the tables: {error}"]}}
             continue
-        verdict = judge(way, figures, peak_v, any(candidate["inside"] for candidate in candidates))
+        verdict = judge(kit, way, figures, peak_v, any(candidate["inside"] for candidate in candidates))
         ways[way.name] = {
             "summary": way.summary, "diode": way.diode, "body": way.body, "stage": way.stage.name,
             "isolated": way.isolated,
@@ -451,15 +383,15 @@ def study(kit_tag, folder, limits, spans_needed=None):
     choice = choose_way(ways)
     chosen = ways[choice["chosen"]]
     if choice["chosen_passes"]:
-        way = next(way for way in WAYS[kit_tag] if way.name == choice["chosen"])
+        way = next(way for way in kit.ways if way.name == choice["chosen"])
         size = (chosen["size"]["w_um"], chosen["size"]["l_um"])
-        negative, figures = narrow_negative_pump(way, tables, peak_v, size, spans_needed)
+        negative, figures = narrow_negative_pump(kit, way, tables, peak_v, size, spans_needed)
         chosen["negative_size"] = {"w_um": negative[0], "l_um": negative[1], "nf": int(round(negative[0] / FINGER_UM))}
         chosen["figures_equal_widths"] = chosen["figures"]
         chosen["figures"] = figures
         # The choice was made on equal widths; the record's verdict is the narrowed quadrupler's
         chosen["verdict_equal_widths"] = chosen["verdict"]
-        chosen["verdict"] = judge(way, figures, peak_v, True)
+        chosen["verdict"] = judge(kit, way, figures, peak_v, True)
         chosen["pause_leakage_ff_hot_a"] = {
             f"{level:g}": pause_leakage_a(tables["ff_hot"][way.diode], negative, -(level - PAUSE_SHORT_V))
             for level in PAUSE_LEVELS_V}
@@ -489,7 +421,7 @@ def choose_way(ways):
     return {"chosen": best, "chosen_passes": False}
 
 
-def quadrupler_sizes(study):
+def quadrupler_sizes(kit, study):
     """The chosen way's diode size, and the table of predicted rails that later benches read."""
     name = study["chosen"]
     way = study["ways"][name]
@@ -497,7 +429,7 @@ def quadrupler_sizes(study):
         raise ToolError(f"the diode window of the chosen way {name} is empty: no size meets both the leakage "
                         f"limit of {way['leakage_limit_a'] * 1e9:.0f} nA at ff_hot and the headroom at ss_cold")
     diode = dict(way["size"], model=way["diode"], body=way["body"],
-                 polarity=-1 if "pfet" in way["diode"] or "pmos" in way["diode"] else 1)
+                 polarity=kit.part(way["diode"]).polarity)
     diode = {"w": diode.pop("w_um"), "l": diode.pop("l_um"), **diode}
     devices = {"diode": diode}
     if "negative_size" in way:

@@ -9,7 +9,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from . import ngspice
 from .errors import ToolError, read_json
-from .layout import templates
+from .templating import templates
 
 QUANTITIES = ("id", "gm", "gds", "cgg")
 LOGARITHMIC = ("id", "gm", "gds")
@@ -137,10 +137,12 @@ def avt_fit(sizes):
 
 def resistor_deck(kit, corner):
     """The kit's resistor at two lengths, each with a small bias across it and its body on the low end."""
-    lines = [f"* {kit.resistor}: resistance at two lengths", *kit.corner_models(corner), f".temp {corner['temp']}"]
+    part = kit.part(kit.device("resistor"))
+    lines = [f"* {part.device}: resistance at two lengths", *kit.corner_models(corner), f".temp {corner['temp']}"]
     for index, length in enumerate(RESISTOR_LENGTHS_UM):
         lines += [f"V{index} A{index} 0 {RESISTOR_BIAS_V}",
-                  f"XR{index} A{index} 0 0 sky130_fd_pr__{kit.resistor} w={kit.resistor_width_um} l={length}"]
+                  part.form.format(name=f"R{index}", d=f"A{index}", g="", s="0", b="0", model=part.model,
+                                   w=kit.resistor_width_um, l=length, nf=1)]
     lines += [".control", "op"]
     lines += [f"let r{index} = {-RESISTOR_BIAS_V} / i(v{index})" for index in range(len(RESISTOR_LENGTHS_UM))]
     lines += [f"print r{index}" for index in range(len(RESISTOR_LENGTHS_UM))]
@@ -183,7 +185,7 @@ def build(kit, limits, out, workers=None):
     # Render every deck first, so that a missing model file stops the step before any run
     jobs = {name: sweep_deck(kit, name, corner) for name, corner in limits.corners.items()}
     jobs["mismatch"] = mismatch_deck(kit, limits.corners["tt"])
-    if kit.resistor:
+    if kit.has("resistor"):
         jobs.update({f"resistor_{name}": resistor_deck(kit, corner) for name, corner in limits.corners.items()})
 
     # One folder and one single-threaded ngspice a run
@@ -203,7 +205,7 @@ def build(kit, limits, out, workers=None):
             summary.setdefault(group["device"], {})[name] = table.reference_point()
     mismatch = read_mismatch(out / "runs" / "mismatch", kit)
     (out / "mismatch.json").write_text(json.dumps(mismatch, indent=2) + "\n")
-    if kit.resistor:
+    if kit.has("resistor"):
         resistor = {name: read_resistor(done[f"resistor_{name}"][0], out / "runs" / f"resistor_{name}" / "run.log")
                     for name in limits.corners}
         (out / "resistor.json").write_text(json.dumps(resistor, indent=2) + "\n")

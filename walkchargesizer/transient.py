@@ -1,6 +1,5 @@
 # Active diode transient
 import argparse
-import os
 import re
 import sys
 import tomllib
@@ -8,34 +7,40 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import kits, ngspice
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "active_diode_p.sp"
-NETLISTS = ROOT / "build" / "sky130" / "netlists"
-LIMITS = ROOT / "signoff" / "rectifier_sky130.limits.toml"
-SIZES = ROOT / "build" / "sky130" / "sizes.json"
 CELLS = ("comp1", "switch_p")
 FREQUENCY = 8.0
 WAVES = "active_diode_p.dat"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 TRAN_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
 
 
-def corners(limits=LIMITS):
-    table = tomllib.loads(Path(limits).read_text())
+def netlists_of(kit):
+    return ROOT / "build" / kit.tag / "netlists"
+
+
+def sizes_of(kit):
+    return ROOT / "build" / kit.tag / "sizes.json"
+
+
+def corners(kit):
+    """The corners of the kit's locked specification."""
+    path = ROOT / "signoff" / f"rectifier_{kit.tag}.limits.toml"
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ToolError(f"no limits file at {path}") from None
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def render(deck, corner, params, netlists=NETLISTS, cells=CELLS):
+def render(deck, corner, params, kit, netlists=None, cells=CELLS):
     """Put the models, temperature, parameters and cells under the deck's title line."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise ToolError(f"no SKY130 model library at {library} (check PDK_ROOT)")
-
-    header = [f".lib {library} {corner['process']}", f".temp {corner['temp']}"]
+    netlists = netlists or netlists_of(kit)
+    header = [*kit.models(corner["process"]), f".temp {corner['temp']}"]
     header += [f".param {name}={value}" for name, value in params.items()]
     for cell in cells:
         path = Path(netlists) / f"{cell}.spice"
@@ -47,10 +52,10 @@ def render(deck, corner, params, netlists=NETLISTS, cells=CELLS):
     return "\n".join([title, *header, body])
 
 
-def simulate(deck, folder, corner, params, netlists=NETLISTS, cells=CELLS):
+def simulate(deck, folder, corner, params, kit, netlists=None, cells=CELLS):
     """Run one deck in its own folder and return the log and ngspice's CPU seconds."""
     ngspice.executable()
-    return ngspice.run(render(deck, corner, params, netlists, cells), folder, SPICEINIT)
+    return ngspice.run(render(deck, corner, params, kit, netlists, cells), folder, kit.spiceinit(), kit.environment())
 
 
 def read_waves(path):
@@ -108,8 +113,9 @@ def measure(waves, period):
     }
 
 
-def pump_rails(corner_name, peak_v, sizes=SIZES):
+def pump_rails(kit, corner_name, peak_v, sizes=None):
     """Mean VDDQ and VSSQ of the pumps bench at one corner and peak."""
+    sizes = sizes or sizes_of(kit)
     try:
         rail = read_json(sizes, "sizes file", "sizes")["rails"][corner_name][f"{peak_v:g}"]["simulated"]
     except KeyError:
@@ -117,21 +123,21 @@ def pump_rails(corner_name, peak_v, sizes=SIZES):
     return rail["vddq_v"], rail["vssq_v"]
 
 
-def run(corner_name, cycles, out, load=0.0, short=0.012, netlists=NETLISTS):
-    table = corners()
+def run(kit, corner_name, cycles, out, load=0.0, short=0.012, netlists=None):
+    table = corners(kit)
     if corner_name not in table:
-        raise ToolError(f"no corner {corner_name} in {LIMITS.name} (have {', '.join(table)})")
+        raise ToolError(f"no corner {corner_name} in the {kit.tag} limits (have {', '.join(table)})")
     if cycles < 1:
         raise ToolError("cycles must be at least 1")
     corner = table[corner_name]
     folder = Path(out) / corner_name
 
     start = round(corner["vdd"] - short, 6)
-    vddc, vssc = pump_rails(corner_name, corner["vdd"])
+    vddc, vssc = pump_rails(kit, corner_name, corner["vdd"])
     print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, "
           f"VDDC {vddc:g} V and VSSC {vssc:g} V from the pumps bench, in {folder}", flush=True)
     params = {"vdd": corner["vdd"], "vddc": vddc, "vssc": vssc, "cycles": cycles, "load": load, "start": start}
-    text, total = simulate(BENCH, folder, corner, params, netlists)
+    text, total = simulate(BENCH, folder, corner, params, kit, netlists)
 
     # Take the CPU time of the transient alone, leaving out the model load
     found = TRAN_TIME.findall(text)
@@ -148,16 +154,19 @@ def run(corner_name, cycles, out, load=0.0, short=0.012, netlists=NETLISTS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m walkchargesizer.transient")
+    parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cycles", type=int, default=4)
-    parser.add_argument("--out", default="build/sky130/transient")
+    parser.add_argument("--out", help="run folder (default: build/KIT/transient)")
     parser.add_argument("--load", type=float, default=0.0, help="DC load on VOUTP in amperes")
     parser.add_argument("--short", type=float, default=0.012, help="pre-charge of VOUTP below the EMF peak in volts")
-    parser.add_argument("--netlists", default=str(NETLISTS))
+    parser.add_argument("--netlists", help="netlist folder (default: build/KIT/netlists)")
     args = parser.parse_args(argv)
 
     try:
-        results = run(args.corner, args.cycles, args.out, args.load, args.short, args.netlists)
+        kit = kits.kit(args.kit)
+        out = args.out or ROOT / "build" / kit.tag / "transient"
+        results = run(kit, args.corner, args.cycles, out, args.load, args.short, args.netlists)
     except ToolError as error:
         sys.exit(f"transient: {error}")
     for name, value in results.items():

@@ -4,11 +4,11 @@ snap internal
 {% for name, model, params in devices %}
 cellname create {{ name }}
 load {{ name }} -silent
-set parameters [sky130::sky130_fd_pr__{{ model }}_check [dict merge [sky130::sky130_fd_pr__{{ model }}_defaults] {{ '{' }}{{ params }}{{ '}' }}]]
-sky130::sky130_fd_pr__{{ model }}_draw $parameters
+set parameters [sky130::{{ model }}_check [dict merge [sky130::{{ model }}_defaults] {{ '{' }}{{ params }}{{ '}' }}]]
+sky130::{{ model }}_draw $parameters
 property library sky130
 property parameters $parameters
-property gencell sky130_fd_pr__{{ model }}
+property gencell {{ model }}
 save {{ name }}.mag
 gds write {{ name }}.gds
 {% endfor %}
