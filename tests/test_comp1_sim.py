@@ -97,27 +97,11 @@ def switch_on_vgs(kit, name, corner, vsb=0.0):
     return table.vgs_at(100e-9, switch["w"], switch["l"], vds=0.05, vsb=vsb, fingers=switch["nf"])
 
 
-# Cases of the fail-safe tests that fail, each kept in and listed in signoff/pending
-COMP2_COLLAPSE = ("miss:sky130:comp2_vddc_collapse GN rises to VDDC when VDDC falls below about 0.1 V with "
-                  "VSSC held")
-MISSES = {("sky130", "comp2", corner, peak): COMP2_COLLAPSE
-          for corner, peak in (("tt", 0.7), ("ss_cold", 0.7), ("ff_hot", 0.7), ("ff_hot", 0.4))}
-MISSES.update({("sg13g2", "comp2", corner, peak): COMP2_COLLAPSE.replace("sky130", "sg13g2")
-               for corner, peak in (("tt", 0.4), ("ss_cold", 0.7))})
+CASES = [pytest.param(kit, corner, peak, id=f"{kit.tag}-{corner}-{peak:g}")
+         for kit in KITS for corner in CORNERS for peak in (0.7, 0.4)]
 
 
-def cases(comparator):
-    found = []
-    for kit in KITS:
-        for corner in CORNERS:
-            for peak in (0.7, 0.4):
-                row = MISSES.get((kit.tag, comparator, corner, peak))
-                marks = [pytest.mark.xfail(strict=False, raises=AssertionError, reason=row)] if row else []
-                found.append(pytest.param(kit, corner, peak, marks=marks, id=f"{kit.tag}-{corner}-{peak:g}"))
-    return found
-
-
-@pytest.mark.parametrize("kit, corner, peak", cases("comp1"))
+@pytest.mark.parametrize("kit, corner, peak", CASES)
 def test_comp1_never_drives_switch_p_on_as_vddc_falls(kit, corner, peak):
     # With IN 40 mV below VOUTP comp1 must never drive the switch on as VDDC falls from the
     # pump's rail to 0 V: no point where the switch's VSG passes the one at which it conducts
@@ -135,7 +119,7 @@ def test_comp1_never_drives_switch_p_on_as_vddc_falls(kit, corner, peak):
     assert found["driven_anywhere"] == 0
 
 
-@pytest.mark.parametrize("kit, corner, peak", cases("comp2"))
+@pytest.mark.parametrize("kit, corner, peak", CASES)
 def test_comp2_never_drives_switch_n_on_as_vddc_falls(kit, corner, peak):
     # The mirror of comp1's case: IN 40 mV above VOUTN, switch_n must stay off
     vddc, vssc = transient.pump_rails(kit, corner, peak)

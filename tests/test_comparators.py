@@ -11,8 +11,51 @@ VT27 = 8.617333e-5 * 300.15
 
 
 def test_trip_transconductance_by_hand():
-    # hand: at k = 1 the net current is 2 gm = 10 nA / (1.5 * 0.025865 V) = 257.8 nS
-    assert sizing.trip_transconductance_s(10e-9, 1.0, 1.5, 27) == pytest.approx(10e-9 / (1.5 * VT27), rel=1e-9)
+    # hand: at k = 1 each side carries half the tail, and the node takes both sides' change,
+    # 2 * (10 nA / 4) / (1.5 * 0.025865 V) = 128.9 nS
+    assert sizing.trip_transconductance_s(10e-9, 1.0, 1.5, 27) == pytest.approx(10e-9 / (2 * 1.5 * VT27), rel=1e-9)
+    # hand: at k = 1.25 the sides carry 5.56 and 4.44 nA, each moving 10 nA * 1.25 / 2.25^2 per
+    # n kT/q, and the node takes 2.25 times that
+    assert sizing.trip_transconductance_s(10e-9, 1.25, 1.5, 27) == pytest.approx(
+        10e-9 * 1.25 / (2.25 * 1.5 * VT27), rel=1e-9)
+
+
+class LinearMirror:
+    """A mirror output whose current rises by g a volt of VDS, for the lag model's hand cases."""
+
+    def __init__(self, conductance):
+        self.conductance = conductance
+
+    def point(self, w, l, vgs, vds, fingers=1):
+        return {"id": 1e-9 + self.conductance * vds}
+
+
+def test_mirror_lag_of_a_flat_mirror_is_the_integrator():
+    size = {"w": 9.3, "l": 10.0, "nf": 1}
+    delay, _ = sizing.mirror_lag_delay_s(LinearMirror(0.0), size, 0.6, 0.6, 1.4, 20e-15, 200e-9, 10.0)
+    assert delay == pytest.approx(sizing.ramp_delay_s(20e-15, 0.8, 200e-9, 10.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("conductance", [50e-12, 400e-12])
+def test_mirror_lag_of_a_steep_mirror_against_its_closed_form(conductance):
+    # second calculation: with I = g VDS, the node's distance from the flip obeys
+    # C du/dt = -G S t - g u from u = swing at t0 = -g swing / (G S), so it arrives where
+    # t = (C / g) (1 - exp(-g (t - t0) / C)), solved here by bisection
+    from scipy.optimize import brentq
+    capacitance, transconductance, slope, swing = 20e-15, 100e-9, 14.25, 0.8
+    start = -conductance * swing / (transconductance * slope)
+    closed = brentq(lambda t: t - capacitance / conductance * (1 - math.exp(-conductance * (t - start) / capacitance)),
+                    1e-9, 1.0)
+    delay, _ = sizing.mirror_lag_delay_s(LinearMirror(conductance), {"w": 9.3, "l": 10.0, "nf": 1}, 0.6, 0.6,
+                                         0.6 + swing, capacitance, transconductance, slope)
+    print(f"g = {conductance * 1e12:.0f} pS: {delay * 1e6:.2f} us against {closed * 1e6:.2f} us, C/g "
+          f"{capacitance / conductance * 1e6:.2f} us")
+    assert delay == pytest.approx(closed, rel=0.01)
+
+
+def test_mirror_lag_needs_a_swing():
+    with pytest.raises(ToolError, match="no swing"):
+        sizing.mirror_lag_delay_s(LinearMirror(1e-10), {"w": 9.3, "l": 10.0}, 0.6, 0.9, 0.8, 20e-15, 1e-7, 10.0)
 
 
 def test_ramp_delay_by_hand():

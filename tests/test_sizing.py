@@ -161,3 +161,16 @@ def test_cascode_margin_is_its_own_body_bias():
     assert again == pytest.approx(margin, abs=1e-4)
     # body bias raises the cascode's VGS, so the margin is less than with none
     assert margin < bias_vgs - table.vgs_at(3.75e-9, 20.0, 1.0, vds=0.4, vsb=0.0, fingers=2)
+
+
+class Widths:
+    widths_um = [1.0, 3.0, 10.0]
+
+
+def test_load_mirror_keeps_its_output_inside_the_widest_finger():
+    # hand: at k = 1.16 an 8 um input gives a 9.28 um output; at k = 1.278, 10 / 1.278 = 7.82,
+    # so the input is 7.8 um and the output 9.97 um; both orders of ratio
+    assert sizing.load_mirror(Widths(), 1.16) == {"w": 8.0, "l": 10.0, "nf": 1}
+    assert sizing.load_mirror(Widths(), 1.278) == {"w": 7.8, "l": 10.0, "nf": 1}
+    assert sizing.load_mirror(Widths(), 1.25)["w"] == 8.0
+    assert 7.8 * 1.278 <= 10.0 < 7.9 * 1.278

@@ -46,8 +46,12 @@ def offset_terms_mv(avt_n_mv_um, pair_area_um2, load_area_um2, avt_p_mv_um, sour
 
 
 def trip_transconductance_s(tail_a, mirror_ratio, n, temp_c):
-    """Net current into the output node of the folded stage per volt of input, at the trip point."""
-    return tail_a * (1 + mirror_ratio ** 2) / ((1 + mirror_ratio) * n * thermal_voltage_v(temp_c))
+    """Net current into the output node of the folded stage per volt of input, at the trip point.
+
+    The pair's currents stand k to 1 there, so each moves k / (1 + k)^2 of the tail per n kT/q, and
+    the node takes one side's change plus k times the other's.
+    """
+    return tail_a * mirror_ratio / ((1 + mirror_ratio) * n * thermal_voltage_v(temp_c))
 
 
 def ramp_delay_s(capacitance_f, swing_v, transconductance_s, slope_v_per_s):
@@ -187,6 +191,13 @@ def crossing_slope_v_per_s(vpk_v, vout_v, frequency_hz):
     return 2 * math.pi * frequency_hz * vpk_v * math.sqrt(max(0.0, 1 - (vout_v / vpk_v) ** 2))
 
 
+def load_mirror(table, ratio, width_um=8.0, length_um=10.0):
+    """The load mirror's input device: 8 um wide, or narrower where the output, ratio times as
+    wide, would need a wider finger than the tables hold."""
+    widest = float(table.widths_um[-1])
+    return {"w": min(width_um, math.floor(widest / ratio * 10) / 10), "l": length_um, "nf": 1}
+
+
 # Trip target of comp1 and the least drain-source margin of its input stage
 TRIP_TARGET_V = 8e-3
 PAIR_SIGMA_MV = 1.7
@@ -233,10 +244,17 @@ def headroom_by_corner(name, margins_of, devices, sizes, rails, peak, unit_a):
     return headroom, least_peak
 
 
+def rail_spans_v(rails, peak):
+    """VDDQ - VSSQ that the supply study predicts at each corner at one peak."""
+    key = f"{peak:g}"
+    return {corner: by_peak[key]["predicted"]["vddq_v"] - by_peak[key]["predicted"]["vssq_v"]
+            for corner, by_peak in rails.items()}
+
+
 def comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, sign, terms, headroom, least_peak,
-                           margins, fold, stage_device, slope):
+                           margins, fold, stage_device, slope, spans):
     """The predictions that both comparators report; sign is +1 where IN trips above its output's
-    rail, -1 where below."""
+    rail, -1 where below. spans holds the rails' span at each corner."""
     return {
         "early_turnoff_mv": round(sign * trip_v(ratio, n_pair, 27) * 1000, 2),
         "early_turnoff_mv_by_corner": {name: round(sign * trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
@@ -252,7 +270,7 @@ def comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, sign, 
         "fold_margin_v": {corner: round(margin[fold], 4) for corner, margin in margins.items()},
         "delay_us": {name: round(1e6 * output_node_delay(devices, sizes, stage_device, "stage1",
                                                          per_corner(unit_a, name), ratio, n_pair, corner["temp"],
-                                                         slope, name), 1)
+                                                         slope, name, spans[name]), 1)
                      for name, corner in limits.corners.items()},
     }
 
@@ -276,7 +294,6 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
         "bias_sink": {"w": 2.0, "l": longest, "nf": 1},
         "source": {"w": 10.0, "l": longest, "nf": 1},
         "cascode": {"w": 20.0, "l": 1.0, "nf": 2},
-        "load": {"w": 8.0, "l": 10.0, "nf": 1},
         "starve_source": {"w": 5.0, "l": longest, "nf": 1},
         "stage1": {"w": 1.2, "l": 1.0, "nf": 1},
         "stage2": {"w": 1.2, "l": 1.0, "nf": 1},
@@ -293,7 +310,7 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, peak - 0.55 - rail["vssq_v"])
     n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    load = sizes["load"]
+    load = sizes["load"] = load_mirror(nmos, mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27))
     n_load = slope_factor(nmos.diode(load["w"], load["l"], nmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     source = sizes["source"]
     n_source = slope_factor(pmos.point(source["w"], source["l"],
@@ -317,7 +334,7 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
                  "ibias_na_by_corner": {name: round(value * 1e9, 3) for name, value in unit_by_corner.items()}},
         "predictions": {
             **comparator_predictions(limits, devices, sizes, unit_by_corner, ratio, n_pair, 1, terms, headroom, least_peak,
-                                     margins, "sources", NMOS, slope),
+                                     margins, "sources", NMOS, slope, rail_spans_v(rails, peak)),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "source": round(n_source, 3)},
         },
         "equations": {
@@ -329,19 +346,79 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     }
 
 
-# Drain junction and overlap capacitance of the thick-oxide devices, per micron of width, an
-# estimate that the predict step compares with ngspice
-DRAIN_F_PER_UM = 1.0e-15
+# Drain junction and overlap capacitance per micron of width, from the small-signal capacitance of
+# SKY130 comp1's and comp2's output node D2 in ngspice (1 kHz, mid-swing) less the first stage's cgg
+DRAIN_F_PER_UM = 0.5e-15
 
 
-def output_node_delay(devices, size, stage_device, stage, unit_a, ratio, n_pair, temp_c, slope_v_per_s, corner):
-    """Delay of the folded stage's output node to the first stage's threshold on a ramp."""
-    table = devices[corner][stage_device]
-    stage_size = size[stage]
-    swing = table.vgs_at(unit_a / 2, stage_size["w"], stage_size["l"], vds=0.5)
-    gate = table.point(stage_size["w"], stage_size["l"], swing, 0.5)["cgg"]
-    capacitance = gate + DRAIN_F_PER_UM * (size["load_out"]["w"] + size["cascode"]["w"])
-    return ramp_delay_s(capacitance, swing, trip_transconductance_s(unit_a, ratio, n_pair, temp_c), slope_v_per_s)
+def mirror_lag_delay_s(mirror, load_out, vgs_load, vgs_stage, span_v, capacitance_f, transconductance_s,
+                       slope_v_per_s, steps=400):
+    """Time from the ramp's trip crossing until D2 has come from its rail to the first stage's flip,
+    and D2's rate then.
+
+    The load mirror's output current rises with its VDS, so D2 leaves its rail ahead of the trip and
+    lags its DC level: C dW/dt = G S t + I(span - W) - I(VGS of the stage), W from the rail. With a
+    flat mirror this is ramp_delay_s; with a steep one, about C / gds.
+    """
+    fingers = load_out.get("nf", 1)
+
+    def excess(vds):
+        return (mirror.point(load_out["w"], load_out["l"], vgs_load, vds, fingers=fingers)["id"]
+                - mirror.point(load_out["w"], load_out["l"], vgs_load, vgs_stage, fingers=fingers)["id"])
+
+    def rate(time, moved):
+        return (transconductance_s * slope_v_per_s * time + excess(span_v - moved)) / capacitance_f
+
+    swing = span_v - vgs_stage
+    if swing <= 0:
+        raise ToolError(f"the first stage's VGS ({vgs_stage:.3f} V) leaves D2 no swing on a {span_v:.3f} V span")
+    time = -excess(span_v) / (transconductance_s * slope_v_per_s)
+
+    # Midpoint steps on the integrator's delay, which the lag only shortens
+    step = (ramp_delay_s(capacitance_f, swing, transconductance_s, slope_v_per_s) - time) / steps
+    moved = 0.0
+    for _ in range(100 * steps):
+        middle = moved + rate(time, moved) * step / 2
+        after = moved + rate(time + step / 2, middle) * step
+        if after >= swing:
+            arrival = time + step * (swing - moved) / (after - moved)
+            return arrival, rate(arrival, swing)
+        time, moved = time + step, max(after, 0.0)
+    raise ToolError("D2 did not reach the first stage's flip on the ramp")
+
+
+def output_node_delay(devices, size, stage_device, stage, unit_a, ratio, n_pair, temp_c, slope_v_per_s, corner,
+                      span_v):
+    """Delay from the ramp's trip crossing until the first stage's output reaches the second stage's
+    threshold.
+
+    The first stage and the load mirror share a type and a rail, so the stage flips with the
+    mirror's output at one stage VGS; W1 then charges from the first stage's gm on D2's rate.
+    """
+    tables = devices[corner]
+    table, other = tables[stage_device], tables[PMOS if stage_device == NMOS else NMOS]
+    first, second = size[stage], size["stage2"]
+    load = size["load"]
+
+    # Each stage's starved load mirrors the bias diode of its own type by its width
+    first_load, first_bias = ("starve_source", "source") if stage_device == NMOS else ("starve_sink", "bias_sink")
+    second_load, second_bias = ("starve_sink", "bias_sink") if stage_device == NMOS else ("starve_source", "source")
+    first_a = unit_a * size[first_load]["w"] / size[first_bias]["w"]
+    second_a = unit_a * size[second_load]["w"] / size[second_bias]["w"]
+
+    # D2: the first stage's gate, the mirror output's and the cascode's drains
+    vgs_first = table.vgs_at(first_a, first["w"], first["l"], vds=0.5)
+    first_point = table.point(first["w"], first["l"], vgs_first, 0.5)
+    capacitance = first_point["cgg"] + DRAIN_F_PER_UM * (size["load_out"]["w"] + size["cascode"]["w"])
+    vgs_load = table.vgs_at(unit_a / (1 + ratio), load["w"], load["l"], fingers=load.get("nf", 1))
+    delay, rate = mirror_lag_delay_s(table, size["load_out"], vgs_load, vgs_first, span_v, capacitance,
+                                     trip_transconductance_s(unit_a, ratio, n_pair, temp_c), slope_v_per_s)
+
+    # W1: the second stage's gate, the first stage's and its starved load's drains
+    vgs_second = other.vgs_at(second_a, second["w"], second["l"], vds=0.5)
+    load_w1 = (other.point(second["w"], second["l"], vgs_second, 0.5)["cgg"]
+               + DRAIN_F_PER_UM * (first["w"] + size[first_load]["w"]))
+    return delay + math.sqrt(2 * load_w1 * (span_v - vgs_second) / (first_point["gm"] * rate))
 
 
 def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
@@ -362,10 +439,12 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
         "bias_sink": {"w": 10.0, "l": longest, "nf": 1},
         "source": {"w": 10.0, "l": longest, "nf": 1},
         "cascode": {"w": 20.0, "l": 1.0, "nf": 2},
-        "load": {"w": 8.0, "l": 10.0, "nf": 1},
-        "stage1": {"w": 1.2, "l": 1.0, "nf": 1},
-        "starve_sink": {"w": 5.0, "l": longest, "nf": 1},
-        "stage2": {"w": 1.2, "l": 1.0, "nf": 1},
+        # The first stage's sink copies a fold sink, and its long PMOS can draw at most about half
+        # of the load diode's current, which never exceeds that sink's: as VDDC collapses with
+        # the sinks still biased, W1 stays low and GN on VOUTN (design review entry 25)
+        "stage1": {"w": 1.2, "l": 3.0, "nf": 1},
+        "starve_sink": {"w": 10.0, "l": longest, "nf": 1},
+        "stage2": {"w": 1.2, "l": 2.0, "nf": 1},
         "starve_source": {"w": 5.0, "l": longest, "nf": 1},
         "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
@@ -378,7 +457,7 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, rail["vddq_v"] - (-peak + 0.8))
     n_pair = slope_factor(pmos.point(10.0, pair_l, pmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    load = sizes["load"]
+    load = sizes["load"] = load_mirror(pmos, mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27))
     n_load = slope_factor(pmos.diode(load["w"], load["l"], pmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     sink = sizes["bias_sink"]
     n_sink = slope_factor(nmos.point(sink["w"], sink["l"], nmos.vgs_at(unit_a, sink["w"], sink["l"], vds=0.2), 0.2)["gm_id"],
@@ -401,7 +480,7 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
                  "ibias_na_by_corner": {name: round(value * 1e9, 3) for name, value in unit_by_corner.items()}},
         "predictions": {
             **comparator_predictions(limits, devices, sizes, unit_by_corner, ratio, n_pair, -1, terms, headroom, least_peak,
-                                     margins, "sinks", PMOS, slope),
+                                     margins, "sinks", PMOS, slope, rail_spans_v(rails, peak)),
             "slope_factors": {"pair": round(n_pair, 3), "load": round(n_load, 3), "sink": round(n_sink, 3)},
         },
         "equations": {
