@@ -7,7 +7,9 @@ reading of the architecture and the specification added cases 12 and 13, and
 building comp1 added case 14. Entries 15 to 20 are the architecture's second review
 round. Building the device tables added case 21, the supply study cases 22 to 24,
 sizing comp2 case 25, and sizing the reference, clamp and keep-off path with the
-pause bench cases 26 to 32. The numbers in the "failing case" column of entries 1 to
+pause bench cases 26 to 32. Entries 33 to 37 are the architecture's third review round,
+and sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
+43. The numbers in the "failing case" column of entries 1 to
 11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
 limit of the specification was changed for any entry.
 
@@ -33,8 +35,8 @@ that holds it.
        when a comparator has no headroom at 0.7 V.
      - ``make sizes`` on SG13G2 (the supply study, ``doc/supply_study.rst``);
        ``test_rules_at_their_limits``; ``test_sizing_stops_when_the_rails_leave_no_headroom``
-       (comp1 on SKY130). The SG13G2 comparators are not sized yet:
-       ``todo:sg13g2:cell/comp1``.
+       (comp1 on SKY130); ``make sizes KIT=sg13g2`` prints both SG13G2
+       comparators' headroom at every corner (entry 41).
    * - 2
      - SKY130, tt. A diode-connected 10/1 native at 10 nA sits in triode and
        moves Comp1's trip point by tens of millivolts.
@@ -42,8 +44,8 @@ that holds it.
      - Every diode-connected native holds VGS of at least 4 kT/q at ff_hot.
        comp1 now has no native (entry 24). comp2's native loads are drawn
        long and narrow in the supply study.
-     - Signoff row offset_comp1 after extraction. comp2 is not built yet:
-       ``todo:sizing:comparators``.
+     - Signoff row offset_comp1 after extraction, offset_comp2 on the
+       schematic, and both rows on SG13G2's schematics.
    * - 3
      - 22 uA load. A late turn-off threshold on a low-ohm switch lets reverse
        current build after the crossing (about 2.6% at 10 ohm and 1 mV).
@@ -266,7 +268,7 @@ that holds it.
        VOUTP, folded into PMOS common-gate devices, sized from the tables on the
        study's rails. Its inputs draw no current from VOUTP, so the matched return
        sink went. With the rails too low, its output rests at VDDC.
-     - ``test_switch_never_driven_on_as_vddc_falls`` (ngspice, VDDC from the pump's
+     - ``test_comp1_never_drives_switch_p_on_as_vddc_falls`` (ngspice, VDDC from the pump's
        rail to 0 V at 0.7 V and 0.4 V common mode, three corners);
        ``test_trip_against_prediction``; signoff row offset_comp1 after extraction
        on the pumps bench's rails (mean 7.1 mV, 3-sigma -1.4 mV to 15.6 mV).
@@ -275,12 +277,14 @@ that holds it.
        Its NMOS sinks stay biased and pull its output node down, so GN rises
        to VDDC, which is still 0.7 V to 0.95 V above IN and turns switch_n on.
      - medium
-     - None yet. In a pause the keep-off path holds VDDQ near VOUTP, so VDDC
-       should not collapse alone; a comparator that blocks by itself needs its
-       sinks to follow VDDC.
-     - ``test_comp2_never_drives_switch_n_on_as_vddc_falls`` (ngspice, four of
-       six cases kept in as a listed miss since comp2's driver sinks to VOUTN,
-       entry 26): ``miss:sky130:comp2_vddc_collapse``.
+     - comp2's first-stage sink is a copy of a fold sink (10/20 um), and its
+       first stage a 1.2/3 um PMOS, which can draw at most about half of the
+       load diode's current; that current never exceeds a fold sink's, so as
+       VDDC collapses W1 stays low and GN on VOUTN. The second stage is 1.2/2
+       um, so that leakage at ff_hot and 0.4 V cannot lift W2's gate. The
+       same sizes hold on SG13G2, where 2 of 6 cases failed before.
+     - ``test_comp2_never_drives_switch_n_on_as_vddc_falls`` (ngspice, all six
+       cases on each kit pass); ``make predict`` trip and delay pairs of comp2.
    * - 26
      - SKY130 paused motion at 0.7 V. The keep-off pair alone leaves a span of
        0.84 V to 0.88 V, below the 1.2 V that the reference and comparators need at
@@ -365,3 +369,108 @@ that holds it.
        its threshold by the span: it passes 0.3 nA at ff_hot, within the 1 nA
        that the sizing step allows each keep-off device.
      - ``make predict`` pair keepoff_positive_ff_hot; clamp bench.
+   * - 33
+     - Startup bench on SKY130 failing at 400 mV. A 50 mV scan up to the least
+       working peak is about 20 runs a kit of about 24 cycles from pump rails at
+       0 V, at about 26 s of CPU a cycle at 0.4 V: hours against a 6-minute line.
+     - high
+     - CI runs two peaks a corner, 400 mV and then the next lower peak, or the
+       least peak that the start study recorded. The scan is the make target's.
+     - Not built: ``rectifier_sky130:spec:startup``, ``rectifier_sg13g2:spec:startup``.
+   * - 34
+     - tail_wide in the folded comparators. The tail sink draws only what the
+       fold sources supply, so ten times its width leaves the supply current
+       where it was and stops the comparator instead.
+     - high
+     - tail_wide stays listed as uncaught with its analysis; tail_wide_deviation
+       fails the deviation row. The design is not changed to catch it.
+     - Not built: ``todo:sky130:fault/tail_wide_deviation``,
+       ``todo:sg13g2:fault/tail_wide_deviation``.
+   * - 35
+     - SG13G2 clamp and the largest input. The lv PMOS pump diodes are rated
+       1.65 V, and no diode stack holds each rail near 1.54 V while drawing
+       under 1 nA at 1.17 V at ff_hot.
+     - high
+     - The sizing step derives each kit's largest input from the ratings of the
+       chosen devices before it sizes the clamp (about 0.88 V peak on SG13G2).
+     - Not built: ``todo:sky130:rating``, ``todo:sg13g2:rating``.
+   * - 36
+     - Start bound written as a span. At 0.4 V and ss_cold on SKY130, rails that
+       meet a 1.1 V span can still leave comp2's pair without VDDQ.
+     - high
+     - The bound is written per rail and per corner, and every attempt is
+       judged on both rails.
+     - Not built: ``rectifier_sky130:spec:startup``, ``rectifier_sg13g2:spec:startup``.
+   * - 37
+     - out_of_reach on a locked row. A second startup row in the project's
+       configuration would stop the spec check.
+     - medium
+     - The project keeps three attempts as records of its own and the row in
+       signoff/pending with its best figure.
+     - Not built: ``rectifier_sky130:spec:startup``, ``rectifier_sg13g2:spec:startup``.
+   * - 38
+     - SKY130 comp2's delay, predicted 2.3 to 2.6 times ngspice's at every
+       corner. The equation takes the output node D2 as resting on its rail
+       until the trip, but the PMOS load mirror's output conductance (350 pS
+       to 435 pS) gives the folded stage a gain of only 150 to 200, so D2 has
+       covered 66% to 88% of its swing by the trip and then lags by about C /
+       gds. The node's transconductance was also twice the circuit's, k / (1 +
+       k) of the tail per n kT/q, and its drain capacitance twice the 0.44 to
+       0.52 fF a micron read from ngspice's admittance of D2; these two cancelled
+       in comp1.
+     - medium
+     - ``output_node_delay`` integrates D2 with the mirror's current against its
+       VDS from the tables, on the corrected transconductance and 0.5 fF a
+       micron of drain, and adds the first stage's own output node. The
+       reverse-charge equation reads this delay.
+     - ``make predict`` delay pairs, both kits (ratios 1.01 to 1.08 on SKY130,
+       1.11 to 1.18 on SG13G2); ``test_trip_transconductance_by_hand``,
+       ``test_mirror_lag_of_a_steep_mirror_against_its_closed_form``.
+   * - 39
+     - SG13G2 comp2, 0.7 V peak. Its PMOS pair's n-well sits on VDDC and its
+       sources one VSG above minus the peak, up to about 1.45 V of body bias at
+       ff_hot, past the 0.8 V at which the sg13_hv_pmos table ended.
+     - low
+     - The sg13_hv_pmos table reaches 1.8 V of body bias.
+     - ``make sizes KIT=sg13g2`` (comp2's margins and slope factor read there).
+   * - 40
+     - SG13G2 comp1's load mirror. The pair's slope factor of 1.26 sets a
+       mirror ratio of 1.28 for the 8 mV early turn-off, so an 8 um input
+       device asks for a 10.2 um output finger, wider than any finger that the
+       tables hold.
+     - low
+     - ``load_mirror`` narrows the input device to 7.8 um, so the output is
+       10 um. SKY130's ratios of 1.16 and 1.19 keep 8 um.
+     - ``test_load_mirror_keeps_its_output_inside_the_widest_finger``;
+       ``test_trip_against_prediction`` on SG13G2.
+   * - 41
+     - SG13G2 comparators at ss_cold. comp2 keeps only 7 mV of headroom at 0.7 V
+       peak and works from 0.70 V, comp1 30 mV and from 0.68 V, and at 0.4 V
+       neither works at ss_cold and comp1 not at tt either.
+     - medium
+     - None in this release: the start study sets out the bound per rail and
+       its attempts.
+     - ``make sizes KIT=sg13g2`` prints each comparator's headroom and least
+       input peak; ``miss:sg13g2:comparators_at_0v4``.
+   * - 42
+     - SG13G2 comparators biased on the kit's 10 nA unit at every corner, as an
+       ideal source, because no SG13G2 reference is sized yet. Their supply
+       current, delay and offset, on the bench and in signoff, do not yet follow
+       a reference's current over temperature.
+     - low
+     - The comparators are sized again on the reference's current when the
+       SG13G2 reference is built.
+     - ``make predict KIT=sg13g2``; not built: ``todo:sg13g2:cell/reference``.
+   * - 43
+     - Both comparators with VDDC falling to about 0.1 V while a reference on the
+       same VDDC still gives picoamps and no keep-off device holds VDDC up. A
+       probe deck at ss_cold and 0.7 V common mode, with the SKY130 reference in
+       place of the ideal bias, drove switch_n on at VDDC of 0.09 V to 0.10 V
+       (GN - IN 0.760 V against 0.742 V), and comp1 drove switch_p on at
+       ss_cold, 0.7 V and at ff_hot, 0.4 V.
+     - medium
+     - None yet. With no bias current every node of the chain is set by
+       leakage. In the block the keep-off path holds VDDC near VOUTP in a
+       pause, which the pause bench covers; a start from 0 V is the startup
+       bench's case.
+     - No test of its own yet; pause bench (``pause_drain``, SKY130).

@@ -2,7 +2,7 @@
 
 walkchargesizer sizes a self-powered dual-rail rectifier for a low-frequency electromagnetic vibration harvester (a coil of 1100 turns and 98 ohm, about 1.4 V peak-to-peak at 8 Hz). The rectifier is an AC/DC doubler with two active diodes, whose comparators run on tens of nanoamps from a passive quadrupler. The tool sizes the cells from the specification's limits file, writes their SPICE netlists and Magic layouts from one description of each cell, and hands them to the sign-off command.
 
-This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On SKY130 it also sizes every cell from the tables: the comparators comp1 and comp2, the pass switches switch_p and switch_n, the four-transistor reference that biases them, the clamp across the pump rails and the keep-off path that holds the block while motion pauses. comp1 and switch_p go through layout, DRC, LVS, extraction and the offset and pause benches; the other cells are netlists, held to their schematics, each with a cell bench.
+This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On both kits it sizes the comparators comp1 and comp2 and the pass switches switch_p and switch_n from the tables, through the same functions. On SKY130 it also sizes the four-transistor reference that biases them, the clamp across the pump rails and the keep-off path that holds the block while motion pauses. On SKY130, comp1 and switch_p go through layout, DRC, LVS, extraction and the offset and pause benches; every other cell on both kits is a netlist, held to its schematic.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which on SKY130 also runs the reference and clamp benches), then the SKY130 layouts, runs pytest, and runs `signoff run signoff/rectifier_sky130.toml`, whose benches are offset and pause. It fails when pytest fails or when signoff ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which on SKY130 also runs the reference and clamp benches), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` (benches offset and pause) and `signoff run signoff/rectifier_sg13g2.toml` (bench offset) together. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -31,20 +31,38 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | Command | What it does |
 |---|---|
 | `make tables` | the kit's device tables under `build/KIT/tables/` |
-| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails and, on SKY130, the keep-off path, the clamp, the reference and its bias unit, comp1, comp2, switch_p and switch_n, with the equation behind each size, the supply current at each corner and the rails and drain of a pause |
-| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler on both kits, comp1, comp2, switch_p, switch_n, reference, keepoff and clamp on SKY130) |
+| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails, comp1, comp2, switch_p and switch_n with each comparator's headroom and least input peak at every corner, and on SKY130 the keep-off path, the clamp, the reference and its bias unit, the supply current at each corner and the rails and drain of a pause, each size with the equation behind it |
+| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler, comp1, comp2, switch_p and switch_n on both kits, reference, keepoff and clamp on SKY130) |
 | `make pumps` | the pumps bench at every corner; writes the simulated rails into `build/KIT/sizes.json` |
 | `make benches` | the reference and clamp cell benches at every corner (SKY130), into `build/sky130/benches.json` |
 | `make pause` | the pause bench at every corner on the schematics (SKY130); stops with exit 2 when a pause row fails |
-| `make predict` | the study's diode drops against the pumps bench and, on SKY130, each comparator's supply current, trip point, delay and offset sigma, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point, delay and offset sigma and, on SKY130, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
-| `make signoff` | `signoff run signoff/rectifier_sky130.toml` |
+| `make signoff` | `signoff run signoff/rectifier_KIT.toml` |
 | `make transient` | comp1 with switch_p for four 8 Hz cycles on the pumps bench's rails; prints the settled output, the reverse charge and the CPU time of one cycle |
+| `make snapshot` | copies SKY130's `sizes.json` and netlists from the build to `tests/cases/sky130_snapshot/`, which `tests/test_snapshot.py` holds the build to; run it only after a change that is meant to move them |
 | `make views` | not built in this release; it stops with a message |
 
-Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout, signoff, transient and the cell benches are SKY130 only in this release.
+Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout, the cell benches and the pause bench are SKY130 only in this release, and on SG13G2 `make signoff` needs no layout, since every SG13G2 cell is held to its schematic.
 
 You can point the sizing step at another limits file with the same rows: `.venv/bin/python -m walkchargesizer sizes --limits FILE`. An unknown kit, a missing sizes file or a garbled limits file stops the tool with an error message and exit code 2.
+
+## Kits and roles
+
+A cell description names each device by its role, and `walkchargesizer/kits.py` maps each role to the kit's device, its model, its instance line, its rating and the parameters that set its mismatch. Sizing, the netlist and layout writers, the supply study, the predict step and the benches take their devices from there, and no other module of the package names a kit's device or branches on a kit (`tests/test_kits.py`). A role that a kit lacks stops the tool with a message that names it.
+
+| Role | SKY130 | SG13G2 |
+|---|---|---|
+| thick-oxide NMOS | nfet_g5v0d10v5 | sg13_hv_nmos |
+| thick-oxide PMOS | pfet_g5v0d10v5 | sg13_hv_pmos |
+| substrate native NMOS | nfet_05v0_nvt | none in this release |
+| high-sheet poly resistor | res_xhigh_po | none in this release |
+| pump diode | the supply study's choice, nfet_05v0_nvt | the supply study's choice, sg13_lv_pmos |
+| instance line | `XNAME D G S B sky130_fd_pr__DEVICE W=.. L=.. nf=..`, microns | `XNAME D G S B DEVICE w=..u l=..u ng=..` |
+| rating across any two terminals | 5.5 V (SkyWater SKY130 PDK documentation, Device Details) | 3.3 V thick, 1.65 V thin (SG13G2 Process Specification, sections 2.1 to 2.5) |
+| mismatch | one threshold slope for each device type, `sw_mm_vth0_sky130_fd_pr__DEVICE` in `models_global.spice` (8.2 mV um NMOS, 12 mV um PMOS), divided by sqrt(WL) in the models | four slopes for each device type in `sg13g2_moshv_mismatch.lib`, read in the sections `mos_tt_mismatch` and the like: threshold `sg13g2_hv_nmos_delvto_mm` (7 mV um, 4.5 mV um for the PMOS), mobility `..._factuo_mm`, width `..._dw_mm` and length `..._dl_mm` |
+
+The predict step reads the mismatch parameters' names from the kit's model files and, in a run that varies one device type, sets every parameter of the other type to zero. A pair's slope is sqrt(2) times the threshold slope: 11.60, 16.97, 9.90 and 6.36 mV um for the four thick-oxide devices against 11.57, 18.20, 9.30 and 6.57 mV um from the tables' Monte Carlo (`tests/test_kits.py::test_threshold_slope_against_the_tables`, 2026-12-24).
 
 ## Device tables
 
@@ -55,7 +73,7 @@ You can point the sizing step at another limits file with the same rows: `.venv/
 | SKY130 | nfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 5, 20 | 6 points to 2.5 V, 8 points from 25 mV to 2.5 V, 0 to 2.5 V in 25 mV |
 | SKY130 | pfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 5, 20 | as above, VSB to 1.2 V only (the PMOS sits in its own n-well) |
 | SKY130 | nfet_05v0_nvt | 1, 3, 10 | 1, 2, 5, 20 | as the nfet, VGS from -0.4 V to 1.6 V |
-| SG13G2 | sg13_hv_nmos, sg13_hv_pmos | 1, 3, 10 | 0.45 (0.4 for the PMOS), 1, 3, 10 | as SKY130 |
+| SG13G2 | sg13_hv_nmos, sg13_hv_pmos | 1, 3, 10 | 0.45 (0.4 for the PMOS), 1, 3, 10 | as SKY130, VGS to 2.0 V, and VSB of the PMOS from -0.4 V to 1.8 V, where comp2's pair sits with its n-well on VDDC (design review entry 39) |
 | SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 1, 3, 10 | 0.13, 0.3, 1, 3, 10 | 6 points to 1.5 V, 8 points from 25 mV to 1.5 V, VGS from -0.4 V (-0.3 V for the PMOS) to 1.5 V |
 
 Each point holds ID, gm, gds and the gate capacitance cgg as the model reports them, and the lookup gives gm/ID and ID/(W/L) from them. Every length also has a diode-connected sweep (VDS = VGS) at each VSB. Voltages are magnitudes, so a PMOS entry is read at VSG, VSD and VBS. The models give a current per micron that changes by up to five times between fingers of 1 um and 10 um (design review entry 21), so the finger width is an axis of its own. No length or width goes below the kit's least size, which the lookup refuses like any other point outside the table.
@@ -102,7 +120,7 @@ Every way the study rejects, and why, is in the document. The pumps bench agrees
 |---|---|---|
 | comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | thick-oxide NMOS pair on a tail sink, gates on IN and VOUTP (subcell `comp1_pair` in a closed substrate-tap ring), folded into PMOS common-gate devices whose bias diode holds the fold nodes below VDDC, an NMOS mirror load whose ratio sets the early turn-off, two current-starved stages and a driver for the switch gate GP. The driver lifts GP to VOUTP from its own n-well and pulls it down only through a device gated by IN |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
-| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver that pulls GN to VOUTN and lifts it only through a device gated by IN (netlist only) |
+| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver that pulls GN to VOUTN and lifts it only through a device gated by IN. Its first stage is a long PMOS over a copy of a fold sink, so that it holds GN on VOUTN as VDDC collapses (design review entry 25) (netlist only) |
 | switch_n | IN VOUTN GN VSSQ | NMOS pass switch from VOUTN to IN, body on VSSQ, in a substrate-tap guard ring (netlist only) |
 | quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
 | reference | VDDC VSSC VSSQ IBIAS1 IBIAS2 | a beta multiplier in weak inversion: an NMOS diode, an NMOS of eight of its fingers over a high-sheet poly resistor (sky130_fd_pr__res_xhigh_po), a 1:1 PMOS mirror, a start-up native, and one PMOS output for each comparator's IBIAS (netlist only) |
@@ -111,28 +129,47 @@ Every way the study rejects, and why, is in the document. The pumps bench agrees
 
 Bias comes from the reference, whose current is mirrored into each comparator's IBIAS. VSSQ is the only net that taps the substrate, and the supply VSSC is a separate pin, so a bench can measure the comparator current on its own. Every device is drawn by Magic's SKY130 device generators, and every port is labelled on metal2 in the top cell.
 
-The reference has four transistors and a resistor, a reading of the plan's four-transistor reference (the reference paper, section II.A) as a current source: the plan's kit-device column names no resistor, and none of the kit's MOSFETs alone gives a current that holds at tens of nanoamps over the corners. Its zero-current state ends through the start-up native, whose gate sits on VSSC: with no current it conducts at VGS = 0 and pulls the PMOS gate down; once the reference runs, its VGS is minus the NMOS diode's, about -0.6 V, and the tables, read at their lowest VGS of -0.4 V, bound its current at 0.01 pA.
+The reference has four transistors and a resistor, a reading of the four-transistor reference of the Rectifier sizer architecture (section Reference) and the reference paper (section II.A) as a current source: the architecture's kit-device column names no resistor, and none of the kit's MOSFETs alone gives a current that holds at tens of nanoamps over the corners. Its zero-current state ends through the start-up native, whose gate sits on VSSC: with no current it conducts at VGS = 0 and pulls the PMOS gate down; once the reference runs, its VGS is minus the NMOS diode's, about -0.6 V, and the tables, read at their lowest VGS of -0.4 V, bound its current at 0.01 pA.
 
 ### How the cells are sized
 
-Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` and `protection.py` that read the device tables and the study's predicted rails, in this order:
+Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` and `protection.py` that read the device tables and the study's predicted rails. On SKY130 they run in the order below. SG13G2 has no reference yet, so there steps 5 and 6 run alone, on the kit's 10 nA unit at every corner as an ideal bias (design review entry 42).
 
 1. The keep-off pair: for each side, the size with the least drop in a pause at ss_cold among those that pass under 1 nA at every corner while the pumps run (`size_keepoff`).
 2. The clamp: among stacks of 3 to 6 PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's 5.5 V rating at least the most that a pump can push at 1.58 V peak with no diode drop (8 Hz times 2.2 uF times 2 Vpk less half the span: 7.2 uA), the one that draws least at the span that the keep-off path leaves in a pause at 1.58 V (`size_clamp`). The rating is the SkyWater SKY130 PDK documentation's, section Device Details (operating voltages where the SPICE models are valid, the gate limit of the 5 V devices).
 3. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
 4. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
-5. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, the cascode's body bias taken as the margin itself.
+5. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, the cascode's body bias taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
 6. Both switches: 10 um fingers for 400 ohm at full gate drive on the rails at tt.
 7. The supply current at every corner and a pause's rails and drain at every corner and level, with each switch's gate margin in a pause at ff_hot: the VGS at which the switch would pass 200 nA, less the 0 V that its pull device leaves, against 4 n kT/q.
 
-The sizing step stops with exit 2 when the reference or a comparator has no headroom at 0.7 V peak at any corner, when no clamp or keep-off device meets its window, or when a switch's gate margin in a pause is short. Figures from `make sizes` on 2026-12-24:
+The sizing step stops with exit 2 when the reference or a comparator has no headroom at 0.7 V peak at any corner, when no clamp or keep-off device meets its window, or when a switch's gate margin in a pause is short. The four cells of both kits, from `make sizes` and `make sizes KIT=sg13g2` on 2026-12-24 (W/L in um, with fingers):
+
+| Device | SKY130 | SG13G2 |
+|---|---|---|
+| comp1 pair MN1, MN2 | 10/5 | 10/3 |
+| comp1 tail and bias sinks MNT, MNB, MNP, MNC | 2/20 | 2/10 |
+| comp1 PMOS sources MPB, MP1, MP2 | 10/20 | 10/10 |
+| comp1 cascodes MC1, MC2; cascode bias MCB | 20/1 in 2; 1.2/5 | 20/1 in 2; 1.2/5 |
+| comp1 loads MNL1, MNL2 | 8/10, 9.3/10 | 7.8/10, 10/10 |
+| comp1 starve source MPO1, stage 1 MNO1, stage 2 MPO2, starve sink MNO2 | 5/20, 1.2/1, 1.2/1, 1.2/20 | 5/10, 1.2/1, 1.2/1, 1.2/10 |
+| comp1 driver MPO3 (n-well on VOUTP), MNO3, MNG gated by IN | 4/0.5, 2/0.5, 4/0.5 | 4/0.5, 2/0.5, 4/0.5 |
+| comp2 pair MP1, MP2 | 10/11.5 | 10/1.5 |
+| comp2 sinks MNB, MNP, MNS1, MNS2 | 10/20 | 10/10 |
+| comp2 PMOS tail and bias MPB, MPT, MPC | 10/20 | 10/10 |
+| comp2 cascodes MNC1, MNC2; cascode bias MNCB | 20/1 in 2; 1.2/1 | 20/1 in 2; 1.2/10 |
+| comp2 loads MPL1, MPL2 | 8/10, 9.5/10 | 8/10, 10/10 |
+| comp2 stage 1 MPO1, its sink MNO1, stage 2 MNO2, starve source MPO2 | 1.2/3, 10/20, 1.2/2, 5/20 | 1.2/3, 10/10, 1.2/2, 5/10 |
+| comp2 driver MPO3 through MPG gated by IN, MNO3 to VOUTN | 4/0.5, 8/0.5, 2/0.5 | 4/0.5, 8/0.5, 2/0.5 |
+| switch_p MSW | 80/0.5 in 8: 385 ohm at VSG = 1.32 V | 40/0.5 in 4: 311 ohm at VSG = 1.54 V |
+| switch_n MSW | 20/0.5 in 2: 286 ohm at VGS = 1.43 V | 10/0.5: 290 ohm at VGS = 1.71 V |
+
+Each switch's on-resistance is predicted from the tables at full gate drive on the study's rails at tt, not simulated. Neither kit's switches give reverse charge in the reverse-charge equation, since each comparator's early turn-off outlasts its delay on the ramp.
+
+The other SKY130 cells:
 
 | Cell | Devices, W/L um and fingers |
 |---|---|
-| comp1 | pair MN1, MN2 10/5; tail and bias sinks MNT, MNB, MNP, MNC 2/20; PMOS sources MPB, MP1, MP2 10/20; cascodes MC1, MC2 20/1 in 2; cascode bias MCB 1.2/5; loads MNL1 8/10, MNL2 9.4/10; starve source MPO1 5/20, stage 1 MNO1 1.2/1, stage 2 MPO2 1.2/1, starve sink MNO2 1.2/20; driver MPO3 4/0.5 (n-well on VOUTP), MNO3 2/0.5 through MNG 4/0.5 gated by IN |
-| comp2 | pair MP1, MP2 10/11.5; sinks MNB, MNP, MNS1, MNS2 10/20; PMOS tail and bias MPB, MPT, MPC 10/20; cascodes MNC1, MNC2 20/1 in 2; cascode bias MNCB 1.2/1; loads MPL1 8/10, MPL2 9.5/10; stage 1 MPO1 1.2/1, starve sink MNO1 5/20, stage 2 MNO2 1.2/1, starve source MPO2 5/20; driver MPO3 4/0.5 through MPG 8/0.5 gated by IN, MNO3 2/0.5 to VOUTN |
-| switch_p | MSW 80/0.5 in 8 fingers: 385 ohm at VSG = 1.32 V |
-| switch_n | MSW 20/0.5 in 2 fingers: 286 ohm at VGS = 1.43 V |
 | reference | MN1 5/5; MN2 40/5 in 8; RR 0.35/1466.9 (10.8 Mohm at tt); MP1, MP2 and the outputs MP3, MP4 20/10 in 2; start-up MS 1/20 native |
 | keepoff | MKP 40/5 in 4 native; MKN 40/5 in 4; pull-up MPU 4/0.5; pull-down MPD 2/0.5 |
 | clamp | four PMOS diodes MC0 to MC3, 40/5 in 4 |
@@ -151,37 +188,45 @@ The sizing step stops with exit 2 when the reference or a comparator has no head
 
 The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's rails and reads each output through a 0 V source into a diode load like a comparator's IBIAS, and starts another copy with the quadrupler from every node at 0 V behind the coil, so that its rails ramp as the pumps' do. The clamp bench (`benches/clamp.sp`) reads the clamp and each keep-off device through 0 V sources on the pumps bench's rails, and runs the quadrupler with the clamp alone at 1.58 V peak from 0 V. The whole measured supply current is each comparator's current from its timing run, scaled by the reference bench's current over the predicted one, with the reference's own two branches, the clamp and both keep-off devices. At 1.58 V the pumps stay near 3.65 V, well inside the 5.5 V rating, so the clamp's window at the rating is not reached on this bench: without the clamp the same pumps reach 3.667 V at tt against 3.660 V with it (`tests/test_clamp_sim.py`, a second simulation). `make benches` stops with exit 2 when the reference's start ends below 90% of its running current, or when the clamp passes the rating or draws over 1 nA at ff_hot. CPU time on 2026-12-24, three corners at once: reference bench 1.1 s a corner, clamp bench 0.5 s a corner, pause bench 27 s to 50 s a corner (`make benches`, `make pause`).
 
-| Comparator | Headroom at 0.7 V peak, tt / ss_cold / ff_hot | Least input peak, tt / ss_cold / ff_hot |
-|---|---|---|
-| comp1 | 42 / 1 / 91 mV | 0.68 / 0.70 / 0.64 V |
-| comp2 | 35 / 22 / 52 mV | 0.66 / 0.69 / 0.59 V |
+| Comparator | Headroom at 0.7 V peak, tt / ss_cold / ff_hot | Headroom at 0.4 V peak | Least input peak, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| SKY130 comp1 | 42 / 1 / 91 mV | -553 / -802 / -394 mV | 0.68 / 0.70 / 0.64 V |
+| SKY130 comp2 | 35 / 22 / 52 mV | -248 / -508 / -91 mV | 0.66 / 0.69 / 0.59 V |
+| SG13G2 comp1 | 52 / 30 / 78 mV | -87 / -508 / 78 mV | 0.59 / 0.68 / 0.40 V |
+| SG13G2 comp2 | 24 / 7 / 48 mV | 4 / -403 / 48 mV | 0.40 / 0.70 / 0.40 V |
 
-Neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count; this is a listed miss (`miss:sky130:comparators_at_0v4`) and the startup row stays open. Below the rails at which it works, comp1 holds switch_p off all the way down to VDDC = 0 V. comp2 holds switch_n off too, except where VDDC alone falls toward 0 V with VSSC held, which is a listed miss (`miss:sky130:comp2_vddc_collapse`).
+On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count. On SG13G2 comp1 works at 0.4 V only at ff_hot and comp2 at tt and ff_hot, where the switches close the pre-charge in 2.3 cycles (switch_p, ff_hot) and 4.5 and 2.0 cycles (switch_n, tt and ff_hot). Both are listed misses (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`) and the startup rows stay open. Every comparator keeps little headroom at ss_cold and 0.7 V, which the start study takes up (design review entry 41). Below the rails at which they work, both comparators on both kits hold their switches off all the way down to VDDC = 0 V with VSSC held, at 0.7 V and 0.4 V common mode and every corner (`tests/test_comp1_sim.py`, 24 cases).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails with the reference's predicted current at the corner as an ideal source: the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameter of the other type set to zero). Figures from `make predict` on 2026-12-24, 269 s of CPU for the comparator runs:
+`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes. Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24; the comparator runs took 327 s of CPU on SKY130 and 82 s on SG13G2, eight at once on eight cores while other runs shared the machine:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
-| supply current, tt / ss_cold / ff_hot | 37.5 / 36.2 nA (1.04), 28.2 / 26.4 (1.07), 50.0 / 49.1 (1.02) | 37.5 / 36.7 nA (1.02), 28.2 / 27.0 (1.04), 50.0 / 49.6 (1.01) |
-| trip point, tt / ss_cold / ff_hot | 7.89 / 6.81 mV (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.19 (1.15) | -7.97 / -7.81 mV (1.02), -6.72 / -7.32 (1.09), -9.51 / -8.56 (1.11) |
-| delay, tt / ss_cold / ff_hot | 128 / 132 us (1.03), 150 / 118 (1.27), 104 / 130 (1.25) | 138 / 56 us (2.44), 159 / 61 (2.61), 116 / 50 (2.32) |
-| offset sigma, NMOS term | 2.03 / 2.13 mV (1.05) | 1.37 / 1.39 mV (1.01) |
-| offset sigma, PMOS term | 2.60 / 2.49 mV (1.05) | 2.51 / 2.46 mV (1.02) |
-| offset sigma, total | 3.30 / 2.90 mV (1.14) | 2.86 / 2.92 mV (1.02) |
+| SKY130 supply current (nA), tt, ss_cold, ff_hot | 37.5 / 36.2 (1.04), 28.2 / 26.4 (1.07), 50.0 / 49.1 (1.02) | 37.5 / 36.7 (1.02), 28.2 / 27.0 (1.04), 50.0 / 49.6 (1.01) |
+| SKY130 trip point (mV) | 7.89 / 6.81 (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.18 (1.15) | 7.97 / 8.31 (1.04), 6.72 / 7.82 (1.16), 9.51 / 9.18 (1.04) |
+| SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.6 (1.04), 59.6 / 64.5 (1.08), 58.0 / 56.8 (1.02) |
+| SKY130 offset sigma (mV), NMOS term, PMOS term, total | 2.03 / 2.13 (1.05), 2.60 / 2.49 (1.05), 3.30 / 2.90 (1.14) | 1.37 / 1.40 (1.02), 2.51 / 2.50 (1.00), 2.86 / 2.91 (1.02) |
+| SG13G2 supply current (nA) | 50.0 / 50.3 (1.01), 50.0 / 50.1 (1.00), 50.0 / 50.5 (1.01) | 50.0 / 50.0 (1.00), 50.0 / 49.9 (1.00), 50.0 / 50.2 (1.00) |
+| SG13G2 trip point (mV) | 8.09 / 8.43 (1.04), 6.83 / 7.19 (1.05), 9.66 / 9.93 (1.03) | 8.08 / 7.80 (1.04), 6.82 / 6.81 (1.00), 9.64 / 9.17 (1.05) |
+| SG13G2 delay (us) | 121 / 142 (1.17), 93.1 / 108 (1.16), 152 / 180 (1.18) | 157 / 174 (1.11), 118 / 134 (1.14), 199 / 226 (1.13) |
+| SG13G2 offset sigma (mV), NMOS term, PMOS term, total | 1.94 / 2.48 (1.27), 1.02 / 1.29 (1.27), 2.19 / 3.11 (1.42) | 1.85 / 1.56 (1.18), 1.81 / 1.98 (1.09), 2.59 / 2.75 (1.06) |
 
-The three pairs beyond a factor of 1.3 are `predict:` rows in `signoff/pending`. The delay equation integrates the stage's net current on the node before the first output stage, whose capacitance it estimates from the tables' gate capacitance and 1 fF a micron of drain, and it overstates comp2's delay about 2.5 times. comp1's total sigma now meets 1.3; the run before this release read 4.48 mV from its 30 copies, and adding a device to comp1 changed each copy's random draws, so 30 copies are still few for this pair.
+One pair is beyond a factor of 1.3, SG13G2 comp1's total sigma, and it is a `predict:` row in `signoff/pending`: each device type alone agrees within 1.27, and 30 copies give a sigma to about 13%, so the total over the same 30 copies is too few to tell a missing term from the draw.
+
+The delay is that of the node D2 between the load mirror's output and the cascode, which drives the first output stage, and then of the first stage's output (design review entry 38). The load mirror's output current rises with its VDS, so D2 leaves its rail before the ramp reaches the trip point and then lags the input by about its capacitance over the mirror's output conductance; the sizing step integrates C dV/dt = G S t + I(VDS) - I(flip) from the tables, with G = I k / ((1 + k) n kT/q), the stage's gate capacitance and 0.5 fF a micron of drain. The equation before this release took D2 as resting on its rail until the trip, and its G and drain capacitance were each about twice too large, which overstated comp2's delay 2.3 to 2.6 times and cancelled in comp1.
 
 ### Paused motion
 
-When the wearer stands still the pumps rest. On SKY130 the keep-off pair then holds VDDQ 0.12 V to 0.19 V below VOUTP and VSSQ 0.33 V to 0.37 V above VOUTN, so at 0.7 V the span is 0.84 V to 0.88 V, below the 1.2 V that the reference and comparators need at ss_cold: unlike the plan's expectation, they do not keep running from the outputs (design review entry 26). What holds the switches off there is the drivers' off paths to the outputs, the pull devices gated by IN, and the IN-gated on paths, none of which needs bias. At 1.58 V the span is about 2.3 V and the comparators run.
+When the wearer stands still the pumps rest. On SKY130 the keep-off pair then holds VDDQ 0.12 V to 0.19 V below VOUTP and VSSQ 0.33 V to 0.37 V above VOUTN, so at 0.7 V the span is 0.84 V to 0.88 V, below the 1.2 V that the reference and comparators need at ss_cold: unlike the Rectifier sizer architecture's expectation (section Paused motion), they do not keep running from the outputs (design review entry 26). What holds the switches off there is the drivers' off paths to the outputs, the pull devices gated by IN, and the IN-gated on paths, none of which needs bias. At 1.58 V the span is about 2.3 V and the comparators run.
 
-The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V and one at 1.58 V peak: quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n, with ideal bench capacitors. The outputs start 20 mV short of each peak and the pump rails at the keep-off's predicted pause values; the coil rests for 2 s, then the EMF restarts at the same peak for 3 cycles. drain_na is the current that leaves the worse output over the last second of the rest, and restart_mv the change of VOUTP - VOUTN over the restart. Both are the project's own rows of `signoff/rectifier_sky130.toml` (pause_drain at most 200 nA, pause_restart at least 0 mV), judged by signoff on the extracted comp1 and the other cells' schematics; `make pause` runs it on the schematics and checks the same rows. Figures from `make pause` on 2026-12-24:
+The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V and one at 1.58 V peak: quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n, with ideal bench capacitors. The outputs start 20 mV short of each peak and the pump rails at the keep-off's predicted pause values; the coil rests for 2 s, then the EMF restarts at the same peak for 3 cycles. drain_na is the current that leaves the worse output over the last second of the rest, and restart_mv the change of VOUTP - VOUTN over the restart. Both are the project's own rows of `signoff/rectifier_sky130.toml` (pause_drain at most 200 nA, pause_restart at least 0 mV), judged by signoff on the extracted comp1 and the other cells' schematics; `make pause` runs it on the schematics and checks the same rows. Figures from `make pause` on 2026-12-24, with the comp2 of this release:
 
 | Corner | drain at 0.7 V: VOUTP / VOUTN | drain at 1.58 V: VOUTP / VOUTN | restart at 0.7 V / 1.58 V | rails at rest, 0.7 V / 1.58 V |
 |---|---|---|---|---|
-| tt | 15.5 / 53.0 nA | 76.8 / 110.4 nA | 25.3 / 33.0 mV | 0.534 and -0.312 V / 1.122 and -1.161 V |
-| ss_cold | 3.8 / 37.0 nA | 37.2 / 80.7 nA | 14.3 / 33.8 mV | 0.487 and -0.353 V / 1.065 and -1.209 V |
-| ff_hot | 81.9 / 141.1 nA | 121.7 / 179.2 nA | 27.9 / 31.4 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
+| tt | 15.3 / 52.1 nA | 76.8 / 110.4 nA | 25.0 / 32.7 mV | 0.535 and -0.312 V / 1.122 and -1.161 V |
+| ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
+| ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
+
+The restart at ss_cold and 0.7 V rose from 14.3 mV to 25.4 mV with comp2's new first stage; the drains moved by under 2 nA.
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
@@ -192,19 +237,20 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | Figure | Value | Run |
 |---|---|---|
 | offset_comp1, after extraction, on the pumps bench's rails | mean 6.9 mV, 3-sigma from -1.8 to 15.7 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 7.9 mV and sigma 3.3 mV) | `signoff run`, bench offset, 2026-12-24 |
-| offset_comp2, schematic, on the pumps bench's rails | mean -7.0 mV, 3-sigma from -15.7 to 1.8 mV over 30 samples at tt (predicted trip -8.0 mV and sigma 2.9 mV) | `signoff run`, bench offset, 2026-12-24 |
-| pause_drain and pause_restart, comp1 extracted and the other cells' schematics | worst drain 179.2 nA (ff_hot, 1.58 V; limit 200 nA), least restart 14.2 mV (ss_cold, 0.7 V; limit 0 mV), over 3 corners and 2 levels | `signoff run`, bench pause, 2026-12-24 |
+| offset_comp2, schematic, on the pumps bench's rails | mean -7.6 mV, 3-sigma from -16.4 to 1.2 mV over 30 samples at tt (predicted trip -8.0 mV and sigma 2.9 mV) | `signoff run`, bench offset, 2026-12-24, with this release's comp2 |
+| SG13G2 offset_comp1 and offset_comp2, schematics, on SG13G2's pumps bench rails and the 10 nA unit | comp1 mean 8.9 mV, 3-sigma from 2.5 to 15.3 mV; comp2 mean -6.7 mV, 3-sigma from -14.4 to 1.1 mV, 30 samples at tt (predicted trips 8.1 and -8.1 mV, sigmas 2.2 and 2.6 mV); both met on the schematic and held open until the layouts exist | `signoff run signoff/rectifier_sg13g2.toml`, bench offset, 2026-12-24 |
+| pause_drain and pause_restart, comp1 extracted and the other cells' schematics | worst drain 179.2 nA (ff_hot, 1.58 V; limit 200 nA), least restart 25.0 mV (tt, 0.7 V; limit 0 mV), over 3 corners and 2 levels | `signoff run`, bench pause, 2026-12-24 |
 | comp1 trip point on the schematic | 6.90 mV at tt, 5.31 mV at ss_cold, 8.10 mV at ff_hot on the reference's predicted current (predicted 7.89, 6.65 and 9.42 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
 | comp1 supply current, switch off | 36.2 nA at tt, 26.4 nA at ss_cold, 49.1 nA at ff_hot on the reference's predicted current (predicted 37.5, 28.2 and 50.0 nA) | `make predict`, 2026-12-24 |
 | Fold nodes below VDDC | 146 mV at tt, 106 mV at ss_cold, 195 mV at ff_hot (predicted 142, 101 and 191 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
-| Switch held off as VDDC falls to 0 V with IN 40 mV below VOUTP | never driven on at 0.7 V and 0.4 V common mode at any corner | `tests/test_comp1_sim.py`, 2026-12-24 |
+| Switches held off as VDDC falls to 0 V with IN 40 mV on the off side of each output | neither switch driven on by comp1 or comp2 at 0.7 V and 0.4 V common mode at any corner, on both kits | `tests/test_comp1_sim.py`, 2026-12-24 |
 | switch_p on-resistance | 385 ohm predicted at full gate drive on the study's rails, VSG = 1.32 V at tt (from the tables, not simulated) | `make sizes`, 2026-12-24 |
 | VOUTP over the last of 4 open-load cycles from 0.688 V, on the pumps bench's rails | mean 0.6917 V at tt, 0.6924 V at ss_cold, 0.6907 V at ff_hot, still rising 0.3 mV to 0.7 mV a cycle | `make transient` (`--corner`), 2026-12-23, with the earlier comp1 and rails |
 | Reverse charge, last cycle | 0.18 pC against 17.4 nC forward at tt (0.0010%), 0.0006% at ss_cold, 0.0038% at ff_hot | `make transient`, 2026-12-23, with the earlier comp1 and rails |
 | CPU time of one 8 Hz cycle of comp1 with switch_p | 1.39 s at tt, 0.85 s at ss_cold, 1.46 s at ff_hot with the three corners run at once, plus about 4 s a run to load the models | `make transient`, 2026-12-23 |
 | CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit); 36 s to 40 s on SKY130 with the resistor runs on 2026-12-24 | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench of 24 cycles 15.8 s and 12.9 s on 2026-12-24 | `make sizes`, `make pumps` |
-| CPU time of the cell benches | reference 1.1 s, clamp 0.5 s, pause 27 s to 59 s, a corner | `make benches`, `make pause`, 2026-12-24 |
+| CPU time of the cell benches | reference 1.1 s, clamp 0.5 s, pause 23 s to 55 s, a corner | `make benches`, `make pause`, 2026-12-24 |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios within 1.3 on both kits | `make predict`, 2026-12-24 |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
@@ -216,7 +262,7 @@ The CPU time of a cycle revises the CI budget of the Rectifier sizer architectur
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the clamp and the whole rectifier, the benches open_load, loaded and startup, the planted faults, the SG13G2 comparators, switches and supply cells, the hand-over views, the own layout rules, and the rating, charge-up and corner-crossing runs. The keep-off cell's layout is not drawn either; the locked list of open items names no row for it, so it is written here and will go into the whole rectifier's layout.
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 reference, clamp, keep-off path and pause bench; the benches open_load, loaded and startup; the planted faults; the hand-over views; the own layout rules; and the rating, charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only.
 
 The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
