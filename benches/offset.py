@@ -40,11 +40,10 @@ print comp2_mv
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: offset.py KIT (the tag of the kit's build folder)")
-    kit = next((kit for kit in kits.KITS.values() if kit.tag == sys.argv[1]), None)
-    if kit is None:
-        sys.exit(f"offset: unknown kit {sys.argv[1]!r}")
+    try:
+        kit = kits.bench_kit(sys.argv[1:], "offset")
+    except kits.ToolError as error:
+        sys.exit(str(error))
     sizes_path = Path(f"build/{kit.tag}/sizes.json")
     # signoff hands the bench the netlist of its cell, comp1; comp2's netlist, the schematic that
     # signoff holds it to until its layout exists, comes straight from the build

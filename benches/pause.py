@@ -13,11 +13,10 @@ BENCH = Path("benches/pause.sp")
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: pause.py KIT (the tag of the kit's build folder)")
-    kit = next((kit for kit in kits.KITS.values() if kit.tag == sys.argv[1]), None)
-    if kit is None:
-        sys.exit(f"pause: unknown kit {sys.argv[1]!r}")
+    try:
+        kit = kits.bench_kit(sys.argv[1:], "pause")
+    except kits.ToolError as error:
+        sys.exit(str(error))
     sizes_path = Path(f"build/{kit.tag}/sizes.json")
     netlists = Path(f"build/{kit.tag}/netlists")
     corner = os.environ["SIGNOFF_CORNER"]

@@ -434,3 +434,13 @@ def kit(name):
     if name not in KITS:
         raise ToolError(f"unknown kit {name!r}: the tool knows {', '.join(KITS)}")
     return KITS[name]
+
+
+def bench_kit(arguments, bench):
+    """The kit that a signoff command bench names by its build folder's tag, its only argument."""
+    if len(arguments) != 1:
+        raise ToolError(f"usage: {bench}.py KIT (the tag of the kit's build folder)")
+    for found in KITS.values():
+        if found.tag == arguments[0]:
+            return found
+    raise ToolError(f"{bench}: unknown kit {arguments[0]!r}")
