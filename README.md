@@ -197,7 +197,7 @@ The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's
 
 On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count. On SG13G2 comp1 works at 0.4 V only at ff_hot and comp2 at tt and ff_hot, where the switches close the pre-charge in 2.3 cycles (switch_p, ff_hot) and 4.5 and 2.0 cycles (switch_n, tt and ff_hot). Both are listed misses (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`) and the startup rows stay open. Every comparator keeps little headroom at ss_cold and 0.7 V, which the start study takes up (design review entry 41). Below the rails at which they work, both comparators on both kits hold their switches off all the way down to VDDC = 0 V with VSSC held, at 0.7 V and 0.4 V common mode and every corner (`tests/test_comp1_sim.py`, 24 cases).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes. Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24; the comparator runs took 327 s of CPU on SKY130 and 82 s on SG13G2, eight at once on eight cores while other runs shared the machine:
+`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes. Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24; the comparator runs took 248 s of CPU on SKY130 and 69 s on SG13G2 in `.ci/run` held to two cores:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
@@ -255,8 +255,8 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 856 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits; signoff's spec check, the offset bench's 30 samples of comp1 and comp2 and the pause bench at three corners, takes 443 s of it | `.ci/run` on a clean clone, 2026-12-24 |
-| Sign-off | `SIGNOFF OPEN`: lock, drc, lvs and pex pass for comp1 and switch_p; offset and pause rows met; every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml`, 2026-12-24 |
+| Whole CI run | 844 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits, pytest (267 tests, 140 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 400 s and SG13G2's (offset bench, 30 samples) 32 s of it, side by side | `.ci/run` on a clean clone, 2026-12-24 |
+| Sign-off | `SIGNOFF OPEN` on both kits. SKY130: drc, lvs and pex pass for comp1 and switch_p, offset and pause rows met. SG13G2: no cell has a layout, so drc, lvs and pex have nothing to judge, and the offset rows are met on the schematics. Every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml`, 2026-12-24 |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line.
 
