@@ -310,14 +310,14 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, peak - 0.55 - rail["vssq_v"])
     n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    load = sizes["load"] = load_mirror(nmos, mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27))
+    # Load mirror ratio for the designed early turn-off, and the mirror's input for it
+    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    load = sizes["load"] = load_mirror(nmos, ratio)
     n_load = slope_factor(nmos.diode(load["w"], load["l"], nmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     source = sizes["source"]
     n_source = slope_factor(pmos.point(source["w"], source["l"],
                                        pmos.vgs_at(unit_a, source["w"], source["l"], vds=0.2), 0.2)["gm_id"], 27)
 
-    # Load mirror ratio for the designed early turn-off
-    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
     sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
     ratio = sizes["load_out"]["w"] / load["w"]
 
@@ -457,13 +457,14 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, rail["vddq_v"] - (-peak + 0.8))
     n_pair = slope_factor(pmos.point(10.0, pair_l, pmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    load = sizes["load"] = load_mirror(pmos, mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27))
+    # Load mirror ratio for the designed early turn-off, and the mirror's input for it
+    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    load = sizes["load"] = load_mirror(pmos, ratio)
     n_load = slope_factor(pmos.diode(load["w"], load["l"], pmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     sink = sizes["bias_sink"]
     n_sink = slope_factor(nmos.point(sink["w"], sink["l"], nmos.vgs_at(unit_a, sink["w"], sink["l"], vds=0.2), 0.2)["gm_id"],
                           27)
 
-    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
     sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
     ratio = sizes["load_out"]["w"] / load["w"]
 
