@@ -93,7 +93,8 @@ def test_startup_cycles():
 
 def measured(supply=48.0, trip=7.0, delay=100.0, sigma=3.0):
     corners = ("tt", "ss_cold", "ff_hot")
-    offset = {label: {"mean_mv": trip, "sigma_mv": sigma} for label in ("total",) + comparators.MISMATCH_TYPES}
+    offset = {label: {"mean_mv": trip, "sigma_mv": sigma, "copies": 200}
+              for label in ("total",) + comparators.MISMATCH_TYPES}
     return {"supply_na": dict.fromkeys(corners, supply), "trip_mv": dict.fromkeys(corners, trip),
             "delay_us": dict.fromkeys(corners, delay), "offset": offset}
 
@@ -144,6 +145,9 @@ def test_offset_deck_zeroes_the_other_type():
     assert deck.count(" comp1\n") == 3 and "X2 IN VOUTP GP2" in deck
     # each copy's bias is the reference's current, 7.5 nA
     assert deck.count("IB2 VDDC IB2 7.5n") == 1
+    assert f".option seed={comparators.SEED}\n" in deck
+    assert ".option seed=21\n" in comparators.offset_deck(kits.SKY130, limits.corners["tt"], "comp1", "comp1.spice",
+                                                          rail, 0.7, 1, ("nmos",), 7.5, seed=21)
 
 
 def test_offset_deck_zeroes_every_mismatch_parameter_of_an_sg13g2_type():

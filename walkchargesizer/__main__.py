@@ -170,8 +170,10 @@ def step_predict(args):
         print_pairs(found, 3)
         problems += predict.check_rows(found, predict.pending_text(args.pending), kit_tag(args.kit),
                                        managed=("comp1_", "comp2_"))
-        record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})
-        print(f"predict: comparator runs took {cpu:.1f} s of CPU")
+        offset_cpu = sum(figure["cpu_s"] for name in measured for figure in measured[name]["offset"].values())
+        record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu,
+                       "offset_cpu_s": round(offset_cpu, 2)})
+        print(f"predict: comparator runs took {cpu:.1f} s of CPU, {offset_cpu:.1f} s of it in the offset runs")
 
     # The reference, clamp and keep-off against their cell benches, and the whole supply current
     if kit.sizes("reference"):
@@ -194,9 +196,18 @@ def step_predict(args):
 
 def print_pairs(pairs, digits):
     for pair in pairs:
-        flag = "  beyond 1.3" if pair["ratio"] > predict.RATIO_LIMIT else ""
+        said = predict.verdict(pair)
+        count, interval, flag = "", "", ""
+        if "interval" in pair:
+            count = f" over {pair['copies']} copies"
+            interval = (f" ({predict.CONFIDENCE:.0%} interval {pair['interval'][0]:.2f} to "
+                        f"{pair['interval'][1]:.2f})")
+        if said == "beyond":
+            flag = f"  beyond {predict.RATIO_LIMIT}"
+        elif said == "undecided":
+            flag = f"  undecided at {pair['copies']} copies"
         print(f"predict: {pair['name']}: predicted {pair['predicted']:.{digits}g} {pair['unit']}, "
-              f"ngspice {pair['measured']:.{digits}g} {pair['unit']}, ratio {pair['ratio']:.2f}{flag}")
+              f"ngspice {pair['measured']:.{digits}g} {pair['unit']}{count}, ratio {pair['ratio']:.2f}{interval}{flag}")
 
 
 def leaks_at_simulated_rails(kit, limits, sizes, tables_folder):

@@ -1,4 +1,7 @@
 # Comparator benches for the predict step
+import collections
+import math
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +19,11 @@ MISMATCH_TYPES = ("nmos", "pmos")
 SWEEP_MV = 40.0
 STEP_MV = 0.25
 # The offset runs sweep only from 15 mV behind the designed trip to 35 mV past it, in 0.5 mV
-# steps between which meas interpolates, to keep 30 copies affordable
+# steps between which meas interpolates, to keep 200 copies affordable
 OFFSET_WINDOW_MV = (-15.0, 35.0)
 OFFSET_STEP_MV = 0.5
-COPIES = 30
+# Copies of each offset run, pooled from decks of the kit's size, deck k on seed SEED + k
+COPIES = 200
 SEED = 17
 
 
@@ -35,14 +39,14 @@ def supplies(name, rail, peak):
             f"VREF {spec['reference']} 0 {spec['sign'] * peak}", f"VDIFF IN {spec['reference']} 0"]
 
 
-def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na):
+def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na, seed=SEED):
     """Copies of one comparator on shared inputs, each with its own mismatch, swept together.
 
     varied lists the roles whose mismatch stays on; the kit's mismatch parameters of the others'
     devices are set to zero.
     """
     lines = [f"* offset of {copies} copies of {name}, mismatch of {', '.join(varied) or 'nothing'}",
-             *kit.mosfet_models(corner["process"], mismatch=True), f".option seed={SEED}", f".temp {corner['temp']}"]
+             *kit.mosfet_models(corner["process"], mismatch=True), f".option seed={seed}", f".temp {corner['temp']}"]
     lines += [f".param {parameter}=0" for role in MISMATCH_TYPES if role not in varied
               for parameter in kit.mismatch_parameters(kit.device(role))]
     lines += [f".include {netlist}", *supplies(name, rail, peak)]
@@ -89,6 +93,11 @@ def ramp_delay_us(switched_us, trip_mv, start_mv, slope_v_per_s):
     return switched_us - crossing_us
 
 
+def deck_count(kit):
+    """Decks of the kit's size that together hold at least COPIES copies."""
+    return math.ceil(COPIES / kit.offset_deck_copies)
+
+
 def read_trips(text, copies, where):
     found = ngspice.figures(text)
     trips = [found.get(f"trip_mv{copy}") for copy in range(copies)]
@@ -96,6 +105,19 @@ def read_trips(text, copies, where):
     if missing:
         raise ToolError(f"copies {missing} of the offset run found no trip point, see {where}")
     return np.array(trips)
+
+
+def pool_trips(logs, copies):
+    """The trip points of every deck of one offset run, in deck order.
+
+    logs is a list of (log text, where) with one entry a deck, each deck of copies copies.
+    """
+    if not logs:
+        raise ToolError("an offset run has no decks to pool")
+    try:
+        return np.concatenate([read_trips(text, copies, where) for text, where in logs])
+    except ToolError as error:
+        raise ToolError(f"cannot pool the offset run: {error}") from None
 
 
 def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
@@ -115,21 +137,29 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
             jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s,
                                                               bias)
         rail = sizes["rails"]["tt"][key]["simulated"]
+        bias = sizes[name]["bias"]["ibias_na_by_corner"]["tt"]
         for label, varied in (("total", MISMATCH_TYPES),) + tuple((device, (device,)) for device in MISMATCH_TYPES):
-            jobs[(name, "offset", label)] = offset_deck(kit, limits.corners["tt"], name, netlist, rail, peak,
-                                                        COPIES, varied, sizes[name]["bias"]["ibias_na_by_corner"]["tt"])
+            for index in range(deck_count(kit)):
+                jobs[(name, "offset", label, f"{index:03d}")] = offset_deck(
+                    kit, limits.corners["tt"], name, netlist, rail, peak, kit.offset_deck_copies, varied, bias,
+                    SEED + index)
 
     folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
     count = ngspice.workers_for(workers)
-    print(f"predict: {len(jobs)} comparator runs, {count} at once", flush=True)
+    runs = {job[:3] for job in jobs}
+    print(f"predict: {len(runs)} comparator runs in {len(jobs)} decks, {count} at once; each offset run pools "
+          f"{deck_count(kit)} decks of {kit.offset_deck_copies} copies", flush=True)
     done = ngspice.run_many({job: (deck, folders[job]) for job, deck in jobs.items()}, kit.spiceinit(),
-                            kit.environment(), count,
-                            report=lambda job, cpu: print(f"predict: {' '.join(job)} took {cpu:.1f} s of CPU", flush=True))
+                            kit.environment(), count, report=RunReport(jobs))
 
     measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}, "offset": {}} for name in COMPARATORS}
-    for (name, kind, label), (text, _) in done.items():
-        where = folders[(name, kind, label)] / "run.log"
-        if kind == "timing":
+    offsets = {}
+    for job, (text, cpu) in done.items():
+        name, kind, label = job[:3]
+        where = folders[job] / "run.log"
+        if kind == "offset":
+            offsets.setdefault((name, label), []).append((text, where, cpu))
+        else:
             found = ngspice.figures(text)
             for figure in ("supply_na", "trip_mv", "switched_us"):
                 if figure not in found:
@@ -139,8 +169,31 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
             start_mv = COMPARATORS[name]["sign"] * SWEEP_MV
             measured[name]["delay_us"][label] = ramp_delay_us(found["switched_us"], found["trip_mv"], start_mv,
                                                               slope_v_per_s)
-        else:
-            trips = read_trips(text, COPIES, where)
-            measured[name]["offset"][label] = {"mean_mv": float(trips.mean()), "sigma_mv": float(trips.std(ddof=1))}
+
+    # Pool each offset run's decks, which come in deck order
+    for (name, label), decks in offsets.items():
+        trips = pool_trips([(text, where) for text, where, _ in decks], kit.offset_deck_copies)
+        measured[name]["offset"][label] = {"mean_mv": float(trips.mean()), "sigma_mv": float(trips.std(ddof=1)),
+                                           "copies": len(trips), "cpu_s": round(sum(cpu for *_, cpu in decks), 2)}
     cpu = sum(cpu for _, cpu in done.values())
     return measured, cpu
+
+
+class RunReport:
+    """Prints each comparator run's CPU time once its last deck has ended."""
+
+    def __init__(self, jobs):
+        self.decks = collections.Counter(job[:3] for job in jobs)
+        self.left = collections.Counter(self.decks)
+        self.cpu = dict.fromkeys(self.decks, 0.0)
+        self.lock = threading.Lock()
+
+    def __call__(self, job, cpu):
+        run = job[:3]
+        with self.lock:
+            self.cpu[run] += cpu
+            self.left[run] -= 1
+            if self.left[run]:
+                return
+            decks = f" in {self.decks[run]} decks" if self.decks[run] > 1 else ""
+            print(f"predict: {' '.join(run)} took {self.cpu[run]:.1f} s of CPU{decks}", flush=True)

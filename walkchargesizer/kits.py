@@ -98,6 +98,9 @@ class Kit:
     resistor_width_um: float = 0.0
     # Loaded output with an ideal switch at 0.7 V peak (Rectifier sizer architecture, Operating figures)
     loaded_output_v: float = 1.28
+    # Comparator copies in one offset deck. A deck's DC sweep costs about the square of its
+    # copies, since each point iterates until every copy near its trip has converged.
+    offset_deck_copies: int = 1
 
     # Devices and roles
     def part(self, device):
@@ -425,7 +428,7 @@ SG13G2 = Sg13g2(
     ),
     ways=SG13G2_WAYS,
     cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n"),
-    length_suffix="u", opvar="n.{instance}.n{model}", current="ids")
+    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

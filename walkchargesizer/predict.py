@@ -2,9 +2,12 @@
 import math
 from pathlib import Path
 
+from scipy.stats import chi2
+
 from .errors import ToolError
 
 RATIO_LIMIT = 1.3
+CONFIDENCE = 0.95
 PUMPS = {"positive": ("D1", "D2", "vddq_top_v", 1), "negative": ("D3", "D4", "vssq_bottom_v", -1)}
 
 
@@ -13,6 +16,39 @@ def ratio(predicted, measured):
     if not (math.isfinite(predicted) and math.isfinite(measured)) or predicted <= 0 or measured <= 0:
         raise ToolError(f"cannot compare a prediction of {predicted} with a measurement of {measured}")
     return max(predicted / measured, measured / predicted)
+
+
+def sigma_interval(copies, confidence=CONFIDENCE):
+    """Bounds on the true sigma as multiples of a sample sigma from copies normal draws.
+
+    The sample variance times (copies - 1) over the true variance is chi-square with
+    copies - 1 degrees of freedom, and each tail holds half of what the confidence leaves.
+    """
+    if not isinstance(copies, int) or copies < 2:
+        raise ToolError(f"a sigma needs at least 2 copies, not {copies!r}")
+    freedom = copies - 1
+    tail = (1 - confidence) / 2
+    return math.sqrt(freedom / chi2.ppf(1 - tail, freedom)), math.sqrt(freedom / chi2.ppf(tail, freedom))
+
+
+def ratio_interval(predicted, measured, copies):
+    """The interval of the ratio (the larger of predicted over true and its inverse) over the
+    interval of the true sigma behind a measured sigma from copies draws."""
+    ratio(predicted, measured)
+    low, high = sigma_interval(copies)
+    ends = [predicted / (measured * high), predicted / (measured * low)]
+    folded = [max(end, 1 / end) for end in ends]
+    least = 1.0 if ends[0] <= 1 <= ends[1] else min(folded)
+    return least, max(folded)
+
+
+def verdict(pair):
+    """meets, beyond (the ratio passes the limit) or undecided (its interval reaches past it)."""
+    if pair["ratio"] > RATIO_LIMIT:
+        return "beyond"
+    if "interval" in pair and pair["interval"][1] > RATIO_LIMIT:
+        return "undecided"
+    return "meets"
 
 
 def drop_pairs(sizes, peak):
@@ -35,23 +71,30 @@ def drop_pairs(sizes, peak):
 
 
 def listed_rows(pending_text, prefix):
-    """Keys of the open items that start with a prefix."""
-    rows = set()
+    """Keys of the open items that start with a prefix, with their reasons."""
+    rows = {}
     for line in pending_text.splitlines():
-        words = line.split()
+        words = line.split(maxsplit=1)
         if words and not line.startswith("#") and words[0].startswith(prefix):
-            rows.add(words[0])
+            rows[words[0]] = words[1] if len(words) > 1 else ""
     return rows
 
 
 def check_rows(pairs, pending_text, tag, managed=("pump_drop_",)):
-    """Every pair beyond the limit must be listed, and every listed row of the managed kinds must still miss."""
-    expected = {f"predict:{tag}:{pair['name']}" for pair in pairs if pair["ratio"] > RATIO_LIMIT}
-    listed = set()
+    """Every pair beyond the limit or undecided must be listed, an undecided one with a reason that
+    says so, and every listed row of the managed kinds must still miss or be undecided."""
+    expected = {f"predict:{tag}:{pair['name']}": verdict(pair) for pair in pairs if verdict(pair) != "meets"}
+    listed = {}
     for kind in managed:
-        listed |= listed_rows(pending_text, f"predict:{tag}:{kind}")
-    problems = [f"{row} misses by more than {RATIO_LIMIT} and is not in signoff/pending" for row in sorted(expected - listed)]
-    problems += [f"{row} is in signoff/pending but its pair now meets {RATIO_LIMIT}" for row in sorted(listed - expected)]
+        listed.update(listed_rows(pending_text, f"predict:{tag}:{kind}"))
+    problems = []
+    for row, said in sorted(expected.items()):
+        if row not in listed:
+            problems.append(f"{row} is {said} at {RATIO_LIMIT} and is not in signoff/pending")
+        elif ("undecided" in listed[row]) != (said == "undecided"):
+            problems.append(f"{row} is {said} at {RATIO_LIMIT}, but its reason in signoff/pending says otherwise")
+    problems += [f"{row} is in signoff/pending but its pair now meets {RATIO_LIMIT}"
+                 for row in sorted(set(listed) - set(expected))]
     return problems
 
 
@@ -76,10 +119,17 @@ def comparator_pairs(sizes, measured):
         terms = predictions["offset_terms_mv"]
         for device, parts in TERMS[name].items():
             predicted = sum(terms[part] ** 2 for part in parts) ** 0.5
-            pairs.append(pair(f"{name}_sigma_{device}", "tt", predicted, found["offset"][device]["sigma_mv"], "mV"))
-        pairs.append(pair(f"{name}_sigma_total", "tt", predictions["offset_sigma_mv"],
-                          found["offset"]["total"]["sigma_mv"], "mV"))
+            pairs.append(sigma_pair(f"{name}_sigma_{device}", predicted, found["offset"][device]))
+        pairs.append(sigma_pair(f"{name}_sigma_total", predictions["offset_sigma_mv"], found["offset"]["total"]))
     return pairs
+
+
+def sigma_pair(name, predicted, offset):
+    """A predicted offset sigma against a Monte Carlo's, with the ratio's interval at its count."""
+    found = pair(name, "tt", predicted, offset["sigma_mv"], "mV")
+    found["copies"] = offset["copies"]
+    found["interval"] = ratio_interval(predicted, offset["sigma_mv"], offset["copies"])
+    return found
 
 
 def cell_pairs(sizes, benches, comparators_measured, leaks_at_simulated):
