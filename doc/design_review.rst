@@ -8,8 +8,8 @@ building comp1 added case 14. Entries 15 to 20 are the architecture's second rev
 round. Building the device tables added case 21, the supply study cases 22 to 24,
 sizing comp2 case 25, and sizing the reference, clamp and keep-off path with the
 pause bench cases 26 to 32. Entries 33 to 37 are the architecture's third review round,
-and sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
-43. The numbers in the "failing case" column of entries 1 to
+sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
+43, and the repair of the predict step's offset runs case 44. The numbers in the "failing case" column of entries 1 to
 11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
 limit of the specification was changed for any entry.
 
@@ -169,11 +169,11 @@ that holds it.
      - The prediction counts every device type that the kit varies, and the
        predict step compares each term with a Monte Carlo in which every other
        type's mismatch is set to zero.
-     - ``make predict``: each term against 30 copies with only that type's
-       mismatch on. comp1's NMOS term 2.01 mV against 2.32 mV and PMOS term
-       2.52 mV against 3.15 mV; comp2's 1.40 against 1.40 mV and 2.52 against
-       2.90 mV. On the reference's current, comp1's terms read 2.03 against
-       2.13 mV and 2.60 against 2.49 mV, and its total 3.30 against 2.90 mV.
+     - ``make predict``: each term against 200 copies with only that type's
+       mismatch on (entry 44). On the reference's current, comp1's NMOS term
+       reads 2.03 against 1.98 mV, its PMOS term 2.60 against 2.28 mV and its
+       total 3.30 against 2.86 mV; comp2's terms 1.37 against 1.53 mV and 2.51
+       against 2.47 mV.
    * - 16
      - SKY130 positive pump at 0.7 V peak. The substrate natives of the output
        diode see about 1.5 V of body bias, so VDDQ settles well below the
@@ -474,3 +474,18 @@ that holds it.
        pause, which the pause bench covers; a start from 0 V is the startup
        bench's case.
      - No test of its own yet; pause bench (``pause_drain``, SKY130).
+   * - 44
+     - Offset sigma pairs from 30 copies. A sigma from 30 copies lies, at 95%,
+       between 0.80 and 1.34 times the true one, so a pair that agrees within
+       1.1 can read beyond 1.3 and one that misses can read within it. SG13G2
+       comp1's total read 2.19 mV predicted against 3.11 mV (1.42) over 30
+       copies, and against 2.50 mV (1.14) over 200.
+     - medium
+     - Every offset run pools 200 copies from decks of a fixed size on fixed
+       seeds. Each sigma pair carries the 95% interval of its ratio from the
+       chi-square distribution of the sample variance, and a pair whose
+       interval reaches past 1.3 is a ``predict:`` row that says it is
+       undecided. At 200 copies a pair is decided only within about 1.17 to
+       1.18.
+     - ``tests/test_offset_sigma.py``; ``make predict`` and ``make predict
+       KIT=sg13g2``, every sigma pair decided within 1.3.

@@ -93,7 +93,7 @@ def test_startup_cycles():
 
 def measured(supply=48.0, trip=7.0, delay=100.0, sigma=3.0):
     corners = ("tt", "ss_cold", "ff_hot")
-    offset = {label: {"mean_mv": trip, "sigma_mv": sigma, "copies": 200}
+    offset = {label: {"mean_mv": trip, "sigma_mv": sigma, "copies": 200, "excess_kurtosis": 0.0}
               for label in ("total",) + comparators.MISMATCH_TYPES}
     return {"supply_na": dict.fromkeys(corners, supply), "trip_mv": dict.fromkeys(corners, trip),
             "delay_us": dict.fromkeys(corners, delay), "offset": offset}

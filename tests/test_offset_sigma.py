@@ -58,7 +58,8 @@ def test_ratio_interval_refuses_a_garbled_sigma():
 
 
 def sigma_pair(predicted, measured, copies=200):
-    return predict.sigma_pair("comp1_sigma_total", predicted, {"sigma_mv": measured, "copies": copies})
+    return predict.sigma_pair("comp1_sigma_total", predicted,
+                              {"sigma_mv": measured, "copies": copies, "excess_kurtosis": 0.0})
 
 
 @pytest.mark.parametrize("predicted, measured, said", [
@@ -142,6 +143,17 @@ def test_pooled_trips_keep_deck_order():
 def test_pooled_run_with_a_missing_or_garbled_trip_fails(text, message):
     with pytest.raises(ToolError, match=message):
         comparators.pool_trips([(deck(7.0, 8.0), "a/run.log"), (text, "b/run.log")], 2)
+
+
+def test_offset_figures_by_hand():
+    # hand: trips of 5 and 9 mV in equal numbers have mean 7 mV, a fourth moment of 16 over a
+    # squared variance of 16, so excess kurtosis 1 - 3 = -2, and 200 of them sigma
+    # 2 sqrt(200 / 199) mV
+    figures = comparators.offset_figures(np.array([5.0, 9.0] * 100))
+    assert figures["mean_mv"] == pytest.approx(7.0)
+    assert figures["sigma_mv"] == pytest.approx(2 * (200 / 199) ** 0.5)
+    assert figures["copies"] == 200
+    assert figures["excess_kurtosis"] == pytest.approx(-2.0)
 
 
 def test_pooled_run_needs_a_deck():

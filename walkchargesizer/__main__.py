@@ -201,7 +201,7 @@ def print_pairs(pairs, digits):
         if "interval" in pair:
             count = f" over {pair['copies']} copies"
             interval = (f" ({predict.CONFIDENCE:.0%} interval {pair['interval'][0]:.2f} to "
-                        f"{pair['interval'][1]:.2f})")
+                        f"{pair['interval'][1]:.2f}, trips' excess kurtosis {pair['excess_kurtosis']:.2f})")
         if said == "beyond":
             flag = f"  beyond {predict.RATIO_LIMIT}"
         elif said == "undecided":

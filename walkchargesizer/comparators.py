@@ -5,6 +5,7 @@ import threading
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 from . import ngspice
 from .errors import ToolError
@@ -147,8 +148,9 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
     folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
     count = ngspice.workers_for(workers)
     runs = {job[:3] for job in jobs}
+    copies = "1 copy" if kit.offset_deck_copies == 1 else f"{kit.offset_deck_copies} copies"
     print(f"predict: {len(runs)} comparator runs in {len(jobs)} decks, {count} at once; each offset run pools "
-          f"{deck_count(kit)} decks of {kit.offset_deck_copies} copies", flush=True)
+          f"{deck_count(kit)} decks of {copies}", flush=True)
     done = ngspice.run_many({job: (deck, folders[job]) for job, deck in jobs.items()}, kit.spiceinit(),
                             kit.environment(), count, report=RunReport(jobs))
 
@@ -173,10 +175,16 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
     # Pool each offset run's decks, which come in deck order
     for (name, label), decks in offsets.items():
         trips = pool_trips([(text, where) for text, where, _ in decks], kit.offset_deck_copies)
-        measured[name]["offset"][label] = {"mean_mv": float(trips.mean()), "sigma_mv": float(trips.std(ddof=1)),
-                                           "copies": len(trips), "cpu_s": round(sum(cpu for *_, cpu in decks), 2)}
+        measured[name]["offset"][label] = {**offset_figures(trips), "cpu_s": round(sum(cpu for *_, cpu in decks), 2)}
     cpu = sum(cpu for _, cpu in done.values())
     return measured, cpu
+
+
+def offset_figures(trips):
+    """Mean, sigma and count of pooled trip points, and their excess kurtosis, which is 0 for the
+    normal draws that the sigma's interval assumes."""
+    return {"mean_mv": float(trips.mean()), "sigma_mv": float(trips.std(ddof=1)), "copies": len(trips),
+            "excess_kurtosis": float(stats.kurtosis(trips))}
 
 
 class RunReport:

@@ -129,6 +129,7 @@ def sigma_pair(name, predicted, offset):
     found = pair(name, "tt", predicted, offset["sigma_mv"], "mV")
     found["copies"] = offset["copies"]
     found["interval"] = ratio_interval(predicted, offset["sigma_mv"], offset["copies"])
+    found["excess_kurtosis"] = offset["excess_kurtosis"]
     return found
 
 

@@ -197,20 +197,26 @@ The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's
 
 On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count. On SG13G2 comp1 works at 0.4 V only at ff_hot and comp2 at tt and ff_hot, where the switches close the pre-charge in 2.3 cycles (switch_p, ff_hot) and 4.5 and 2.0 cycles (switch_n, tt and ff_hot). Both are listed misses (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`) and the startup rows stay open. Every comparator keeps little headroom at ss_cold and 0.7 V, which the start study takes up (design review entry 41). Below the rails at which they work, both comparators on both kits hold their switches off all the way down to VDDC = 0 V with VSSC held, at 0.7 V and 0.4 V common mode and every corner (`tests/test_comp1_sim.py`, 24 cases).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 30 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes. Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24; the comparator runs took 248 s of CPU on SKY130 and 69 s on SG13G2 in `.ci/run` held to two cores:
+`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes.
+
+Each offset run pools its 200 trip points from decks of a fixed size that run side by side, one thread a ngspice run: 200 decks of one copy on SKY130 and 40 decks of five on SG13G2, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. A deck's DC sweep costs about the square of its copies, because every point iterates until each copy near its own trip has converged. Alone on one core, one SKY130 deck of comp1 took 0.28 s of CPU with one copy, 0.88 s with two and 10.1 s with ten, and one SG13G2 deck 0.39 s with one copy, 1.44 s with five and 3.9 s with ten. A run fails when any deck is missing a trip point or prints one that cannot be read.
+
+A sigma from n copies is known only within the chi-square distribution of its sample variance: at 95% the true sigma lies between 0.9107 and 1.1089 times a sigma from 200 copies (between 0.80 and 1.34 times one from 30). Each sigma pair therefore prints its ratio with the 95% interval of that ratio. A pair whose ratio is beyond 1.3 is a `predict:` row, and so is a pair whose ratio is within 1.3 but whose interval reaches past it, with a reason that says the comparison is undecided at that count. At 200 copies a pair is decided only where its ratio is within about 1.17 (prediction below ngspice) or 1.18 (above). The interval assumes normal trip points, so the predict step prints the pooled trips' excess kurtosis beside it, which is 0 for normal draws and has a standard error of about 0.35 at 200 copies. An excess kurtosis of 1 would widen the spread of the sigma by about a fifth. In the runs below it lies between -0.60 and 0.96, and the widest, SKY130 comp2's PMOS term at 0.96, belongs to a pair whose interval ends at 1.12.
+
+Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
 | SKY130 supply current (nA), tt, ss_cold, ff_hot | 37.5 / 36.2 (1.04), 28.2 / 26.4 (1.07), 50.0 / 49.1 (1.02) | 37.5 / 36.7 (1.02), 28.2 / 27.0 (1.04), 50.0 / 49.6 (1.01) |
 | SKY130 trip point (mV) | 7.89 / 6.81 (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.18 (1.15) | 7.97 / 8.31 (1.04), 6.72 / 7.82 (1.16), 9.51 / 9.18 (1.04) |
 | SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.6 (1.04), 59.6 / 64.5 (1.08), 58.0 / 56.8 (1.02) |
-| SKY130 offset sigma (mV), NMOS term, PMOS term, total | 2.03 / 2.13 (1.05), 2.60 / 2.49 (1.05), 3.30 / 2.90 (1.14) | 1.37 / 1.40 (1.02), 2.51 / 2.50 (1.00), 2.86 / 2.91 (1.02) |
+| SKY130 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 2.03 / 1.98 (1.02, 1.00 to 1.13), 2.60 / 2.28 (1.14, 1.03 to 1.26), 3.30 / 2.86 (1.15, 1.04 to 1.27) | 1.37 / 1.53 (1.12, 1.02 to 1.24), 2.51 / 2.47 (1.02, 1.00 to 1.12), 2.86 / 2.76 (1.04, 1.00 to 1.14) |
 | SG13G2 supply current (nA) | 50.0 / 50.3 (1.01), 50.0 / 50.1 (1.00), 50.0 / 50.5 (1.01) | 50.0 / 50.0 (1.00), 50.0 / 49.9 (1.00), 50.0 / 50.2 (1.00) |
 | SG13G2 trip point (mV) | 8.09 / 8.43 (1.04), 6.83 / 7.19 (1.05), 9.66 / 9.93 (1.03) | 8.08 / 7.80 (1.04), 6.82 / 6.81 (1.00), 9.64 / 9.17 (1.05) |
 | SG13G2 delay (us) | 121 / 142 (1.17), 93.1 / 108 (1.16), 152 / 180 (1.18) | 157 / 174 (1.11), 118 / 134 (1.14), 199 / 226 (1.13) |
-| SG13G2 offset sigma (mV), NMOS term, PMOS term, total | 1.94 / 2.48 (1.27), 1.02 / 1.29 (1.27), 2.19 / 3.11 (1.42) | 1.85 / 1.56 (1.18), 1.81 / 1.98 (1.09), 2.59 / 2.75 (1.06) |
+| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.94 / 2.10 (1.08, 1.00 to 1.20), 1.02 / 1.12 (1.11, 1.01 to 1.23), 2.19 / 2.50 (1.14, 1.04 to 1.27) | 1.85 / 1.97 (1.06, 1.00 to 1.18), 1.81 / 1.81 (1.00, 1.00 to 1.11), 2.59 / 2.64 (1.02, 1.00 to 1.13) |
 
-One pair is beyond a factor of 1.3, SG13G2 comp1's total sigma, and it is a `predict:` row in `signoff/pending`: each device type alone agrees within 1.27, and 30 copies give a sigma to about 13%, so the total over the same 30 copies is too few to tell a missing term from the draw.
+No pair is beyond a factor of 1.3, and every sigma pair is decided at 200 copies, so `signoff/pending` holds no `predict:` row. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, reads 2.50 mV over 200 (design review entry 44).
 
 The delay is that of the node D2 between the load mirror's output and the cascode, which drives the first output stage, and then of the first stage's output (design review entry 38). The load mirror's output current rises with its VDS, so D2 leaves its rail before the ramp reaches the trip point and then lags the input by about its capacitance over the mirror's output conductance; the sizing step integrates C dV/dt = G S t + I(VDS) - I(flip) from the tables, with G = I k / ((1 + k) n kT/q), the stage's gate capacitance and 0.5 fF a micron of drain. The equation before this release took D2 as resting on its rail until the trip, and its G and drain capacitance were each about twice too large, which overstated comp2's delay 2.3 to 2.6 times and cancelled in comp1.
 
