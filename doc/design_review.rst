@@ -486,6 +486,8 @@ that holds it.
        chi-square distribution of the sample variance, and a pair whose
        interval reaches past 1.3 is a ``predict:`` row that says it is
        undecided. At 200 copies a pair is decided only within about 1.17 to
-       1.18.
+       1.18. The Monte Carlo then takes about 11 CPU minutes on SKY130 and 4
+       on SG13G2, against the 2 a kit of the budget's offset line, so the
+       whole-block benches have about 38 minutes of CI left.
      - ``tests/test_offset_sigma.py``; ``make predict`` and ``make predict
        KIT=sg13g2``, every sigma pair decided within 1.3.

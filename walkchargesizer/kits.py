@@ -98,8 +98,8 @@ class Kit:
     resistor_width_um: float = 0.0
     # Loaded output with an ideal switch at 0.7 V peak (Rectifier sizer architecture, Operating figures)
     loaded_output_v: float = 1.28
-    # Comparator copies in one offset deck. A deck's DC sweep costs about the square of its
-    # copies, since each point iterates until every copy near its trip has converged.
+    # Comparator copies in one offset deck, whose CPU time grows about as the square of its
+    # copies, more steeply on SKY130 than on SG13G2
     offset_deck_copies: int = 1
 
     # Devices and roles

@@ -199,11 +199,11 @@ On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switc
 
 `make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes.
 
-Each offset run pools its 200 trip points from decks of a fixed size that run side by side, one thread a ngspice run: 200 decks of one copy on SKY130 and 40 decks of five on SG13G2, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. A deck's DC sweep costs about the square of its copies, because every point iterates until each copy near its own trip has converged. Alone on one core, one SKY130 deck of comp1 took 0.28 s of CPU with one copy, 0.88 s with two and 10.1 s with ten, and one SG13G2 deck 0.39 s with one copy, 1.44 s with five and 3.9 s with ten. A run fails when any deck is missing a trip point or prints one that cannot be read.
+Each offset run pools its 200 trip points from decks of a fixed size that run side by side, one thread a ngspice run: 200 decks of one copy on SKY130 and 40 decks of five on SG13G2, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. The CPU time of a deck grows about as the square of its copies. Alone on one core, one SKY130 deck of comp1 took 0.28 s of CPU with one copy, 0.88 s with two and 10.1 s with ten, and one SG13G2 deck 0.39 s with one copy, 1.44 s with five and 3.9 s with ten. A run fails when any deck is missing a trip point or prints one that cannot be read.
 
 A sigma from n copies is known only within the chi-square distribution of its sample variance: at 95% the true sigma lies between 0.9107 and 1.1089 times a sigma from 200 copies (between 0.80 and 1.34 times one from 30). Each sigma pair therefore prints its ratio with the 95% interval of that ratio. A pair whose ratio is beyond 1.3 is a `predict:` row, and so is a pair whose ratio is within 1.3 but whose interval reaches past it, with a reason that says the comparison is undecided at that count. At 200 copies a pair is decided only where its ratio is within about 1.17 (prediction below ngspice) or 1.18 (above). The interval assumes normal trip points, so the predict step prints the pooled trips' excess kurtosis beside it, which is 0 for normal draws and has a standard error of about 0.35 at 200 copies. An excess kurtosis of 1 would widen the spread of the sigma by about a fifth. In the runs below it lies between -0.60 and 0.96, and the widest, SKY130 comp2's PMOS term at 0.96, belongs to a pair whose interval ends at 1.12.
 
-Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24:
+In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
@@ -257,14 +257,15 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit); 36 s to 40 s on SKY130 with the resistor runs on 2026-12-24 | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench of 24 cycles 15.8 s and 12.9 s on 2026-12-24 | `make sizes`, `make pumps` |
 | CPU time of the cell benches | reference 1.1 s, clamp 0.5 s, pause 23 s to 55 s, a corner | `make benches`, `make pause`, 2026-12-24 |
+| CPU time of the predict step's offset runs, 200 copies each of 12 runs | 670 s on SKY130 (1200 decks of one copy), 239 s on SG13G2 (240 decks of five), where the whole comparator runs had taken 248 s and 69 s with 30 copies a run | `.ci/run` held to 2 cores, 2026-12-24 |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios within 1.3 on both kits | `make predict`, 2026-12-24 |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 844 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits, pytest (267 tests, 140 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 400 s and SG13G2's (offset bench, 30 samples) 32 s of it, side by side | `.ci/run` on a clean clone, 2026-12-24 |
+| Whole CI run | 1335 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits with 200 copies in each offset run, pytest (300 tests, 197 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 493 s and SG13G2's (offset bench, 30 samples) 44 s of it, side by side | `.ci/run` on a clean clone, 2026-12-24 |
 | Sign-off | `SIGNOFF OPEN` on both kits. SKY130: drc, lvs and pex pass for comp1 and switch_p, offset and pause rows met. SG13G2: no cell has a layout, so drc, lvs and pex have nothing to judge, and the offset rows are met on the schematics. Every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml`, 2026-12-24 |
 
-The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line. The offset line of that budget (2 CPU minutes a kit for the offset bench and the predict step's Monte Carlo) was set for 30 copies. With 200 copies a run the predict step's Monte Carlo alone takes about 11 CPU minutes on SKY130 and 4 on SG13G2, so the whole CI run now takes about 22 minutes on 2 cores and leaves about 38 of its 60 for the whole-block benches and the faults.
 
 ## What is not built yet
 
