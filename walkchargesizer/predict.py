@@ -34,6 +34,7 @@ def sigma_interval(copies, confidence=CONFIDENCE):
 def ratio_interval(predicted, measured, copies):
     """The interval of the ratio (the larger of predicted over true and its inverse) over the
     interval of the true sigma behind a measured sigma from copies draws."""
+    # Refuse a figure that is not positive and finite before dividing by it
     ratio(predicted, measured)
     low, high = sigma_interval(copies)
     ends = [predicted / (measured * high), predicted / (measured * low)]
