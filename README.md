@@ -199,7 +199,7 @@ On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switc
 
 `make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes.
 
-Each offset run pools its 200 trip points from decks of a fixed size that run side by side, one thread a ngspice run: 200 decks of one copy on SKY130 and 40 decks of five on SG13G2, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. The CPU time of a deck grows about as the square of its copies. Alone on one core, one SKY130 deck of comp1 took 0.28 s of CPU with one copy, 0.88 s with two and 10.1 s with ten, and one SG13G2 deck 0.39 s with one copy, 1.44 s with five and 3.9 s with ten. A run fails when any deck is missing a trip point or prints one that cannot be read.
+Each offset run pools its 200 trip points from decks of a fixed size that run side by side, one thread a ngspice run: 200 decks of one copy on SKY130 and 40 decks of five on SG13G2, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. The CPU time of a deck grows about as the square of its copies. Alone on one core, one SKY130 deck of comp1 took 0.28 s of CPU with one copy, 0.88 s with two and 10.1 s with ten, and one SG13G2 deck 0.39 s with one copy, 1.44 s with five and 3.9 s with ten. A run fails when any deck is missing a trip point or prints one that cannot be read. The trip points come out on the sweep's 0.5 mV grid, because the output crosses from rail to rail between two points. That adds 0.14 mV in quadrature to each sigma, under 1% of the smallest one here (1.12 mV).
 
 A sigma from n copies is known only within the chi-square distribution of its sample variance: at 95% the true sigma lies between 0.9107 and 1.1089 times a sigma from 200 copies (between 0.80 and 1.34 times one from 30). Each sigma pair therefore prints its ratio with the 95% interval of that ratio. A pair whose ratio is beyond 1.3 is a `predict:` row, and so is a pair whose ratio is within 1.3 but whose interval reaches past it, with a reason that says the comparison is undecided at that count. At 200 copies a pair is decided only where its ratio is within about 1.17 (prediction below ngspice) or 1.18 (above). The interval assumes normal trip points, so the predict step prints the pooled trips' excess kurtosis beside it, which is 0 for normal draws and has a standard error of about 0.35 at 200 copies. An excess kurtosis of 1 would widen the spread of the sigma by about a fifth. In the runs below it lies between -0.60 and 0.96, and the widest, SKY130 comp2's PMOS term at 0.96, belongs to a pair whose interval ends at 1.12.
 
