@@ -475,8 +475,8 @@ that holds it.
        bench's case.
      - No test of its own yet; pause bench (``pause_drain``, SKY130).
    * - 44
-     - Offset sigma pairs from 30 copies. A sigma from 30 copies lies, at 95%,
-       between 0.80 and 1.34 times the true one, so a pair that agrees within
+     - Offset sigma pairs from 30 copies. At 95% the true sigma lies between
+       0.80 and 1.34 times a sigma from 30 copies, so a pair that agrees within
        1.1 can read beyond 1.3 and one that misses can read within it. SG13G2
        comp1's total read 2.19 mV predicted against 3.11 mV (1.42) over 30
        copies, and against 2.50 mV (1.14) over 200.

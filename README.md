@@ -257,7 +257,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit); 36 s to 40 s on SKY130 with the resistor runs on 2026-12-24 | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench of 24 cycles 15.8 s and 12.9 s on 2026-12-24 | `make sizes`, `make pumps` |
 | CPU time of the cell benches | reference 1.1 s, clamp 0.5 s, pause 23 s to 55 s, a corner | `make benches`, `make pause`, 2026-12-24 |
-| CPU time of the predict step's offset runs, 200 copies each of 12 runs | 670 s on SKY130 (1200 decks of one copy), 239 s on SG13G2 (240 decks of five), where the whole comparator runs had taken 248 s and 69 s with 30 copies a run | `.ci/run` held to 2 cores, 2026-12-24 |
+| CPU time of the predict step's offset runs, six runs a kit of 200 copies each | 670 s on SKY130 (1200 decks of one copy), 239 s on SG13G2 (240 decks of five), where the whole comparator runs had taken 248 s and 69 s with 30 copies a run | `.ci/run` held to 2 cores, 2026-12-24 |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios within 1.3 on both kits | `make predict`, 2026-12-24 |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
