@@ -1,8 +1,8 @@
 * clamp: its current and the keep-off pair's at the rails that the pumps give at the
-* specification's peak, and the span that the clamp holds at the reference paper's waist peak
+* specification's peak, and the span that the clamp holds at the kit's largest input
 * The runner puts before this the models, the cells, and the parameters vddq and vssq (the pumps
-* bench's mean rails at this corner), output (the stored output, 20 mV short of the peak), waist
-* (the EMF peak of the waist, 1.58 V) and cycles. Copy a reads the clamp, and each keep-off
+* bench's mean rails at this corner), output (the stored output, 20 mV short of the peak), largest
+* (the kit's largest input, an EMF peak) and cycles. Copy a reads the clamp, and each keep-off
 * device, through 0 V sources; the keep-off cell's switch-gate pins sit on their outputs and IN
 * on GND, so that its pull devices carry nothing. Copy b runs the quadrupler and the clamp
 * behind the coil from 0 V with no other load, the worst case for the span. The capacitors are
@@ -18,7 +18,7 @@ VKPA VDDA KPA 0
 VKNA KNA VSSA 0
 XKA GND VOPA VONA VOPA VONA KPA KNA keepoff
 
-VEMFB EMFB GND SIN(0 {waist} 8)
+VEMFB EMFB GND SIN(0 {largest} 8)
 RCOILB EMFB INB 98
 CFPB INB FLYPB 2.2u
 CFNB INB FLYNB 2.2u

@@ -1,6 +1,6 @@
 * pause: the block at rest with its outputs stored, then the EMF restarted at the same peak
-* Two copies: a at peak_a (the specification's peak) and b at peak_b (the reference paper's
-* waist peak). The runner puts before this the models, the cells, the parameters peak_a, peak_b,
+* Two copies: a at peak_a (the specification's peak) and b at peak_b (the kit's largest
+* input). The runner puts before this the models, the cells, the parameters peak_a, peak_b,
 * rest (seconds at rest) and cycles (8 Hz cycles after the restart), and the .ic lines that preset
 * the outputs 20 mV short of each peak and the pump rails and flying nodes to the keep-off's
 * predicted pause values. The capacitors are ideal bench parts, and every current out of an

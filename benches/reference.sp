@@ -1,6 +1,7 @@
 * reference: the bias currents at the pumps' rails, and a start from every node at 0 V
-* The runner puts before this the models, the cells, and the parameters vddc and vssc (the
-* pumps bench's mean rails at this corner), peak (the specification's EMF peak) and cycles.
+* The runner puts before this the models, the cells, the subcircuit biasload (D S, a long thick
+* NMOS diode of the kit), and the parameters vddc and vssc (the pumps bench's mean rails at this
+* corner), peak (the specification's EMF peak) and cycles.
 * Copy a holds the rails at vddc and vssc and reads each output's current through a 0 V source
 * into a diode-connected load like the comparators' bias input. Copy b starts the pumps behind
 * the coil and the reference from 0 V, so that its rails ramp as the pumps bench's do, and reads
@@ -11,8 +12,8 @@ VSSA VSSA GND {vssc}
 XRA VDDA VSSA VSSA OPA ONA reference
 VOPA OPA LPA 0
 VONA ONA LNA 0
-XLPA LPA LPA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 nf=1
-XLNA LNA LNA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 nf=1
+XLPA LPA VSSA biasload
+XLNA LNA VSSA biasload
 
 VEMFB EMFB GND SIN(0 {peak} 8)
 RCOILB EMFB INB 98
@@ -24,8 +25,8 @@ XQB GND FLYPB FLYNB VDDQB VSSQB quadrupler
 XRB VDDQB VSSQB VSSQB OPB ONB reference
 VOPB OPB LPB 0
 VONB ONB LNB 0
-XLPB LPB LPB VSSQB VSSQB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 nf=1
-XLNB LNB LNB VSSQB VSSQB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 nf=1
+XLPB LPB VSSQB biasload
+XLNB LNB VSSQB biasload
 
 .csparam stop = {cycles / 8}
 .csparam last = {(cycles - 1) / 8}

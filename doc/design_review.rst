@@ -9,7 +9,8 @@ round. Building the device tables added case 21, the supply study cases 22 to 24
 sizing comp2 case 25, and sizing the reference, clamp and keep-off path with the
 pause bench cases 26 to 32. Entries 33 to 37 are the architecture's third review round,
 sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
-43, and the repair of the predict step's offset runs case 44. The numbers in the "failing case" column of entries 1 to
+43, the repair of the predict step's offset runs case 44, and sizing the SG13G2
+reference, clamp and keep-off path with the largest input of each kit cases 45 to 48. The numbers in the "failing case" column of entries 1 to
 11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
 limit of the specification was changed for any entry.
 
@@ -392,8 +393,15 @@ that holds it.
        under 1 nA at 1.17 V at ff_hot.
      - high
      - The sizing step derives each kit's largest input from the ratings of the
-       chosen devices before it sizes the clamp (about 0.88 V peak on SG13G2).
-     - Not built: ``todo:sky130:rating``, ``todo:sg13g2:rating``.
+       chosen devices before it sizes the clamp: the pump diodes on the supply
+       study's rails model, the positive keep-off device and the devices
+       between IN and an output, on a 10 mV step up to 1.58 V. It gives 1.58 V
+       on SKY130 and 0.88 V on SG13G2, where pump diode D2 reaches 1.660 V
+       against 1.65 V at 0.89 V and ff_hot. The clamp, the clamp bench and the
+       pause bench's upper level use that input.
+     - ``test_largest_input_just_inside_and_just_past``; ``make sizes`` on
+       both kits; the rating bench, ``make rating`` (``tests/test_rating.py``
+       reads its last report).
    * - 36
      - Start bound written as a span. At 0.4 V and ss_cold on SKY130, rails that
        meet a 1.1 V span can still leave comp2's pair without VDDQ.
@@ -458,9 +466,10 @@ that holds it.
        current, delay and offset, on the bench and in signoff, do not yet follow
        a reference's current over temperature.
      - low
-     - The comparators are sized again on the reference's current when the
-       SG13G2 reference is built.
-     - ``make predict KIT=sg13g2``; not built: ``todo:sg13g2:cell/reference``.
+     - The comparators are sized again on the SG13G2 reference's current
+       (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot).
+     - ``make predict KIT=sg13g2``, every pair within 1.3; the offset bench in
+       ``signoff run signoff/rectifier_sg13g2.toml``.
    * - 43
      - Both comparators with VDDC falling to about 0.1 V while a reference on the
        same VDDC still gives picoamps and no keep-off device holds VDDC up. A
@@ -491,3 +500,61 @@ that holds it.
        whole-block benches have about 38 minutes of CI left.
      - ``tests/test_offset_sigma.py``; ``make predict`` and ``make predict
        KIT=sg13g2``, every sigma pair decided within 1.3.
+   * - 45
+     - SG13G2 reference start-up. The kit has no native device, so the start-up
+       is a thick PMOS from VDDC into the diode's gate, held on while its gate
+       rests on VSSC and lifted off by a narrow copy of the mirror. In a
+       prototype run at ss_cold, the start-up's own gate capacitance dragged
+       its gate up with VDDC as the pumps ramped (0.32 V at 0.5 s with VDDQ at
+       0.73 V), so the reference started only between 0.5 s and 0.75 s, and
+       not at all with a pull-down too weak to hold the gate.
+     - medium
+     - A 10/5 um MOS capacitor holds the start-up's gate on VSSC, against the
+       1/10 um start-up device, and a 3/0.45 um pull-down at VGS = 0 resets it
+       after a pause. Once running, the start-up leaks under 0.05 nA.
+     - Reference bench start from every node at 0 V on ramping rails at the
+       three corners (``make benches KIT=sg13g2``: 6.47, 3.90 and 11.91 nA
+       after 12 cycles against 6.47, 3.89 and 11.91 nA on fixed rails);
+       ``test_startup_of_each_kit``, ``test_thick_startup_leak_by_table``.
+   * - 46
+     - SG13G2 clamp at the largest input. Against ideal pumps at 0.88 V peak
+       the clamp would have to carry about 1.9 uA at the 3.3 V rating while
+       drawing under 1 nA at the 2.17 V running span at ff_hot, a span ratio
+       of 1.52 for more than three decades of current. No stack of thick PMOS
+       diodes does both, so sizing stopped.
+     - medium
+     - The clamp holds against ideal pumps wherever a stack can (SKY130), and
+       otherwise against the pumps with their own diodes' drops from the
+       supply study's rails model. On SG13G2 the unloaded pumps reach only
+       3.11 V to 3.20 V at 0.88 V, so every stack under 1 nA at the running
+       span holds the rating there, and the eight-diode stack that draws least
+       in a pause is taken. The clamp bench measures the span at the largest
+       input from 0 V.
+     - ``test_pump_load_at_span_by_hand``, ``test_clamp_bound_of_each_kit``;
+       clamp bench, ``make benches KIT=sg13g2``; rating bench.
+   * - 47
+     - SG13G2 comp2 on the reference's current. At 6.5 nA at tt the current at
+       ss_cold falls to 3.9 nA, and even the longest cascode-bias diode (10 um,
+       the longest that the tables hold) left the fold nodes 98 mV to 100 mV
+       above VSSC on the 20 um cascode, short of the 100 mV margin.
+     - low
+     - ``shortest_cascode_bias`` widens the cascode to 40 um in 4 fingers when
+       no bias diode keeps the margin on 20 um. SKY130 keeps 20 um.
+     - ``make sizes KIT=sg13g2`` (fold margins 122, 101 and 150 mV); ``make
+       predict KIT=sg13g2`` delay pairs.
+   * - 48
+     - SG13G2 pause bench. ngspice stops it with "Timestep too small" (trouble
+       with node in) at every corner: during the rest at tt (0.963 s), at the
+       first step at ff_hot, and on the restart at ss_cold. Split runs of one
+       copy stop with comp2 in place and run on without it, and a copy of
+       comp1 and switch_p with the quadrupler alone stops as switch_p closes
+       with IN 8 mV above VOUTP. The gear method, a start without ``uic``, and
+       switch gates preset on their outputs each moved the stop but did not
+       cure it at every corner.
+     - high
+     - None in this release: the repair of the SG13G2 whole-block transients
+       finds and mends the cause. The bench and its rows run in signoff at the
+       three corners and stay open.
+     - ``signoff run signoff/rectifier_sg13g2.toml``, bench pause;
+       ``rectifier_sg13g2:spec:pause_drain*``,
+       ``rectifier_sg13g2:spec:pause_restart*``.

@@ -10,6 +10,7 @@ from walkchargesizer import cellbench, predict
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
+LEVELS = (0.7, 1.58)
 
 PAUSE_TEXT = """drain_positive_a = 15.5
 drain_negative_a = 53.0
@@ -48,20 +49,20 @@ def figures(**changes):
 
 
 def test_pause_rows_met():
-    assert cellbench.pause_failures({"tt": figures()}) == []
+    assert cellbench.pause_failures({"tt": figures()}, LEVELS) == []
 
 
 def test_pause_drain_just_past_and_just_inside():
-    assert cellbench.pause_failures({"tt": figures(drain_negative_b=200.0)}) == []
-    assert len(cellbench.pause_failures({"tt": figures(drain_negative_b=200.01)})) == 1
+    assert cellbench.pause_failures({"tt": figures(drain_negative_b=200.0)}, LEVELS) == []
+    assert len(cellbench.pause_failures({"tt": figures(drain_negative_b=200.01)}, LEVELS)) == 1
     # either output, either copy: the worse one counts
-    assert len(cellbench.pause_failures({"tt": figures(drain_positive_a=200.01)})) == 1
-    assert len(cellbench.pause_failures({"ff_hot": figures(), "tt": figures(drain_positive_b=200.01)})) == 1
+    assert len(cellbench.pause_failures({"tt": figures(drain_positive_a=200.01)}, LEVELS)) == 1
+    assert len(cellbench.pause_failures({"ff_hot": figures(), "tt": figures(drain_positive_b=200.01)}, LEVELS)) == 1
 
 
 def test_pause_restart_just_past_and_just_inside():
-    assert cellbench.pause_failures({"tt": figures(restart_a=0.0)}) == []
-    failures = cellbench.pause_failures({"tt": figures(restart_a=-0.01)})
+    assert cellbench.pause_failures({"tt": figures(restart_a=0.0)}, LEVELS) == []
+    failures = cellbench.pause_failures({"tt": figures(restart_a=-0.01)}, LEVELS)
     assert len(failures) == 1 and "fell" in failures[0]
 
 
@@ -69,7 +70,7 @@ def test_pause_rows_missing_figure_fails():
     found = figures()
     del found["restart_a"]
     with pytest.raises(ToolError):
-        cellbench.pause_failures({"tt": found})
+        cellbench.pause_failures({"tt": found}, LEVELS)
 
 
 def command_bench(bench, folder, *arguments):

@@ -17,8 +17,8 @@ def test_roles_by_hand():
     assert [kits.SKY130.part(kits.SKY130.device(role)).model for role in ("nmos", "pmos", "native", "resistor")] == [
         "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_05v0_nvt",
         "sky130_fd_pr__res_xhigh_po"]
-    assert [kits.SG13G2.part(kits.SG13G2.device(role)).model for role in ("nmos", "pmos")] == [
-        "sg13_hv_nmos", "sg13_hv_pmos"]
+    assert [kits.SG13G2.part(kits.SG13G2.device(role)).model for role in ("nmos", "pmos", "resistor")] == [
+        "sg13_hv_nmos", "sg13_hv_pmos", "rhigh"]
     # The pump diode is whatever the supply study chose among the kit's ways
     assert kits.SG13G2.device("pump_diode", "sg13_lv_pmos") == "sg13_lv_pmos"
 
@@ -29,6 +29,8 @@ def test_instance_lines_by_hand():
     assert kits.SG13G2.instance_line(device) == "XMX D G S B sg13_hv_nmos w=20.0u l=0.5u ng=2"
     resistor = cells.Device("RR", "resistor", 0.35, 1467.0, 1, "A", "", "B", "VSSQ")
     assert kits.SKY130.instance_line(resistor) == "XRR A B VSSQ sky130_fd_pr__res_xhigh_po w=0.35 l=1467.0"
+    resistor = cells.Device("RR", "resistor", 0.5, 2628.4, 1, "A", "", "B", "VSSQ")
+    assert kits.SG13G2.instance_line(resistor) == "XRR A B VSSQ rhigh w=0.5u l=2628.4u"
 
 
 def test_ratings_and_longest_lengths_by_hand():
@@ -37,6 +39,9 @@ def test_ratings_and_longest_lengths_by_hand():
     assert kits.SKY130.part(kits.SKY130.device("pmos")).rating_v == 5.5
     assert kits.SG13G2.part("sg13_lv_pmos").rating_v == 1.65
     assert kits.SG13G2.part(kits.SG13G2.device("nmos")).rating_v == 3.3
+    # each rating cites its document and section
+    assert kits.SG13G2.part("sg13_lv_pmos").rating_source == "SG13G2 Process Specification, sections 2.1 and 2.2"
+    assert all(part.rating_source for kit in KITS for part in kit.parts)
     assert kits.SKY130.longest_um("nmos", "pmos") == 20.0
     assert kits.SG13G2.longest_um("nmos", "pmos") == 10.0
 
@@ -99,8 +104,6 @@ def test_every_model_of_the_cells_is_in_the_kit_model_files(kit):
 
 
 def test_a_role_that_a_kit_lacks_fails_with_its_name():
-    with pytest.raises(ToolError, match="kit ihp-sg13g2 has no high-sheet poly resistor"):
-        kits.SG13G2.device("resistor")
     with pytest.raises(ToolError, match="kit ihp-sg13g2 has no substrate native NMOS"):
         kits.SG13G2.instance_line(cells.Device("MS", "native", 1.0, 20.0, 1, "D", "G", "S", "B"))
     with pytest.raises(ToolError, match="no role 'diode'"):
@@ -121,3 +124,12 @@ def test_shared_code_names_no_kit_device():
             if pattern.search(line):
                 found.append(f"{path.name}:{number}: {line.strip()}")
     assert not found, "\n".join(found)
+
+
+def test_sg13g2_resistor_corners():
+    # the specification's res corner picks the section of cornerRES.lib; none is typical
+    lines = kits.SG13G2.corner_models({"process": "ss", "res": "wcs"})
+    assert lines[-1].endswith("cornerRES.lib res_wcs")
+    assert kits.SG13G2.corner_models({"process": "tt", "res": "nom"})[-1].endswith("res_typ")
+    with pytest.raises(ToolError, match="unknown res corner"):
+        kits.SG13G2.corner_models({"process": "tt", "res": "nokit"})

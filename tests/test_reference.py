@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import kits, reference, spec, supply, tables
+from walkchargesizer import cells, kits, reference, spec, supply, tables
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,17 +97,45 @@ def test_resistor_against_its_model():
     assert per_um == pytest.approx(2000 / 0.294, rel=0.1)
 
 
-def test_startup_native_is_off_once_running():
-    sizes = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
+@pytest.mark.parametrize("tag", ["sky130", "sg13g2"])
+def test_startup_is_off_once_running(tag):
+    sizes = json.loads((ROOT / "build" / tag / "sizes.json").read_text())
     for corner, leak in sizes["reference"]["predictions"]["startup_leak_na"].items():
         current = sizes["reference"]["predictions"]["current_na"][corner]
-        print(f"{corner}: start-up native passes {leak:.2g} nA against {current:.3f} nA")
+        print(f"{tag} {corner}: start-up passes {leak:.2g} nA against {current:.3f} nA")
         assert leak < 0.01 * current
 
 
-def test_reference_span_fits_the_rails_at_every_corner():
-    sizes = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
-    limits = spec.load(ROOT / "signoff" / "rectifier_sky130.limits.toml")
+def test_thick_startup_leak_by_table():
+    # second reading: the switch at VSG = 0 across the span less the diode's VGS, and the
+    # pull-down at VGS = 0 across the whole span
+    folder = ROOT / "build" / "sg13g2" / "tables"
+    nmos = tables.Table.load(folder, "sg13_hv_nmos", "ff_hot")
+    pmos = tables.Table.load(folder, "sg13_hv_pmos", "ff_hot")
+    by_hand = (pmos.point(1.0, 10.0, 0.0, 2.0 - 0.3)["id"] + nmos.point(3.0, 0.45, 0.0, 2.0)["id"])
+    assert reference.thick_startup_leak_a(nmos, pmos, 0.3, 2.0) == pytest.approx(by_hand)
+
+
+def test_startup_of_each_kit():
+    # SKY130 starts through a native; SG13G2, which has none, through a thick PMOS from VDDC into
+    # NG whose gate SX rests on VSSC until a copy of the mirror lifts it
+    sky130 = {device.name: device for device in cells.reference(json.loads(
+        (ROOT / "build" / "sky130" / "sizes.json").read_text())).devices()}
+    sg13g2 = {device.name: device for device in cells.reference(json.loads(
+        (ROOT / "build" / "sg13g2" / "sizes.json").read_text())).devices()}
+    assert sky130["MS"].role == "native" and "MPS" not in sky130
+    assert (sg13g2["MS"].role, sg13g2["MS"].d, sg13g2["MS"].g, sg13g2["MS"].s) == ("pmos", "NG", "SX", "VDDC")
+    assert (sg13g2["MPS"].d, sg13g2["MPS"].g) == ("SX", "NP")
+    assert (sg13g2["MNS"].d, sg13g2["MNS"].g, sg13g2["MNS"].s) == ("SX", "VSSC", "VSSC")
+    assert (sg13g2["MCS"].g, sg13g2["MCS"].d, sg13g2["MCS"].s) == ("SX", "VSSC", "VSSC")
+    # the hold capacitor's gate area outweighs the start-up switch's
+    assert sg13g2["MCS"].w * sg13g2["MCS"].l > 4 * sg13g2["MS"].w * sg13g2["MS"].l
+
+
+@pytest.mark.parametrize("tag", ["sky130", "sg13g2"])
+def test_reference_span_fits_the_rails_at_every_corner(tag):
+    sizes = json.loads((ROOT / "build" / tag / "sizes.json").read_text())
+    limits = spec.load(ROOT / "signoff" / f"rectifier_{tag}.limits.toml")
     for corner in limits.corners:
         rail = sizes["rails"][corner]["0.7"]["simulated"]
         need = sizes["reference"]["predictions"]["span_needed_v"][corner]
@@ -122,3 +150,12 @@ def test_negative_pump_pause_leakage_bounds_from_above():
     high = supply.pause_leakage_a(table, (10.0, 20.0), -1.2)
     assert low == pytest.approx(table.point(10.0, 20.0, 0.0, 0.6, vsb=0.0)["id"])
     assert high >= low
+
+
+def test_sg13g2_resistor_against_its_model():
+    # second reading: rhigh's 1360 ohm/sq at tt over a 0.5 um resistor narrowed by the subcircuit's
+    # 0.04 um and the r3_cmc model's xw of 0.04 um, 0.42 um in all
+    folder = ROOT / "build" / "sg13g2" / "tables"
+    per_um = tables.resistor_ohm(folder, "tt", 1.0) - tables.resistor_ohm(folder, "tt", 0.0)
+    print(f"{per_um:.1f} ohm/um against 1360 / 0.42 = {1360 / 0.42:.1f}")
+    assert per_um == pytest.approx(1360 / 0.42, rel=0.01)

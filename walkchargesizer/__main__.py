@@ -4,8 +4,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import (cellbench, cells, comparators, kits, layout, netlist, predict, protection, pumps, reference, sizing,
-               spec, supply, tables)
+from . import (cellbench, cells, comparators, kits, layout, netlist, pausedeck, predict, protection, pumps, reference,
+               sizing, spec, supply, tables)
 from .errors import ToolError, read_json
 
 STEPS = ("tables", "sizes", "netlists", "pumps", "benches", "predict", "layout")
@@ -143,7 +143,7 @@ def step_benches(args):
     if failures:
         raise ToolError("the cell benches fail: " + "; ".join(failures))
     if "pause" in record:
-        failures = cellbench.pause_failures(record["pause"])
+        failures = cellbench.pause_failures(record["pause"], pausedeck.levels(read_sizes(args)))
         if failures:
             raise ToolError("the pause rows fail: " + "; ".join(failures))
         print(f"benches: pause rows met at every corner and level (drain at most "
@@ -221,7 +221,8 @@ def leaks_at_simulated_rails(kit, limits, sizes, tables_folder):
     clamp_a = protection.clamp_current_a(devices[protection.PMOS], clamp["diode"], clamp["count"],
                                          rail["vddq_v"] - rail["vssq_v"])
     positive, _ = protection.keepoff_running_a(devices, keepoff["positive"], keepoff["negative"], rail,
-                                               limits.vdd("tt") - supply.PAUSE_SHORT_V)
+                                               limits.vdd("tt") - supply.PAUSE_SHORT_V,
+                                               sizes["quadrupler"]["devices"]["diode"])
     return {"clamp_na": clamp_a * 1e9, "keepoff_positive_na": positive * 1e9}
 
 

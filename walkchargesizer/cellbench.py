@@ -2,11 +2,9 @@
 import json
 from pathlib import Path
 
-from . import kits, ngspice, spec
+from . import cells, kits, ngspice, spec
 from .errors import ToolError, read_json
 from . import pausedeck
-from .pausedeck import PAUSE_LEVELS_V
-from .protection import WAIST_PEAK_V
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -38,7 +36,7 @@ def parameters(bench, sizes, corner, peak_v):
         return [f".param vddc={rail['vddq_v']} vssc={rail['vssq_v']} peak={peak_v} cycles={REFERENCE_CYCLES}"]
     if bench == "clamp":
         return [f".param vddq={rail['vddq_v']} vssq={rail['vssq_v']} output={peak_v - pausedeck.PAUSE_SHORT_V} "
-                f"waist={WAIST_PEAK_V} cycles={CLAMP_CYCLES}"]
+                f"largest={sizes['ratings']['largest_input_v']} cycles={CLAMP_CYCLES}"]
     if bench == "pause":
         return pausedeck.parameters(sizes, corner)
     raise ToolError(f"no cell bench named {bench!r}")
@@ -53,7 +51,15 @@ def render(kit, bench, corner_name, corner, sizes, netlists, peak_v):
         if not path.is_file():
             raise ToolError(f"no netlist {path}: run the netlists step first (make netlists)")
         header.append(f".include {path}")
+    if bench == "reference":
+        header += bias_load(kit)
     return "\n".join([title, *header, *parameters(bench, sizes, corner_name, peak_v), body])
+
+
+def bias_load(kit):
+    """A long thick NMOS diode of the kit, like a comparator's bias input, as the subcircuit biasload."""
+    device = cells.Device("M1", cells.NHV, 2.0, kit.longest_um(cells.NHV), 1, "D", "D", "S", "S")
+    return [".subckt biasload D S", kit.instance_line(device), ".ends biasload"]
 
 
 def read_figures(bench, text, where):
@@ -71,12 +77,12 @@ PAUSE_DRAIN_MAX_NA = 200.0
 PAUSE_RESTART_MIN_MV = 0.0
 
 
-def pause_failures(record):
+def pause_failures(record, levels):
     """Each corner and level whose worse output drains more than the row allows, or whose outputs
     fall over the restart; a missing figure fails."""
     failures = []
     for corner, figures in record.items():
-        for copy, level in zip("ab", PAUSE_LEVELS_V):
+        for copy, level in zip("ab", levels):
             try:
                 drain = max(figures[f"drain_positive_{copy}"], figures[f"drain_negative_{copy}"])
                 restart = figures[f"restart_{copy}"]
@@ -105,12 +111,12 @@ def reference_failures(record):
 
 
 def clamp_failures(record, rating_v, leak_limit_na, hot="ff_hot"):
-    """Each corner at which the clamp's span at the waist peak passes the rating, and the clamp's
+    """Each corner at which the clamp's span at the largest input passes the rating, and the clamp's
     current at ff_hot over its limit."""
     failures = []
     for corner, figures in record.items():
         if figures["span_v"] > rating_v:
-            failures.append(f"{corner}: span {figures['span_v']:.3f} V at the waist peak, over {rating_v} V")
+            failures.append(f"{corner}: span {figures['span_v']:.3f} V at the largest input, over {rating_v} V")
     if hot not in record:
         raise ToolError(f"the clamp bench has no {hot} corner")
     if record[hot]["current_na"] > leak_limit_na:

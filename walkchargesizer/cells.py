@@ -189,19 +189,32 @@ def reference(sizes):
         _device("MP2", PHV, size["mirror"], "NP", "NP", "VDDC", "VDDC"),
         _device("MP3", PHV, size["output"], "IBIAS1", "NP", "VDDC", "VDDC"),
         _device("MP4", PHV, size["output"], "IBIAS2", "NP", "VDDC", "VDDC"),
-        # Off once NG sits one VGS above VSSC; with no current it pulls NP down and NG up
-        _device("MS", NVT, size["startup"], "NP", "VSSC", "NG", "VSSQ"),
     )
+    if "startup" in size:
+        # Off once NG sits one VGS above VSSC; with no current it pulls NP down and NG up
+        items += (_device("MS", NVT, size["startup"], "NP", "VSSC", "NG", "VSSQ"),)
+    else:
+        # SX rests on VSSC, so MS feeds NG until the mirror's copy MPS lifts SX to VDDC
+        items += (
+            _device("MS", PHV, size["startup_switch"], "NG", "SX", "VDDC", "VDDC"),
+            _device("MPS", PHV, size["startup_sense"], "SX", "NP", "VDDC", "VDDC"),
+            _device("MNS", NHV, size["startup_pull"], "SX", "VSSC", "VSSC", "VSSQ"),
+            _device("MCS", NHV, size["startup_hold"], "VSSC", "SX", "VSSC", "VSSQ"),
+        )
     return Cell("reference", ("VDDC", "VSSC", "VSSQ", "IBIAS1", "IBIAS2"), items)
 
 
 def keepoff(sizes):
-    """The keep-off path: a substrate native from VOUTP into VDDQ and a thick NMOS from VSSQ into
-    VOUTN, each diode-connected, and the pull devices that hold each switch's gate on its output
-    while IN rests far from it, with no bias."""
+    """The keep-off path: a diode of the pump diodes' kind, with their body connection, from VOUTP
+    into VDDQ and a thick NMOS from VSSQ into VOUTN, each diode-connected, and the pull devices that
+    hold each switch's gate on its output while IN rests far from it, with no bias."""
     size = sizes["keepoff"]["devices"]
+    pump = sizes["quadrupler"]["devices"]["diode"]
+    gate = "VOUTP" if pump["polarity"] > 0 else "VDDQ"
+    source = "VDDQ" if pump["polarity"] > 0 else "VOUTP"
+    body = "VSSQ" if pump["body"] == "substrate" else gate
     items = (
-        _device("MKP", NVT, size["positive"], "VOUTP", "VOUTP", "VDDQ", "VSSQ"),
+        _device("MKP", PUMP, size["positive"], gate, gate, source, body, pump["model"]),
         _device("MKN", NHV, size["negative"], "VSSQ", "VSSQ", "VOUTN", "VSSQ"),
         _device("MPU", PHV, PULL["pull_up"], "GP", "IN", "VOUTP", "VOUTP"),
         _device("MPD", NHV, PULL["pull_down"], "GN", "IN", "VOUTN", "VSSQ"),

@@ -24,13 +24,15 @@ class Part:
     """One device of a kit: the name that its tables use, its model, its sense and its rating.
 
     polarity is 1 for an NMOS, -1 for a PMOS and 0 for a resistor. form is the instance line,
-    with the fields name, d, g, s, b, model, w, l and nf.
+    with the fields name, d, g, s, b, model, w, l and nf. rating_source cites the document and
+    section that give the rating.
     """
     device: str
     model: str
     polarity: int
     rating_v: float
     form: str
+    rating_source: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -274,8 +276,14 @@ class Sg13g2(Kit):
         return self.models(process, mismatch)
 
     def corner_models(self, corner):
-        """The MOSFET sections are the whole of what the benches of this release need."""
-        return self.models(corner["process"])
+        """The MOSFET sections of the corner's process, and the resistors at its res corner."""
+        res = corner.get("res", "nom")
+        if res not in SG13G2_RES:
+            raise ToolError(f"unknown res corner {res!r}: the tool knows {', '.join(SG13G2_RES)}")
+        library = self.present_model_files()[0].parent / "cornerRES.lib"
+        if not library.is_file():
+            raise ToolError(f"no model file {library} for kit {self.name} (check PDK_ROOT)")
+        return [*self.models(corner["process"]), f".lib {library} res_{SG13G2_RES[res]}"]
 
     def spiceinit(self):
         """The kit's own start-up file, which loads the compiled models, on one thread."""
@@ -308,6 +316,10 @@ def parameter_names(path, pattern):
 # The names of SKY130's resistor and capacitor corner files for the specification's res and cap
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
+# SG13G2's resistor sections of cornerRES.lib for the specification's res corner; a corner
+# that names none is typical
+SG13G2_RES = {"nom": "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
 # Files of a SKY130 library section that the MOSFET models need
 MOSFET_FILES = ("parameters_fet", "parameters_res", "parameters_cap", "models_global", "models_fet")
 
@@ -320,11 +332,14 @@ def pdk_root():
 SKY130_MOS = "X{name} {d} {g} {s} {b} {model} W={w} L={l} nf={nf}"
 SKY130_RESISTOR = "X{name} {d} {s} {b} {model} w={w} l={l}"
 SG13G2_MOS = "X{name} {d} {g} {s} {b} {model} w={w}u l={l}u ng={nf}"
+SG13G2_RESISTOR = "X{name} {d} {s} {b} {model} w={w}u l={l}u"
 
 # Bias grids of the tables, in magnitudes (VSG, VSD and VBS for a PMOS)
 VDS_5V = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5)
 VSB_5V = (0.0, 0.4, 0.8, 1.2, 1.8, 2.5)
 VSB_WELL = (-0.4, -0.2, 0.0, 0.4, 0.8, 1.2)
+# A substrate native pump diode at the waist peak sees over 4 V of body bias
+VSB_NATIVE = VSB_5V + (3.2, 4.0, 4.8)
 VDS_1V8 = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.8)
 VSB_GATE = (-0.4, -0.2, 0.0, 0.4)
 VSB_WELL_SG13G2 = VSB_WELL[:-1]
@@ -338,19 +353,25 @@ VSB_WELL_HV_SG13G2 = VSB_WELL + (1.8,)
 # SkyWater SKY130 PDK documentation, section Device Details (operating voltages where the
 # SPICE models are valid, gate limit); SG13G2 from the SG13G2 Process Specification,
 # sections 2.1, 2.2 (VGS up to 1.65 V), 2.4 and 2.5 (VGS up to 3.3 V).
+SKY130_RATING = "SkyWater SKY130 PDK documentation, section Device Details"
 SKY130_PARTS = (
-    Part("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", 1, 5.5, SKY130_MOS),
-    Part("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", -1, 5.5, SKY130_MOS),
-    Part("nfet_05v0_nvt", "sky130_fd_pr__nfet_05v0_nvt", 1, 5.5, SKY130_MOS),
-    Part("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", 1, 1.95, SKY130_MOS),
-    Part("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", -1, 1.95, SKY130_MOS),
-    Part("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", 0, 5.5, SKY130_RESISTOR),
+    Part("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", 1, 5.5, SKY130_MOS, SKY130_RATING),
+    Part("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", -1, 5.5, SKY130_MOS, SKY130_RATING),
+    Part("nfet_05v0_nvt", "sky130_fd_pr__nfet_05v0_nvt", 1, 5.5, SKY130_MOS, SKY130_RATING),
+    Part("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", 1, 1.95, SKY130_MOS, SKY130_RATING),
+    Part("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", -1, 1.95, SKY130_MOS, SKY130_RATING),
+    Part("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", 0, 5.5, SKY130_RESISTOR, SKY130_RATING),
 )
+# The resistor sits inside the span that the thick-oxide devices' rating bounds, and no limit
+# of its own was read, so it is held to theirs
+SG13G2_THIN = "SG13G2 Process Specification, sections 2.1 and 2.2"
+SG13G2_THICK = "SG13G2 Process Specification, sections 2.4 and 2.5"
 SG13G2_PARTS = (
-    Part("sg13_hv_nmos", "sg13_hv_nmos", 1, 3.3, SG13G2_MOS),
-    Part("sg13_hv_pmos", "sg13_hv_pmos", -1, 3.3, SG13G2_MOS),
-    Part("sg13_lv_nmos", "sg13_lv_nmos", 1, 1.65, SG13G2_MOS),
-    Part("sg13_lv_pmos", "sg13_lv_pmos", -1, 1.65, SG13G2_MOS),
+    Part("sg13_hv_nmos", "sg13_hv_nmos", 1, 3.3, SG13G2_MOS, SG13G2_THICK),
+    Part("sg13_hv_pmos", "sg13_hv_pmos", -1, 3.3, SG13G2_MOS, SG13G2_THICK),
+    Part("sg13_lv_nmos", "sg13_lv_nmos", 1, 1.65, SG13G2_MOS, SG13G2_THIN),
+    Part("sg13_lv_pmos", "sg13_lv_pmos", -1, 1.65, SG13G2_MOS, SG13G2_THIN),
+    Part("rhigh", "rhigh", 0, 3.3, SG13G2_RESISTOR, SG13G2_THICK + ", the thick-oxide rating of the span it sits in"),
 )
 
 # Supply study: the ways of each kit. comp2's native loads are long and narrow so that their VGS
@@ -401,7 +422,7 @@ SKY130 = Sky130(
     sweeps=(
         Sweep("nfet_g5v0d10v5", 1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_5V),
         Sweep("pfet_g5v0d10v5", -1, (1, 3, 10), (0.5, 1, 2, 5, 20), 0.5, 0.42, (0.0, 2.5, 0.025), VDS_5V, VSB_WELL),
-        Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_5V),
+        Sweep("nfet_05v0_nvt", 1, (1, 3, 10), (1, 2, 5, 20), 0.9, 0.42, (-0.4, 1.6, 0.025), VDS_5V, VSB_NATIVE),
         Sweep("nfet_01v8_lvt", 1, (10,), (0.15, 0.5, 2, 8), 0.15, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
         Sweep("pfet_01v8_lvt", -1, (10,), (0.35, 1, 3, 10), 0.35, 0.42, (-0.2, 1.8, 0.025), VDS_1V8, VSB_GATE),
     ),
@@ -416,7 +437,7 @@ SKY130 = Sky130(
 # bias beyond its rating in the supply study, so its table reaches 2.5 V to show it.
 SG13G2 = Sg13g2(
     "ihp-sg13g2", "sg13g2", SG13G2_PARTS,
-    roles={"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"},
+    roles={"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "resistor": "rhigh"},
     sweeps=(
         Sweep("sg13_hv_nmos", 1, (1, 3, 10), (0.45, 1, 3, 10), 0.45, 0.3, (0.0, 2.0, 0.025), VDS_5V, VSB_5V),
         Sweep("sg13_hv_pmos", -1, (1, 3, 10), (0.4, 1, 3, 10), 0.4, 0.3, (0.0, 2.0, 0.025), VDS_5V,
@@ -427,8 +448,8 @@ SG13G2 = Sg13g2(
               VSB_WELL_SG13G2),
     ),
     ways=SG13G2_WAYS,
-    cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n"),
-    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5)
+    cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
+    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5, resistor_width_um=0.5)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -19,10 +19,16 @@ CORE = {"w": 5.0, "l": 5.0, "nf": 1}
 MIRROR = {"w": 20.0, "l": 10.0, "nf": 2}
 # The start-up native is narrow and long, so that it passes a nanoamp or so at VGS = 0
 STARTUP = {"w": 1.0, "l": 20.0, "nf": 1}
+# A kit without a native starts the reference through a thick PMOS from VDDC into the diode's
+# gate. Its gate, SX, rests on VSSC through a MOS capacitor and a pull-down at VGS = 0, and a
+# narrow copy of the mirror lifts it to VDDC once the reference runs. The capacitor outweighs the
+# start-up device's own gate, which would otherwise drag SX up with VDDC as the pumps ramp.
+THICK_STARTUP = {"startup_switch": {"w": 1.0, "l": 10.0, "nf": 1}, "startup_sense": {"w": 1.0, "l": 10.0, "nf": 1},
+                 "startup_pull": {"w": 3.0, "l": 0.45, "nf": 1}, "startup_hold": {"w": 10.0, "l": 5.0, "nf": 1}}
 # VDS at which the wide NMOS and the mirror devices are read: in saturation in weak inversion
 SATURATED_V = 0.4
 MARGIN_V = 0.1
-LOWEST_A, HIGHEST_A = 1e-11, 1e-6
+LOWEST_A, HIGHEST_A = 1e-10, 1e-6
 
 
 def hand_current_a(temp_c, k, resistance_ohm):
@@ -95,6 +101,15 @@ def startup_leak_a(native, vgs_diode_v, vds_v, size=STARTUP):
                         vsb=clip(vgs_diode_v, native.vsb))["id"]
 
 
+def thick_startup_leak_a(nmos, pmos, vgs_diode_v, span_v, sizes=THICK_STARTUP):
+    """Current of the thick-oxide start-up once the reference runs: the PMOS switch at VSG = 0 with
+    the span less the diode's VGS across it, and the pull-down at VGS = 0 across the whole span."""
+    switch, pull = sizes["startup_switch"], sizes["startup_pull"]
+    switch_a = pmos.point(switch["w"], switch["l"], 0.0, clip(span_v - vgs_diode_v, pmos.vds), fingers=switch["nf"])["id"]
+    pull_a = nmos.point(pull["w"], pull["l"], 0.0, clip(span_v, nmos.vds), fingers=pull["nf"])["id"]
+    return switch_a + pull_a
+
+
 def operating_points(limits, devices, folder, unit_a):
     """The resistance and resistor length that set unit_a at tt, and at every corner that corner's
     resistance, the current there and the span that the reference needs."""
@@ -120,6 +135,7 @@ def size_reference(limits, devices, folder, unit_a, rails, width_um):
     """The reference for a current of unit_a at tt, with its current and needed span at every corner."""
     resistance, length, points = operating_points(limits, devices, folder, unit_a)
     peak = f"{limits.vdd('tt'):g}"
+    native = devices["tt"].kit.has(NATIVE)
     current, need, headroom, hand, leak = {}, {}, {}, {}, {}
     for corner, spec_corner in limits.corners.items():
         nmos, pmos = devices[corner][NMOS], devices[corner][PMOS]
@@ -132,10 +148,14 @@ def size_reference(limits, devices, folder, unit_a, rails, width_um):
         headroom[corner] = span - need[corner]
         vgs1 = nmos.vgs_at(found, CORE["w"], CORE["l"], vds=None)
         vsg = pmos.vgs_at(found, MIRROR["w"], MIRROR["l"], vds=None, fingers=MIRROR["nf"])
-        leak[corner] = startup_leak_a(devices[corner][NATIVE], vgs1, span - vsg - vgs1)
+        if native:
+            leak[corner] = startup_leak_a(devices[corner][NATIVE], vgs1, span - vsg - vgs1)
+        else:
+            leak[corner] = thick_startup_leak_a(nmos, pmos, vgs1, span)
+    startup = {"startup": dict(STARTUP)} if native else {name: dict(size) for name, size in THICK_STARTUP.items()}
     return {
         "devices": {"core": dict(CORE), "core_wide": {"w": CORE["w"] * K, "l": CORE["l"], "nf": K},
-                    "mirror": dict(MIRROR), "output": dict(MIRROR), "startup": dict(STARTUP),
+                    "mirror": dict(MIRROR), "output": dict(MIRROR), **startup,
                     "resistor": {"w": width_um, "l": round(length, 2)}},
         "resistance_ohm": {"tt": round(resistance)},
         "predictions": {
@@ -151,6 +171,8 @@ def size_reference(limits, devices, folder, unit_a, rails, width_um):
             "current_na": "current_at_a: the operating point at each corner's resistance, from the tables",
             "hand_current_na": "hand_current_a: (kT/q) ln K / R",
             "span_needed_v": "span_needed_v: the PMOS diode, the wide device's margin and I R in one branch",
-            "others": "fixed choices: K = 8 fingers of the diode's size, long PMOS mirrors, a narrow long start-up native",
+            "others": "fixed choices: K = 8 fingers of the diode's size, long PMOS mirrors, and a narrow long start-up "
+                      "native or, on a kit without one, a thick PMOS start-up switch held on by a MOS capacitor "
+                      "until a copy of the mirror lifts its gate",
         },
     }

@@ -203,19 +203,25 @@ TRIP_TARGET_V = 8e-3
 PAIR_SIGMA_MV = 1.7
 MARGIN_V = 0.1
 CG_BIAS_LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
+# A wider cascode sits further from the bias diode's VGS, for a kit whose longest bias diode
+# leaves the fold nodes short of their margin
+CASCODES = ({"w": 20.0, "l": 1.0, "nf": 2}, {"w": 40.0, "l": 1.0, "nf": 4})
 
 
 def shortest_cascode_bias(margins_of, devices, sizes, rails, peak, unit_a, fold, longest_um):
-    """The shortest cascode-bias diode that keeps every fold node MARGIN_V from its rail at every corner."""
+    """The shortest cascode-bias diode that keeps every fold node MARGIN_V from its rail at every
+    corner, on the narrowest cascode for which one does."""
     key = f"{peak:g}"
     margins = {}
-    for length in (length for length in CG_BIAS_LENGTHS_UM if length <= longest_um):
-        sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
-        margins = {corner: margins_of(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
-                                      rails[corner][key]["predicted"]["vssq_v"], per_corner(unit_a, corner))
-                   for corner in rails}
-        if all(margin[fold] >= MARGIN_V for margin in margins.values()):
-            break
+    for cascode in CASCODES:
+        sizes["cascode"] = dict(cascode)
+        for length in (length for length in CG_BIAS_LENGTHS_UM if length <= longest_um):
+            sizes["cg_bias"] = {"w": 1.2, "l": length, "nf": 1}
+            margins = {corner: margins_of(devices[corner], sizes, peak, rails[corner][key]["predicted"]["vddq_v"],
+                                          rails[corner][key]["predicted"]["vssq_v"], per_corner(unit_a, corner))
+                       for corner in rails}
+            if all(margin[fold] >= MARGIN_V for margin in margins.values()):
+                return margins
     return margins
 
 
@@ -564,21 +570,31 @@ def size(limits, devices, rails, tables_folder, quadrupler):
              for corner, value in trial["predictions"]["current_na"].items()}
     most_a = {corner: kit.unit_bias_a * units * value for corner, value in scale.items()}
 
-    # The keep-off pair, and the clamp for the span that it leaves in a pause at the waist peak
-    keepoff = {"devices": protection.size_keepoff(limits, devices, rails, most_a)}
-    waist = protection.WAIST_PEAK_V - supply.PAUSE_SHORT_V
+    # The largest input that the devices' ratings allow, before the clamp
+    pump = quadrupler["devices"]["diode"]
+    way, pump_sizes = supply.chosen_pumps(kit, quadrupler)
+    ratings = dict(protection.largest_input_v(kit, way, devices, pump_sizes, peak), peak_v=peak)
+    largest = ratings["largest_input_v"]
+    levels = (peak, largest)
+
+    # The keep-off pair, and the clamp for the span that it leaves in a pause at the largest input
+    keepoff = {"devices": protection.size_keepoff(limits, devices, rails, most_a, pump)}
+    top = largest - supply.PAUSE_SHORT_V
     pause_spans, pause_vssq = {}, {}
     for corner in limits.corners:
         drop_p, drop_n = protection.keepoff_drops_v(devices[corner], keepoff["devices"]["positive"],
-                                                    keepoff["devices"]["negative"], most_a[corner], waist)
-        pause_spans[corner] = 2 * waist - drop_p - drop_n
-        pause_vssq[corner] = -waist + drop_n
-    clamp = protection.size_clamp(limits, devices, rails, pause_spans)
+                                                    keepoff["devices"]["negative"], most_a[corner], top, pump)
+        pause_spans[corner] = 2 * top - drop_p - drop_n
+        pause_vssq[corner] = -top + drop_n
+    rating = devices["ff_hot"].part(protection.PMOS).rating_v
+    bounds = protection.pump_bounds_a(limits, devices, way, pump_sizes, largest, rating)
+    clamp = protection.size_clamp(limits, devices, rails, pause_spans, largest, bounds)
 
-    # Leakage at ff_hot, running and in a pause at the waist peak, and the unit that fits both
+    # Leakage at ff_hot, running and in a pause at the largest input, and the unit that fits both
     hot = rails["ff_hot"][key]["predicted"]
     keepoff_a = sum(protection.keepoff_running_a(devices["ff_hot"], keepoff["devices"]["positive"],
-                                                 keepoff["devices"]["negative"], hot, peak - supply.PAUSE_SHORT_V))
+                                                 keepoff["devices"]["negative"], hot, peak - supply.PAUSE_SHORT_V,
+                                                 pump))
     clamp_a = clamp["predictions"]["leak_na_at_running_span_ff_hot"] * 1e-9
     negative = quadrupler["devices"].get("diode_negative", quadrupler["devices"]["diode"])
     pump_pause_a = supply.pause_leakage_a(devices["ff_hot"][negative["model"]], (negative["w"], negative["l"]),
@@ -592,8 +608,8 @@ def size(limits, devices, rails, tables_folder, quadrupler):
     # switch leakage included, fit the budget
     unit = first
     while True:
-        found = size_at_unit(limits, kit, devices, rails, tables_folder, dict(quadrupler=quadrupler, keepoff=keepoff,
-                                                                              clamp=clamp), unit)
+        found = size_at_unit(limits, kit, devices, rails, tables_folder,
+                             dict(quadrupler=quadrupler, keepoff=keepoff, clamp=clamp, levels=levels), unit)
         worst = max([found["supply_current"]["ff_hot"]["total_na"]]
                     + [figure["drain_na"] for levels in found["pause"]["levels"].values() for figure in levels.values()])
         if worst <= budget * 1e9:
@@ -608,6 +624,10 @@ def size(limits, devices, rails, tables_folder, quadrupler):
         "equation": "unit_for_budget_a gives the first unit, the largest on a 0.5 nA step whose ff_hot current, "
                     "12 units, fits the budget with the leakage known before the switches are sized; the unit then "
                     "steps down until the supply current at ff_hot and every pause drain fit"}
+    found["ratings"] = dict(ratings, equation="largest_input_v: the highest peak on a 10 mV step, up to the "
+                                              "reference paper's waist level, at which the pump diodes, the positive "
+                                              "keep-off device and the devices between IN and an output stay inside "
+                                              "their ratings at every corner")
     return found
 
 
@@ -644,8 +664,10 @@ def size_at_unit(limits, kit, devices, rails, tables_folder, fixed, unit):
     unit_by_corner = {corner: value * 1e-9 for corner, value in bias["predictions"]["current_na"].items()}
     found = {"reference": bias, **size_comparators(limits, kit, devices, rails, unit_by_corner)}
     found.update(keepoff=fixed["keepoff"], clamp=fixed["clamp"])
-    found["supply_current"] = supply_current_predictions(limits, devices, rails, found, unit_by_corner)
-    found["pause"] = pause_predictions(limits, devices, dict(found, quadrupler=fixed["quadrupler"]), unit_by_corner)
+    found["supply_current"] = supply_current_predictions(limits, devices, rails, dict(found, quadrupler=fixed["quadrupler"]),
+                                                         unit_by_corner)
+    found["pause"] = pause_predictions(limits, devices, dict(found, quadrupler=fixed["quadrupler"]), unit_by_corner,
+                                       fixed["levels"])
     return found
 
 
@@ -660,7 +682,7 @@ def supply_current_predictions(limits, devices, rails, found, unit_by_corner):
     for corner in limits.corners:
         rail = rails[corner][key]["predicted"]
         positive, negative = protection.keepoff_running_a(devices[corner], keepoff["positive"], keepoff["negative"],
-                                                          rail, output)
+                                                          rail, output, found["quadrupler"]["devices"]["diode"])
         clamp_a = protection.clamp_current_a(devices[corner][protection.PMOS], clamp["diode"], clamp["count"],
                                              rail["vddq_v"] - rail["vssq_v"])
         total = protection.supply_current_a(unit_by_corner[corner], COMPARATOR_UNITS, REFERENCE_UNITS, clamp_a,
@@ -672,9 +694,10 @@ def supply_current_predictions(limits, devices, rails, found, unit_by_corner):
     return figures
 
 
-def pause_predictions(limits, devices, found, unit_by_corner):
+def pause_predictions(limits, devices, found, unit_by_corner, levels):
     """The pause rails and drain at each corner and level, and the switches' gate margins at ff_hot."""
-    figures = protection.pause_figures(limits, devices, found, unit_by_corner, COMPARATOR_UNITS, REFERENCE_UNITS)
+    figures = protection.pause_figures(limits, devices, found, unit_by_corner, COMPARATOR_UNITS, REFERENCE_UNITS,
+                                       levels)
     margins = {}
     for name, device in (("switch_p", PMOS), ("switch_n", NMOS)):
         size = found[name]["devices"]["switch"]

@@ -3,7 +3,7 @@ import math
 
 from .errors import ToolError
 from .kits import ROLES
-from .pausedeck import PAUSE_LEVELS_V, PAUSE_SHORT_V
+from .pausedeck import PAUSE_SHORT_V
 from .tables import Table, clip
 
 # Pump load and conduction: 200 nA delivered in about a tenth of each cycle
@@ -115,7 +115,7 @@ def role_sizes(size):
     return dict.fromkeys(("D1", "D2", "D3", "D4"), tuple(size))
 
 
-def rails(way, devices, peak_v, size):
+def rails(way, devices, peak_v, size, load_a=PUMP_LOAD_A):
     """VDDQ, VSSQ and the four drops at the pump's peak current, with each diode at its real body bias.
 
     size is one (W, L) for all four diodes, or a dict of one for each role.
@@ -132,18 +132,24 @@ def rails(way, devices, peak_v, size):
         for role in drops:
             reverse, vsb = reverse_bias(role, way.body, peak_v, vddq, vssq, drops)
             leakage[role] = reverse_leakage_a(way, table, sizes[role], role, reverse / 2, vsb)
-        positive = peak_current_a(PUMP_LOAD_A + leakage["D1"] + leakage["D2"], CONDUCTION_FRACTION)
-        negative = peak_current_a(PUMP_LOAD_A + leakage["D3"] + leakage["D4"], CONDUCTION_FRACTION)
+        positive = peak_current_a(load_a + leakage["D1"] + leakage["D2"], CONDUCTION_FRACTION)
+        negative = peak_current_a(load_a + leakage["D3"] + leakage["D4"], CONDUCTION_FRACTION)
         current = {"D1": positive, "D2": positive, "D3": negative, "D4": negative}
-        low = float(table.vsb[0])
+        # Early steps may pass through body biases beyond the table; the settled point may not
+        low, high = float(table.vsb[0]), float(table.vsb[-1])
         new = {role: diode_drop_v(table, sizes[role], current[role],
-                                  max(low, conducting_vsb(role, way.body, vddq, vssq, drops)))
+                                  min(high, max(low, conducting_vsb(role, way.body, vddq, vssq, drops))))
                for role in drops}
         next_vddq = pump_rail_v(peak_v, new["D1"], new["D2"])
         next_vssq = -pump_rail_v(peak_v, new["D3"], new["D4"])
         settled = abs(next_vddq - vddq) < RAIL_TOLERANCE_V and abs(next_vssq - vssq) < RAIL_TOLERANCE_V
         vddq, vssq, drops = 0.5 * (vddq + next_vddq), 0.5 * (vssq + next_vssq), new
         if settled:
+            for role in drops:
+                vsb = conducting_vsb(role, way.body, vddq, vssq, drops)
+                if vsb > high:
+                    raise ToolError(f"{way.diode}: VSB = {vsb:.3g} of {role} at {peak_v:g} V peak is outside the "
+                                    f"table ({low:g} to {high:g})")
             return {"vddq_v": vddq, "vssq_v": vssq, "drops_v": drops, "leakage_a": leakage}
     raise ToolError(f"the rails of way {way.name} did not settle in {RAIL_ITERATIONS} steps at {peak_v} V peak")
 
@@ -393,8 +399,7 @@ def study(kit, folder, limits, spans_needed=None):
         chosen["verdict_equal_widths"] = chosen["verdict"]
         chosen["verdict"] = judge(kit, way, figures, peak_v, True)
         chosen["pause_leakage_ff_hot_a"] = {
-            f"{level:g}": pause_leakage_a(tables["ff_hot"][way.diode], negative, -(level - PAUSE_SHORT_V))
-            for level in PAUSE_LEVELS_V}
+            f"{peak_v:g}": pause_leakage_a(tables["ff_hot"][way.diode], negative, -(peak_v - PAUSE_SHORT_V))}
     return {"peak_v": peak_v, "ways": ways, **choice}
 
 
@@ -440,3 +445,15 @@ def quadrupler_sizes(kit, study):
                       for peak, figure in peaks.items()}
              for corner, peaks in way["figures"].items()}
     return {"supply": study, "quadrupler": {"way": name, "devices": devices}, "rails": rails}
+
+
+def chosen_pumps(kit, quadrupler):
+    """The chosen way and each pump diode's (W, L) from the quadrupler's sizes."""
+    way = next((way for way in kit.ways if way.name == quadrupler["way"]), None)
+    if way is None:
+        raise ToolError(f"kit {kit.name} has no supply way {quadrupler['way']!r}")
+    found = quadrupler["devices"]
+    negative = found.get("diode_negative", found["diode"])
+    positive = (found["diode"]["w"], found["diode"]["l"])
+    return way, {"D1": positive, "D2": positive, "D3": (negative["w"], negative["l"]),
+                 "D4": (negative["w"], negative["l"])}

@@ -2,7 +2,7 @@
 
 walkchargesizer sizes a self-powered dual-rail rectifier for a low-frequency electromagnetic vibration harvester (a coil of 1100 turns and 98 ohm, about 1.4 V peak-to-peak at 8 Hz). The rectifier is an AC/DC doubler with two active diodes, whose comparators run on tens of nanoamps from a passive quadrupler. The tool sizes the cells from the specification's limits file, writes their SPICE netlists and Magic layouts from one description of each cell, and hands them to the sign-off command.
 
-This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On both kits it sizes the comparators comp1 and comp2 and the pass switches switch_p and switch_n from the tables, through the same functions. On SKY130 it also sizes the four-transistor reference that biases them, the clamp across the pump rails and the keep-off path that holds the block while motion pauses. On SKY130, comp1 and switch_p go through layout, DRC, LVS, extraction and the offset and pause benches; every other cell on both kits is a netlist, held to its schematic.
+This release builds the device tables and the supply study of both kits (SKY130 and SG13G2): the choice of the quadrupler's diodes, its netlist, and the rails that it gives on the pumps bench. On both kits, and through the same functions, it derives the largest input that the chosen devices' ratings allow, and it sizes the four-transistor reference, the clamp across the pump rails, the keep-off path that holds the block while motion pauses, the comparators comp1 and comp2 on the reference's current, and the pass switches switch_p and switch_n. On SKY130, comp1 and switch_p go through layout, DRC, LVS, extraction and the offset and pause benches; every other cell on both kits is a netlist, held to its schematic.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which on SKY130 also runs the reference and clamp benches), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` (benches offset and pause) and `signoff run signoff/rectifier_sg13g2.toml` (bench offset) together. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, each with the benches offset and pause. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -31,19 +31,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | Command | What it does |
 |---|---|
 | `make tables` | the kit's device tables under `build/KIT/tables/` |
-| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails, comp1, comp2, switch_p and switch_n with each comparator's headroom and least input peak at every corner, and on SKY130 the keep-off path, the clamp, the reference and its bias unit, the supply current at each corner and the rails and drain of a pause, each size with the equation behind it |
-| `make netlists` | `build/KIT/netlists/CELL.spice` (the quadrupler, comp1, comp2, switch_p and switch_n on both kits, reference, keepoff and clamp on SKY130) |
+| `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails, the largest input, the keep-off path, the clamp, the reference and its bias unit, comp1, comp2, switch_p and switch_n with each comparator's headroom and least input peak at every corner, the supply current at each corner and the rails and drain of a pause, each size with the equation behind it |
+| `make netlists` | `build/KIT/netlists/CELL.spice` for the quadrupler, reference, keepoff, clamp, comp1, comp2, switch_p and switch_n |
 | `make pumps` | the pumps bench at every corner; writes the simulated rails into `build/KIT/sizes.json` |
-| `make benches` | the reference and clamp cell benches at every corner (SKY130), into `build/sky130/benches.json` |
-| `make pause` | the pause bench at every corner on the schematics (SKY130); stops with exit 2 when a pause row fails |
-| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point, delay and offset sigma and, on SKY130, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make benches` | the reference and clamp cell benches at every corner, into `build/KIT/benches.json` |
+| `make pause` | the pause bench at every corner on the schematics; stops with exit 2 when a pause row fails |
+| `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
+| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point, delay and offset sigma, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
 | `make signoff` | `signoff run signoff/rectifier_KIT.toml` |
 | `make transient` | comp1 with switch_p for four 8 Hz cycles on the pumps bench's rails; prints the settled output, the reverse charge and the CPU time of one cycle |
 | `make snapshot` | copies SKY130's `sizes.json` and netlists from the build to `tests/cases/sky130_snapshot/`, which `tests/test_snapshot.py` holds the build to; run it only after a change that is meant to move them |
 | `make views` | not built in this release; it stops with a message |
 
-Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout, the cell benches and the pause bench are SKY130 only in this release, and on SG13G2 `make signoff` needs no layout, since every SG13G2 cell is held to its schematic.
+Every target takes `KIT=sky130` (the default) or `KIT=sg13g2`. Layout is SKY130 only in this release, and on SG13G2 `make signoff` needs no layout, since every SG13G2 cell is held to its schematic.
 
 You can point the sizing step at another limits file with the same rows: `.venv/bin/python -m walkchargesizer sizes --limits FILE`. An unknown kit, a missing sizes file or a garbled limits file stops the tool with an error message and exit code 2.
 
@@ -55,11 +56,11 @@ A cell description names each device by its role, and `walkchargesizer/kits.py` 
 |---|---|---|
 | thick-oxide NMOS | nfet_g5v0d10v5 | sg13_hv_nmos |
 | thick-oxide PMOS | pfet_g5v0d10v5 | sg13_hv_pmos |
-| substrate native NMOS | nfet_05v0_nvt | none in this release |
-| high-sheet poly resistor | res_xhigh_po | none in this release |
-| pump diode | the supply study's choice, nfet_05v0_nvt | the supply study's choice, sg13_lv_pmos |
+| substrate native NMOS | nfet_05v0_nvt | none; the reference starts through thick-oxide devices |
+| high-sheet poly resistor | res_xhigh_po | rhigh, 0.5 um wide, its corners from `cornerRES.lib` (res_typ, res_wcs, res_bcs) |
+| pump diode, also the positive keep-off device | the supply study's choice, nfet_05v0_nvt | the supply study's choice, sg13_lv_pmos |
 | instance line | `XNAME D G S B sky130_fd_pr__DEVICE W=.. L=.. nf=..`, microns | `XNAME D G S B DEVICE w=..u l=..u ng=..` |
-| rating across any two terminals | 5.5 V (SkyWater SKY130 PDK documentation, Device Details) | 3.3 V thick, 1.65 V thin (SG13G2 Process Specification, sections 2.1 to 2.5) |
+| rating across any two terminals | 5.5 V (SkyWater SKY130 PDK documentation, Device Details) | 3.3 V thick (SG13G2 Process Specification, sections 2.4 and 2.5), 1.65 V thin (sections 2.1 and 2.2); no limit of rhigh's own was read, so it is held to the 3.3 V of the span it sits in |
 | mismatch | one threshold slope for each device type, `sw_mm_vth0_sky130_fd_pr__DEVICE` in `models_global.spice` (8.2 mV um NMOS, 12 mV um PMOS), divided by sqrt(WL) in the models | four slopes for each device type in `sg13g2_moshv_mismatch.lib`, read in the sections `mos_tt_mismatch` and the like: threshold `sg13g2_hv_nmos_delvto_mm` (7 mV um, 4.5 mV um for the PMOS), mobility `..._factuo_mm`, width `..._dw_mm` and length `..._dl_mm` |
 
 The predict step reads the mismatch parameters' names from the kit's model files and, in a run that varies one device type, sets every parameter of the other type to zero. A pair's slope is sqrt(2) times the threshold slope: 11.60, 16.97, 9.90 and 6.36 mV um for the four thick-oxide devices against 11.57, 18.20, 9.30 and 6.57 mV um from the tables' Monte Carlo (`tests/test_kits.py::test_threshold_slope_against_the_tables`, 2026-12-24).
@@ -72,7 +73,7 @@ The predict step reads the mismatch parameters' names from the kit's model files
 |---|---|---|---|---|
 | SKY130 | nfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 5, 20 | 6 points to 2.5 V, 8 points from 25 mV to 2.5 V, 0 to 2.5 V in 25 mV |
 | SKY130 | pfet_g5v0d10v5 | 1, 3, 10 | 0.5, 1, 2, 5, 20 | as above, VSB to 1.2 V only (the PMOS sits in its own n-well) |
-| SKY130 | nfet_05v0_nvt | 1, 3, 10 | 1, 2, 5, 20 | as the nfet, VGS from -0.4 V to 1.6 V |
+| SKY130 | nfet_05v0_nvt | 1, 3, 10 | 1, 2, 5, 20 | as the nfet, VSB to 4.8 V, where a pump diode sits at the waist level, and VGS from -0.4 V to 1.6 V |
 | SG13G2 | sg13_hv_nmos, sg13_hv_pmos | 1, 3, 10 | 0.45 (0.4 for the PMOS), 1, 3, 10 | as SKY130, VGS to 2.0 V, and VSB of the PMOS from -0.4 V to 1.8 V, where comp2's pair sits with its n-well on VDDC (design review entry 39) |
 | SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 1, 3, 10 | 0.13, 0.3, 1, 3, 10 | 6 points to 1.5 V, 8 points from 25 mV to 1.5 V, VGS from -0.4 V (-0.3 V for the PMOS) to 1.5 V |
 
@@ -133,17 +134,18 @@ The reference has four transistors and a resistor, a reading of the four-transis
 
 ### How the cells are sized
 
-Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` and `protection.py` that read the device tables and the study's predicted rails. On SKY130 they run in the order below. SG13G2 has no reference yet, so there steps 5 and 6 run alone, on the kit's 10 nA unit at every corner as an ideal bias (design review entry 42).
+Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` and `protection.py` that read the device tables and the study's predicted rails. They run in the order below, on both kits.
 
-1. The keep-off pair: for each side, the size with the least drop in a pause at ss_cold among those that pass under 1 nA at every corner while the pumps run (`size_keepoff`).
-2. The clamp: among stacks of 3 to 6 PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's 5.5 V rating at least the most that a pump can push at 1.58 V peak with no diode drop (8 Hz times 2.2 uF times 2 Vpk less half the span: 7.2 uA), the one that draws least at the span that the keep-off path leaves in a pause at 1.58 V (`size_clamp`). The rating is the SkyWater SKY130 PDK documentation's, section Device Details (operating voltages where the SPICE models are valid, the gate limit of the 5 V devices).
-3. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
-4. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
-5. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, the cascode's body bias taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
-6. Both switches: 10 um fingers for 400 ohm at full gate drive on the rails at tt.
-7. The supply current at every corner and a pause's rails and drain at every corner and level, with each switch's gate margin in a pause at ff_hot: the VGS at which the switch would pass 200 nA, less the 0 V that its pull device leaves, against 4 n kT/q.
+1. The largest input: the highest EMF peak, on a 10 mV step up to the reference paper's waist level of 1.58 V (section III), at which the pump diodes (on the supply study's rails model at that peak), the positive keep-off device and the thick-oxide devices between IN and an output (twice the peak) stay inside their ratings at every corner (`largest_input_v`). The clamp then holds what depends on the span.
+2. The keep-off pair: for each side, the size with the least drop in a pause at ss_cold among those that pass under 1 nA at every corner while the pumps run (`size_keepoff`). The positive device is of the pump diodes' kind, with their body connection.
+3. The clamp: among stacks of 3 to 8 thick PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's thick-oxide rating what the pumps push there at the largest input, the one that draws least at the span that the keep-off path leaves in a pause at the largest input (`size_clamp`). The pumps are first taken as ideal, with no diode drop: 8 Hz times 2.2 uF times 2 Vpk less half the span, 7.2 uA on SKY130. Where no stack holds that, they are taken with their own diodes' drops from the supply study's rails model, as the load at which the pumps' span falls to the rating (`pump_load_at_span_a`).
+4. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
+5. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
+6. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, on a 20 um cascode or, where no bias diode does that, a 40 um one. The cascode's body bias is taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
+7. Both switches: 10 um fingers for 400 ohm at full gate drive on the rails at tt.
+8. The supply current at every corner and a pause's rails and drain at every corner and level, with each switch's gate margin in a pause at ff_hot: the VGS at which the switch would pass 200 nA, less the 0 V that its pull device leaves, against 4 n kT/q.
 
-The sizing step stops with exit 2 when the reference or a comparator has no headroom at 0.7 V peak at any corner, when no clamp or keep-off device meets its window, or when a switch's gate margin in a pause is short. The four cells of both kits, from `make sizes` and `make sizes KIT=sg13g2` on 2026-12-24 (W/L in um, with fingers):
+The sizing step stops with exit 2 when the reference or a comparator has no headroom at 0.7 V peak at any corner, when no clamp or keep-off device meets its window, when a device passes its rating already at 0.7 V, or when a switch's gate margin in a pause is short. The comparators and switches of both kits, from `make sizes` and `make sizes KIT=sg13g2` on 2026-12-24 (W/L in um, with fingers):
 
 | Device | SKY130 | SG13G2 |
 |---|---|---|
@@ -157,7 +159,7 @@ The sizing step stops with exit 2 when the reference or a comparator has no head
 | comp2 pair MP1, MP2 | 10/11.5 | 10/1.5 |
 | comp2 sinks MNB, MNP, MNS1, MNS2 | 10/20 | 10/10 |
 | comp2 PMOS tail and bias MPB, MPT, MPC | 10/20 | 10/10 |
-| comp2 cascodes MNC1, MNC2; cascode bias MNCB | 20/1 in 2; 1.2/1 | 20/1 in 2; 1.2/10 |
+| comp2 cascodes MNC1, MNC2; cascode bias MNCB | 20/1 in 2; 1.2/1 | 40/1 in 4; 1.2/5 |
 | comp2 loads MPL1, MPL2 | 8/10, 9.5/10 | 8/10, 10/10 |
 | comp2 stage 1 MPO1, its sink MNO1, stage 2 MNO2, starve source MPO2 | 1.2/3, 10/20, 1.2/2, 5/20 | 1.2/3, 10/10, 1.2/2, 5/10 |
 | comp2 driver MPO3 through MPG gated by IN, MNO3 to VOUTN | 4/0.5, 8/0.5, 2/0.5 | 4/0.5, 8/0.5, 2/0.5 |
@@ -166,34 +168,38 @@ The sizing step stops with exit 2 when the reference or a comparator has no head
 
 Each switch's on-resistance is predicted from the tables at full gate drive on the study's rails at tt, not simulated. Neither kit's switches give reverse charge in the reverse-charge equation, since each comparator's early turn-off outlasts its delay on the ramp.
 
-The other SKY130 cells:
+The other cells, from the same runs:
 
-| Cell | Devices, W/L um and fingers |
-|---|---|
-| reference | MN1 5/5; MN2 40/5 in 8; RR 0.35/1466.9 (10.8 Mohm at tt); MP1, MP2 and the outputs MP3, MP4 20/10 in 2; start-up MS 1/20 native |
-| keepoff | MKP 40/5 in 4 native; MKN 40/5 in 4; pull-up MPU 4/0.5; pull-down MPD 2/0.5 |
-| clamp | four PMOS diodes MC0 to MC3, 40/5 in 4 |
+| Cell | SKY130 devices, W/L um and fingers | SG13G2 devices |
+|---|---|---|
+| reference | MN1 5/5; MN2 40/5 in 8; RR res_xhigh_po 0.35/1466.9 (10.8 Mohm at tt); MP1, MP2 and the outputs MP3, MP4 20/10 in 2; start-up MS 1/20 native | as SKY130 with L = 10 um mirrors; RR rhigh 0.5/2628.4 (8.5 Mohm at tt); start-up MS 1/10 PMOS from VDDC into NG, gated by SX, which the MOS capacitor MCS 10/5 and the pull-down MNS 3/0.45 hold on VSSC until the mirror copy MPS 1/10 lifts it |
+| keepoff | MKP 40/5 in 4 native, body on VSSQ; MKN 40/5 in 4; pull-up MPU 4/0.5; pull-down MPD 2/0.5 | MKP sg13_lv_pmos 20/5 in 2, its n-well on VDDQ as the pump diodes'; MKN 40/5 in 4; MPU 4/0.5; MPD 2/0.5 |
+| clamp | four PMOS diodes MC0 to MC3, 40/5 in 4 | eight PMOS diodes MC0 to MC7, 20/10 in 2 |
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Reference current, predicted / reference bench | 7.50 / 7.27 nA (1.03) | 5.64 / 5.07 nA (1.11) | 10.00 / 10.27 nA (1.03) |
-| Reference current from the hand equation (kT/q) ln 8 / R | 4.97 nA | 3.65 nA | 6.98 nA |
-| Span the reference needs / the pumps bench's span | 1.07 / 1.41 V | 1.18 / 1.26 V | 0.93 / 1.57 V |
-| Reference after starting from 0 V on ramping rails (12 cycles) / at the bench's rails | 7.23 / 7.27 nA | 5.07 / 5.07 nA | 10.19 / 10.27 nA |
-| Whole supply current, predicted / cell benches | 90.0 / 85.5 nA (1.05) | 67.6 / 58.7 nA (1.15) | 120.5 / 122.4 nA (1.02) |
-| Clamp at the pumps bench's span, predicted / bench | below 1 pA | below 1 pA | 0.096 / 0.097 nA (1.01) |
-| Positive keep-off device while running, predicted / bench | 6 pA on the bench | 0.5 pA on the bench | 0.307 / 0.303 nA (1.01) |
-| Clamp's largest span at 1.58 V peak, quadrupler and clamp from 0 V, 8 cycles | 3.66 V | 3.59 V | 3.65 V |
-| Clamp's span at the 7.2 uA that a pump can push at the rating, predicted | 4.93 V | 5.35 V | 4.47 V |
+SG13G2 has no native device, so its reference starts through the thick PMOS MS. A prototype without the capacitor MCS started only between 0.5 s and 0.75 s at ss_cold, because MS's own gate capacitance dragged SX up with VDDC as the pumps ramped (design review entry 45).
 
-The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's rails and reads each output through a 0 V source into a diode load like a comparator's IBIAS, and starts another copy with the quadrupler from every node at 0 V behind the coil, so that its rails ramp as the pumps' do. The clamp bench (`benches/clamp.sp`) reads the clamp and each keep-off device through 0 V sources on the pumps bench's rails, and runs the quadrupler with the clamp alone at 1.58 V peak from 0 V. The whole measured supply current is each comparator's current from its timing run, scaled by the reference bench's current over the predicted one, with the reference's own two branches, the clamp and both keep-off devices. At 1.58 V the pumps stay near 3.65 V, well inside the 5.5 V rating, so the clamp's window at the rating is not reached on this bench: without the clamp the same pumps reach 3.667 V at tt against 3.660 V with it (`tests/test_clamp_sim.py`, a second simulation). `make benches` stops with exit 2 when the reference's start ends below 90% of its running current, or when the clamp passes the rating or draws over 1 nA at ff_hot. CPU time on 2026-12-24, three corners at once: reference bench 1.1 s a corner, clamp bench 0.5 s a corner, pause bench 27 s to 50 s a corner (`make benches`, `make pause`).
+| Figure | SKY130 tt / ss_cold / ff_hot | SG13G2 tt / ss_cold / ff_hot |
+|---|---|---|
+| Largest input (the lower of 1.58 V and the peak at which a device reaches its rating) | 1.58 V; the least margin is 0.60 V, pump diode D1 at ff_hot | 0.88 V; pump diode D2 (sg13_lv_pmos) reaches 1.660 V against its 1.65 V at 0.89 V and ff_hot |
+| Bias unit at tt; worst predicted supply or pause drain against 160 nA | 7.5 nA; 152.6 nA | 6.5 nA; 150.4 nA |
+| Reference current, predicted / reference bench | 7.50 / 7.27 nA (1.03), 5.64 / 5.07 nA (1.11), 10.00 / 10.27 nA (1.03) | 6.50 / 6.47 nA (1.00), 3.92 / 3.89 nA (1.01), 11.94 / 11.91 nA (1.00) |
+| Reference current from the hand equation (kT/q) ln 8 / R | 4.97, 3.65, 6.98 nA | 6.32, 3.83, 11.51 nA |
+| Span the reference needs / the pumps bench's span | 1.07 / 1.41 V, 1.18 / 1.26 V, 0.93 / 1.57 V | 0.69 / 1.83 V, 0.79 / 1.51 V, 0.58 / 2.18 V |
+| Reference after starting from 0 V on ramping rails (12 cycles) / at the bench's rails | 7.23 / 7.27, 5.07 / 5.07, 10.19 / 10.27 nA | 6.47 / 6.47, 3.90 / 3.89, 11.91 / 11.91 nA |
+| Whole supply current, predicted / cell benches | 90.0 / 85.5 nA (1.05), 67.6 / 58.7 nA (1.15), 120.5 / 122.4 nA (1.02) | 78.0 / 77.9 nA (1.00), 47.1 / 46.7 nA (1.01), 144.6 / 145.1 nA (1.00) |
+| Clamp at the pumps bench's span, predicted / bench | below 1 pA, below 1 pA, 0.096 / 0.097 nA (1.01) | 3 pA on the bench, below 1 pA, 0.648 / 0.649 nA (1.00) |
+| Positive keep-off device while running, predicted / bench | 6 pA, 0.5 pA on the bench, 0.307 / 0.303 nA (1.01) | 11 pA, 0.3 pA on the bench, 0.600 / 0.684 nA (1.14) |
+| Clamp's largest span at the largest input, quadrupler and clamp from 0 V, 8 cycles | 3.66, 3.59, 3.65 V | 2.49, 2.19, 2.82 V |
+| Span that the clamp holds at the rating, predicted | 4.93, 5.35, 4.47 V at the 7.2 uA of ideal pumps | not reached: the unloaded pumps with their drops give 3.17, 3.20, 3.11 V against 3.3 V |
+
+The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's rails and reads each output through a 0 V source into a diode load like a comparator's IBIAS, and starts another copy with the quadrupler from every node at 0 V behind the coil, so that its rails ramp as the pumps' do. The clamp bench (`benches/clamp.sp`) reads the clamp and each keep-off device through 0 V sources on the pumps bench's rails, and runs the quadrupler with the clamp alone at the kit's largest input from 0 V. The whole measured supply current is each comparator's current from its timing run, scaled by the reference bench's current over the predicted one, with the reference's own two branches, the clamp and both keep-off devices. At 1.58 V the SKY130 pumps stay near 3.65 V, well inside the 5.5 V rating, so the clamp's window at the rating is not reached on this bench: without the clamp the same pumps reach 3.667 V at tt against 3.660 V with it (`tests/test_clamp_sim.py`, a second simulation). The SG13G2 clamp bench's eight cycles from 0 V leave the span short of the unloaded pumps' 3.1 V to 3.2 V, which the rating bench runs for longer. `make benches` stops with exit 2 when the reference's start ends below 90% of its running current, or when the clamp passes the rating or draws over 1 nA at ff_hot. CPU time on 2026-12-24, three corners at once: reference bench 1.6 s to 2.0 s a corner on SKY130 and 4.1 s to 5.5 s on SG13G2, clamp bench 0.8 s to 0.9 s and 1.6 s to 2.8 s, pause bench 40 s to 62 s a corner on SKY130 (`make benches`, `make pause`).
 
 | Comparator | Headroom at 0.7 V peak, tt / ss_cold / ff_hot | Headroom at 0.4 V peak | Least input peak, tt / ss_cold / ff_hot |
 |---|---|---|---|
 | SKY130 comp1 | 42 / 1 / 91 mV | -553 / -802 / -394 mV | 0.68 / 0.70 / 0.64 V |
 | SKY130 comp2 | 35 / 22 / 52 mV | -248 / -508 / -91 mV | 0.66 / 0.69 / 0.59 V |
-| SG13G2 comp1 | 52 / 30 / 78 mV | -87 / -508 / 78 mV | 0.59 / 0.68 / 0.40 V |
-| SG13G2 comp2 | 24 / 7 / 48 mV | 4 / -403 / 48 mV | 0.40 / 0.70 / 0.40 V |
+| SG13G2 comp1 | 49 / 25 / 79 mV | -66 / -470 / 79 mV | 0.57 / 0.69 / 0.40 V |
+| SG13G2 comp2 | 22 / 1 / 50 mV | 22 / -349 / 50 mV | 0.40 / 0.70 / 0.40 V |
 
 On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count. On SG13G2 comp1 works at 0.4 V only at ff_hot and comp2 at tt and ff_hot, where the switches close the pre-charge in 2.3 cycles (switch_p, ff_hot) and 4.5 and 2.0 cycles (switch_n, tt and ff_hot). Both are listed misses (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`) and the startup rows stay open. Every comparator keeps little headroom at ss_cold and 0.7 V, which the start study takes up (design review entry 41). Below the rails at which they work, both comparators on both kits hold their switches off all the way down to VDDC = 0 V with VSSC held, at 0.7 V and 0.4 V common mode and every corner (`tests/test_comp1_sim.py`, 24 cases).
 
@@ -211,12 +217,12 @@ In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of 
 | SKY130 trip point (mV) | 7.89 / 6.81 (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.18 (1.15) | 7.97 / 8.31 (1.04), 6.72 / 7.82 (1.16), 9.51 / 9.18 (1.04) |
 | SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.6 (1.04), 59.6 / 64.5 (1.08), 58.0 / 56.8 (1.02) |
 | SKY130 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 2.03 / 1.98 (1.02, 1.00 to 1.13), 2.60 / 2.28 (1.14, 1.03 to 1.26), 3.30 / 2.86 (1.15, 1.04 to 1.27) | 1.37 / 1.53 (1.12, 1.02 to 1.24), 2.51 / 2.47 (1.02, 1.00 to 1.12), 2.86 / 2.76 (1.04, 1.00 to 1.14) |
-| SG13G2 supply current (nA) | 50.0 / 50.3 (1.01), 50.0 / 50.1 (1.00), 50.0 / 50.5 (1.01) | 50.0 / 50.0 (1.00), 50.0 / 49.9 (1.00), 50.0 / 50.2 (1.00) |
-| SG13G2 trip point (mV) | 8.09 / 8.43 (1.04), 6.83 / 7.19 (1.05), 9.66 / 9.93 (1.03) | 8.08 / 7.80 (1.04), 6.82 / 6.81 (1.00), 9.64 / 9.17 (1.05) |
-| SG13G2 delay (us) | 121 / 142 (1.17), 93.1 / 108 (1.16), 152 / 180 (1.18) | 157 / 174 (1.11), 118 / 134 (1.14), 199 / 226 (1.13) |
-| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.94 / 2.10 (1.08, 1.00 to 1.20), 1.02 / 1.12 (1.11, 1.01 to 1.23), 2.19 / 2.50 (1.14, 1.04 to 1.27) | 1.85 / 1.97 (1.06, 1.00 to 1.18), 1.81 / 1.81 (1.00, 1.00 to 1.11), 2.59 / 2.64 (1.02, 1.00 to 1.13) |
+| SG13G2 supply current (nA), on the reference's current | 32.5 / 32.7 (1.01), 19.6 / 19.6 (1.00), 59.7 / 60.3 (1.01) | 32.5 / 32.5 (1.00), 19.6 / 19.6 (1.00), 59.7 / 59.9 (1.00) |
+| SG13G2 trip point (mV) | 8.05 / 8.43 (1.05), 6.79 / 7.19 (1.06), 9.60 / 9.93 (1.03) | 8.03 / 7.80 (1.03), 6.77 / 6.68 (1.01), 9.58 / 9.17 (1.04) |
+| SG13G2 delay (us) | 155 / 184 (1.19), 159 / 189 (1.19), 136 / 160 (1.17) | 236 / 252 (1.07), 230 / 244 (1.06), 219 / 229 (1.04) |
+| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.13 (1.09, 1.00 to 1.21), 1.04 / 1.14 (1.10, 1.00 to 1.22), 2.21 / 2.54 (1.15, 1.05 to 1.28) | 1.87 / 2.01 (1.07, 1.00 to 1.19), 1.82 / 1.81 (1.00, 1.00 to 1.11), 2.60 / 2.67 (1.03, 1.00 to 1.14) |
 
-No pair is beyond a factor of 1.3, and every sigma pair is decided at 200 copies, so `signoff/pending` holds no `predict:` row. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, reads 2.50 mV over 200 (design review entry 44).
+No pair is beyond a factor of 1.3, and every sigma pair is decided at 200 copies, so `signoff/pending` holds no `predict:` row. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, read 2.50 mV over 200 on the kit's 10 nA unit and reads 2.54 mV on the reference's current (design review entry 44). The SG13G2 rows come from `make predict KIT=sg13g2` after the comparators were sized again on the reference's current (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot); its offset runs took 305 s of CPU on 8 cores.
 
 The delay is that of the node D2 between the load mirror's output and the cascode, which drives the first output stage, and then of the first stage's output (design review entry 38). The load mirror's output current rises with its VDS, so D2 leaves its rail before the ramp reaches the trip point and then lags the input by about its capacitance over the mirror's output conductance; the sizing step integrates C dV/dt = G S t + I(VDS) - I(flip) from the tables, with G = I k / ((1 + k) n kT/q), the stage's gate capacitance and 0.5 fF a micron of drain. The equation before this release took D2 as resting on its rail until the trip, and its G and drain capacitance were each about twice too large, which overstated comp2's delay 2.3 to 2.6 times and cancelled in comp1.
 
@@ -224,7 +230,7 @@ The delay is that of the node D2 between the load mirror's output and the cascod
 
 When the wearer stands still the pumps rest. On SKY130 the keep-off pair then holds VDDQ 0.12 V to 0.19 V below VOUTP and VSSQ 0.33 V to 0.37 V above VOUTN, so at 0.7 V the span is 0.84 V to 0.88 V, below the 1.2 V that the reference and comparators need at ss_cold: unlike the Rectifier sizer architecture's expectation (section Paused motion), they do not keep running from the outputs (design review entry 26). What holds the switches off there is the drivers' off paths to the outputs, the pull devices gated by IN, and the IN-gated on paths, none of which needs bias. At 1.58 V the span is about 2.3 V and the comparators run.
 
-The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V and one at 1.58 V peak: quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n, with ideal bench capacitors. The outputs start 20 mV short of each peak and the pump rails at the keep-off's predicted pause values; the coil rests for 2 s, then the EMF restarts at the same peak for 3 cycles. drain_na is the current that leaves the worse output over the last second of the rest, and restart_mv the change of VOUTP - VOUTN over the restart. Both are the project's own rows of `signoff/rectifier_sky130.toml` (pause_drain at most 200 nA, pause_restart at least 0 mV), judged by signoff on the extracted comp1 and the other cells' schematics; `make pause` runs it on the schematics and checks the same rows. Figures from `make pause` on 2026-12-24, with the comp2 of this release:
+The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V and one at the kit's largest input (1.58 V on SKY130, 0.88 V on SG13G2): quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n, with ideal bench capacitors. The outputs start 20 mV short of each peak and the pump rails at the keep-off's predicted pause values; the coil rests for 2 s, then the EMF restarts at the same peak for 3 cycles. drain_na is the current that leaves the worse output over the last second of the rest, and restart_mv the change of VOUTP - VOUTN over the restart. Both are the project's own rows of `signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml` (pause_drain at most 200 nA, pause_restart at least 0 mV), judged by signoff at the three corners on the extracted comp1 and the other cells' schematics on SKY130, and on the schematics on SG13G2; `make pause` runs it on the schematics and checks the same rows. SKY130 figures from `make pause` on 2026-12-24:
 
 | Corner | drain at 0.7 V: VOUTP / VOUTN | drain at 1.58 V: VOUTP / VOUTN | restart at 0.7 V / 1.58 V | rails at rest, 0.7 V / 1.58 V |
 |---|---|---|---|---|
@@ -232,7 +238,7 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 | ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
 | ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
 
-The restart at ss_cold and 0.7 V rose from 14.3 mV to 25.4 mV with comp2's new first stage; the drains moved by under 2 nA.
+On SG13G2, ngspice stops the pause bench at every corner with "Timestep too small" (trouble with node in) before its end, so it gives no figure: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold. Split runs tie the stop to comp2 in one case and to switch_p closing with IN 8 mV above VOUTP in another, and the gear method, a start without `uic` and switch gates preset on their outputs each moved the stop without curing it at every corner (design review entry 48). Both SG13G2 pause rows therefore stay open in `signoff/pending` until the SG13G2 whole-block transients are repaired. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
@@ -244,7 +250,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 |---|---|---|
 | offset_comp1, after extraction, on the pumps bench's rails | mean 6.9 mV, 3-sigma from -1.8 to 15.7 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 7.9 mV and sigma 3.3 mV) | `signoff run`, bench offset, 2026-12-24 |
 | offset_comp2, schematic, on the pumps bench's rails | mean -7.6 mV, 3-sigma from -16.4 to 1.2 mV over 30 samples at tt (predicted trip -8.0 mV and sigma 2.9 mV) | `signoff run`, bench offset, 2026-12-24, with this release's comp2 |
-| SG13G2 offset_comp1 and offset_comp2, schematics, on SG13G2's pumps bench rails and the 10 nA unit | comp1 mean 8.9 mV, 3-sigma from 2.5 to 15.3 mV; comp2 mean -6.7 mV, 3-sigma from -14.4 to 1.1 mV, 30 samples at tt (predicted trips 8.1 and -8.1 mV, sigmas 2.2 and 2.6 mV); both met on the schematic and held open until the layouts exist | `signoff run signoff/rectifier_sg13g2.toml`, bench offset, 2026-12-24 |
+| SG13G2 offset_comp1 and offset_comp2, schematics, on SG13G2's pumps bench rails and the reference's predicted current (6.5 nA at tt) | comp1 mean 8.9 mV, 3-sigma from 2.4 to 15.4 mV; comp2 mean -6.6 mV, 3-sigma from -14.5 to 1.2 mV, 30 samples at tt (predicted trips 8.1 and -8.0 mV, sigmas 2.2 and 2.6 mV); both met on the schematic and held open until the layouts exist | `signoff run signoff/rectifier_sg13g2.toml`, bench offset, 2026-12-24 |
 | pause_drain and pause_restart, comp1 extracted and the other cells' schematics | worst drain 179.2 nA (ff_hot, 1.58 V; limit 200 nA), least restart 25.0 mV (tt, 0.7 V; limit 0 mV), over 3 corners and 2 levels | `signoff run`, bench pause, 2026-12-24 |
 | comp1 trip point on the schematic | 6.90 mV at tt, 5.31 mV at ss_cold, 8.10 mV at ff_hot on the reference's predicted current (predicted 7.89, 6.65 and 9.42 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
 | comp1 supply current, switch off | 36.2 nA at tt, 26.4 nA at ss_cold, 49.1 nA at ff_hot on the reference's predicted current (predicted 37.5, 28.2 and 50.0 nA) | `make predict`, 2026-12-24 |
@@ -269,7 +275,7 @@ The CPU time of a cycle revises the CI budget of the Rectifier sizer architectur
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 reference, clamp, keep-off path and pause bench; the benches open_load, loaded and startup; the planted faults; the hand-over views; the own layout rules; and the rating, charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only.
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause rows, whose bench ngspice stops; the benches open_load, loaded and startup; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only.
 
 The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
