@@ -5,7 +5,7 @@ BUILD := build/$(KIT)
 KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient snapshot test clean
+.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient rating snapshot test clean
 
 all: layout
 
@@ -44,6 +44,11 @@ signoff: layout pumps
 
 transient: netlists
 	$(PYTHON) -m walkchargesizer.transient --kit $(KIT_NAME) --corner tt --cycles 4 --out $(BUILD)/transient
+
+# Device voltages at the kit's largest input against the kit's ratings, outside CI. It takes the
+# sizes and netlists as built and depends on no step, so that a newer module never re-sizes the block
+rating:
+	$(PYTHON) -m walkchargesizer.rating --kit $(KIT_NAME) --folder $(BUILD) --report reports/rating_$(KIT).txt
 
 # The SKY130 snapshot that tests/test_snapshot.py holds the build to, written from the build
 snapshot:

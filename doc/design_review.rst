@@ -400,8 +400,11 @@ that holds it.
        against 1.65 V at 0.89 V and ff_hot. The clamp, the clamp bench and the
        pause bench's upper level use that input.
      - ``test_largest_input_just_inside_and_just_past``; ``make sizes`` on
-       both kits; the rating bench, ``make rating`` (``tests/test_rating.py``
-       reads its last report).
+       both kits; the rating bench, ``make rating``: every SKY130 device inside
+       5.5 V at 1.58 V (worst 4.75 V, pump diode MD1 at ss_cold), SG13G2 listed
+       as ``miss:sg13g2:rating``; ``tests/test_rating.py`` reads each last
+       report, and ``test_largest_input_prediction_against_the_rating_bench``
+       holds the prediction to it.
    * - 36
      - Start bound written as a span. At 0.4 V and ss_cold on SKY130, rails that
        meet a 1.1 V span can still leave comp2's pair without VDDQ.
@@ -557,4 +560,5 @@ that holds it.
        three corners and stay open.
      - ``signoff run signoff/rectifier_sg13g2.toml``, bench pause;
        ``rectifier_sg13g2:spec:pause_drain*``,
-       ``rectifier_sg13g2:spec:pause_restart*``.
+       ``rectifier_sg13g2:spec:pause_restart*``. The rating bench stops the
+       same way at 0.88 V (``miss:sg13g2:rating``).

@@ -138,7 +138,7 @@ Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` a
 
 1. The largest input: the highest EMF peak, on a 10 mV step up to the reference paper's waist level of 1.58 V (section III), at which the pump diodes (on the supply study's rails model at that peak), the positive keep-off device and the thick-oxide devices between IN and an output (twice the peak) stay inside their ratings at every corner (`largest_input_v`). The clamp then holds what depends on the span.
 2. The keep-off pair: for each side, the size with the least drop in a pause at ss_cold among those that pass under 1 nA at every corner while the pumps run (`size_keepoff`). The positive device is of the pump diodes' kind, with their body connection.
-3. The clamp: among stacks of 3 to 8 thick PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's thick-oxide rating what the pumps push there at the largest input, the one that draws least at the span that the keep-off path leaves in a pause at the largest input (`size_clamp`). The pumps are first taken as ideal, with no diode drop: 8 Hz times 2.2 uF times 2 Vpk less half the span, 7.2 uA on SKY130. Where no stack holds that, they are taken with their own diodes' drops from the supply study's rails model, as the load at which the pumps' span falls to the rating (`pump_load_at_span_a`).
+3. The clamp: among stacks of 3 to 8 thick PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's thick-oxide rating what the pumps push there at the largest input, the one that draws least at the span that the keep-off path leaves in a pause at the largest input, or, among stacks within 10% of that least current, the one of least gate area (`size_clamp`). The pumps are first taken as ideal, with no diode drop: 8 Hz times 2.2 uF times 2 Vpk less half the span, 7.2 uA on SKY130. Where no stack holds that, they are taken with their own diodes' drops from the supply study's rails model, as the load at which the pumps' span falls to the rating (`pump_load_at_span_a`).
 4. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
 5. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
 6. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, on a 20 um cascode or, where no bias diode does that, a 40 um one. The cascode's body bias is taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
@@ -241,6 +241,28 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 On SG13G2, ngspice stops the pause bench at every corner with "Timestep too small" (trouble with node in) before its end, so it gives no figure: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold. Split runs tie the stop to comp2 in one case and to switch_p closing with IN 8 mV above VOUTP in another, and the gear method, a start without `uic` and switch gates preset on their outputs each moved the stop without curing it at every corner (design review entry 48). Both SG13G2 pause rows therefore stay open in `signoff/pending` until the SG13G2 whole-block transients are repaired. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
+
+### Ratings
+
+Each kit's largest input is the lower of 1.58 V peak and the peak at which a device reaches its rating (design review entry 35). The sizing step derives it before it sizes the clamp, and the datasheet of the block will state it.
+
+| Kit | Largest input | What sets it |
+|---|---|---|
+| SKY130 | 1.58 V peak | the reference paper's waist level; the nearest device, pump diode D1, keeps 0.60 V of its 5.5 V rating at ff_hot |
+| SG13G2 | 0.88 V peak | the sg13_lv_pmos pump diodes, rated 1.65 V: D2 is predicted at 1.640 V at 0.88 V and at 1.660 V at 0.89 V, at ff_hot |
+
+`make rating KIT=sky130` (or `KIT=sg13g2`) runs the whole block from every node at 0 V at the kit's largest input, for 48 cycles of 8 Hz at each corner of the kit's limits file, three corners at once. For every device of every cell it takes the largest voltage across each pair of its terminals, body included, over the whole run, and compares the largest with the kit's rating of that device. The report `reports/rating_KIT.txt` lists each device at each corner with that voltage, its pair, its rating and the document and section that give the rating, names the worst device at each corner (the one nearest its rating), and gives the final voltages of the outputs and pump rails and the CPU time a cycle. The target takes the sizes and netlists in `build/KIT` as they stand, so run `make netlists` after the sizes change; it stops when a built netlist differs from the cell description. When a run stops early or a figure is missing, it exits with 2 and writes no report. When a device is over its rating, it writes the report and then exits with 2, and `tests/test_rating.py` fails until a `miss:KIT:rating` row in `signoff/pending` names that device. The deck runs with the gear method and a 20 us step, because the trapezoidal method rang at comp1's node GX between -1.7 V and 15 V on alternate 200 us steps, and longer steps let the comparators' edges slip between points.
+
+Results of `make rating` on 2026-12-24:
+
+| Kit, corner | Worst device | Largest voltage / rating | Final VOUTP, VOUTN, VDDQ, VSSQ | CPU a cycle |
+|---|---|---|---|---|
+| SKY130 tt | quadrupler.MD1, source to body (FLYP to VSSQ) | 4.720 / 5.5 V | 1.572, -1.573, 1.841, -2.063 V | 8.8 s |
+| SKY130 ss_cold | quadrupler.MD1 | 4.749 / 5.5 V | 1.574, -1.575, 1.814, -2.107 V | 7.8 s |
+| SKY130 ff_hot | quadrupler.MD1 | 4.504 / 5.5 V | 1.570, -1.571, 1.852, -1.847 V | 9.6 s |
+| SG13G2, every corner | none measured: ngspice stops the run with "Timestep too small" at 0.966 s, 1.405 s and 0.970 s (tt, ss_cold, ff_hot) | | | |
+
+Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diodes, the nearest are the comparators' output stages at 3.93 V. The sizing step's pump-diode voltages at 1.58 V, 4.82, 4.71 and 4.90 V, lie within 9% of the bench's (`test_largest_input_prediction_against_the_rating_bench`). The SG13G2 rating stays a listed miss, `miss:sg13g2:rating`, until its whole-block transients run to their end (design review entry 48).
 
 ## Results
 
