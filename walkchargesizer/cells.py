@@ -165,15 +165,21 @@ NEGATIVE_PUMP = ("MD3", "MD4")
 def quadrupler(sizes):
     """Two Greinacher pumps of diode-connected transistors; the flying and storage capacitors are outside."""
     found = sizes["quadrupler"]["devices"]
-    model, polarity, body = found["diode"]["model"], found["diode"]["polarity"], found["diode"]["body"]
     devices = []
     for name, anode, cathode in PUMP_DIODES:
         # The negative pump's diodes may be narrower (Supply study, negative pump)
         size = found.get("diode_negative", found["diode"]) if name in NEGATIVE_PUMP else found["diode"]
-        gate = anode if polarity > 0 else cathode
-        source = cathode if polarity > 0 else anode
-        devices.append(_device(name, PUMP, size, gate, gate, source, "VSSQ" if body == "substrate" else gate, model))
+        devices.append(pump_diode(name, size, anode, cathode, found["diode"]))
     return Cell("quadrupler", ("GND", "FLYP", "FLYN", "VDDQ", "VSSQ"), tuple(devices))
+
+
+def pump_diode(name, size, anode, cathode, pump):
+    """A diode-connected device of the pump diodes' kind: an NMOS has its gate on the anode, a PMOS
+    on the cathode, and the body is VSSQ on the substrate or else the gate."""
+    gate = anode if pump["polarity"] > 0 else cathode
+    source = cathode if pump["polarity"] > 0 else anode
+    body = "VSSQ" if pump["body"] == "substrate" else gate
+    return _device(name, PUMP, size, gate, gate, source, body, pump["model"])
 
 
 def reference(sizes):
@@ -209,12 +215,8 @@ def keepoff(sizes):
     into VDDQ and a thick NMOS from VSSQ into VOUTN, each diode-connected, and the pull devices that
     hold each switch's gate on its output while IN rests far from it, with no bias."""
     size = sizes["keepoff"]["devices"]
-    pump = sizes["quadrupler"]["devices"]["diode"]
-    gate = "VOUTP" if pump["polarity"] > 0 else "VDDQ"
-    source = "VDDQ" if pump["polarity"] > 0 else "VOUTP"
-    body = "VSSQ" if pump["body"] == "substrate" else gate
     items = (
-        _device("MKP", PUMP, size["positive"], gate, gate, source, body, pump["model"]),
+        pump_diode("MKP", size["positive"], "VOUTP", "VDDQ", sizes["quadrupler"]["devices"]["diode"]),
         _device("MKN", NHV, size["negative"], "VSSQ", "VSSQ", "VOUTN", "VSSQ"),
         _device("MPU", PHV, PULL["pull_up"], "GP", "IN", "VOUTP", "VOUTP"),
         _device("MPD", NHV, PULL["pull_down"], "GN", "IN", "VOUTN", "VSSQ"),
