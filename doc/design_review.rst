@@ -548,17 +548,29 @@ that holds it.
    * - 48
      - SG13G2 pause bench. ngspice stops it with "Timestep too small" (trouble
        with node in) at every corner: during the rest at tt (0.963 s), at the
-       first step at ff_hot, and on the restart at ss_cold. Split runs of one
-       copy stop with comp2 in place and run on without it, and a copy of
-       comp1 and switch_p with the quadrupler alone stops as switch_p closes
-       with IN 8 mV above VOUTP. The gear method, a start without ``uic``, and
-       switch gates preset on their outputs each moved the stop but did not
-       cure it at every corner.
+       first step at ff_hot, and on the restart at ss_cold. With ngspice's
+       debug output on, node in is NaN at every retry after the first. In a
+       copy of the kit's PSP 103 source, compiled here with OpenVAF and with
+       prints of any terminal voltage over 20 V, the Newton iterate of
+       comp1's and comp2's internal nodes reaches tens of volts to hundreds of
+       kilovolts within the failing step, and the model's currents then
+       overflow. ngspice's OSDI load evaluates the model at the last iterate
+       and has no limit on its step, so once a NaN appears every shorter
+       retry starts from it.
      - high
-     - None in this release: the repair of the SG13G2 whole-block transients
-       finds and mends the cause. The bench runs at the three corners in
-       pytest and stays out of signoff, since its failing rows are not on the
-       locked list of open items.
+     - None in this release; no setting tried ends all three corners (runs of
+       2026-12-24). The gear method, reltol, rshunt, cshunt, gmin, pivtol,
+       KLU and itl4 each moved the stop. With steps of at most 10 us after
+       the restart and a start from the operating point (no ``uic``), tt and
+       ff_hot end, but at ss_cold the operating point fails and the
+       transient operating point that ngspice falls back on ignores the
+       presets, so the outputs start near 0 V and the rows would pass on a
+       false start. rshunt of 10 GOhm lets that operating point converge,
+       but adds 12 nA of drain at ff_hot and the ss_cold run still stops at
+       2.35 s; with the gear method as well, ss_cold ends and tt and ff_hot
+       stop at 2.34 s and 2.22 s. ``uic`` with 10 us steps throughout ends at ss_cold and stops
+       at the first step at tt and ff_hot. The bench runs at the three
+       corners in pytest and stays out of signoff.
      - ``tests/test_pause_sg13g2.py``; ``miss:sg13g2:pause`` and
-       ``todo:sg13g2:pause``. The rating bench stops the
-       same way at 0.88 V (``miss:sg13g2:rating``).
+       ``todo:sg13g2:pause``. The rating bench stops the same way at 0.88 V,
+       also with a 10 us step (1.218 s at tt) (``miss:sg13g2:rating``).
