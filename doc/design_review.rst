@@ -569,8 +569,10 @@ that holds it.
        but adds 12 nA of drain at ff_hot and the ss_cold run still stops at
        2.35 s; with the gear method as well, ss_cold ends and tt and ff_hot
        stop at 2.34 s and 2.22 s. ``uic`` with 10 us steps throughout ends at ss_cold and stops
-       at the first step at tt and ff_hot. The bench runs at the three
-       corners in pytest and stays out of signoff.
+       at the first step at tt and ff_hot. Charging the presets from every
+       node at 0 V by current pulses over 20 ms stops during the charge at
+       every corner. The bench runs at the three corners in pytest and stays
+       out of signoff.
      - ``tests/test_pause_sg13g2.py``; ``miss:sg13g2:pause`` and
        ``todo:sg13g2:pause``. The rating bench stops the same way at 0.88 V,
        also with a 10 us step (1.218 s at tt) (``miss:sg13g2:rating``).
