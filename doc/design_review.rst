@@ -553,26 +553,29 @@ that holds it.
        copy of the kit's PSP 103 source, compiled here with OpenVAF and with
        prints of any terminal voltage over 20 V, the Newton iterate of
        comp1's and comp2's internal nodes reaches tens of volts to hundreds of
-       kilovolts within the failing step, and the model's currents then
-       overflow. ngspice's OSDI load evaluates the model at the last iterate
-       and has no limit on its step, so once a NaN appears every shorter
-       retry starts from it.
+       kilovolts within the failing step, and the model's currents overflow.
+       ngspice's OSDI load (read in ngspice's source) evaluates the model at
+       the last iterate, with no limit on its step, so once a NaN appears
+       every shorter retry starts from it. One copy restarted at tt runs to
+       its end without comp1, without comp2, or on fixed rails, and stops
+       without either switch.
      - high
      - None in this release; no setting tried ends all three corners (runs of
        2026-12-24). The gear method, reltol, rshunt, cshunt, gmin, pivtol,
-       KLU and itl4 each moved the stop. With steps of at most 10 us after
-       the restart and a start from the operating point (no ``uic``), tt and
-       ff_hot end, but at ss_cold the operating point fails and the
-       transient operating point that ngspice falls back on ignores the
-       presets, so the outputs start near 0 V and the rows would pass on a
-       false start. rshunt of 10 GOhm lets that operating point converge,
-       but adds 12 nA of drain at ff_hot and the ss_cold run still stops at
-       2.35 s; with the gear method as well, ss_cold ends and tt and ff_hot
-       stop at 2.34 s and 2.22 s. ``uic`` with 10 us steps throughout ends at ss_cold and stops
-       at the first step at tt and ff_hot. Charging the presets from every
-       node at 0 V by current pulses over 20 ms stops during the charge at
-       every corner. The bench runs at the three corners in pytest and stays
-       out of signoff.
+       KLU and an itl4 of 500 each moved the stop; an itl4 of 3 to 6 left it
+       in place. With steps of at most 10 us after the restart and a start
+       from the operating point (no ``uic``), tt and ff_hot end, but at
+       ss_cold the operating point fails and the transient operating point
+       that ngspice falls back on ignores the presets, so the outputs start
+       near 0 V and the rows would pass on a false start. rshunt of 10 GOhm
+       lets that operating point converge, but adds 12 nA of drain at ff_hot
+       and the ss_cold run still stops at 2.35 s; with the gear method as
+       well, ss_cold ends and tt and ff_hot stop at 2.34 s and 2.22 s.
+       ``uic`` with 10 us steps throughout ends at ss_cold and stops at the
+       first step at tt and ff_hot. Charging the presets from every node at
+       0 V by current pulses over 20 ms stops during the charge at every
+       corner. The bench runs at the three corners in pytest and stays out
+       of signoff.
      - ``tests/test_pause_sg13g2.py``; ``miss:sg13g2:pause`` and
        ``todo:sg13g2:pause``. The rating bench stops the same way at 0.88 V,
        also with a 10 us step (1.218 s at tt) (``miss:sg13g2:rating``).

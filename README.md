@@ -238,7 +238,7 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 | ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
 | ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
 
-On SG13G2, ngspice stops the pause bench at every corner with "Timestep too small" (trouble with node in) before its end, so it gives no figure: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold. The cause found in runs of 2026-12-24 is numerical: the SG13G2 transistors are compiled Verilog-A models (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step; across a comparator's flip that iterate on the comparator's internal nodes reaches kilovolts, the model returns NaN, and every shorter retry starts from the NaN. No setting tried ends all three corners: shorter steps and a start from the operating point end tt and ff_hot, but the ss_cold operating point then fails and ngspice's fallback ignores the presets (design review entry 48). The SG13G2 bench therefore stays out of `signoff/rectifier_sg13g2.toml`, `todo:sg13g2:pause` stays open, and `miss:sg13g2:pause` lists the stop. `tests/test_pause_sg13g2.py` runs the bench at the three corners in CI: it passes while the bench stops with a listed miss, fails on any other failure, and fails once the bench meets its rows while the miss is still listed. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
+On SG13G2, ngspice stops the pause bench at every corner with "Timestep too small" (trouble with node in) before its end, so it gives no figure: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold. Runs of 2026-12-24 point to a numerical cause: the SG13G2 transistors are compiled Verilog-A models (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step. Across a comparator's flip, in a copy of the model compiled here with prints of its terminal voltages, that iterate on the comparator's internal nodes reaches kilovolts and the model's currents overflow, and ngspice's debug output then shows NaN at every shorter retry. No setting tried ends all three corners: shorter steps and a start from the operating point end tt and ff_hot, but the ss_cold operating point then fails and ngspice's fallback ignores the presets (design review entry 48). The SG13G2 bench therefore stays out of `signoff/rectifier_sg13g2.toml`, `todo:sg13g2:pause` stays open, and `miss:sg13g2:pause` lists the stop. `tests/test_pause_sg13g2.py` runs the bench at the three corners in CI: it passes while the bench stops with a listed miss, fails on any other failure, and fails once the bench meets its rows while the miss is still listed. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
