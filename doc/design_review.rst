@@ -557,8 +557,11 @@ that holds it.
        ngspice's OSDI load (read in ngspice's source) evaluates the model at
        the last iterate, with no limit on its step, so once a NaN appears
        every shorter retry starts from it. One copy restarted at tt runs to
-       its end without comp1, without comp2, or on fixed rails, and stops
-       without either switch.
+       its end without comp1, without comp2, or on fixed rails, and still
+       stops without switch_p or without switch_n. An earlier split, comp1
+       and switch_p with the quadrupler alone, stopped as switch_p closed
+       with IN 8 mV above VOUTP, and switch gates preset on their outputs
+       moved the stop without curing it.
      - high
      - None in this release; no setting tried ends all three corners (runs of
        2026-12-24). The gear method, reltol, rshunt, cshunt, gmin, pivtol,
