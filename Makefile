@@ -5,7 +5,7 @@ BUILD := build/$(KIT)
 KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient rating snapshot test clean
+.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient rating block snapshot test clean
 
 all: layout
 
@@ -49,6 +49,11 @@ transient: netlists
 # sizes and netlists as built and depends on no step, so that a newer module never re-sizes the block
 rating:
 	$(PYTHON) -m walkchargesizer.rating --kit $(KIT_NAME) --folder $(BUILD) --report reports/rating_$(KIT).txt
+
+# The whole block from preset rails and from 0 V, twelve runs a kit, outside CI. Like rating, it
+# takes the netlists and the pumps bench's rails as built
+block:
+	$(PYTHON) -m walkchargesizer.block --kit $(KIT_NAME) --folder $(BUILD) --report reports/block_$(KIT).txt
 
 # The SKY130 snapshot that tests/test_snapshot.py holds the build to, written from the build
 snapshot:

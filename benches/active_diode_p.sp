@@ -24,6 +24,8 @@ ILOAD VOUTP 0 {load}
 .control
 let stop = cycles / 8
 tran 20u $&stop 0 20u
+let run_end_s = vecmax(time)
+print run_end_s
 rusage trantime
 * Write 15 digits, because the default repeats time stamps once steps fall below 10 ns past 1 s
 set numdgt=15

@@ -38,6 +38,8 @@ let keepoff_positive_na = -i(vkpa) * 1e9
 let keepoff_negative_na = -i(vkna) * 1e9
 print current_na keepoff_positive_na keepoff_negative_na
 tran 20u $&stop 0 200u uic
+let run_end_s = vecmax(time)
+print run_end_s
 let spanb = v(vddqb) - v(vssqb)
 meas tran span_largest max spanb from=0 to=$&stop
 meas tran span_mean avg spanb from=$&last to=$&stop

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from walkchargesizer import kits, pausedeck  # noqa: E402  (standard library only)
+from walkchargesizer import kits, pausedeck, runend  # noqa: E402  (standard library only)
 
 BENCH = Path("benches/pause.sp")
 
@@ -47,6 +47,10 @@ def main():
     done = subprocess.run(["ngspice", "-b", "pause.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, **kit.environment()))
     print(done.stdout)
+    try:
+        runend.check(done.stdout, pausedeck.PAUSE_REST_S + pausedeck.PAUSE_CYCLES / 8, folder / "pause.sp")
+    except runend.ToolError as error:
+        sys.exit(f"pause: {error}")
     if done.returncode != 0 or "error" in done.stdout.lower():
         sys.exit(f"pause: ngspice exited with {done.returncode} or reported an error")
 

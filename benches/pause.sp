@@ -51,6 +51,8 @@ XSNB INB VOUTNB GNB VSSQB switch_n
 .control
 * A 2 ms step lets the restart's conduction windows slip between steps; 200 us resolves them
 tran 1m $&stop 0 200u uic
+let run_end_s = vecmax(time)
+print run_end_s
 * Drain: the current that moves each output toward 0 V, over the late half of the rest
 meas tran drain_pa avg i(vopa) from=$&half to=$&rest
 meas tran drain_na_a avg i(vona) from=$&half to=$&rest

@@ -26,6 +26,8 @@ XQB GND FLYPB FLYNB VDDQB VSSQB quadrupler
 
 .control
 tran 20u $&stop 0 50u uic
+let run_end_s = vecmax(time)
+print run_end_s
 meas tran vddq_a avg v(vddqa) from=$&last to=$&stop
 meas tran vssq_a avg v(vssqa) from=$&last to=$&stop
 meas tran vddq_top_a max v(vddqa) from=$&last to=$&stop

@@ -38,6 +38,8 @@ let mismatch_pct = 100 * (i(vopa) - i(vona)) / i(vopa)
 let supply_na = -i(vdda) * 1e9
 print current_na mismatch_pct supply_na
 tran 20u $&stop 0 200u uic
+let run_end_s = vecmax(time)
+print run_end_s
 meas tran start_p avg i(vopb) from=$&last to=$&stop
 meas tran start_rail_p avg v(vddqb) from=$&last to=$&stop
 meas tran start_rail_n avg v(vssqb) from=$&last to=$&stop

@@ -22,6 +22,7 @@ vddq_rest_a = 0.534
 vssq_rest_a = -0.312
 vddq_rest_b = 1.122
 vssq_rest_b = -1.161
+run_end_s = 2.375000e+00
 """
 
 

@@ -196,7 +196,8 @@ def test_empty_window_of_the_chosen_way_stops_sizing():
 
 # Pumps bench figures
 GOOD = "".join(f"{figure}_{copy} = {value}\n" for copy in pumps.COPIES for figure, value in
-               zip(pumps.FIGURES, (0.9, -0.9, 0.905, -0.905, 0.01, 0.01, 1e-4, -1e-4)))
+               zip(pumps.FIGURES, (0.9, -0.9, 0.905, -0.905, 0.01, 0.01, 1e-4, -1e-4))) + \
+    f"run_end_s = {pumps.CYCLES / 8:e}\n"
 
 
 def test_pumps_figures_read():

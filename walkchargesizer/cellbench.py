@@ -2,7 +2,7 @@
 import json
 from pathlib import Path
 
-from . import cells, kits, ngspice, spec
+from . import cells, kits, ngspice, runend, spec
 from .errors import ToolError, read_json
 from . import pausedeck
 
@@ -62,8 +62,20 @@ def bias_load(kit):
     return [".subckt biasload D S", kit.instance_line(device), ".ends biasload"]
 
 
+def stop_s(bench):
+    """Each bench's stop time, which its transient must reach."""
+    if bench == "reference":
+        return REFERENCE_CYCLES / 8
+    if bench == "clamp":
+        return CLAMP_CYCLES / 8
+    if bench == "pause":
+        return pausedeck.PAUSE_REST_S + pausedeck.PAUSE_CYCLES / 8
+    raise ToolError(f"no cell bench named {bench!r}")
+
+
 def read_figures(bench, text, where):
-    """The bench's figures; a missing one, or one printed twice where once was meant, fails."""
+    """The bench's figures; a run that ngspice ended early, and a missing figure, fail."""
+    runend.check(text, stop_s(bench), where)
     found = ngspice.figures(text)
     missing = [name for name in FIGURES[bench] if name not in found]
     if missing:

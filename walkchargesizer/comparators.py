@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import ngspice
+from . import ngspice, runend
 from .errors import ToolError
 
 # Per comparator: its output, the output's sense on a falling input, and its common mode's sign
@@ -66,6 +66,11 @@ def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na,
     return "\n".join(lines) + "\n"
 
 
+def ramp_duration_s(slope_v_per_s):
+    """Length of the timing deck's ramp across the whole sweep."""
+    return 2 * SWEEP_MV / 1000 / slope_v_per_s
+
+
 def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
     """Supply current with the switch off, the trip point, and the delay on a ramp through it, with
     the bias current that the reference gives at the corner."""
@@ -73,7 +78,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
     out = spec["output"]
     # The input falls for comp1 and rises for comp2, from the switch on to the switch off
     start, end = spec["sign"] * SWEEP_MV / 1000, -spec["sign"] * SWEEP_MV / 1000
-    duration = 2 * SWEEP_MV / 1000 / slope_v_per_s
+    duration = ramp_duration_s(slope_v_per_s)
     lines = [f"* {name}: supply current, trip point and ramp delay", *kit.mosfet_models(corner["process"]),
              f".temp {corner['temp']}", f".include {netlist}", *supplies(name, rail, peak)[:-1],
              f"VDIFF IN {spec['reference']} PWL(0 {start} {duration} {end})",
@@ -83,6 +88,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
              f"dc VDIFF {-SWEEP_MV / 1000} {SWEEP_MV / 1000} {STEP_MV / 2000}",
              f"meas dc trip when v({out})=0 fall=1", "let trip_mv = trip * 1000", "print trip_mv",
              f"tran {duration / 4000} {duration} 0 {duration / 2000}",
+             "let run_end_s = vecmax(time)", "print run_end_s",
              f"meas tran switched when v({out})=0 {spec['fall']}=1", "let switched_us = switched * 1e6",
              "print switched_us", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -162,6 +168,7 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
         if kind == "offset":
             offsets.setdefault((name, label), []).append((text, where, cpu))
         else:
+            runend.check(text, ramp_duration_s(slope_v_per_s), where)
             found = ngspice.figures(text)
             for figure in ("supply_na", "trip_mv", "switched_us"):
                 if figure not in found:

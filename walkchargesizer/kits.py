@@ -103,6 +103,9 @@ class Kit:
     # Comparator copies in one offset deck, whose CPU time grows about as the square of its
     # copies, more steeply on SKY130 than on SG13G2
     offset_deck_copies: int = 1
+    # Largest transient step of every bench that holds the comparators on this kit, in seconds
+    # (design review entry 49); None leaves each bench its own
+    comparator_step_s: float = None
 
     # Devices and roles
     def part(self, device):
@@ -124,6 +127,12 @@ class Kit:
         if role not in self.roles:
             raise ToolError(f"kit {self.name} has no {ROLES[role]} (role {role!r}) in this release")
         return self.roles[role]
+
+    def step_s(self, own_s):
+        """A bench's largest transient step: its own, or the kit's bound where that is shorter."""
+        if self.comparator_step_s is None:
+            return own_s
+        return min(own_s, self.comparator_step_s)
 
     def part_of(self, device):
         """The part of a cell description's device."""

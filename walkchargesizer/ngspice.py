@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import runend
 from .errors import ToolError
 
 # Lines of an ngspice log that void a run
@@ -48,7 +49,10 @@ def run(deck, folder, spiceinit, env=None, stale=("*.dat",)):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
 
-    text = (folder / "run.log").read_text()
+    text = (folder / "run.log").read_text(errors="replace")
+    said = runend.stop_message(text)
+    if said:
+        raise ToolError(f"ngspice stopped the run: {said}, see {folder / 'run.log'}")
     if process.returncode != 0:
         raise ToolError(f"ngspice exited with {process.returncode}, see {folder / 'run.log'}")
     for line in text.splitlines():

@@ -2,7 +2,7 @@
 import json
 from pathlib import Path
 
-from . import kits, ngspice, spec, supply
+from . import kits, ngspice, runend, spec, supply
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +34,8 @@ def render(kit, corner, limits_corner, sizes, netlist, cycles=CYCLES, peak_value
     return "\n".join([title, *header, body])
 
 
-def read_figures(text, folder):
+def read_figures(text, folder, cycles=CYCLES):
+    runend.check(text, cycles / 8, folder / "run.log")
     found = ngspice.figures(text)
     names = [f"{figure}_{copy}" for copy in COPIES for figure in FIGURES]
     missing = [name for name in names if name not in found]
@@ -63,7 +64,7 @@ def run(kit_name, build, limits_path, cycles=CYCLES, workers=None):
     print(f"pumps: {len(limits.corners)} corners of {kit_name}, {cycles} cycles from the study's rails, {count} at once",
           flush=True)
     done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count)
-    results = {corner: (read_figures(text, decks[corner][1]), cpu) for corner, (text, cpu) in done.items()}
+    results = {corner: (read_figures(text, decks[corner][1], cycles), cpu) for corner, (text, cpu) in done.items()}
 
     for corner, (found, _) in results.items():
         for copy, peak_v in peak_values.items():

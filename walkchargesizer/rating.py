@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import cells, kits, netlist, ngspice, spec
+from . import cells, kits, netlist, ngspice, runend, spec
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,9 +20,6 @@ MARK = "* device pairs"
 # SKY130 cycle takes 7 to 10 s of CPU.
 CYCLES = 48
 FREQUENCY_HZ = 8.0
-
-# The run must reach its stop time to within this
-END_TOLERANCE_S = 1e-6
 
 GROUND = ("gnd", "0")
 FINALS = ("voutp", "voutn", "vddq", "vssq")
@@ -184,10 +181,7 @@ def read_run(text, found, cycles=CYCLES, where="run.log"):
         raise ToolError(f"the rating bench printed no {shown}, see {where}")
 
     # Refuse a run that ngspice stopped early, since its largest voltages miss the rest
-    stop = cycles / FREQUENCY_HZ
-    if abs(figures["run_end_s"] - stop) > END_TOLERANCE_S:
-        raise ToolError(f"the run ended at {figures['run_end_s']:g} s, not at its stop time {stop:g} s, "
-                        f"see {where}")
+    runend.check(text, cycles / FREQUENCY_HZ, where)
     negative = [pair.figure for pair in found if figures[pair.figure] < 0]
     if negative:
         raise ToolError(f"the rating bench printed a negative largest voltage for {', '.join(negative)}, "

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kits, ngspice
+from . import kits, ngspice, runend
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,6 +138,7 @@ def run(kit, corner_name, cycles, out, load=0.0, short=0.012, netlists=None):
           f"VDDC {vddc:g} V and VSSC {vssc:g} V from the pumps bench, in {folder}", flush=True)
     params = {"vdd": corner["vdd"], "vddc": vddc, "vssc": vssc, "cycles": cycles, "load": load, "start": start}
     text, total = simulate(BENCH, folder, corner, params, kit, netlists)
+    runend.check(text, cycles / FREQUENCY, folder / "run.log")
 
     # Take the CPU time of the transient alone, leaving out the model load
     found = TRAN_TIME.findall(text)
