@@ -26,8 +26,10 @@ pumps: netlists
 benches: pumps
 	$(TOOL) benches --bench reference --bench clamp
 
+# The pause bench at every corner on the schematics; writes reports/pause_KIT.txt, and stops when a
+# run stops or a pause row fails
 pause: pumps
-	$(TOOL) benches --bench pause
+	$(PYTHON) -m walkchargesizer.pauserun --kit $(KIT_NAME) --folder $(BUILD) --report reports/pause_$(KIT).txt
 
 predict: pumps
 	$(TOOL) predict

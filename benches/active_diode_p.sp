@@ -1,7 +1,7 @@
 * active_diode_p: comp1 driving switch_p from the coil into 47 uF
 * The runner sets the supplies vddc and vssc to the pumps bench's mean rails at the corner,
-* cycles, load (0 for open load) and start, the pre-charge of VOUTP, a little below its
-* final value so that a few cycles settle it.
+* cycles, load (0 for open load), start, the pre-charge of VOUTP, a little below its final value
+* so that a few cycles settle it, and tmax, the largest step (20 us, or the kit's bound).
 
 VDD VDDC 0 {vddc}
 VSS VSSC 0 {vssc}
@@ -20,10 +20,11 @@ ILOAD VOUTP 0 {load}
 * step to the next, and the negative half of that ringing would count as reverse charge.
 .options method=gear
 .csparam cycles={cycles}
+.csparam tmax={tmax}
 
 .control
 let stop = cycles / 8
-tran 20u $&stop 0 20u
+tran 20u $&stop 0 $&tmax
 let run_end_s = vecmax(time)
 print run_end_s
 rusage trantime

@@ -52,6 +52,8 @@ XSN IN VOUTN GN VSSQ switch_n
 .csparam zero = {zero}
 
 .control
+* Keep only what the figures read, since a run of millions of steps fills the memory otherwise
+save v(voutp) v(voutn) v(in) v(emf) v(vddq) v(vssq) v(flyp) v(flyn) i(vsup)
 if $&zero > 0.5
   tran 1m $&stop 0 $&tmax uic
 else

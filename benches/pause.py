@@ -22,7 +22,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     try:
         sizes = json.loads(sizes_path.read_text())
-        lines = pausedeck.parameters(sizes, corner)
+        lines = pausedeck.parameters(sizes, corner, kit.step_s(pausedeck.PAUSE_STEP_S))
     except (FileNotFoundError, KeyError, json.JSONDecodeError) as error:
         sys.exit(f"pause: no pause rails for {corner} in {sizes_path} ({error!r}); run make pumps KIT={kit.tag}")
 

@@ -1,7 +1,8 @@
 * pause: the block at rest with its outputs stored, then the EMF restarted at the same peak
 * Two copies: a at peak_a (the specification's peak) and b at peak_b (the kit's largest
 * input). The runner puts before this the models, the cells, the parameters peak_a, peak_b,
-* rest (seconds at rest) and cycles (8 Hz cycles after the restart), and the .ic lines that preset
+* rest (seconds at rest), cycles (8 Hz cycles after the restart) and tmax (the largest step: 200 us
+* resolves the restart's conduction windows, or the kit's bound where that is shorter), and the .ic lines that preset
 * the outputs 20 mV short of each peak and the pump rails and flying nodes to the keep-off's
 * predicted pause values. The capacitors are ideal bench parts, and every current out of an
 * output runs through a 0 V source. ngspice takes GND as its ground node.
@@ -48,9 +49,12 @@ XSNB INB VOUTNB GNB VSSQB switch_n
 .csparam rest = {rest}
 .csparam stop = {rest + cycles / 8}
 
+.csparam tmax = {tmax}
+
 .control
-* A 2 ms step lets the restart's conduction windows slip between steps; 200 us resolves them
-tran 1m $&stop 0 200u uic
+* Keep only what the figures read, since a run of millions of steps fills the memory otherwise
+save i(vopa) i(vona) i(vopb) i(vonb) v(voutpa) v(voutna) v(voutpb) v(voutnb) v(vddqa) v(vssqa) v(vddqb) v(vssqb)
+tran 1m $&stop 0 $&tmax uic
 let run_end_s = vecmax(time)
 print run_end_s
 * Drain: the current that moves each output toward 0 V, over the late half of the rest

@@ -1,6 +1,6 @@
 * rating: the whole block charged from 0 V at the kit's largest input, every device's terminal voltages
 * The runner puts before this the models, the cells and the parameters peak (the kit's largest
-* EMF peak) and cycles (8 Hz cycles from 0 V), and puts in place of the line "* device pairs"
+* EMF peak), cycles (8 Hz cycles from 0 V) and tmax (the largest step), and puts in place of the line "* device pairs"
 * one figure for each pair of terminals of every device of the cells below, the largest
 * difference over the whole run. The block is copy a of the pause bench with no presets, and
 * the capacitors are ideal bench parts. ngspice takes GND as its ground node.
@@ -23,6 +23,7 @@ X2 IN VOUTN GN VDDQ VSSQ VSSQ IBN comp2
 XSN IN VOUTN GN VSSQ switch_n
 
 .csparam stop = {cycles / 8}
+.csparam tmax = {tmax}
 
 * Use gear, because trap rings at comp1's GX while IN holds MNG and MNO3 off: GX swings from
 * -1.7 V to 15 V on alternate steps of 200 us, a voltage that the rating would read as real.
@@ -32,10 +33,11 @@ XSN IN VOUTN GN VSSQ switch_n
 .options method=gear vntol=1e-4
 
 .control
-* Every node starts at 0 V, as when the wearer first moves. Hold the step to 20 us, because
-* the comparators' edges slip between longer steps: at 200 us comp2's MNS1 read 0.69 V low at
-* ss_cold on SKY130, and at 20 us every device reads within 0.14 V of a run at 5 us.
-tran 1m $&stop 0 20u uic
+* Every node starts at 0 V, as when the wearer first moves. Hold the step to 20 us (tmax, or the
+* kit's bound where that is shorter), because the comparators' edges slip between longer steps:
+* at 200 us comp2's MNS1 read 0.69 V low at ss_cold on SKY130, and at 20 us every device reads
+* within 0.14 V of a run at 5 us.
+tran 1m $&stop 0 $&tmax uic
 rusage trantime
 
 * The end of the run, which the runner holds to the stop time

@@ -8,9 +8,10 @@ from walkchargesizer.errors import ToolError
 
 CASES = Path(__file__).resolve().parent / "cases"
 # ngspice's log of an SG13G2 block run, open load at tt from preset rails with 200 us steps, which
-# ngspice gave up after 28 ms of its 1 s (make block KIT=sg13g2 before the mend, design review entry 49)
+# ngspice gave up after 28 ms of its 1 s (make block KIT=sg13g2 before the step bound, design review
+# entry 49)
 STOPPED = (CASES / "block_stopped_sg13g2.txt").read_text()
-MESSAGE = 'Timestep too small; time = 0.0276268, timestep = 2.5e-16: trouble with node "in"'
+MESSAGE = 'Timestep too small; time = 0.0277718, timestep = 2.5e-16: trouble with node "in"'
 
 
 def test_stopped_log_fails_with_ngspice_message():
@@ -43,7 +44,7 @@ def test_end_just_short_of_the_stop_fails():
     with pytest.raises(ToolError, match="not at its stop time"):
         runend.check("run_end_s = 2.999960e+00\n", 3.0)
     with pytest.raises(ToolError, match="not at its stop time"):
-        runend.check("run_end_s = 2.762682e-02\n", 1.0)
+        runend.check("run_end_s = 2.777180e-02\n", 1.0)
 
 
 def test_missing_repeated_or_garbled_end_fails():

@@ -108,10 +108,11 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     print(f"block: {len(decks)} runs of the {kit.tag} block, step bound {tmax}, {count} at once", flush=True)
 
     def report_one(key, cpu):
-        print(f"block: {key[0]} {key[1].name} ended after {cpu:.0f} s of CPU", flush=True)
+        print(f"block: {key[0]} {key[1].name} ended" + (f" after {cpu:.0f} s of CPU" if cpu == cpu else
+                                                          ", stopped by ngspice"), flush=True)
 
     rows = []
-    done = run_many(decks, kit, count, report_one)
+    done = ngspice.run_many_kept(decks, kit.spiceinit(), kit.environment(), count, report_one)
     for (corner_name, run), (text, cpu) in done.items():
         where = decks[(corner_name, run)][1] / "run.log"
         said = runend.stop_message(text)
@@ -122,28 +123,6 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     write_report(report, kit, folder / "sizes.json", tmax, rows,
                  date or datetime.date.today().isoformat())
     return rows
-
-
-def run_many(decks, kit, count, report):
-    """Each run's log and CPU time; a run that ngspice gives up is kept with its log, not raised."""
-    def one(key):
-        deck, folder = decks[key]
-        try:
-            return ngspice.run(deck, folder, kit.spiceinit(), kit.environment())
-        except ToolError:
-            text = (Path(folder) / "run.log").read_text(errors="replace")
-            if runend.stop_message(text) is None:
-                raise
-            return text, math.nan
-
-    import concurrent.futures
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = {key: pool.submit(one, key) for key in decks}
-        done = {}
-        for key, future in futures.items():
-            done[key] = future.result()
-            report(key, done[key][1])
-        return done
 
 
 def cell(value, digits):

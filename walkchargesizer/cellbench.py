@@ -26,7 +26,7 @@ FIGURES = {
 }
 
 
-def parameters(bench, sizes, corner, peak_v):
+def parameters(bench, sizes, corner, peak_v, kit=None):
     """The .param and .ic lines that each bench reads, at one corner."""
     key = f"{peak_v:g}"
     rail = sizes["rails"][corner][key].get("simulated")
@@ -38,7 +38,8 @@ def parameters(bench, sizes, corner, peak_v):
         return [f".param vddq={rail['vddq_v']} vssq={rail['vssq_v']} output={peak_v - pausedeck.PAUSE_SHORT_V} "
                 f"largest={sizes['ratings']['largest_input_v']} cycles={CLAMP_CYCLES}"]
     if bench == "pause":
-        return pausedeck.parameters(sizes, corner)
+        step = kit.step_s(pausedeck.PAUSE_STEP_S) if kit else pausedeck.PAUSE_STEP_S
+        return pausedeck.parameters(sizes, corner, step)
     raise ToolError(f"no cell bench named {bench!r}")
 
 
@@ -53,7 +54,7 @@ def render(kit, bench, corner_name, corner, sizes, netlists, peak_v):
         header.append(f".include {path}")
     if bench == "reference":
         header += bias_load(kit)
-    return "\n".join([title, *header, *parameters(bench, sizes, corner_name, peak_v), body])
+    return "\n".join([title, *header, *parameters(bench, sizes, corner_name, peak_v, kit), body])
 
 
 def bias_load(kit):

@@ -81,6 +81,27 @@ def run_many(decks, spiceinit, env=None, workers=None, report=None):
         return {key: future.result() for key, future in futures.items()}
 
 
+def run_many_kept(decks, spiceinit, env=None, workers=None, report=None):
+    """As run_many, but a run that ngspice stops before its end is kept with its log and a CPU time
+    of nan, for a report that lists it; any other failure still raises."""
+    def one(key):
+        deck, folder = decks[key]
+        try:
+            text, cpu = run(deck, folder, spiceinit, env)
+        except ToolError:
+            text = (Path(folder) / "run.log").read_text(errors="replace")
+            if runend.stop_message(text) is None:
+                raise
+            cpu = float("nan")
+        if report:
+            report(key, cpu)
+        return text, cpu
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers_for(workers)) as pool:
+        futures = {key: pool.submit(one, key) for key in decks}
+        return {key: future.result() for key, future in futures.items()}
+
+
 def read_columns(path, names=None, rows=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames into named columns.
 

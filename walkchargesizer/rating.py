@@ -20,6 +20,8 @@ MARK = "* device pairs"
 # SKY130 cycle takes 7 to 10 s of CPU.
 CYCLES = 48
 FREQUENCY_HZ = 8.0
+# The bench's own largest step; the kit may bound it further
+STEP_S = 20e-6
 
 GROUND = ("gnd", "0")
 FINALS = ("voutp", "voutn", "vddq", "vssq")
@@ -145,7 +147,7 @@ def render(kit, corner, sizes, netlists, cycles=CYCLES):
         path = (Path(netlists) / f"{instance.cell.name}.spice").resolve()
         check_netlist(path, instance.cell, kit)
         header.append(f".include {path}")
-    header.append(f".param peak={peak} cycles={cycles}")
+    header.append(f".param peak={peak} cycles={cycles} tmax={kit.step_s(STEP_S):g}")
 
     # Put the measurements where the deck marks them
     every = [pair for instance in found for pair in pairs(instance)]

@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "active_diode_p.sp"
 CELLS = ("comp1", "switch_p")
 FREQUENCY = 8.0
+# The bench's own largest step; the kit may bound it further
+STEP_S = 20e-6
 WAVES = "active_diode_p.dat"
 
 TRAN_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
@@ -136,7 +138,8 @@ def run(kit, corner_name, cycles, out, load=0.0, short=0.012, netlists=None):
     vddc, vssc = pump_rails(kit, corner_name, corner["vdd"])
     print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, "
           f"VDDC {vddc:g} V and VSSC {vssc:g} V from the pumps bench, in {folder}", flush=True)
-    params = {"vdd": corner["vdd"], "vddc": vddc, "vssc": vssc, "cycles": cycles, "load": load, "start": start}
+    params = {"vdd": corner["vdd"], "vddc": vddc, "vssc": vssc, "cycles": cycles, "load": load, "start": start,
+              "tmax": f"{kit.step_s(STEP_S):g}"}
     text, total = simulate(BENCH, folder, corner, params, kit, netlists)
     runend.check(text, cycles / FREQUENCY, folder / "run.log")
 
