@@ -72,7 +72,10 @@ let pin = v(in) * (v(emf) - v(in)) / 98
 meas tran ein integ pin from=$&last to=$&stop
 let pload = span * $&iload
 meas tran eload integ pload from=$&last to=$&stop
-let ecap = 47e-6 / 2 * (v(voutp) * v(voutp) + v(voutn) * v(voutn)) + 2.2e-6 / 2 * (v(vddq) * v(vddq) + v(vssq) * v(vssq) + (v(in) - v(flyp)) * (v(in) - v(flyp)) + (v(in) - v(flyn)) * (v(in) - v(flyn)))
+let eout = 47e-6 / 2 * (v(voutp) * v(voutp) + v(voutn) * v(voutn))
+let epump = 2.2e-6 / 2 * (v(vddq) * v(vddq) + v(vssq) * v(vssq))
+let efly = 2.2e-6 / 2 * ((v(in) - v(flyp)) * (v(in) - v(flyp)) + (v(in) - v(flyn)) * (v(in) - v(flyn)))
+let ecap = eout + epump + efly
 meas tran ecap_start find ecap at=$&last
 meas tran ecap_end find ecap at=$&stop
 let deviation_mv = (2 * $&peak - span_last) * 1000

@@ -10,7 +10,8 @@ sizing comp2 case 25, and sizing the reference, clamp and keep-off path with the
 pause bench cases 26 to 32. Entries 33 to 37 are the architecture's third review round,
 sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
 43, the repair of the predict step's offset runs case 44, and sizing the SG13G2
-reference, clamp and keep-off path with the largest input of each kit cases 45 to 48. The numbers in the "failing case" column of entries 1 to
+reference, clamp and keep-off path with the largest input of each kit cases 45 to 48, and the
+whole-block transients of both kits cases 49 to 51. The numbers in the "failing case" column of entries 1 to
 11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
 limit of the specification was changed for any entry.
 
@@ -563,8 +564,9 @@ that holds it.
        with IN 8 mV above VOUTP, and switch gates preset on their outputs
        moved the stop without curing it.
      - high
-     - None in this release; no setting tried ends all three corners (runs of
-       2026-12-24). The gear method, reltol, rshunt, cshunt, gmin, pivtol,
+     - Entry 49 finds the cause and bounds SG13G2's step at 1 us, and the
+       bench now runs outside CI (entry 51). Before that, no setting tried
+       ended all three corners (runs of 2026-12-24). The gear method, reltol, rshunt, cshunt, gmin, pivtol,
        KLU and an itl4 of 500 each moved the stop; an itl4 of 3 to 6 left it
        in place. With steps of at most 10 us after the restart and a start
        from the operating point (no ``uic``), tt and ff_hot end, but at
@@ -577,8 +579,79 @@ that holds it.
        ``uic`` with 10 us steps throughout ends at ss_cold and stops at the
        first step at tt and ff_hot. Charging the presets from every node at
        0 V by current pulses over 20 ms stops during the charge at every
-       corner. The bench runs at the three corners in pytest and stays out
-       of signoff.
+       corner. The bench stays out of signoff.
      - ``tests/test_pause_sg13g2.py``; ``miss:sg13g2:pause`` and
        ``todo:sg13g2:pause``. The rating bench stops the same way at 0.88 V,
        also with a 10 us step (1.218 s at tt) (``miss:sg13g2:rating``).
+   * - 49
+     - SG13G2 whole block. At the benches' own 200 us step ngspice stopped 11
+       of the 12 runs of ``make block KIT=sg13g2`` with "Timestep too small"
+       (trouble with node in), from 26 ms (tt, loaded) to 0.76 s (tt, 0.4 V
+       from 0 V); only ss_cold at 0.4 V, where the comparators never start,
+       ran to its end. In a copy of the kit's PSP 103 compiled here with a
+       print of every device's terminal voltages, the first Newton iteration
+       of the failing 200 us step at tt takes comp1's D2 down 1.1 V as comp1
+       opens switch_p, and the second puts W1, which the saturated MPO1 now
+       drives against the off MNO1, 34 V above its rail. Within the step the
+       iterate reaches kilovolts and the pump diodes' gate current overflows
+       to NaN. ngspice raises any iteration limit below 100 to 100 and its
+       OSDI load reads the model at the last iterate, so each retry starts
+       from the drift of the failed one, and the NaN stays down to the least
+       step. BSIM4 on SKY130 limits each iterate's VGS and VDS, so the same
+       deck ends there. The chatter of entry 50 makes such flips hundreds a
+       cycle. With the IN-gated devices of comp1 and comp2 removed the 0.7 V
+       runs still stopped (tt at 27.7 ms); from the operating point, steps
+       of 20 us stopped at 0.154, 0.594 and 0.343 s (tt, ss_cold, ff_hot),
+       and 5 us and 2 us still stopped at ff_hot at 0.343 s, in a chatter
+       window. absdv, reldv, nodedamping and chgtol down to 1e-18 moved no
+       stop.
+     - high
+     - In the benches, not the cells. ``comparator_step_s`` of the SG13G2
+       kit, 1 us, bounds the step of every bench that holds the comparators
+       (block, pause, rating, the active-diode transient and the predict
+       step's ramp); SKY130 keeps each bench's own step. A preset run starts
+       from an operating point with its six stored nodes held on sources
+       through bench switches that open within 2 us, where ``uic`` left every
+       internal node at 0 V and stopped ss_cold at its first step. No device
+       changed, so comp2's IN-gated PMOS and the 24 fail-safe cases stand.
+     - ``make block KIT=sg13g2`` (``reports/block_sg13g2.txt``); the 200 us
+       runs with the bound removed; ``tests/test_block.py`` reads both
+       kits' reports; ``tests/test_runend.py`` with the committed log of the
+       stopped tt run.
+   * - 50
+     - Both kits. The active-diode loop chatters at the edges of each
+       conduction window. Once the switch closes, IN moves toward the output
+       by the coil's share of the overdrive, so the switch's drop is about
+       Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it,
+       and the comparator opens it again at the same 8 mV early turn-off.
+       SKY130, tt, open load at 200 us steps: switch_p's gate crossed its on
+       level 460 times and switch_n's 728 times in 8 cycles, up to 132 and
+       138 times in one window as the outputs settle. SG13G2, ff_hot, at
+       5 us steps: 134 to 378 times a window for switch_p and up to 238 for
+       switch_n, about every 25 us.
+     - medium
+     - None in this release; the figures of the block benches include it.
+       A switched load-mirror finger that holds the designed 8 mV turn-on
+       and turns off near 3 mV, below 0.75 of it, was tried on the SG13G2
+       schematics: DC sweeps gave 7.3 and 3.0 mV (comp1) and -8.2 and
+       -3.1 mV (comp2) at tt, and the ff_hot open-load run at 1 us ended
+       (deviation 20.8 mV). It moves the edge that the offset benches
+       measure, the reverse-charge margin and comp1's SKY130 layout, so it
+       is left for the open_load, loaded and startup benches to judge.
+     - Waveform runs of the block on 2026-12-25 (SKY130 tt at 200 us,
+       SG13G2 ff_hot at 5 us), gate crossings counted from the saved
+       waveforms; no CI test.
+   * - 51
+     - CPU time at the SG13G2 bound. An 8-cycle block run takes CPU_OPEN of
+       CPU, a 24-cycle start run CPU_START, and the pause bench's two copies
+       CPU_PAUSE a corner, against the Rectifier sizer architecture's budget
+       (section Sign-off and CI) of 8 CPU minutes for open_load and loaded at
+       three corners and 2 for the pause bench.
+     - high
+     - The SG13G2 pause bench runs outside CI (``make pause KIT=sg13g2``
+       writes ``reports/pause_sg13g2.txt``) and CI reads its last committed
+       report. The SG13G2 open_load, loaded and startup benches cannot meet
+       their budget lines at 1 us; their counts or the budget must be set
+       when those benches are built.
+     - ``tests/test_pause_sg13g2.py``; ``reports/block_sg13g2.txt`` CPU
+       column.

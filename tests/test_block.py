@@ -1,5 +1,4 @@
 # Whole-block transients: the bench's figures, the report, and the committed reports
-import math
 from pathlib import Path
 
 import pytest
@@ -80,8 +79,8 @@ def write(tmp_path, found):
 def test_report_reads_back(tmp_path):
     kit, read = block.read_report(write(tmp_path, rows([("ff_hot", "loaded")])))
     assert kit == "sky130" and len(read) == 12
-    assert read[("tt", "loaded")]["efficiency_pct"] == "90.9"
-    assert read[("tt", "open_load")]["efficiency_pct"] == "-"
+    assert read[("tt", "loaded")]["efficiency_pct"] == 90.9
+    assert read[("tt", "open_load")]["efficiency_pct"] is None
     assert block.stopped_runs(read) == ["ff_hot loaded"]
 
 
@@ -121,4 +120,4 @@ def test_committed_report_has_every_run_finished(tag):
     stopped = block.stopped_runs(read)
     assert not stopped, f"ngspice stopped {', '.join(stopped)} in {REPORTS[tag]}"
     for key, row in read.items():
-        assert not math.isnan(float(row["deviation_mv"])), key
+        assert row["deviation_mv"] is not None, key

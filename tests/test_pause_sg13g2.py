@@ -53,7 +53,8 @@ def test_garbled_or_short_report_fails(tmp_path):
     pauserun.write_report(path, kits.kit("ihp-sg13g2"), "sizes.json", 1e-6, report_rows(), "2026-12-25")
     text = path.read_text()
     for bad in (text.replace("\nend\n", "\n"), text.replace("110.40", "11x.40"),
-                text.replace(" yes ", " maybe ", 1), text.replace("corners 3", "corners 4")):
+                text.replace(" yes ", " maybe ", 1), text.replace("corners 3", "corners 4"),
+                text.replace("25.30", "-", 1)):
         path.write_text(bad)
         with pytest.raises(ToolError):
             pauserun.read_report(path)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import block, cellbench, pumps, rating, runend
+from walkchargesizer import block, cellbench, ngspice, pumps, rating, runend
 from walkchargesizer.errors import ToolError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -61,3 +61,20 @@ def test_stop_message_wins_over_a_printed_end():
     # ngspice prints the end of the data it kept, so a stopped run must fail on its message alone
     with pytest.raises(ToolError, match="Timestep too small"):
         runend.check(STOPPED + "run_end_s = 1.000000e+00\n", 1.0)
+
+
+def test_run_many_keeps_only_a_stopped_run(tmp_path, monkeypatch):
+    # A run that ngspice stopped is kept for the report; one that failed otherwise still raises
+    def failing(deck, folder, spiceinit, env=None):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text(deck)
+        raise ToolError("ngspice exited with 1")
+
+    monkeypatch.setattr(ngspice, "run", failing)
+    decks = {"stopped": (STOPPED, tmp_path / "a"), "broken": ("Error: unknown subckt\n", tmp_path / "b")}
+    text, cpu = ngspice.run_many({"stopped": decks["stopped"]}, "", workers=1, keep_stopped=True)["stopped"]
+    assert MESSAGE in text and cpu != cpu
+    with pytest.raises(ToolError):
+        ngspice.run_many({"stopped": decks["stopped"]}, "", workers=1)
+    with pytest.raises(ToolError):
+        ngspice.run_many({"broken": decks["broken"]}, "", workers=1, keep_stopped=True)

@@ -2,11 +2,10 @@
 import argparse
 import dataclasses
 import datetime
-import math
 import sys
 from pathlib import Path
 
-from . import kits, ngspice, runend, spec
+from . import kits, ngspice, runend, runreport, spec
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,7 +111,7 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
                                                           ", stopped by ngspice"), flush=True)
 
     rows = []
-    done = ngspice.run_many_kept(decks, kit.spiceinit(), kit.environment(), count, report_one)
+    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count, report_one, keep_stopped=True)
     for (corner_name, run), (text, cpu) in done.items():
         where = decks[(corner_name, run)][1] / "run.log"
         said = runend.stop_message(text)
@@ -125,80 +124,31 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     return rows
 
 
-def cell(value, digits):
-    return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
-
-
 def write_report(path, kit, sizes_path, tmax, rows, date):
     """A report that read_report takes back: one line a run, and ngspice's message under a stopped one."""
-    lines = [HEADER.format(tag=kit.tag),
-             f"# Run on {date} from {sizes_path}; 0.7 V runs from preset outputs and rails, start runs from 0 V",
-             "# deviation: twice the peak less the output span over the last cycle; change: span change over it",
-             "# supply: mean current from VDDQ into the comparators and the reference over the last cycle",
-             "# efficiency: load energy over the harvester's energy at IN less the bench capacitors' gain",
-             "", f"kit {kit.tag}", f"runs {len(rows)}", "", "# " + " ".join(COLUMNS)]
+    header = [HEADER.format(tag=kit.tag),
+              f"# Run on {date} from {sizes_path}; 0.7 V runs from preset outputs and rails, start runs from 0 V",
+              "# deviation: twice the peak less the output span over the last cycle; change: span change over it",
+              "# supply: mean current from VDDQ into the comparators and the reference over the last cycle",
+              "# efficiency: load energy over the harvester's energy at IN less the bench capacitors' gain"]
+    lines = []
     for row in rows:
         run, figures = row["run"], row.get("figures", {})
         lines.append(" ".join([
             row["corner"], run.name, run.start, f"{run.peak_v:g}", f"{run.load_a * 1e6:g}", str(run.cycles), tmax,
             "yes" if row["finished"] else "no",
-            cell(figures.get("deviation_mv"), 1), cell(figures.get("change_mv"), 2),
-            cell(figures.get("supply_na"), 1), cell(figures.get("output_v"), 4),
-            cell(figures.get("efficiency_pct"), 1), cell(row["cpu_s"], 0)]))
+            *(runreport.cell(figures.get(name), digits) for name, digits in zip(FIGURES, (1, 2, 1, 4, 1))),
+            runreport.cell(row["cpu_s"], 0)]))
         if not row["finished"]:
             lines.append(f"stopped {row['corner']} {run.name}: {row['said']}")
-    lines += ["", "end"]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    runreport.write(path, header, kit, "runs", COLUMNS, lines)
 
 
 def read_report(path):
-    """The runs of a report that write_report wrote, as {(corner, run): row}; a garbled, repeated or
-    missing line, or a report cut short, fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ToolError(f"no block report at {path}: run make block")
-    rows, declared, ended, kit = {}, None, False, None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path}:{number}"
-        words = line.split()
-        if not words or line.startswith("#"):
-            continue
-        if ended:
-            raise ToolError(f"{where}: a line after end")
-        if words[0] == "end" and len(words) == 1:
-            ended = True
-        elif words[0] == "kit" and len(words) == 2:
-            kit = words[1]
-        elif words[0] == "runs" and len(words) == 2 and words[1].isdigit():
-            declared = int(words[1])
-        elif words[0] == "stopped":
-            continue
-        elif len(words) == len(COLUMNS):
-            row = dict(zip(COLUMNS, words))
-            key = (row["corner"], row["run"])
-            if key in rows:
-                raise ToolError(f"{where}: run {' '.join(key)} twice")
-            if row["finished"] not in ("yes", "no"):
-                raise ToolError(f"{where}: finished is {row['finished']!r}, not yes or no")
-            for name in ("peak_v", "load_ua", "cycles", *FIGURES):
-                if row[name] != "-":
-                    try:
-                        value = float(row[name])
-                    except ValueError:
-                        raise ToolError(f"{where}: {name} {row[name]!r} is not a number") from None
-                    if not math.isfinite(value):
-                        raise ToolError(f"{where}: {name} {row[name]!r} is not a finite number")
-            rows[key] = row
-        else:
-            raise ToolError(f"{where}: cannot read '{line.strip()}'")
-    if not ended:
-        raise ToolError(f"{path} is cut short: no end line")
-    if kit is None or declared is None:
-        raise ToolError(f"{path} names no kit or no count of runs")
-    if declared != len(rows):
-        raise ToolError(f"{path} declares {declared} runs and holds {len(rows)}")
-    return kit, rows
+    """The runs of a report that write_report wrote, as {(corner, run): row}, the figures as numbers
+    or None; a garbled, repeated or missing line, or a report cut short, fails."""
+    return runreport.read(path, "block", "runs", COLUMNS, ("peak_v", "load_ua", "cycles", *FIGURES, "cpu_s"),
+                          lambda row: (row["corner"], row["run"]))
 
 
 def stopped_runs(rows):

@@ -87,7 +87,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
              "print supply_na",
              f"dc VDIFF {-SWEEP_MV / 1000} {SWEEP_MV / 1000} {STEP_MV / 2000}",
              f"meas dc trip when v({out})=0 fall=1", "let trip_mv = trip * 1000", "print trip_mv",
-             f"tran {duration / 4000} {duration} 0 {duration / 2000}",
+             f"tran {duration / 4000} {duration} 0 {kit.step_s(duration / 2000):g}",
              "let run_end_s = vecmax(time)", "print run_end_s",
              f"meas tran switched when v({out})=0 {spec['fall']}=1", "let switched_us = switched * 1e6",
              "print switched_us", ".endc", ".end"]

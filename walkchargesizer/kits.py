@@ -458,7 +458,8 @@ SG13G2 = Sg13g2(
     ),
     ways=SG13G2_WAYS,
     cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
-    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5, resistor_width_um=0.5)
+    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5, resistor_width_um=0.5,
+    comparator_step_s=1e-6)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -66,31 +66,18 @@ def workers_for(workers):
     return workers or len(os.sched_getaffinity(0))
 
 
-def run_many(decks, spiceinit, env=None, workers=None, report=None):
+def run_many(decks, spiceinit, env=None, workers=None, report=None, keep_stopped=False):
     """Run decks at once, each {key: (deck, folder)} in its own folder on one thread, and return
-    {key: (log, CPU seconds)}. report(key, cpu) is called as each run ends."""
-    def one(key):
-        deck, folder = decks[key]
-        text, cpu = run(deck, folder, spiceinit, env)
-        if report:
-            report(key, cpu)
-        return text, cpu
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers_for(workers)) as pool:
-        futures = {key: pool.submit(one, key) for key in decks}
-        return {key: future.result() for key, future in futures.items()}
-
-
-def run_many_kept(decks, spiceinit, env=None, workers=None, report=None):
-    """As run_many, but a run that ngspice stops before its end is kept with its log and a CPU time
-    of nan, for a report that lists it; any other failure still raises."""
+    {key: (log, CPU seconds)}. report(key, cpu) is called as each run ends. With keep_stopped, a
+    run that ngspice stops before its end is kept with its log and a CPU time of nan, for a report
+    that lists it; any other failure still raises."""
     def one(key):
         deck, folder = decks[key]
         try:
             text, cpu = run(deck, folder, spiceinit, env)
         except ToolError:
             text = (Path(folder) / "run.log").read_text(errors="replace")
-            if runend.stop_message(text) is None:
+            if not keep_stopped or runend.stop_message(text) is None:
                 raise
             cpu = float("nan")
         if report:

@@ -1,11 +1,10 @@
 # Pause bench report on the schematics
 import argparse
 import datetime
-import math
 import sys
 from pathlib import Path
 
-from . import cellbench, kits, ngspice, pausedeck, runend, spec
+from . import cellbench, kits, ngspice, pausedeck, runend, runreport, spec
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +25,8 @@ def run(kit_name, build, limits_path, report, workers=None, date=None):
     decks = {corner: (cellbench.render(kit, "pause", corner, limits.corners[corner], sizes, folder / "netlists", peak),
                       folder / "benches" / f"pause_{corner}") for corner in limits.corners}
     print(f"pause: {len(decks)} corners of the {kit.tag} block, step bound {step:g} s", flush=True)
-    done = ngspice.run_many_kept(decks, kit.spiceinit(), kit.environment(), workers,
-                                 report=lambda corner, cpu: print(f"pause: {corner} ended", flush=True))
+    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), workers,
+                            report=lambda corner, cpu: print(f"pause: {corner} ended", flush=True), keep_stopped=True)
     rows = {}
     for corner, (text, cpu) in done.items():
         said = runend.stop_message(text)
@@ -38,71 +37,34 @@ def run(kit_name, build, limits_path, report, workers=None, date=None):
     return rows
 
 
-def number(value, digits):
-    return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
-
-
 def write_report(path, kit, sizes_path, step, rows, date):
     """A report that read_report takes back: a line a corner, and ngspice's message under a stopped one."""
-    lines = [HEADER.format(tag=kit.tag),
-             f"# Run on {date} from {sizes_path}: copy a at the specification's peak, copy b at the kit's "
-             "largest input",
-             "# drain: nA out of each output over the late half of the rest; restart: mV of span over the restart",
-             "", f"kit {kit.tag}", f"corners {len(rows)}", "", "# " + " ".join(COLUMNS)]
+    header = [HEADER.format(tag=kit.tag),
+              f"# Run on {date} from {sizes_path}: copy a at the specification's peak, copy b at the kit's "
+              "largest input",
+              "# drain: nA out of each output over the late half of the rest; restart: mV of span over the restart"]
+    lines = []
     for corner, row in rows.items():
         figures = row["figures"]
         lines.append(" ".join([corner, f"{step:g}", "yes" if row["finished"] else "no",
-                               *(number(figures.get(name), 2) for name in FIGURES), number(row["cpu_s"], 0)]))
+                               *(runreport.cell(figures.get(name), 2) for name in FIGURES),
+                               runreport.cell(row["cpu_s"], 0)]))
         if not row["finished"]:
             lines.append(f"stopped {corner}: {row['said']}")
-    lines += ["", "end"]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    runreport.write(path, header, kit, "corners", COLUMNS, lines)
 
 
 def read_report(path):
-    """The corners of a report that write_report wrote, as {corner: row} with the figures as numbers
-    (None for a stopped run); a garbled, repeated or missing line, or a report cut short, fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ToolError(f"no pause report at {path}: run make pause")
-    rows, declared, ended, kit = {}, None, False, None
-    for number_, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path}:{number_}"
-        words = line.split()
-        if not words or line.startswith("#") or words[0] == "stopped":
-            continue
-        if ended:
-            raise ToolError(f"{where}: a line after end")
-        if words == ["end"]:
-            ended = True
-        elif words[0] == "kit" and len(words) == 2:
-            kit = words[1]
-        elif words[0] == "corners" and len(words) == 2 and words[1].isdigit():
-            declared = int(words[1])
-        elif len(words) == len(COLUMNS):
-            row = dict(zip(COLUMNS, words))
-            if row["corner"] in rows:
-                raise ToolError(f"{where}: corner {row['corner']} twice")
-            if row["finished"] not in ("yes", "no"):
-                raise ToolError(f"{where}: finished is {row['finished']!r}, not yes or no")
-            figures = {}
-            for name in FIGURES:
-                if row[name] == "-" and row["finished"] == "no":
-                    continue
-                try:
-                    figures[name] = float(row[name])
-                except ValueError:
-                    raise ToolError(f"{where}: {name} {row[name]!r} is not a number") from None
-                if not math.isfinite(figures[name]):
-                    raise ToolError(f"{where}: {name} {row[name]!r} is not a finite number")
-            rows[row["corner"]] = {"finished": row["finished"] == "yes", "figures": figures}
-        else:
-            raise ToolError(f"{where}: cannot read '{line.strip()}'")
-    if not ended:
-        raise ToolError(f"{path} is cut short: no end line")
-    if kit is None or declared is None or declared != len(rows):
-        raise ToolError(f"{path} names no kit, or declares {declared} corners and holds {len(rows)}")
+    """The corners of a report that write_report wrote, as {corner: row} with the figures as numbers;
+    a finished corner without every figure, or a garbled or short report, fails."""
+    kit, read = runreport.read(path, "pause", "corners", COLUMNS, (*FIGURES, "cpu_s"), lambda row: row["corner"])
+    rows = {}
+    for corner, row in read.items():
+        missing = [name for name in FIGURES if row[name] is None]
+        if row["finished"] == "yes" and missing:
+            raise ToolError(f"{path}: finished corner {corner} lacks {', '.join(missing)}")
+        rows[corner] = {"finished": row["finished"] == "yes",
+                        "figures": {name: row[name] for name in FIGURES if row[name] is not None}}
     return kit, rows
 
 

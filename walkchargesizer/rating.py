@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import cells, kits, netlist, ngspice, runend, spec
+from . import cells, kits, netlist, ngspice, runend, runreport, spec
 from .errors import ToolError, read_json
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -269,16 +269,6 @@ def write_report(path, kit, sizes_path, peak, cycles, corners, date):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ToolError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ToolError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def read_report(path):
     """A report that write_report wrote; anything garbled, cut short or inconsistent fails."""
     path = Path(path)
@@ -306,15 +296,17 @@ def read_report(path):
         if key == "end" and len(words) == 1:
             ended = True
         elif key in ("kit", "largest_input_v", "cycles") and len(words) == 2 and key not in report:
-            report[key] = words[1] if key == "kit" else number(words[1], where)
+            report[key] = words[1] if key == "kit" else runreport.number(words[1], "figure", where)
         elif key == "corner" and len(words) == 6 + 2 * len(FINALS) and words[2:5:2] == ["devices", "cpu_per_cycle_s"]:
             if words[1] in report["corners"]:
                 raise ToolError(f"{where}: corner {words[1]} given twice")
-            finals = {name[:-2]: number(value, where) for name, value in zip(words[6::2], words[7::2])}
+            finals = {name[:-2]: runreport.number(value, "figure", where)
+                      for name, value in zip(words[6::2], words[7::2])}
             if sorted(finals) != sorted(FINALS) or words[6::2] != [f"{name}_v" for name in finals]:
                 raise ToolError(f"{where}: the final values must be {', '.join(FINALS)}")
-            counts[words[1]] = number(words[3], where)
-            report["corners"][words[1]] = {"cpu_per_cycle_s": number(words[5], where), "finals": finals,
+            counts[words[1]] = runreport.number(words[3], "figure", where)
+            report["corners"][words[1]] = {"cpu_per_cycle_s": runreport.number(words[5], "figure", where),
+                                           "finals": finals,
                                            "devices": {}}
         elif key == "worst" and len(words) == 8 and words[1] in report["corners"]:
             report["corners"][words[1]]["worst"] = words[2]
@@ -323,7 +315,8 @@ def read_report(path):
             devices = report["corners"][words[1]]["devices"]
             if fields[2] in devices:
                 raise ToolError(f"{where}: device {fields[2]} given twice at {words[1]}")
-            largest, rating = number(fields[3], where), number(fields[5], where)
+            largest = runreport.number(fields[3], "figure", where)
+            rating = runreport.number(fields[5], "figure", where)
             if fields[6] not in ("OVER", "within") or (fields[6] == "OVER") != (largest > rating):
                 raise ToolError(f"{where}: verdict {fields[6]!r} does not match {largest} V against {rating} V")
             devices[fields[2]] = {"largest_v": largest, "pair": fields[4], "rating_v": rating,

@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench runs in pytest (`tests/test_pause_sg13g2.py`) while ngspice stops it, since a failing row that the locked list of open items does not hold would fail signoff. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench runs outside CI, since at that kit's step bound its three corners take hours of CPU (section Whole-block transients), and pytest reads its last committed report (`tests/test_pause_sg13g2.py`). It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -35,7 +35,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | `make netlists` | `build/KIT/netlists/CELL.spice` for the quadrupler, reference, keepoff, clamp, comp1, comp2, switch_p and switch_n |
 | `make pumps` | the pumps bench at every corner; writes the simulated rails into `build/KIT/sizes.json` |
 | `make benches` | the reference and clamp cell benches at every corner, into `build/KIT/benches.json` |
-| `make pause` | the pause bench at every corner on the schematics; stops with exit 2 when a pause row fails |
+| `make pause` | the pause bench at every corner on the schematics; writes `reports/pause_KIT.txt` and stops with exit 1 when a run stops early or a pause row fails |
+| `make block` | the whole block at every corner from preset rails (0.7 V, open load and 22 uA, 8 cycles) and from 0 V (0.4 V and 0.55 V, 24 cycles), outside CI; writes `reports/block_KIT.txt` and stops with exit 1 when ngspice stops a run |
 | `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
 | `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point, delay and offset sigma, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
@@ -238,7 +239,7 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 | ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
 | ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
 
-On SG13G2, ngspice stops the pause bench at every corner with "Timestep too small" (trouble with node in) before its end, so it gives no figure: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold. Runs of 2026-12-24 point to a numerical cause: the SG13G2 transistors are compiled Verilog-A models (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step. Across a comparator's flip, in a copy of the model compiled here with prints of its terminal voltages, that iterate on the comparator's internal nodes reaches kilovolts and the model's currents overflow, and ngspice's debug output then shows NaN at every shorter retry. No setting tried ends all three corners: shorter steps and a start from the operating point end tt and ff_hot, but the ss_cold operating point then fails and ngspice's fallback ignores the presets (design review entry 48). The SG13G2 bench therefore stays out of `signoff/rectifier_sg13g2.toml`, `todo:sg13g2:pause` stays open, and `miss:sg13g2:pause` lists the stop. `tests/test_pause_sg13g2.py` runs the bench at the three corners in CI: it passes while the bench stops with a listed miss, fails on any other failure, and fails once the bench meets its rows while the miss is still listed. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
+On SG13G2, at the bench's own 200 us step, ngspice stopped the pause bench at every corner with "Timestep too small" (trouble with node in) before its end: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold (design review entry 48). The cause and the 1 us step bound that mends it are in section Whole-block transients. At that bound its three corners take hours of CPU, so the SG13G2 bench runs outside CI: `make pause KIT=sg13g2` writes `reports/pause_sg13g2.txt`, and `tests/test_pause_sg13g2.py` reads the committed report. The test fails when a corner stopped or missed a row and no `miss:sg13g2:pause` row lists it, and when every corner passes while that row is still listed. The bench stays out of `signoff/rectifier_sg13g2.toml` and `todo:sg13g2:pause` stays open. PAUSE_SG13G2 The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
@@ -260,9 +261,27 @@ Results of `make rating` on 2026-12-24:
 | SKY130 tt | quadrupler.MD1, source to body (FLYP to VSSQ) | 4.720 / 5.5 V | 1.572, -1.573, 1.841, -2.063 V | 8.8 s |
 | SKY130 ss_cold | quadrupler.MD1 | 4.749 / 5.5 V | 1.574, -1.575, 1.814, -2.107 V | 7.8 s |
 | SKY130 ff_hot | quadrupler.MD1 | 4.504 / 5.5 V | 1.570, -1.571, 1.852, -1.847 V | 9.6 s |
-| SG13G2, every corner | none measured: ngspice stops the run with "Timestep too small" at 0.966 s, 1.405 s and 0.970 s (tt, ss_cold, ff_hot) | | | |
+| SG13G2, every corner | none measured: at the bench's own 20 us step ngspice stopped the run with "Timestep too small" at 0.966 s, 1.405 s and 0.970 s (tt, ss_cold, ff_hot), and it has not been run at the kit's 1 us bound | | | |
 
-Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diodes, the nearest are the comparators' output stages at 3.93 V. The sizing step's pump-diode voltages at 1.58 V, 4.82, 4.71 and 4.90 V, lie within 9% of the bench's (`test_largest_input_prediction_against_the_rating_bench`). The SG13G2 rating stays a listed miss, `miss:sg13g2:rating`, until its whole-block transients run to their end (design review entry 48).
+Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diodes, the nearest are the comparators' output stages at 3.93 V. The sizing step's pump-diode voltages at 1.58 V, 4.82, 4.71 and 4.90 V, lie within 9% of the bench's (`test_largest_input_prediction_against_the_rating_bench`). The SG13G2 rating stays a listed miss, `miss:sg13g2:rating`: at the 1 us bound its 48 cycles are about 6 million steps a corner, and the bench keeps every node's waveform to find each pair's largest voltage, so it was not run in this release (design review entry 51).
+
+### Whole-block transients
+
+`make block` runs the block of cells (quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n) behind the coil's 98 ohm, with ideal 2.2 uF pump and flying capacitors and 47 uF outputs (`benches/block.sp`), twelve runs a kit: at 0.7 V peak with open load and with 22 uA between the outputs, 8 cycles each, and at 0.4 V and 0.55 V from every node at 0 V, 24 cycles each, at tt, ss_cold and ff_hot. A 0.7 V run starts with the outputs 20 mV short of the peak, the pump rails where the pumps bench left them at that peak, and the flying nodes at the peak less the study's diode drop. Those six nodes are held on sources through bench switches while ngspice finds the operating point, so that every node inside the cells starts consistent with them, and the switches open within the first 2 us. The report `reports/block_KIT.txt` gives, over the last cycle of each run, the deviation (twice the peak less the mean output span), the change of the span over that cycle, the mean supply current from VDDQ into both comparators and the reference, the output span, and under load the efficiency: load energy over the energy that the harvester delivers at IN less what the bench capacitors gained. A run that ngspice stops is written with ngspice's message. The runs take the netlists and rails in `build/KIT` as they stand. CI runs none of them; `tests/test_block.py` fails when either committed report lacks a run or holds one that ngspice stopped, and checks the bench's figures against a hand calculation on stand-in cells (`tests/cases/block_standin/`: fixed rails and outputs, 10 Mohm across the supply and 1 kohm in place of switch_n).
+
+Every transient that the project reads prints its end, `run_end_s`, and fails when ngspice gave the run up, quoting ngspice's own line ("Timestep too small ..."), or when the end falls short of the stop time (`walkchargesizer/runend.py`; `tests/test_runend.py` reads the committed log of a stopped SG13G2 run).
+
+On SG13G2 the benches that hold the comparators run with steps of at most 1 us (`comparator_step_s` of the kit); SKY130's benches keep their own steps (200 us here). At the bench's own 200 us, ngspice stopped 11 of the 12 SG13G2 runs with "Timestep too small" (trouble with node in), from 26 ms to 0.76 s into the run, in runs of `make block KIT=sg13g2` with the bound removed on 2026-12-25. The SG13G2 transistors are compact models compiled from Verilog-A (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step, where SKY130's BSIM4 limits each step. Across a comparator's flip in a long step, a node that a saturated current source drives against a device that just turned off (W1 of comp1, in the traced case 34 V past its rail after the second iteration) has almost no conductance in the linearized circuit, so the iterate runs off to kilovolts and the model's currents overflow. ngspice gives every step at least 100 iterations and starts the shorter retry from the last of them, so the NaN stays and the step falls to its least. The loop of comparator, switch and IN also chatters at the edges of each conduction window on both kits (design review entry 50), so such flips come by the hundred a cycle. Steps of 20, 5 and 2 us from the operating point still stopped at ff_hot at 0.343 s, inside such a window, while steps of 1 us ran every case to its end (design review entry 49). No cell was changed, so comp2's IN-gated PMOS, its fail-safe, and the 24 fail-safe cases are as before.
+
+At 1 us the SG13G2 runs are costly: BLOCK_CPU. The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
+
+Results of `make block` on 2026-12-25:
+
+| Kit, corner | open load: deviation, change, supply | loaded: output, efficiency, supply | 0.4 V from 0 V: output after 24 cycles | 0.55 V from 0 V: output after 24 cycles |
+|---|---|---|---|---|
+BLOCK_ROWS
+
+The 0.4 V runs show the miss of the comparators at 0.4 V (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`): the outputs stay far below twice the peak. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak.
 
 ## Results
 
@@ -297,7 +316,7 @@ The CPU time of a cycle revises the CI budget of the Rectifier sizer architectur
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which ngspice stops; the benches open_load, loaded and startup; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only.
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which needs hours of CPU at that kit's step bound; the SG13G2 rating at that bound; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only.
 
 The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
