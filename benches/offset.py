@@ -26,8 +26,9 @@ IBIAS2 VDDC IBIAS2 {bias2}n
 X2 IN2 VOUTN GN VDDC VSSC VSSQ IBIAS2 comp2
 
 .control
-dc VDIFF -0.04 0.04 0.0001
-meas dc trip when v(gp)=0 fall=1
+* Each comparator swept from its switch closed to its switch open, the edge of its early turn-off
+dc VDIFF 0.04 -0.04 -0.0001
+meas dc trip when v(gp)=0 rise=1
 let comp1_mv = trip * 1000
 print comp1_mv
 dc VDIFF2 -0.04 0.04 0.0001

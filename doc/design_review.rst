@@ -599,21 +599,23 @@ that holds it.
        from the drift of the failed one, and the NaN stays down to the least
        step. BSIM4 on SKY130 limits each iterate's VGS and VDS, so the same
        deck ends there. The chatter of entry 50 makes such flips hundreds a
-       cycle. With the IN-gated devices of comp1 and comp2 removed the 0.7 V
-       runs still stopped (tt at 27.7 ms); from the operating point, steps
-       of 20 us stopped at 0.154, 0.594 and 0.343 s (tt, ss_cold, ff_hot),
-       and 5 us and 2 us still stopped at ff_hot at 0.343 s, in a chatter
-       window. absdv, reldv, nodedamping and chgtol down to 1e-18 moved no
-       stop.
+       cycle. At 200 us, with the IN-gated devices of comp1 and comp2
+       removed, open load still stopped at every corner (tt at 27.7 ms).
+       From the operating point, open load stopped at 0.154, 0.594 and
+       0.343 s (tt, ss_cold, ff_hot) with 20 us steps, and at ff_hot at
+       0.969 s with 5 us, 0.532 s with 2 us and 0.342 s with 1 us, each in a
+       chatter window of entry 50. absdv, reldv, nodedamping and chgtol down to 1e-18 moved no stop.
      - high
-     - In the benches, not the cells. ``comparator_step_s`` of the SG13G2
-       kit, 1 us, bounds the step of every bench that holds the comparators
-       (block, pause, rating, the active-diode transient and the predict
-       step's ramp); SKY130 keeps each bench's own step. A preset run starts
+     - In the SG13G2 cells and in the benches. The SG13G2 comparators get
+       the hysteresis of entry 50, which ends the chatter that the last
+       stops fell in. ``comparator_step_s`` of the SG13G2 kit, 1 us, bounds
+       the step of every bench that holds the comparators (block, pause,
+       rating, the active-diode transient and the predict step's ramp);
+       SKY130 keeps its cells and each bench's own step. A preset run starts
        from an operating point with its six stored nodes held on sources
-       through bench switches that open within 2 us, where ``uic`` left every
-       internal node at 0 V and stopped ss_cold at its first step. No device
-       changed, so comp2's IN-gated PMOS and the 24 fail-safe cases stand.
+       through bench switches that open within 2 us, where ``uic`` left
+       every internal node at 0 V and stopped ss_cold at its first step.
+       comp2's IN-gated PMOS and the 24 fail-safe cases stand.
      - ``make block KIT=sg13g2`` (``reports/block_sg13g2.txt``); the 200 us
        runs with the bound removed; ``tests/test_block.py`` reads both
        kits' reports; ``tests/test_runend.py`` with the committed log of the
@@ -630,17 +632,21 @@ that holds it.
        5 us steps: 134 to 378 times a window for switch_p and up to 238 for
        switch_n, about every 25 us.
      - medium
-     - None in this release; the figures of the block benches include it.
-       A switched load-mirror finger that holds the designed 8 mV turn-on
-       and turns off near 3 mV, below 0.75 of it, was tried on the SG13G2
-       schematics: DC sweeps gave 7.3 and 3.0 mV (comp1) and -8.2 and
-       -3.1 mV (comp2) at tt, and the ff_hot open-load run at 1 us ended
-       (deviation 20.8 mV). It moves the edge that the offset benches
-       measure, the reverse-charge margin and comp1's SKY130 layout, so it
-       is left for the open_load, loaded and startup benches to judge.
-     - Waveform runs of the block on 2026-12-25 (SKY130 tt at 200 us,
-       SG13G2 ff_hot at 5 us), gate crossings counted from the saved
-       waveforms; no CI test.
+     - SG13G2: a load-mirror finger (comp1's MNL3 with its switch MNH,
+       comp2's MPL3 with MPH) that W1 switches in while the switch is open
+       holds the turn-on at the designed 8 mV and moves the early turn-off
+       to 3 mV, below 0.75 of it; at tt 8.14 and 3.16 mV are predicted for
+       comp1 against 7.45 and 3.35 mV in ngspice, -8.03 and -3.02 mV for
+       comp2 against -8.24 and -2.94 mV. The offset benches measure the
+       turn-off edge. SKY130: none in this release. There the finger is
+       1.2 um at 14.5 um, narrow devices carry less than their W/L share,
+       and an ngspice sweep left a bistable band from 2.8 to 5.9 mV against
+       the designed 3.2 and 8.1 mV; its BSIM4 models end every run with the
+       chatter, and its figures include it.
+     - ``tests/test_hysteresis.py`` (the finger's size, the thresholds
+       against ngspice, the turn-off below 0.75 of the turn-on); waveform
+       runs of the block on 2026-12-25 (SKY130 tt at 200 us, SG13G2 ff_hot at
+       5 us), gate crossings counted from the saved waveforms.
    * - 51
      - CPU time at the SG13G2 bound. An 8-cycle block run takes CPU_OPEN of
        CPU, a 24-cycle start run CPU_START, and the pause bench's two copies

@@ -20,6 +20,10 @@ def test_sg13g2_pause_report():
     # The bench runs outside CI (make pause KIT=sg13g2), since at the kit's step bound its three
     # corners take hours of CPU. Every corner must finish and meet both rows, or the stop must be
     # listed; a listed miss under which every corner passes must be removed
+    if not REPORT.is_file():
+        # No run at the kit's step bound yet: that is the listed miss, and nothing else may stand for it
+        assert listed() and "not run" in listed()[0], f"no {REPORT} and no miss:sg13g2:pause row that says so"
+        return
     kit, rows = pauserun.read_report(REPORT)
     assert kit == "sg13g2" and sorted(rows) == ["ff_hot", "ss_cold", "tt"]
     stopped = [corner for corner, row in rows.items() if not row["finished"]]

@@ -98,9 +98,10 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     if tuple(limits.corners) != CORNERS:
         raise ToolError(f"the block bench runs the corners {', '.join(CORNERS)}, and {limits_path} has "
                         f"{', '.join(limits.corners)}")
+    # Submit the longest runs first, so that the short ones fill the cores around them
     decks = {}
-    for corner_name, corner in limits.corners.items():
-        for run in RUNS:
+    for run in sorted(RUNS, key=lambda run: -run.cycles):
+        for corner_name, corner in limits.corners.items():
             deck = render(kit, corner_name, corner, run, sizes, netlists, tmax)
             decks[(corner_name, run)] = (deck, folder / "block" / f"{corner_name}_{run.name}")
     count = min(ngspice.workers_for(workers), len(decks))

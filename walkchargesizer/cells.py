@@ -68,7 +68,14 @@ GATED = {"comp1": {"w": 4.0, "l": 0.5, "nf": 1}, "comp2": {"w": 8.0, "l": 0.5, "
 
 
 def _device(name, role, size, d, g, s, b, choice=""):
+    if size is None:
+        return None
     return Device(name, role, size["w"], size["l"], size.get("nf", 1), d, g, s, b, choice)
+
+
+def hysteresis(size, *devices):
+    """The hysteresis finger and its switch, on a kit whose sizes hold them."""
+    return devices if "load_hysteresis" in size else ()
 
 
 def gated(comparator):
@@ -96,6 +103,10 @@ def comp1(sizes):
         _device("MC2", PHV, size["cascode"], "D2", "VCG", "F2", "VDDC"),
         _device("MNL1", NHV, size["load"], "D1", "D1", "VSSC", "VSSQ"),
         _device("MNL2", NHV, size["load_out"], "D2", "D1", "VSSC", "VSSQ"),
+        # While switch_p is open W1 is high, and the finger MNL3 pulls D2 harder, so IN must rise
+        # further before comp1 closes the switch than it falls before comp1 opens it
+        *hysteresis(size, _device("MNL3", NHV, size.get("load_hysteresis"), "DH", "D1", "VSSC", "VSSQ"),
+                    _device("MNH", NHV, size.get("hysteresis_switch"), "D2", "W1", "DH", "VSSQ")),
         _device("MPO1", PHV, size["starve_source"], "W1", "PB", "VDDC", "VDDC"),
         _device("MNO1", NHV, size["stage1"], "W1", "D2", "VSSC", "VSSQ"),
         _device("MPO2", PHV, size["stage2"], "W2", "W1", "VDDC", "VDDC"),
@@ -131,6 +142,9 @@ def comp2(sizes):
         _device("MNC2", NHV, size["cascode"], "D2", "VCG", "F2", "VSSQ"),
         _device("MPL1", PHV, size["load"], "D1", "D1", "VDDC", "VDDC"),
         _device("MPL2", PHV, size["load_out"], "D2", "D1", "VDDC", "VDDC"),
+        # The mirror image: while switch_n is open W1 is low and MPL3 lifts D2 harder
+        *hysteresis(size, _device("MPL3", PHV, size.get("load_hysteresis"), "DH", "D1", "VDDC", "VDDC"),
+                    _device("MPH", PHV, size.get("hysteresis_switch"), "D2", "W1", "DH", "VDDC")),
         _device("MPO1", PHV, size["stage1"], "W1", "D2", "VDDC", "VDDC"),
         _device("MNO1", NHV, size["starve_sink"], "W1", "IBIAS", "VSSC", "VSSQ"),
         _device("MNO2", NHV, size["stage2"], "W2", "W1", "VSSC", "VSSQ"),

@@ -19,8 +19,8 @@ COMPARATORS = {
 MISMATCH_TYPES = ("nmos", "pmos")
 SWEEP_MV = 40.0
 STEP_MV = 0.25
-# The offset runs sweep only from 15 mV behind the designed trip to 35 mV past it, in 0.5 mV
-# steps between which meas interpolates, to keep 200 copies affordable
+# The offset runs sweep only from 35 mV on the switch's closed side to 15 mV on its open side, in
+# 0.5 mV steps between which meas interpolates, to keep 200 copies affordable
 OFFSET_WINDOW_MV = (-15.0, 35.0)
 OFFSET_STEP_MV = 0.5
 # Copies of each offset run, pooled from decks of the kit's size, deck k on seed SEED + k
@@ -56,10 +56,11 @@ def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na,
         text, out = instance(name, copy, name, bias_na)
         lines.append(text)
         outputs.append(out)
-    low, high = (value * COMPARATORS[name]["sign"] for value in OFFSET_WINDOW_MV)
-    low, high = min(low, high), max(low, high)
-    lines += [".control", f"dc VDIFF {low / 1000} {high / 1000} {OFFSET_STEP_MV / 1000}"]
-    lines += [f"meas dc trip{copy} when v({out})=0 fall=1" for copy, out in enumerate(outputs)]
+    # Sweep from the switch closed to the switch open, the edge of the early turn-off
+    sign = COMPARATORS[name]["sign"]
+    start, end = sign * OFFSET_WINDOW_MV[1], sign * OFFSET_WINDOW_MV[0]
+    lines += [".control", f"dc VDIFF {start / 1000} {end / 1000} {-sign * OFFSET_STEP_MV / 1000}"]
+    lines += [f"meas dc trip{copy} when v({out})=0 {COMPARATORS[name]['fall']}=1" for copy, out in enumerate(outputs)]
     lines += [f"let trip_mv{copy} = trip{copy} * 1000" for copy in range(copies)]
     lines += [f"print trip_mv{copy}" for copy in range(copies)]
     lines += [".endc", ".end"]
@@ -85,8 +86,8 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
              f"X1 IN {spec['reference']} {out} VDDC VSSC VSSQ IB1 {name}", f"IB1 VDDC IB1 {bias_na}n",
              ".control", f"alter VDIFF dc = {-spec['sign'] * 0.02}", "op", "let supply_na = -i(vdd) * 1e9",
              "print supply_na",
-             f"dc VDIFF {-SWEEP_MV / 1000} {SWEEP_MV / 1000} {STEP_MV / 2000}",
-             f"meas dc trip when v({out})=0 fall=1", "let trip_mv = trip * 1000", "print trip_mv",
+             f"dc VDIFF {start} {end} {-spec['sign'] * STEP_MV / 2000}",
+             f"meas dc trip when v({out})=0 {spec['fall']}=1", "let trip_mv = trip * 1000", "print trip_mv",
              f"tran {duration / 4000} {duration} 0 {kit.step_s(duration / 2000):g}",
              "let run_end_s = vecmax(time)", "print run_end_s",
              f"meas tran switched when v({out})=0 {spec['fall']}=1", "let switched_us = switched * 1e6",

@@ -106,6 +106,8 @@ class Kit:
     # Largest transient step of every bench that holds the comparators on this kit, in seconds
     # (design review entry 49); None leaves each bench its own
     comparator_step_s: float = None
+    # Whether the comparators switch in a load-mirror finger for hysteresis (design review entry 50)
+    hysteresis: bool = False
 
     # Devices and roles
     def part(self, device):
@@ -459,7 +461,7 @@ SG13G2 = Sg13g2(
     ways=SG13G2_WAYS,
     cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
     length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5, resistor_width_um=0.5,
-    comparator_step_s=1e-6)
+    comparator_step_s=1e-6, hysteresis=True)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -191,6 +191,24 @@ def crossing_slope_v_per_s(vpk_v, vout_v, frequency_hz):
     return 2 * math.pi * frequency_hz * vpk_v * math.sqrt(max(0.0, 1 - (vout_v / vpk_v) ** 2))
 
 
+def hysteresis_finger(load, share, longest_um):
+    """The mirror finger that adds share of the load diode's current to the output while the switch
+    is open: as wide as that share of the diode at its length, or the narrowest finger made longer
+    where that would be narrower."""
+    width = load["w"] * share
+    if width >= MIN_FINGER_UM:
+        return {"w": round(width, 2), "l": load["l"], "nf": 1}
+    length = math.ceil(load["l"] * MIN_FINGER_UM / width * 2) / 2
+    if length > longest_um:
+        raise ToolError(f"the hysteresis finger needs {length} um, longer than the tables' {longest_um} um")
+    return {"w": MIN_FINGER_UM, "l": length, "nf": 1}
+
+
+def finger_share(load, finger):
+    """The finger's current over the load diode's, by W/L."""
+    return (finger["w"] / finger["l"]) / (load["w"] / load["l"])
+
+
 def load_mirror(table, ratio, width_um=8.0, length_um=10.0):
     """The load mirror's input device: 8 um wide, or narrower where the output, ratio times as
     wide, would need a wider finger than the tables hold."""
@@ -198,8 +216,13 @@ def load_mirror(table, ratio, width_um=8.0, length_um=10.0):
     return {"w": min(width_um, math.floor(widest / ratio * 10) / 10), "l": length_um, "nf": 1}
 
 
-# Trip target of comp1 and the least drain-source margin of its input stage
+# Trip targets and the least drain-source margin of the input stage. The switch closes at the
+# turn-on and opens at the early turn-off. On a kit with hysteresis a mirror finger that the output
+# switches in while the switch is open holds the turn-on above the turn-off (design review entry
+# 50): at the turn-on the switch's drop is about 0.75 of the overdrive, so the turn-off must lie
+# below 0.75 of it. Without, both lie at the turn-on
 TRIP_TARGET_V = 8e-3
+EARLY_TURNOFF_V = 3e-3
 PAIR_SIGMA_MV = 1.7
 MARGIN_V = 0.1
 CG_BIAS_LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
@@ -260,11 +283,17 @@ def rail_spans_v(rails, peak):
 def comparator_predictions(limits, devices, sizes, unit_a, ratio, n_pair, sign, terms, headroom, least_peak,
                            margins, fold, stage_device, slope, spans):
     """The predictions that both comparators report; sign is +1 where IN trips above its output's
-    rail, -1 where below. spans holds the rails' span at each corner."""
+    rail, -1 where below. ratio is the load mirror's with the switch closed, and the hysteresis
+    finger adds its share while the switch is open. spans holds the rails' span at each corner."""
+    finger = sizes.get("load_hysteresis")
+    ratio_on = ratio + (finger_share(sizes["load"], finger) if finger else 0.0)
     return {
         "early_turnoff_mv": round(sign * trip_v(ratio, n_pair, 27) * 1000, 2),
         "early_turnoff_mv_by_corner": {name: round(sign * trip_v(ratio, n_pair, corner["temp"]) * 1000, 2)
                                        for name, corner in limits.corners.items()},
+        "turn_on_mv": round(sign * trip_v(ratio_on, n_pair, 27) * 1000, 2),
+        "turn_on_mv_by_corner": {name: round(sign * trip_v(ratio_on, n_pair, corner["temp"]) * 1000, 2)
+                                 for name, corner in limits.corners.items()},
         "offset_sigma_mv": round(terms["total"], 3),
         "offset_terms_mv": {name: round(value, 3) for name, value in terms.items() if name != "total"},
         "static_current_na": round(comparator_static_current_a(per_corner(unit_a, "tt")) * 1e9, 2),
@@ -316,9 +345,13 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, peak - 0.55 - rail["vssq_v"])
     n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    # Load mirror ratio for the designed early turn-off, and the mirror's input for it
-    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
-    load = sizes["load"] = load_mirror(nmos, ratio)
+    # Load mirror ratios for the designed turn-on and early turn-off, and the mirror's input for them
+    ratio_on = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    ratio = mirror_ratio_for_trip(EARLY_TURNOFF_V if kit.hysteresis else TRIP_TARGET_V, n_pair, 27)
+    load = sizes["load"] = load_mirror(nmos, ratio_on)
+    if kit.hysteresis:
+        sizes["load_hysteresis"] = hysteresis_finger(load, ratio_on - ratio, longest)
+        sizes["hysteresis_switch"] = {"w": MIN_FINGER_UM, "l": 1.0, "nf": 1}
     n_load = slope_factor(nmos.diode(load["w"], load["l"], nmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     source = sizes["source"]
     n_source = slope_factor(pmos.point(source["w"], source["l"],
@@ -334,6 +367,10 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
 
     terms = offset_terms_mv(avt_n, 10.0 * pair_l, load["w"] * load["l"], avt_p, source["w"] * source["l"],
                             n_pair, n_load, n_source, ratio)
+    equations = {}
+    if kit.hysteresis:
+        equations["load_hysteresis"] = ("mirror_ratio_for_trip, hysteresis_finger: the finger that the output "
+                                        "switches in while the switch is open, for the designed turn-on")
     return {
         "devices": sizes,
         "bias": {"ibias_na": round(unit_a * 1e9, 3), "tail_na": round(unit_a * 1e9, 3), "source_na": round(unit_a * 1e9, 3),
@@ -348,6 +385,7 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
             "load_out": "mirror_ratio_for_trip: load mirror ratio for the designed early turn-off",
             "cg_bias": "comp1_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV below VDDC",
             "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
+            **equations,
         },
     }
 
@@ -463,9 +501,13 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, rail["vddq_v"] - (-peak + 0.8))
     n_pair = slope_factor(pmos.point(10.0, pair_l, pmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    # Load mirror ratio for the designed early turn-off, and the mirror's input for it
-    ratio = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
-    load = sizes["load"] = load_mirror(pmos, ratio)
+    # Load mirror ratios for the designed turn-on and early turn-off, and the mirror's input for them
+    ratio_on = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    ratio = mirror_ratio_for_trip(EARLY_TURNOFF_V if kit.hysteresis else TRIP_TARGET_V, n_pair, 27)
+    load = sizes["load"] = load_mirror(pmos, ratio_on)
+    if kit.hysteresis:
+        sizes["load_hysteresis"] = hysteresis_finger(load, ratio_on - ratio, longest)
+        sizes["hysteresis_switch"] = {"w": MIN_FINGER_UM, "l": 1.0, "nf": 1}
     n_load = slope_factor(pmos.diode(load["w"], load["l"], pmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     sink = sizes["bias_sink"]
     n_sink = slope_factor(nmos.point(sink["w"], sink["l"], nmos.vgs_at(unit_a, sink["w"], sink["l"], vds=0.2), 0.2)["gm_id"],
@@ -481,6 +523,10 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
 
     terms = offset_terms_mv(avt_p, 10.0 * pair_l, load["w"] * load["l"], avt_n, sink["w"] * sink["l"],
                             n_pair, n_load, n_sink, ratio)
+    equations = {}
+    if kit.hysteresis:
+        equations["load_hysteresis"] = ("mirror_ratio_for_trip, hysteresis_finger: the finger that the output "
+                                        "switches in while the switch is open, for the designed turn-on")
     return {
         "devices": sizes,
         "bias": {"ibias_na": round(unit_a * 1e9, 3), "tail_na": round(unit_a * 1e9, 3), "sink_na": round(unit_a * 1e9, 3),
@@ -495,6 +541,7 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
             "load_out": "mirror_ratio_for_trip: load mirror ratio for the designed early turn-off, IN below VOUTN",
             "cg_bias": "comp2_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV above VSSC",
             "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
+            **equations,
         },
     }
 

@@ -15,8 +15,8 @@ let supply_na = -i(vdd) * 1e9
 let gp_v = v(gp)
 let fold_margin_v = v(vddc) - v(x1.f1)
 print drawn_pa supply_na gp_v fold_margin_v
-dc VDIFF -0.04 0.04 0.0002
-meas dc trip when v(gp)=0 fall=1
+dc VDIFF 0.04 -0.04 -0.0002
+meas dc trip when v(gp)=0 rise=1
 let trip_mv = trip * 1000
 print trip_mv
 .endc

@@ -219,11 +219,11 @@ In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of 
 | SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.6 (1.04), 59.6 / 64.5 (1.08), 58.0 / 56.8 (1.02) |
 | SKY130 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 2.03 / 1.98 (1.02, 1.00 to 1.13), 2.60 / 2.28 (1.14, 1.03 to 1.26), 3.30 / 2.86 (1.15, 1.04 to 1.27) | 1.37 / 1.53 (1.12, 1.02 to 1.24), 2.51 / 2.47 (1.02, 1.00 to 1.12), 2.86 / 2.76 (1.04, 1.00 to 1.14) |
 | SG13G2 supply current (nA), on the reference's current | 32.5 / 32.7 (1.01), 19.6 / 19.6 (1.00), 59.7 / 60.3 (1.01) | 32.5 / 32.5 (1.00), 19.6 / 19.6 (1.00), 59.7 / 59.9 (1.00) |
-| SG13G2 trip point (mV) | 8.05 / 8.43 (1.05), 6.79 / 7.19 (1.06), 9.60 / 9.93 (1.03) | 8.03 / 7.80 (1.03), 6.77 / 6.68 (1.01), 9.58 / 9.17 (1.04) |
-| SG13G2 delay (us) | 155 / 184 (1.19), 159 / 189 (1.19), 136 / 160 (1.17) | 236 / 252 (1.07), 230 / 244 (1.06), 219 / 229 (1.04) |
-| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.13 (1.09, 1.00 to 1.21), 1.04 / 1.14 (1.10, 1.00 to 1.22), 2.21 / 2.54 (1.15, 1.05 to 1.28) | 1.87 / 2.01 (1.07, 1.00 to 1.19), 1.82 / 1.81 (1.00, 1.00 to 1.11), 2.60 / 2.67 (1.03, 1.00 to 1.14) |
+| SG13G2 trip point (mV), the early turn-off since the hysteresis of 2026-12-25 | 3.16 / 3.31 (1.05), 2.67 / 2.81 (1.05), 3.77 / 3.93 (1.04) | 3.02 / 2.93 (1.03), 2.55 / 2.56 (1.00), 3.60 / 3.55 (1.02) |
+| SG13G2 delay (us) | 157 / 186 (1.19), 161 / 191 (1.18), 138 / 163 (1.18) | 241 / 259 (1.07), 235 / 257 (1.09), 224 / 241 (1.08) |
+| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.09 (1.08, 1.00 to 1.19), 1.02 / 0.98 (1.04, 1.00 to 1.14), 2.20 / 2.49 (1.13, 1.03 to 1.26) | 1.85 / 1.48 (1.25, 1.12 to 1.37, undecided), 1.82 / 1.63 (1.11, 1.00 to 1.22), 2.59 / 2.57 (1.01, 1.00 to 1.10) |
 
-No pair is beyond a factor of 1.3, and every sigma pair is decided at 200 copies, so `signoff/pending` holds no `predict:` row. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, read 2.50 mV over 200 on the kit's 10 nA unit and reads 2.54 mV on the reference's current (design review entry 44). The SG13G2 rows come from `make predict KIT=sg13g2` after the comparators were sized again on the reference's current (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot); its offset runs took 305 s of CPU on 8 cores.
+No pair is beyond a factor of 1.3. Since SG13G2's comparators took their hysteresis, the NMOS term of comp2's sigma is undecided at 200 copies (its interval reaches 1.37), and `predict:sg13g2:comp2_sigma_nmos` lists it; its trips' excess kurtosis is 2.79, and the cause of the gap was not looked into. The SG13G2 trip, delay and sigma rows come from `make predict KIT=sg13g2` on 2026-12-25, with the hysteresis; the rows before them read 8.05 mV and 8.03 mV for the trips at tt. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, read 2.50 mV over 200 on the kit's 10 nA unit and reads 2.54 mV on the reference's current (design review entry 44). The SG13G2 rows come from `make predict KIT=sg13g2` after the comparators were sized again on the reference's current (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot); its offset runs took 305 s of CPU on 8 cores.
 
 The delay is that of the node D2 between the load mirror's output and the cascode, which drives the first output stage, and then of the first stage's output (design review entry 38). The load mirror's output current rises with its VDS, so D2 leaves its rail before the ramp reaches the trip point and then lags the input by about its capacitance over the mirror's output conductance; the sizing step integrates C dV/dt = G S t + I(VDS) - I(flip) from the tables, with G = I k / ((1 + k) n kT/q), the stage's gate capacitance and 0.5 fF a micron of drain. The equation before this release took D2 as resting on its rail until the trip, and its G and drain capacitance were each about twice too large, which overstated comp2's delay 2.3 to 2.6 times and cancelled in comp1.
 
@@ -239,7 +239,7 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 | ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
 | ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
 
-On SG13G2, at the bench's own 200 us step, ngspice stopped the pause bench at every corner with "Timestep too small" (trouble with node in) before its end: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold (design review entry 48). The cause and the 1 us step bound that mends it are in section Whole-block transients. At that bound its three corners take hours of CPU, so the SG13G2 bench runs outside CI: `make pause KIT=sg13g2` writes `reports/pause_sg13g2.txt`, and `tests/test_pause_sg13g2.py` reads the committed report. The test fails when a corner stopped or missed a row and no `miss:sg13g2:pause` row lists it, and when every corner passes while that row is still listed. The bench stays out of `signoff/rectifier_sg13g2.toml` and `todo:sg13g2:pause` stays open. PAUSE_SG13G2 The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
+On SG13G2, at the bench's own 200 us step, ngspice stopped the pause bench at every corner with "Timestep too small" (trouble with node in) before its end: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold (design review entry 48). The cause and the 1 us step bound that mends it are in section Whole-block transients. At that bound its three corners take hours of CPU, so the SG13G2 bench runs outside CI: `make pause KIT=sg13g2` writes `reports/pause_sg13g2.txt`, and `tests/test_pause_sg13g2.py` reads the committed report. The test fails when a corner stopped or missed a row and no `miss:sg13g2:pause` row lists it, and when every corner passes while that row is still listed. Without a report it passes only while that row says the bench was not run. The bench stays out of `signoff/rectifier_sg13g2.toml` and `todo:sg13g2:pause` stays open. Runs of `make pause KIT=sg13g2` at the bound, begun on 2026-12-25, reached 1.39 s of their 2.375 s at every corner in 37 minutes, about an hour of CPU a corner, and were stopped when the comparators took their hysteresis, so no report is committed and `miss:sg13g2:pause` lists the bench as not run at the bound. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
@@ -271,7 +271,9 @@ Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diod
 
 Every transient that the project reads prints its end, `run_end_s`, and fails when ngspice gave the run up, quoting ngspice's own line ("Timestep too small ..."), or when the end falls short of the stop time (`walkchargesizer/runend.py`; `tests/test_runend.py` reads the committed log of a stopped SG13G2 run).
 
-On SG13G2 the benches that hold the comparators run with steps of at most 1 us (`comparator_step_s` of the kit); SKY130's benches keep their own steps (200 us here). At the bench's own 200 us, ngspice stopped 11 of the 12 SG13G2 runs with "Timestep too small" (trouble with node in), from 26 ms to 0.76 s into the run, in runs of `make block KIT=sg13g2` with the bound removed on 2026-12-25. The SG13G2 transistors are compact models compiled from Verilog-A (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step, where SKY130's BSIM4 limits each step. Across a comparator's flip in a long step, a node that a saturated current source drives against a device that just turned off (W1 of comp1, in the traced case 34 V past its rail after the second iteration) has almost no conductance in the linearized circuit, so the iterate runs off to kilovolts and the model's currents overflow. ngspice gives every step at least 100 iterations and starts the shorter retry from the last of them, so the NaN stays and the step falls to its least. The loop of comparator, switch and IN also chatters at the edges of each conduction window on both kits (design review entry 50), so such flips come by the hundred a cycle. Steps of 20, 5 and 2 us from the operating point still stopped at ff_hot at 0.343 s, inside such a window, while steps of 1 us ran every case to its end (design review entry 49). No cell was changed, so comp2's IN-gated PMOS, its fail-safe, and the 24 fail-safe cases are as before.
+On SG13G2 two things mend the stop that ngspice gave every whole-block run: the comparators switch in hysteresis, and the benches that hold the comparators run with steps of at most 1 us (`comparator_step_s` of the kit). SKY130 keeps its cells and each bench's own step (200 us here). At the bench's own 200 us, ngspice stopped 11 of the 12 SG13G2 runs with "Timestep too small" (trouble with node in), from 26 ms to 0.76 s into the run, in runs of `make block KIT=sg13g2` with the bound removed on 2026-12-25. The SG13G2 transistors are compact models compiled from Verilog-A (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step, where SKY130's BSIM4 limits each step. Across a comparator's flip in a long step, a node that a saturated current source drives against a device that just turned off (W1 of comp1, in the traced case 34 V past its rail after the second iteration) has almost no conductance in the linearized circuit, so the iterate runs off to kilovolts and the model's currents overflow. ngspice gives every step at least 100 iterations and starts the shorter retry from the last of them, so the NaN stays and the step falls to its least. From the operating point, steps of 20 us stopped the open-load run at all three corners (at 0.154, 0.594 and 0.343 s at tt, ss_cold and ff_hot), and steps of 5 us, 2 us and 1 us still stopped it at ff_hot, at 0.969, 0.532 and 0.342 s (single runs of the block bench on 2026-12-25 with the step given, the last in a first `make block KIT=sg13g2` at the bound).
+
+Those late stops fall where the loop of comparator, switch and IN chatters. Once a switch closes, IN moves toward the output by the coil's share of the overdrive, so the switch's drop is about Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it, and a comparator that opens the switch at the same threshold opens it again at once near the edges of each conduction window. The SG13G2 comparators therefore close their switch at the designed 8 mV and open it at 3 mV: a load-mirror finger (MNL3 with its switch MNH in comp1, MPL3 with MPH in comp2) adds to the mirror's output while W1 says the switch is open. The sizing step predicts 8.14 mV and 3.16 mV for comp1 and -8.03 mV and -3.02 mV for comp2 at tt, and ngspice sweeps give 7.45 and 3.35 mV and -8.24 and -2.94 mV (`tests/test_hysteresis.py`). The 3 mV early turn-off still outlasts the comparators' delay on the EMF's ramp, so the reverse-charge equation still gives none. The offset benches now sweep each comparator from its switch closed to its switch open, the edge of the early turn-off. With the finger, ff_hot's open-load run at 1 us ran to its end. The IN-gated devices and the 24 fail-safe cases are untouched (`tests/test_comp1_sim.py`). SKY130 keeps its comparators: its chatter stays (design review entry 50), and its BSIM4 models end every run. A 1.2 um finger at 14.5 um, the size that the SKY130 tables give, left a bistable band from 2.8 mV to 5.9 mV in an ngspice sweep against the 3.2 mV and 8.1 mV designed, since narrow devices there carry less than their W/L share.
 
 At 1 us the SG13G2 runs are costly: BLOCK_CPU. The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
 
