@@ -648,9 +648,10 @@ that holds it.
        runs of the block on 2026-12-25 (SKY130 tt at 200 us, SG13G2 ff_hot at
        5 us), gate crossings counted from the saved waveforms.
    * - 51
-     - CPU time at the SG13G2 bound. An 8-cycle block run takes CPU_OPEN of
-       CPU, a 24-cycle start run CPU_START, and the pause bench's two copies
-       CPU_PAUSE a corner, against the Rectifier sizer architecture's budget
+     - CPU time at the SG13G2 bound. An 8-cycle block run takes 757 s to
+       915 s of CPU, a 24-cycle start run 2410 s to 2456 s, and the pause
+       bench's two copies about an hour a corner, against the Rectifier
+       sizer architecture's budget
        (section Sign-off and CI) of 8 CPU minutes for open_load and loaded at
        three corners and 2 for the pause bench.
      - high

@@ -211,11 +211,12 @@ def pending_rows(kit, kind):
 
 @pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=lambda kit: kit.tag)
 def test_committed_report(kit):
-    # A kit whose rating bench ngspice stops has no report, and a listed miss says so
+    # A kit whose rating bench ngspice stops, or which was not run at the kit's step bound, has no
+    # report, and a listed miss says so
     path = ROOT / "reports" / f"rating_{kit.tag}.txt"
     if not path.is_file():
-        stopped = [row for row in pending_rows(kit.tag, "miss") if "stops" in row]
-        assert stopped, f"no {path.name}, and no miss:{kit.tag}:rating row says that the bench stops"
+        stopped = [row for row in pending_rows(kit.tag, "miss") if "stops" in row or "not run" in row]
+        assert stopped, f"no {path.name}, and no miss:{kit.tag}:rating row says that the bench stops or was not run"
         print(f"report: no {path.name}, listed as a miss: {stopped[0]}")
         return
     report = rating.read_report(path)

@@ -131,8 +131,10 @@ def test_sizes_of_the_locked_specification():
         assert device["l"] <= kits.SKY130.longest_um("nmos", "pmos"), role
     predictions = sizes["comp1"]["predictions"]
     assert set(predictions["early_turnoff_mv_by_corner"]) == {"tt", "ss_cold", "ff_hot"}
-    assert predictions["early_turnoff_mv"] == pytest.approx(sizing.EARLY_TURNOFF_V * 1000, rel=0.1)
-    assert predictions["turn_on_mv"] == pytest.approx(sizing.TRIP_TARGET_V * 1000, rel=0.1)
+    # SKY130 has no hysteresis, so its early turn-off is its turn-on
+    assert not kits.SKY130.hysteresis
+    assert predictions["early_turnoff_mv"] == pytest.approx(sizing.TRIP_TARGET_V * 1000, rel=0.1)
+    assert predictions["turn_on_mv"] == predictions["early_turnoff_mv"]
     assert all(margin >= sizing.MARGIN_V for margin in predictions["fold_margin_v"].values())
     print("predictions:", predictions)
 

@@ -275,15 +275,20 @@ On SG13G2 two things mend the stop that ngspice gave every whole-block run: the 
 
 Those late stops fall where the loop of comparator, switch and IN chatters. Once a switch closes, IN moves toward the output by the coil's share of the overdrive, so the switch's drop is about Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it, and a comparator that opens the switch at the same threshold opens it again at once near the edges of each conduction window. The SG13G2 comparators therefore close their switch at the designed 8 mV and open it at 3 mV: a load-mirror finger (MNL3 with its switch MNH in comp1, MPL3 with MPH in comp2) adds to the mirror's output while W1 says the switch is open. The sizing step predicts 8.14 mV and 3.16 mV for comp1 and -8.03 mV and -3.02 mV for comp2 at tt, and ngspice sweeps give 7.45 and 3.35 mV and -8.24 and -2.94 mV (`tests/test_hysteresis.py`). The 3 mV early turn-off still outlasts the comparators' delay on the EMF's ramp, so the reverse-charge equation still gives none. The offset benches now sweep each comparator from its switch closed to its switch open, the edge of the early turn-off. With the finger, ff_hot's open-load run at 1 us ran to its end. The IN-gated devices and the 24 fail-safe cases are untouched (`tests/test_comp1_sim.py`). SKY130 keeps its comparators: its chatter stays (design review entry 50), and its BSIM4 models end every run. A 1.2 um finger at 14.5 um, the size that the SKY130 tables give, left a bistable band from 2.8 mV to 5.9 mV in an ngspice sweep against the 3.2 mV and 8.1 mV designed, since narrow devices there carry less than their W/L share.
 
-At 1 us the SG13G2 runs are costly: BLOCK_CPU. The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
+At 1 us the SG13G2 runs are costly: 757 s to 915 s of CPU for an 8-cycle run and 2410 s to 2456 s for a 24-cycle one, against 4 s to 35 s and 6 s to 296 s on SKY130 at 200 us. The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
 
 Results of `make block` on 2026-12-25:
 
 | Kit, corner | open load: deviation, change, supply | loaded: output, efficiency, supply | 0.4 V from 0 V: output after 24 cycles | 0.55 V from 0 V: output after 24 cycles |
 |---|---|---|---|---|
-BLOCK_ROWS
+| SKY130 tt | 16.7 mV, 0.35 mV, 87.2 nA | 1.2193 V, 91%, 89.2 nA | 0.0924 V | 0.9775 V |
+| SKY130 ss_cold | 16.3 mV, 1 mV, 60.9 nA | 1.1846 V, 88.7%, 61.9 nA | 0.0001 V | 0.615 V |
+| SKY130 ff_hot | 18.7 mV, 0.27 mV, 123.7 nA | 1.2281 V, 91.1%, 126.5 nA | 0.4981 V | 1.0755 V |
+| SG13G2 tt | 17.5 mV, 0.19 mV, 82.6 nA | 1.222 V, 91.3%, 79.6 nA | 0.64 V | 1.0838 V |
+| SG13G2 ss_cold | 13.9 mV, 0 mV, 46.8 nA | 1.2075 V, 90.6%, 47.6 nA | 0.0534 V | 1.0772 V |
+| SG13G2 ff_hot | 20.9 mV, 0.18 mV, 169.1 nA | 1.2272 V, 90.6%, 147.5 nA | 0.7799 V | 1.0797 V |
 
-The 0.4 V runs show the miss of the comparators at 0.4 V (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`): the outputs stay far below twice the peak. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak.
+At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.1 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles.
 
 ## Results
 
@@ -293,7 +298,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 |---|---|---|
 | offset_comp1, after extraction, on the pumps bench's rails | mean 6.9 mV, 3-sigma from -1.8 to 15.7 mV over 30 samples at tt (limit plus and minus 20 mV; predicted trip 7.9 mV and sigma 3.3 mV) | `signoff run`, bench offset, 2026-12-24 |
 | offset_comp2, schematic, on the pumps bench's rails | mean -7.6 mV, 3-sigma from -16.4 to 1.2 mV over 30 samples at tt (predicted trip -8.0 mV and sigma 2.9 mV) | `signoff run`, bench offset, 2026-12-24, with this release's comp2 |
-| SG13G2 offset_comp1 and offset_comp2, schematics, on SG13G2's pumps bench rails and the reference's predicted current (6.5 nA at tt) | comp1 mean 8.9 mV, 3-sigma from 2.4 to 15.4 mV; comp2 mean -6.6 mV, 3-sigma from -14.5 to 1.2 mV, 30 samples at tt (predicted trips 8.1 and -8.0 mV, sigmas 2.2 and 2.6 mV); both met on the schematic and held open until the layouts exist | `signoff run signoff/rectifier_sg13g2.toml`, bench offset, 2026-12-24 |
+| SG13G2 offset_comp1 and offset_comp2, schematics, on SG13G2's pumps bench rails and the reference's predicted current (6.5 nA at tt), on the early turn-off edge of the comparators with hysteresis | comp1 mean 3.6 mV, 3-sigma from -2.6 to 9.7 mV; comp2 mean -2.7 mV, 3-sigma from -10.5 to 5.0 mV, 30 samples at tt (predicted trips 3.2 and -3.0 mV, sigmas 2.2 and 2.6 mV); both met on the schematic and held open until the layouts exist | `signoff run signoff/rectifier_sg13g2.toml` in `.ci/run`, bench offset, 2026-12-25 |
 | pause_drain and pause_restart, comp1 extracted and the other cells' schematics | worst drain 179.2 nA (ff_hot, 1.58 V; limit 200 nA), least restart 25.0 mV (tt, 0.7 V; limit 0 mV), over 3 corners and 2 levels | `signoff run`, bench pause, 2026-12-24 |
 | comp1 trip point on the schematic | 6.90 mV at tt, 5.31 mV at ss_cold, 8.10 mV at ff_hot on the reference's predicted current (predicted 7.89, 6.65 and 9.42 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
 | comp1 supply current, switch off | 36.2 nA at tt, 26.4 nA at ss_cold, 49.1 nA at ff_hot on the reference's predicted current (predicted 37.5, 28.2 and 50.0 nA) | `make predict`, 2026-12-24 |
