@@ -209,6 +209,26 @@ def finger_share(load, finger):
     return (finger["w"] / finger["l"]) / (load["w"] / load["l"])
 
 
+def size_load_mirror(kit, table, n_pair, sizes, longest_um):
+    """The load mirror's input for the designed turn-on, its output for the early turn-off, and on a
+    kit with hysteresis the finger and its switch; returns the output's ratio and the input."""
+    ratio_on = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
+    ratio = mirror_ratio_for_trip(EARLY_TURNOFF_V if kit.hysteresis else TRIP_TARGET_V, n_pair, 27)
+    load = sizes["load"] = load_mirror(table, ratio_on)
+    if kit.hysteresis:
+        sizes["load_hysteresis"] = hysteresis_finger(load, ratio_on - ratio, longest_um)
+        sizes["hysteresis_switch"] = {"w": MIN_FINGER_UM, "l": 1.0, "nf": 1}
+    return ratio, load
+
+
+def hysteresis_equations(kit):
+    """The equation note of the hysteresis finger, on a kit that has one."""
+    if not kit.hysteresis:
+        return {}
+    return {"load_hysteresis": "mirror_ratio_for_trip, hysteresis_finger: the finger that the output switches in "
+                               "while the switch is open, for the designed turn-on"}
+
+
 def load_mirror(table, ratio, width_um=8.0, length_um=10.0):
     """The load mirror's input device: 8 um wide, or narrower where the output, ratio times as
     wide, would need a wider finger than the tables hold."""
@@ -345,13 +365,7 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, peak - 0.55 - rail["vssq_v"])
     n_pair = slope_factor(nmos.point(10.0, pair_l, nmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    # Load mirror ratios for the designed turn-on and early turn-off, and the mirror's input for them
-    ratio_on = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
-    ratio = mirror_ratio_for_trip(EARLY_TURNOFF_V if kit.hysteresis else TRIP_TARGET_V, n_pair, 27)
-    load = sizes["load"] = load_mirror(nmos, ratio_on)
-    if kit.hysteresis:
-        sizes["load_hysteresis"] = hysteresis_finger(load, ratio_on - ratio, longest)
-        sizes["hysteresis_switch"] = {"w": MIN_FINGER_UM, "l": 1.0, "nf": 1}
+    ratio, load = size_load_mirror(kit, nmos, n_pair, sizes, longest)
     n_load = slope_factor(nmos.diode(load["w"], load["l"], nmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     source = sizes["source"]
     n_source = slope_factor(pmos.point(source["w"], source["l"],
@@ -367,10 +381,6 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
 
     terms = offset_terms_mv(avt_n, 10.0 * pair_l, load["w"] * load["l"], avt_p, source["w"] * source["l"],
                             n_pair, n_load, n_source, ratio)
-    equations = {}
-    if kit.hysteresis:
-        equations["load_hysteresis"] = ("mirror_ratio_for_trip, hysteresis_finger: the finger that the output "
-                                        "switches in while the switch is open, for the designed turn-on")
     return {
         "devices": sizes,
         "bias": {"ibias_na": round(unit_a * 1e9, 3), "tail_na": round(unit_a * 1e9, 3), "source_na": round(unit_a * 1e9, 3),
@@ -385,7 +395,7 @@ def size_comp1(limits, kit, devices, rails, unit_by_corner=None):
             "load_out": "mirror_ratio_for_trip: load mirror ratio for the designed early turn-off",
             "cg_bias": "comp1_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV below VDDC",
             "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
-            **equations,
+            **hysteresis_equations(kit),
         },
     }
 
@@ -501,13 +511,7 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
     vsb = max(0.0, rail["vddq_v"] - (-peak + 0.8))
     n_pair = slope_factor(pmos.point(10.0, pair_l, pmos.vgs_at(unit_a / 2, 10.0, pair_l, vds=0.4, vsb=vsb), 0.4,
                                      vsb=vsb)["gm_id"], 27)
-    # Load mirror ratios for the designed turn-on and early turn-off, and the mirror's input for them
-    ratio_on = mirror_ratio_for_trip(TRIP_TARGET_V, n_pair, 27)
-    ratio = mirror_ratio_for_trip(EARLY_TURNOFF_V if kit.hysteresis else TRIP_TARGET_V, n_pair, 27)
-    load = sizes["load"] = load_mirror(pmos, ratio_on)
-    if kit.hysteresis:
-        sizes["load_hysteresis"] = hysteresis_finger(load, ratio_on - ratio, longest)
-        sizes["hysteresis_switch"] = {"w": MIN_FINGER_UM, "l": 1.0, "nf": 1}
+    ratio, load = size_load_mirror(kit, pmos, n_pair, sizes, longest)
     n_load = slope_factor(pmos.diode(load["w"], load["l"], pmos.vgs_at(unit_a / 2, load["w"], load["l"]))["gm_id"], 27)
     sink = sizes["bias_sink"]
     n_sink = slope_factor(nmos.point(sink["w"], sink["l"], nmos.vgs_at(unit_a, sink["w"], sink["l"], vds=0.2), 0.2)["gm_id"],
@@ -523,10 +527,6 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
 
     terms = offset_terms_mv(avt_p, 10.0 * pair_l, load["w"] * load["l"], avt_n, sink["w"] * sink["l"],
                             n_pair, n_load, n_sink, ratio)
-    equations = {}
-    if kit.hysteresis:
-        equations["load_hysteresis"] = ("mirror_ratio_for_trip, hysteresis_finger: the finger that the output "
-                                        "switches in while the switch is open, for the designed turn-on")
     return {
         "devices": sizes,
         "bias": {"ibias_na": round(unit_a * 1e9, 3), "tail_na": round(unit_a * 1e9, 3), "sink_na": round(unit_a * 1e9, 3),
@@ -541,7 +541,7 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
             "load_out": "mirror_ratio_for_trip: load mirror ratio for the designed early turn-off, IN below VOUTN",
             "cg_bias": "comp2_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV above VSSC",
             "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
-            **equations,
+            **hysteresis_equations(kit),
         },
     }
 
