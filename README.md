@@ -142,7 +142,7 @@ Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` a
 3. The clamp: among stacks of 3 to 8 thick PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's thick-oxide rating what the pumps push there at the largest input, the one that draws least at the span that the keep-off path leaves in a pause at the largest input, or, among stacks within 10% of that least current, the one of least gate area (`size_clamp`). The pumps are first taken as ideal, with no diode drop: 8 Hz times 2.2 uF times 2 Vpk less half the span, 7.2 uA on SKY130. Where no stack holds that, they are taken with their own diodes' drops from the supply study's rails model, as the load at which the pumps' span falls to the rating (`pump_load_at_span_a`).
 4. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
 5. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
-6. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed early turn-off (8 mV at tt) with the pair's slope factor from gm/ID, the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, on a 20 um cascode or, where no bias diode does that, a 40 um one. The cascode's body bias is taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
+6. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed turn-on (8 mV at tt) with the pair's slope factor from gm/ID, on SG13G2 a mirror finger that the output switches in while the switch is open, so that the early turn-off lies at 3 mV (section Whole-block transients), the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, on a 20 um cascode or, where no bias diode does that, a 40 um one. The cascode's body bias is taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
 7. Both switches: 10 um fingers for 400 ohm at full gate drive on the rails at tt.
 8. The supply current at every corner and a pause's rails and drain at every corner and level, with each switch's gate margin in a pause at ff_hot: the VGS at which the switch would pass 200 nA, less the 0 V that its pull device leaves, against 4 n kT/q.
 
@@ -316,7 +316,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 1335 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits with 200 copies in each offset run, pytest (300 tests, 197 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 493 s and SG13G2's (offset bench, 30 samples) 44 s of it, side by side | `.ci/run` on a clean clone, 2026-12-24 |
+| Whole CI run | 1283 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits with 200 copies in each offset run, pytest (350 tests, 175 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 439 s and SG13G2's (offset bench, 30 samples) 42 s of it, side by side. The whole-block and SG13G2 pause runs are not part of it | `.ci/run` on a clean clone, 2026-12-25 |
 | Sign-off | `SIGNOFF OPEN` on both kits. SKY130: drc, lvs and pex pass for comp1 and switch_p, offset and pause rows met. SG13G2: no cell has a layout, so drc, lvs and pex have nothing to judge, and the offset rows are met on the schematics. Every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml`, 2026-12-24 |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line. The offset line of that budget (2 CPU minutes a kit for the offset bench and the predict step's Monte Carlo) was set for 30 copies. With 200 copies a run the predict step's Monte Carlo alone takes about 11 CPU minutes on SKY130 and 4 on SG13G2, so the whole CI run now takes about 22 minutes on 2 cores and leaves about 38 of its 60 for the whole-block benches and the faults.
