@@ -26,7 +26,7 @@ FIGURES = {
 }
 
 
-def parameters(bench, sizes, corner, peak_v, kit=None):
+def parameters(bench, sizes, corner, peak_v, kit):
     """The .param and .ic lines that each bench reads, at one corner."""
     key = f"{peak_v:g}"
     rail = sizes["rails"][corner][key].get("simulated")
@@ -38,8 +38,7 @@ def parameters(bench, sizes, corner, peak_v, kit=None):
         return [f".param vddq={rail['vddq_v']} vssq={rail['vssq_v']} output={peak_v - pausedeck.PAUSE_SHORT_V} "
                 f"largest={sizes['ratings']['largest_input_v']} cycles={CLAMP_CYCLES}"]
     if bench == "pause":
-        step = kit.step_s(pausedeck.PAUSE_STEP_S) if kit else pausedeck.PAUSE_STEP_S
-        return pausedeck.parameters(sizes, corner, step)
+        return pausedeck.parameters(sizes, corner, kit.step_s(pausedeck.PAUSE_STEP_S))
     raise ToolError(f"no cell bench named {bench!r}")
 
 
