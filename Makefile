@@ -5,7 +5,7 @@ BUILD := build/$(KIT)
 KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict layout views signoff transient rating block snapshot test clean
+.PHONY: all tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block snapshot test clean
 
 all: layout
 
@@ -33,6 +33,12 @@ pause: pumps
 
 predict: pumps
 	$(TOOL) predict
+
+# The predict step's offset runs, 200 copies of each comparator at tt, outside CI; writes
+# reports/offset_KIT.txt with the hash of the sizes and netlists that they ran on, which the
+# predict step reads and holds to the build
+offsets: pumps
+	$(PYTHON) -m walkchargesizer.offsets --kit $(KIT_NAME) --folder $(BUILD) --report reports/offset_$(KIT).txt
 
 layout: netlists
 	$(TOOL) layout

@@ -10,10 +10,14 @@ sizing comp2 case 25, and sizing the reference, clamp and keep-off path with the
 pause bench cases 26 to 32. Entries 33 to 37 are the architecture's third review round,
 sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
 43, the repair of the predict step's offset runs case 44, and sizing the SG13G2
-reference, clamp and keep-off path with the largest input of each kit cases 45 to 48, and the
-whole-block transients of both kits cases 49 to 51. The numbers in the "failing case" column of entries 1 to
-11, 13 and 17 to 20 are hand estimates, the others come from the named runs. No
-limit of the specification was changed for any entry.
+reference, clamp and keep-off path with the largest input of each kit cases 45 to
+48, and the whole-block transients of both kits cases 49 to 51. Entries 53 and 57
+are two of the architecture's fourth review round, numbered as there, which the
+repair of the offset runs covers; its entries 52 and 54 to 56 come with the step
+method, the block benches and the faults, not built yet. The numbers in the
+"failing case" column of entries 1 to 11, 13 and 17 to 20 are hand estimates, the
+others come from the named runs. No limit of the specification was changed for
+any entry.
 
 An entry whose part is not built yet names the open item in ``signoff/pending``
 that holds it.
@@ -662,3 +666,42 @@ that holds it.
        when those benches are built.
      - ``tests/test_pause_sg13g2.py``; ``reports/block_sg13g2.txt`` CPU
        column.
+   * - 53
+     - CI budget at 10 s a cycle (the shared design review's fourth round).
+       SG13G2's block benches need about 336 cycles in CI, 56 CPU minutes at
+       10 s a cycle against 24 budgeted, and the predict step's 200-copy
+       offset runs took 670 s of CPU on SKY130 and 239 s on SG13G2 in
+       ``.ci/run`` on 2026-12-24.
+     - high
+     - For the part that this release builds: the 200-copy offset runs left
+       CI. ``make offsets`` runs them and writes a committed report with the
+       SHA-256 of every offset deck, the comparator netlists that they
+       include and both comparators' sizes; the predict step computes the
+       same hash and fails on a missing, garbled or stale report with a
+       message that names the target. The block benches' target of about 4 s
+       a cycle belongs to the SG13G2 step method and the block benches, not
+       built yet (``rectifier_sg13g2:spec:*`` rows in ``signoff/pending``).
+     - ``tests/test_offsets.py`` (stale hash, missing report, each garbled
+       line); the predict step in ``.ci/run``; the README's CI wall time.
+   * - 57
+     - SG13G2 offset runs in decks of five copies. The comparators have
+       hysteresis, so copies that share a sweep flip together: in 40 decks of
+       five on seeds 17 to 56 at tt (2026-12-25), four or five copies gave
+       the same trip in 32 comp2 decks and 23 comp1 decks. The predict
+       step's five-copy runs of db87b6f, run again on 2026-12-25, pooled
+       trips with an excess kurtosis of 2.67 (comp1) and 3.46 (comp2), both
+       types on, and a comp2 mean of -4.69 mV against -2.83 mV from one-copy
+       decks.
+     - high
+     - Offset decks of a kit whose comparators have hysteresis take one
+       copy, and the offset runs refuse another size there. Each copy's sweep
+       must cross 0 V exactly once, counted in the deck; a run with a copy
+       that crosses twice or never fails and names the deck's folder, which
+       holds its seed. Every sigma pair of both kits was measured again from
+       one-copy decks: all twelve meet 1.3 with intervals inside it, and
+       comp2's NMOS term on SG13G2 reads 1.85 mV predicted against 1.98 mV
+       (1.07, 1.00 to 1.19), so ``predict:sg13g2:comp2_sigma_nmos`` is gone.
+     - ``tests/test_offsets.py`` (a committed five-copy log that fails, a
+       one-copy log that passes, stand-in outputs that cross once, twice and
+       never); ``reports/offset_sky130.txt`` and
+       ``reports/offset_sg13g2.txt`` from ``make offsets`` on 2026-12-25.

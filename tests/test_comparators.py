@@ -163,7 +163,7 @@ def test_offset_deck_zeroes_every_mismatch_parameter_of_an_sg13g2_type():
 
 def test_offset_run_needs_every_trip():
     text = "trip_mv0 = 7.1\ntrip_mv2 = 6.9\n"
-    with pytest.raises(ToolError, match=r"copies \[1\]"):
-        comparators.read_trips(text, 3, "run.log")
+    with pytest.raises(ToolError, match=r"copies \[1\] of the offset deck on seed 20"):
+        comparators.read_trips(text, 3, "run.log", 20)
     with pytest.raises(ToolError, match="not a finite number"):
-        comparators.read_trips("trip_mv0 = 7.x\n", 1, "run.log")
+        comparators.read_trips("trip_mv0 = 7.x\n", 1, "run.log", 20)

@@ -126,23 +126,27 @@ def test_a_listed_pair_that_meets_is_stale():
 
 
 def deck(*trips):
-    return "".join(f"trip_mv{copy} = {value}\n" for copy, value in enumerate(trips))
+    return "".join(f"trip_mv{copy} = {value}\ncrossings{copy} = 1\n" for copy, value in enumerate(trips))
 
 
 def test_pooled_trips_keep_deck_order():
-    trips = comparators.pool_trips([(deck(7.0, 8.0), "a/run.log"), (deck(6.0, 9.5), "b/run.log")], 2)
+    trips = comparators.pool_trips([(deck(7.0, 8.0), "a/run.log", 17), (deck(6.0, 9.5), "b/run.log", 18)], 2)
     assert list(trips) == [7.0, 8.0, 6.0, 9.5]
 
 
 @pytest.mark.parametrize("text, message", [
-    ("trip_mv0 = 7.0\n", r"copies \[1\].*b/run.log"),
+    ("trip_mv0 = 7.0\ncrossings0 = 1\n", r"copies \[1\] of the offset deck on seed 18.*b/run.log"),
     ("trip_mv0 = 7.0\ntrip_mv1 = 8.x\n", "not a finite number"),
     ("trip_mv0 = 7.0\ntrip_mv1 = 8.0 mV\n", r"copies \[1\]"),
     ("", r"copies \[0, 1\]"),
+    (deck(7.0, 8.0).replace("crossings1 = 1", "crossings1 = 2"), "copy 1 .* seed 18 crosses 0 V 2 times"),
+    (deck(7.0, 8.0).replace("crossings0 = 1", "crossings0 = 0"), "copy 0 .* seed 18 crosses 0 V 0 times"),
+    (deck(7.0, 8.0).replace("crossings1 = 1\n", ""), "copy 1 .* seed 18 printed no crossing count"),
+    (deck(7.0, 8.0) + "trip_mv2 = 9.0\n", "holds trip_mv2 beyond its 2 copies"),
 ])
 def test_pooled_run_with_a_missing_or_garbled_trip_fails(text, message):
     with pytest.raises(ToolError, match=message):
-        comparators.pool_trips([(deck(7.0, 8.0), "a/run.log"), (text, "b/run.log")], 2)
+        comparators.pool_trips([(deck(7.0, 8.0), "a/run.log", 17), (text, "b/run.log", 18)], 2)
 
 
 def test_offset_figures_by_hand():
@@ -163,7 +167,7 @@ def test_pooled_run_needs_a_deck():
 
 @pytest.mark.parametrize("kit", [kits.SKY130, kits.SG13G2])
 def test_decks_hold_at_least_200_copies(kit):
-    assert comparators.deck_count(kit) * kit.offset_deck_copies >= 200
+    assert comparators.deck_count(kit) * comparators.deck_copies(kit) >= 200
 
 
 def test_run_report_prints_once_a_run_has_ended(capsys):

@@ -4,8 +4,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import (cellbench, cells, comparators, kits, layout, netlist, pausedeck, predict, protection, pumps, reference,
-               sizing, spec, supply, tables)
+from . import (cellbench, cells, comparators, kits, layout, netlist, offsets, pausedeck, predict, protection, pumps,
+               reference, sizing, spec, supply, tables)
 from .errors import ToolError, read_json
 
 STEPS = ("tables", "sizes", "netlists", "pumps", "benches", "predict", "layout")
@@ -165,15 +165,20 @@ def step_predict(args):
     # Comparators, where the kit has them
     if kit.sizes("comp1"):
         slope = sizes["switch_p"]["predictions"]["crossing_slope_v_per_s"]
+        # The offset runs' figures come from the committed report of make offsets, which must have
+        # run on this build's comparators (design review entry 53)
+        report = Path(args.offsets or f"reports/offset_{kit.tag}.txt")
+        offset_found = offsets.read_report(report, kit, offsets.fingerprint(kit, limits, sizes, folder(args)))
+        print(f"predict: offset sigmas from {report}, which ran on this build's comparators")
         measured, cpu = comparators.run(kit, limits, sizes, folder(args), slope, args.workers)
+        for name, labels in offset_found.items():
+            measured[name]["offset"] = labels
         found = predict.comparator_pairs(sizes, measured)
         print_pairs(found, 3)
         problems += predict.check_rows(found, predict.pending_text(args.pending), kit_tag(args.kit),
                                        managed=("comp1_", "comp2_"))
-        offset_cpu = sum(figure["cpu_s"] for name in measured for figure in measured[name]["offset"].values())
-        record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu,
-                       "offset_cpu_s": round(offset_cpu, 2)})
-        print(f"predict: comparator runs took {cpu:.1f} s of CPU, {offset_cpu:.1f} s of it in the offset runs")
+        record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})
+        print(f"predict: comparator runs took {cpu:.1f} s of CPU")
 
     # The reference, clamp and keep-off against their cell benches, and the whole supply current
     if kit.sizes("reference"):
@@ -250,6 +255,7 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=tuple(cellbench.CELLS),
                         help="a cell bench to run (default: every one); may be given more than once")
     parser.add_argument("--pending", default="signoff/pending", help="the list of open items that predict checks")
+    parser.add_argument("--offsets", help="the offset report that predict reads (default: reports/offset_TAG.txt)")
     args = parser.parse_args(argv)
     try:
         if args.step == "layout" and not kits.kit(args.kit).laid_out:

@@ -63,8 +63,18 @@ def offset_deck(kit, corner, name, netlist, rail, peak, copies, varied, bias_na,
     lines += [f"meas dc trip{copy} when v({out})=0 {COMPARATORS[name]['fall']}=1" for copy, out in enumerate(outputs)]
     lines += [f"let trip_mv{copy} = trip{copy} * 1000" for copy in range(copies)]
     lines += [f"print trip_mv{copy}" for copy in range(copies)]
+    for copy, out in enumerate(outputs):
+        lines += crossing_lines(f"v({out})", f"crossings{copy}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def crossing_lines(vector, name):
+    """Control lines that print as name how often a swept vector changes sign: the count of
+    neighbouring points of which one lies above 0 V and the other not."""
+    return [f"let {name}_above = {vector} gt 0", f"let {name}_points = length({name}_above)",
+            f"let {name}_edges = {name}_above[1,{name}_points-1] - {name}_above[0,{name}_points-2]",
+            f"let {name} = mean(abs({name}_edges)) * ({name}_points - 1)", f"print {name}"]
 
 
 def ramp_duration_s(slope_v_per_s):
@@ -103,89 +113,144 @@ def ramp_delay_us(switched_us, trip_mv, start_mv, slope_v_per_s):
 
 def deck_count(kit):
     """Decks of the kit's size that together hold at least COPIES copies."""
-    return math.ceil(COPIES / kit.offset_deck_copies)
+    return math.ceil(COPIES / deck_copies(kit))
 
 
-def read_trips(text, copies, where):
+def read_trips(text, copies, where, seed):
+    """The trip points of a deck of copies copies. Each copy's sweep must cross 0 V exactly once
+    (design review entry 57), and the log must hold no copy beyond the count."""
     found = ngspice.figures(text)
     trips = [found.get(f"trip_mv{copy}") for copy in range(copies)]
     missing = [copy for copy, value in enumerate(trips) if value is None]
     if missing:
-        raise ToolError(f"copies {missing} of the offset run found no trip point, see {where}")
+        raise ToolError(f"copies {missing} of the offset deck on seed {seed} found no trip point, see {where}")
+    expected = {f"trip_mv{copy}" for copy in range(copies)}
+    extra = sorted(name for name in found if name.startswith("trip_mv") and name not in expected)
+    if extra:
+        raise ToolError(f"the offset deck on seed {seed} holds {', '.join(extra)} beyond its {copies} "
+                        f"{'copy' if copies == 1 else 'copies'}, see {where}")
+    for copy in range(copies):
+        crossings = found.get(f"crossings{copy}")
+        if crossings is None:
+            raise ToolError(f"copy {copy} of the offset deck on seed {seed} printed no crossing count, see {where}")
+        if round(crossings) != 1:
+            raise ToolError(f"copy {copy} of the offset deck on seed {seed} crosses 0 V {crossings:g} times in its "
+                            f"sweep, not once, see {where}")
     return np.array(trips)
 
 
 def pool_trips(logs, copies):
     """The trip points of every deck of one offset run, in deck order.
 
-    logs is a list of (log text, where) with one entry a deck, each deck of copies copies.
+    logs is a list of (log text, where, seed) with one entry a deck, each deck of copies copies.
     """
     if not logs:
         raise ToolError("an offset run has no decks to pool")
     try:
-        return np.concatenate([read_trips(text, copies, where) for text, where in logs])
+        return np.concatenate([read_trips(text, copies, where, seed) for text, where, seed in logs])
     except ToolError as error:
         raise ToolError(f"cannot pool the offset run: {error}") from None
 
 
-def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
-    """Every comparator's measured figures: supply current, trip and delay at each corner, and the
-    offset sigma with each mismatch type alone and together at tt."""
-    peak = limits.vdd("tt")
-    key = f"{peak:g}"
-    netlists = Path(build) / "netlists"
-    jobs = {}
+def deck_copies(kit):
+    """Copies in one offset deck of the kit: one where the comparators have hysteresis, since
+    copies that share a sweep then flip together (design review entry 57)."""
+    if kit.hysteresis and kit.offset_deck_copies != 1:
+        raise ToolError(f"kit {kit.name} gives its comparators hysteresis, so its offset decks take one copy, "
+                        f"not {kit.offset_deck_copies}")
+    return kit.offset_deck_copies
+
+
+def rails_and_netlists(limits, sizes, build):
+    """The pumps bench's rails at each corner at the peak of tt, and each comparator's netlist."""
+    key = f"{limits.vdd('tt'):g}"
+    netlists = {}
     for name in COMPARATORS:
-        netlist = (netlists / f"{name}.spice").resolve()
+        netlist = (Path(build) / "netlists" / f"{name}.spice").resolve()
         if not netlist.is_file():
             raise ToolError(f"no netlist at {netlist}: run the netlists step first (make netlists)")
-        for corner_name, corner in limits.corners.items():
-            rail = sizes["rails"][corner_name][key]["simulated"]
-            bias = sizes[name]["bias"]["ibias_na_by_corner"][corner_name]
-            jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s,
-                                                              bias)
-        rail = sizes["rails"]["tt"][key]["simulated"]
+        netlists[name] = netlist
+    try:
+        rails = {corner: sizes["rails"][corner][key]["simulated"] for corner in limits.corners}
+    except KeyError:
+        raise ToolError(f"no simulated rails at {key} V peak in the sizes: run the pumps bench first "
+                        f"(make pumps)") from None
+    return rails, netlists
+
+
+def offset_decks(kit, limits, sizes, build):
+    """{(name, "offset", label, index): (deck, seed)} of every offset run at tt: each comparator
+    with each mismatch type alone and both together, deck k on seed SEED + k."""
+    rails, netlists = rails_and_netlists(limits, sizes, build)
+    decks = {}
+    for name in COMPARATORS:
         bias = sizes[name]["bias"]["ibias_na_by_corner"]["tt"]
         for label, varied in (("total", MISMATCH_TYPES),) + tuple((device, (device,)) for device in MISMATCH_TYPES):
             for index in range(deck_count(kit)):
-                jobs[(name, "offset", label, f"{index:03d}")] = offset_deck(
-                    kit, limits.corners["tt"], name, netlist, rail, peak, kit.offset_deck_copies, varied, bias,
-                    SEED + index)
+                seed = SEED + index
+                decks[(name, "offset", label, f"{index:03d}")] = (offset_deck(
+                    kit, limits.corners["tt"], name, netlists[name], rails["tt"], limits.vdd("tt"), deck_copies(kit),
+                    varied, bias, seed), seed)
+    return decks
 
+
+def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
+    """Every comparator's supply current, trip and delay at each corner."""
+    peak = limits.vdd("tt")
+    rails, netlists = rails_and_netlists(limits, sizes, build)
+    jobs = {}
+    for name in COMPARATORS:
+        for corner_name, corner in limits.corners.items():
+            bias = sizes[name]["bias"]["ibias_na_by_corner"][corner_name]
+            jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlists[name], rails[corner_name],
+                                                              peak, slope_v_per_s, bias)
     folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
     count = ngspice.workers_for(workers)
-    runs = {job[:3] for job in jobs}
-    copies = "1 copy" if kit.offset_deck_copies == 1 else f"{kit.offset_deck_copies} copies"
-    print(f"predict: {len(runs)} comparator runs in {len(jobs)} decks, {count} at once; each offset run pools "
-          f"{deck_count(kit)} decks of {copies}", flush=True)
+    print(f"predict: {len(jobs)} comparator runs, {count} at once", flush=True)
     done = ngspice.run_many({job: (deck, folders[job]) for job, deck in jobs.items()}, kit.spiceinit(),
                             kit.environment(), count, report=RunReport(jobs))
 
-    measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}, "offset": {}} for name in COMPARATORS}
-    offsets = {}
-    for job, (text, cpu) in done.items():
-        name, kind, label = job[:3]
+    measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}} for name in COMPARATORS}
+    for job, (text, _) in done.items():
+        name, _, label = job
         where = folders[job] / "run.log"
-        if kind == "offset":
-            offsets.setdefault((name, label), []).append((text, where, cpu))
-        else:
-            runend.check(text, ramp_duration_s(slope_v_per_s), where)
-            found = ngspice.figures(text)
-            for figure in ("supply_na", "trip_mv", "switched_us"):
-                if figure not in found:
-                    raise ToolError(f"{name} at {label} printed no {figure}, see {where}")
-            measured[name]["supply_na"][label] = found["supply_na"]
-            measured[name]["trip_mv"][label] = found["trip_mv"]
-            start_mv = COMPARATORS[name]["sign"] * SWEEP_MV
-            measured[name]["delay_us"][label] = ramp_delay_us(found["switched_us"], found["trip_mv"], start_mv,
-                                                              slope_v_per_s)
-
-    # Pool each offset run's decks, which come in deck order
-    for (name, label), decks in offsets.items():
-        trips = pool_trips([(text, where) for text, where, _ in decks], kit.offset_deck_copies)
-        measured[name]["offset"][label] = {**offset_figures(trips), "cpu_s": round(sum(cpu for *_, cpu in decks), 2)}
+        runend.check(text, ramp_duration_s(slope_v_per_s), where)
+        found = ngspice.figures(text)
+        for figure in ("supply_na", "trip_mv", "switched_us"):
+            if figure not in found:
+                raise ToolError(f"{name} at {label} printed no {figure}, see {where}")
+        measured[name]["supply_na"][label] = found["supply_na"]
+        measured[name]["trip_mv"][label] = found["trip_mv"]
+        start_mv = COMPARATORS[name]["sign"] * SWEEP_MV
+        measured[name]["delay_us"][label] = ramp_delay_us(found["switched_us"], found["trip_mv"], start_mv,
+                                                          slope_v_per_s)
     cpu = sum(cpu for _, cpu in done.values())
     return measured, cpu
+
+
+def offset_runs(kit, limits, sizes, build, workers=None):
+    """The offset figures of each comparator with each mismatch type alone and together at tt,
+    as {name: {label: figures}}, each pooled from its decks in deck order."""
+    decks = offset_decks(kit, limits, sizes, build)
+    # Each deck's folder names its seed, so that a failing run names it too
+    folders = {job: Path(build) / "offsets" / f"{job[0]}_{job[2]}_seed{seed}" for job, (_, seed) in decks.items()}
+    count = ngspice.workers_for(workers)
+    copies = "1 copy" if deck_copies(kit) == 1 else f"{deck_copies(kit)} copies"
+    print(f"offsets: {len(decks)} decks, {count} at once; each offset run pools {deck_count(kit)} decks of {copies}",
+          flush=True)
+    done = ngspice.run_many({job: (deck, folders[job]) for job, (deck, _) in decks.items()}, kit.spiceinit(),
+                            kit.environment(), count, report=RunReport(decks, "offsets"))
+    runs = {}
+    for job in sorted(decks):
+        runs.setdefault(job[0], {}).setdefault(job[2], []).append(job)
+    found = {}
+    for name, labels in runs.items():
+        for label, jobs in labels.items():
+            trips = pool_trips([(done[job][0], folders[job] / "run.log", decks[job][1]) for job in jobs],
+                               deck_copies(kit))
+            found.setdefault(name, {})[label] = {**offset_figures(trips),
+                                                 "cpu_s": round(sum(done[job][1] for job in jobs), 2)}
+    return found
 
 
 def offset_figures(trips):
@@ -198,7 +263,8 @@ def offset_figures(trips):
 class RunReport:
     """Prints each comparator run's CPU time once its last deck has ended."""
 
-    def __init__(self, jobs):
+    def __init__(self, jobs, step="predict"):
+        self.step = step
         self.decks = collections.Counter(job[:3] for job in jobs)
         self.left = collections.Counter(self.decks)
         self.cpu = dict.fromkeys(self.decks, 0.0)
@@ -212,4 +278,4 @@ class RunReport:
             if self.left[run]:
                 return
             decks = f" in {self.decks[run]} decks" if self.decks[run] > 1 else ""
-            print(f"predict: {' '.join(run)} took {self.cpu[run]:.1f} s of CPU{decks}", flush=True)
+            print(f"{self.step}: {' '.join(run)} took {self.cpu[run]:.1f} s of CPU{decks}", flush=True)

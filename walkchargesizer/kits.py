@@ -100,8 +100,8 @@ class Kit:
     resistor_width_um: float = 0.0
     # Loaded output with an ideal switch at 0.7 V peak (Rectifier sizer architecture, Operating figures)
     loaded_output_v: float = 1.28
-    # Comparator copies in one offset deck, whose CPU time grows about as the square of its
-    # copies, more steeply on SKY130 than on SG13G2
+    # Comparator copies in one offset deck. Copies of a comparator with hysteresis that share a
+    # sweep flip together, so such a kit takes one (design review entry 57)
     offset_deck_copies: int = 1
     # Largest transient step of every bench that holds the comparators on this kit, in seconds
     # (design review entry 49); None leaves each bench its own
@@ -460,7 +460,7 @@ SG13G2 = Sg13g2(
     ),
     ways=SG13G2_WAYS,
     cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
-    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", offset_deck_copies=5, resistor_width_um=0.5,
+    length_suffix="u", opvar="n.{instance}.n{model}", current="ids", resistor_width_um=0.5,
     comparator_step_s=1e-6, hysteresis=True)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}

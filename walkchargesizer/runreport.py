@@ -10,9 +10,11 @@ def cell(value, digits):
     return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
 
 
-def write(path, header, kit, count_name, columns, lines):
-    """The report: its header, the kit, the count of runs, the column names and the run lines."""
-    text = [*header, "", f"kit {kit.tag}", f"{count_name} {sum(1 for line in lines if not line.startswith('stopped'))}",
+def write(path, header, kit, count_name, columns, lines, fields=()):
+    """The report: its header, the kit, any (name, value) fields, the count of runs, the column
+    names and the run lines."""
+    text = [*header, "", f"kit {kit.tag}", *(f"{name} {value}" for name, value in fields),
+            f"{count_name} {sum(1 for line in lines if not line.startswith('stopped'))}",
             "", "# " + " ".join(columns), *lines, "", "end"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text) + "\n")
@@ -32,10 +34,16 @@ def read(path, what, count_name, columns, numeric, key_of):
     """The kit and the run lines of a report that write wrote, as {key: row} with the numeric
     columns as numbers (None for a dash); a garbled, repeated or missing line, a finished word
     other than yes or no, or a report cut short, fails."""
+    kit, _, rows = read_fields(path, what, count_name, columns, numeric, key_of)
+    return kit, rows
+
+
+def read_fields(path, what, count_name, columns, numeric, key_of, fields=()):
+    """As read, with the values of the named one-word fields, each of which must be there once."""
     path = Path(path)
     if not path.is_file():
         raise ToolError(f"no {what} report at {path}")
-    rows, declared, ended, kit = {}, None, False, None
+    rows, declared, ended, kit, values = {}, None, False, None, {}
     for index, line in enumerate(path.read_text().splitlines(), start=1):
         where = f"{path}:{index}"
         words = line.split()
@@ -47,6 +55,10 @@ def read(path, what, count_name, columns, numeric, key_of):
             ended = True
         elif words[0] == "kit" and len(words) == 2:
             kit = words[1]
+        elif words[0] in fields and len(words) == 2:
+            if words[0] in values:
+                raise ToolError(f"{where}: {words[0]} twice")
+            values[words[0]] = words[1]
         elif words[0] == count_name and len(words) == 2 and words[1].isdigit():
             declared = int(words[1])
         elif len(words) == len(columns):
@@ -54,7 +66,7 @@ def read(path, what, count_name, columns, numeric, key_of):
             key = key_of(row)
             if key in rows:
                 raise ToolError(f"{where}: {key} twice")
-            if row["finished"] not in ("yes", "no"):
+            if "finished" in row and row["finished"] not in ("yes", "no"):
                 raise ToolError(f"{where}: finished is {row['finished']!r}, not yes or no")
             for name in numeric:
                 row[name] = None if row[name] == "-" else number(row[name], name, where)
@@ -65,6 +77,9 @@ def read(path, what, count_name, columns, numeric, key_of):
         raise ToolError(f"{path} is cut short: no end line")
     if kit is None or declared is None:
         raise ToolError(f"{path} names no kit or no count of {count_name}")
+    missing = [name for name in fields if name not in values]
+    if missing:
+        raise ToolError(f"{path} names no {', '.join(missing)}")
     if declared != len(rows):
         raise ToolError(f"{path} declares {declared} {count_name} and holds {len(rows)}")
-    return kit, rows
+    return kit, values, rows

@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench runs outside CI, since at that kit's step bound its three corners take hours of CPU (section Whole-block transients), and pytest reads its last committed report (`tests/test_pause_sg13g2.py`). It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench runs outside CI, since at that kit's step bound its three corners take hours of CPU (section Whole-block transients), and pytest reads its last committed report (`tests/test_pause_sg13g2.py`). It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -38,7 +38,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | `make pause` | the pause bench at every corner on the schematics; writes `reports/pause_KIT.txt` and stops with exit 1 when a run stops early or a pause row fails |
 | `make block` | the whole block at every corner from preset rails (0.7 V, open load and 22 uA, 8 cycles) and from 0 V (0.4 V and 0.55 V, 24 cycles), outside CI; writes `reports/block_KIT.txt` and stops with exit 1 when ngspice stops a run |
 | `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
-| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point, delay and offset sigma, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point and delay, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, and each offset sigma against the committed report of `make offsets`, which must have run on the build's comparators; with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make offsets` | the offset runs, 200 one-copy decks of each comparator at tt with each mismatch type alone and both, outside CI; writes `reports/offset_KIT.txt` with the hash of what they ran on. Run it after any change to a comparator, its bias or the rails, and commit the report |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
 | `make signoff` | `signoff run signoff/rectifier_KIT.toml` |
 | `make transient` | comp1 with switch_p for four 8 Hz cycles on the pumps bench's rails; prints the settled output, the reverse charge and the CPU time of one cycle |
@@ -204,13 +205,13 @@ The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's
 
 On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count. On SG13G2 comp1 works at 0.4 V only at ff_hot and comp2 at tt and ff_hot, where the switches close the pre-charge in 2.3 cycles (switch_p, ff_hot) and 4.5 and 2.0 cycles (switch_n, tt and ff_hot). Both are listed misses (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`) and the startup rows stay open. Every comparator keeps little headroom at ss_cold and 0.7 V, which the start study takes up (design review entry 41). Below the rails at which they work, both comparators on both kits hold their switches off all the way down to VDDC = 0 V with VSSC held, at 0.7 V and 0.4 V common mode and every corner (`tests/test_comp1_sim.py`, 24 cases).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s, and the offset sigma from 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). Trip points are magnitudes.
+`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, and the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s. Trip points are magnitudes. The offset sigma of each comparator comes from `make offsets`, which runs outside CI: 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). It writes `reports/offset_sky130.txt` or `reports/offset_sg13g2.txt`, committed, with each run's figures and pair and the SHA-256 of what the runs depend on: every offset deck, with the text of the comparator netlist that it includes, and both comparators' sizes with their predictions. So a change of a comparator's size, netlist, bias, rails, models, seeds or sweep makes the report stale, and a change of another cell's size does not. The predict step computes the same hash from its build and reads the sigma pairs from the report; it fails with a message that names `make offsets KIT=...` when the report is missing, garbled, of another kit, short of a run or stale (`tests/test_offsets.py`).
 
-Each offset run pools its 200 trip points from decks of a fixed size that run side by side, one thread a ngspice run: 200 decks of one copy on SKY130 and 40 decks of five on SG13G2, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. The CPU time of a deck grows about as the square of its copies. Alone on one core, one SKY130 deck of comp1 took 0.28 s of CPU with one copy, 0.88 s with two and 10.1 s with ten, and one SG13G2 deck 0.39 s with one copy, 1.44 s with five and 3.9 s with ten. A run fails when any deck is missing a trip point or prints one that cannot be read. The trip points come out on the sweep's 0.5 mV grid, because the output crosses from rail to rail between two points. That adds 0.14 mV in quadrature to each sigma, under 1% of the smallest one here (1.12 mV).
+Each offset run pools its 200 trip points from 200 decks of one copy that run side by side, one thread a ngspice run, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. The kit names its deck size, and a kit whose comparators have hysteresis must take one copy a deck: such a comparator is bistable between its trip points, and copies that share a DC sweep flip together, since when one flips Newton can carry the others with it (design review entry 57). In 40 SG13G2 decks of five copies on seeds 17 to 56 (both mismatch types, tt, 2026-12-25), four or five copies gave the same trip in 32 comp2 decks and 23 comp1 decks (36 and 26 with the NMOS mismatch alone, 36 and 30 with the PMOS alone), and the five copies of comp2 on seed 17 all gave -2.206 mV, the trip that the first copy's draw gives alone (`tests/cases/offset_logs`). Each copy's sweep must cross 0 V exactly once, counted by the deck from the sign of the output at each sweep point; a copy that crosses twice or never, a missing or unreadable trip point or crossing count, or a trip point beyond the deck's copies fails the run, with the deck's folder, which names its seed. None of 240 SG13G2 decks of five copies (both comparators, each mismatch type, seeds 17 to 56) held a copy that crossed twice, so the test of a second crossing runs a behavioural stand-in output through the same lines; the count is checked against NumPy's on a sine with 16 crossings. The trip points come out on the sweep's 0.5 mV grid, because the output crosses from rail to rail between two points. That adds 0.14 mV in quadrature to each sigma, under 1% of the smallest one here (1.04 mV).
 
 A sigma from n copies is known only within the chi-square distribution of its sample variance: at 95% the true sigma lies between 0.9107 and 1.1089 times a sigma from 200 copies (between 0.80 and 1.34 times one from 30). Each sigma pair therefore prints its ratio with the 95% interval of that ratio. A pair whose ratio is beyond 1.3 is a `predict:` row, and so is a pair whose ratio is within 1.3 but whose interval reaches past it, with a reason that says the comparison is undecided at that count. At 200 copies a pair is decided only where its ratio is within about 1.17 (prediction below ngspice) or 1.18 (above). The interval assumes normal trip points, so the predict step prints the pooled trips' excess kurtosis beside it, which is 0 for normal draws and has a standard error of about 0.35 at 200 copies. An excess kurtosis of 1 would widen the spread of the sigma by about a fifth. In the runs below it lies between -0.60 and 0.96, and the widest, SKY130 comp2's PMOS term at 0.96, belongs to a pair whose interval ends at 1.12.
 
-In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Figures from `make predict` and `make predict KIT=sg13g2` on 2026-12-24:
+In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Since the offset runs left CI, the predict step's comparator runs took 14.8 s of CPU on SKY130 and 9.9 s on SG13G2 (`make predict`, 2026-12-25), and `make offsets` took about 540 s of CPU on SKY130 (68 s to 115 s a run) and about 320 s on SG13G2 (50 s to 57 s a run), four decks at once (2026-12-25). Supply current, trip point and delay from `make predict` and `make predict KIT=sg13g2` on 2026-12-24, with the SG13G2 rows of 2026-12-25 below; the offset sigmas from `make offsets` and `make offsets KIT=sg13g2` on 2026-12-25, in one-copy decks on both kits:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
@@ -218,12 +219,14 @@ In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of 
 | SKY130 trip point (mV) | 7.89 / 6.81 (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.18 (1.15) | 7.97 / 8.31 (1.04), 6.72 / 7.82 (1.16), 9.51 / 9.18 (1.04) |
 | SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.6 (1.04), 59.6 / 64.5 (1.08), 58.0 / 56.8 (1.02) |
 | SKY130 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 2.03 / 1.98 (1.02, 1.00 to 1.13), 2.60 / 2.28 (1.14, 1.03 to 1.26), 3.30 / 2.86 (1.15, 1.04 to 1.27) | 1.37 / 1.53 (1.12, 1.02 to 1.24), 2.51 / 2.47 (1.02, 1.00 to 1.12), 2.86 / 2.76 (1.04, 1.00 to 1.14) |
+| SKY130 trips' excess kurtosis, NMOS, PMOS, total | 0.41, 0.29, -0.17 | -0.04, 0.96, 0.31 |
 | SG13G2 supply current (nA), on the reference's current | 32.5 / 32.7 (1.01), 19.6 / 19.6 (1.00), 59.7 / 60.3 (1.01) | 32.5 / 32.5 (1.00), 19.6 / 19.6 (1.00), 59.7 / 59.9 (1.00) |
 | SG13G2 trip point (mV), the early turn-off since the hysteresis of 2026-12-25 | 3.16 / 3.31 (1.05), 2.67 / 2.81 (1.05), 3.77 / 3.93 (1.04) | 3.02 / 2.93 (1.03), 2.55 / 2.56 (1.00), 3.60 / 3.55 (1.02) |
 | SG13G2 delay (us) | 157 / 186 (1.19), 161 / 191 (1.18), 138 / 163 (1.18) | 241 / 259 (1.07), 235 / 257 (1.09), 224 / 241 (1.08) |
-| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.09 (1.08, 1.00 to 1.19), 1.02 / 0.98 (1.04, 1.00 to 1.14), 2.20 / 2.49 (1.13, 1.03 to 1.26) | 1.85 / 1.48 (1.25, 1.12 to 1.37, undecided), 1.82 / 1.63 (1.11, 1.00 to 1.22), 2.59 / 2.57 (1.01, 1.00 to 1.10) |
+| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.26 (1.16, 1.06 to 1.29), 1.02 / 1.04 (1.01, 1.00 to 1.12), 2.20 / 2.41 (1.10, 1.00 to 1.22) | 1.85 / 1.98 (1.07, 1.00 to 1.19), 1.82 / 1.89 (1.04, 1.00 to 1.15), 2.59 / 2.62 (1.01, 1.00 to 1.12) |
+| SG13G2 trips' excess kurtosis, NMOS, PMOS, total | -0.06, -0.07, 1.04 | 0.25, -0.53, 0.26 |
 
-No pair is beyond a factor of 1.3. Since SG13G2's comparators took their hysteresis, the NMOS term of comp2's sigma is undecided at 200 copies (its interval reaches 1.37), and `predict:sg13g2:comp2_sigma_nmos` lists it; its trips' excess kurtosis is 2.79, and the cause of the gap was not looked into. The SG13G2 trip, delay and sigma rows come from `make predict KIT=sg13g2` on 2026-12-25, with the hysteresis; the rows before them read 8.05 mV and 8.03 mV for the trips at tt. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, read 2.50 mV over 200 on the kit's 10 nA unit and reads 2.54 mV on the reference's current (design review entry 44). The SG13G2 rows come from `make predict KIT=sg13g2` after the comparators were sized again on the reference's current (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot); its offset runs took 305 s of CPU on 8 cores.
+No pair is beyond a factor of 1.3 and every interval ends inside it, so no sigma pair is undecided. The SKY130 sigmas are those of the earlier one-copy runs, to the digit. On SG13G2 the decks of five copies had given comp2's NMOS term 1.48 mV (ratio 1.25, interval to 1.37, undecided, with excess kurtosis 2.79) and comp2's pooled mean -4.69 mV against -2.83 mV now; in one-copy decks the term reads 1.98 mV and `predict:sg13g2:comp2_sigma_nmos` is gone. SG13G2 comp1's total has an excess kurtosis of 1.04, set mostly by one trip at -5.27 mV, 3.6 sigma below the mean (0.62 without the two extremes); each deck holds one copy and crossed once, so the draw is the kit's own. An excess kurtosis of 1 widens the spread of a sigma by about a fifth, which would take that pair's interval from 1.22 to about 1.24, still inside 1.3. The SG13G2 trip and delay rows come from `make predict KIT=sg13g2` on 2026-12-25, with the hysteresis; the rows before them read 8.05 mV and 8.03 mV for the trips at tt. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, read 2.50 mV over 200 on the kit's 10 nA unit and reads 2.54 mV on the reference's current (design review entry 44). The SG13G2 rows come from `make predict KIT=sg13g2` after the comparators were sized again on the reference's current (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot); its offset runs took 305 s of CPU on 8 cores.
 
 The delay is that of the node D2 between the load mirror's output and the cascode, which drives the first output stage, and then of the first stage's output (design review entry 38). The load mirror's output current rises with its VDS, so D2 leaves its rail before the ramp reaches the trip point and then lags the input by about its capacitance over the mirror's output conductance; the sizing step integrates C dV/dt = G S t + I(VDS) - I(flip) from the tables, with G = I k / ((1 + k) n kT/q), the stage's gate capacitance and 0.5 fF a micron of drain. The equation before this release took D2 as resting on its rail until the trip, and its G and drain capacitance were each about twice too large, which overstated comp2's delay 2.3 to 2.6 times and cancelled in comp1.
 
@@ -311,7 +314,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | CPU time of the device tables | SKY130 38.8 s to 45.2 s over three runs, SG13G2 43.8 s to 50.1 s over three runs (goal under 60 s a kit); 36 s to 40 s on SKY130 with the resistor runs on 2026-12-24 | `make tables` held to 2 cores with taskset, 2 runs at once, and in `.ci/run` |
 | CPU time of the supply study and the pumps bench | study 23.6 s (SKY130) and 22.9 s (SG13G2), one process; pumps bench of 24 cycles 15.8 s and 12.9 s on 2026-12-24 | `make sizes`, `make pumps` |
 | CPU time of the cell benches | reference 1.1 s, clamp 0.5 s, pause 23 s to 55 s, a corner | `make benches`, `make pause`, 2026-12-24 |
-| CPU time of the predict step's offset runs, six runs a kit of 200 copies each | 670 s on SKY130 (1200 decks of one copy), 239 s on SG13G2 (240 decks of five), where the whole comparator runs had taken 248 s and 69 s with 30 copies a run | `.ci/run` held to 2 cores, 2026-12-24 |
+| CPU time of the offset runs, six runs a kit of 200 copies each | 670 s on SKY130 (1200 decks of one copy) and 239 s on SG13G2 (240 decks of five) while they ran in CI (`.ci/run` held to 2 cores, 2026-12-24); outside CI since 2026-12-25, about 540 s on SKY130 and 320 s on SG13G2, 1200 decks of one copy each | `make offsets`, four decks at once, 2026-12-25 |
 | Pumps bench against the study's diode drops, 0.7 V peak | ratios within 1.3 on both kits | `make predict`, 2026-12-24 |
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
