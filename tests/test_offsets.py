@@ -29,18 +29,18 @@ def test_a_kit_with_hysteresis_takes_one_copy_a_deck():
 def test_a_five_copy_log_with_repeated_trips_fails():
     # An SG13G2 offset deck of five comp2 copies at tt on seed 17, both mismatch types (2026-12-25).
     # All five copies gave -2.206 mV, the trip that the first copy's draw gives alone in
-    # one_copy_sg13g2.log: the other four flipped with it
-    text = (LOGS / "five_copies_sg13g2.log").read_text()
+    # one_copy_sg13g2.txt: the other four flipped with it
+    text = (LOGS / "five_copies_sg13g2.txt").read_text()
     trips = [ngspice.figures(text)[f"trip_mv{copy}"] for copy in range(5)]
     assert len(set(trips)) == 1
     with pytest.raises(ToolError, match="holds trip_mv1, trip_mv2, trip_mv3, trip_mv4 beyond its 1 copy"):
-        comparators.read_trips(text, 1, "five_copies_sg13g2.log", 17)
+        comparators.read_trips(text, 1, "five_copies_sg13g2.txt", 17)
 
 
 def test_a_one_copy_log_passes():
     # One SG13G2 deck of make offsets (comp2, both mismatch types, seed 17, 2026-12-25)
-    text = (LOGS / "one_copy_sg13g2.log").read_text()
-    trips = comparators.read_trips(text, 1, "one_copy_sg13g2.log", 17)
+    text = (LOGS / "one_copy_sg13g2.txt").read_text()
+    trips = comparators.read_trips(text, 1, "one_copy_sg13g2.txt", 17)
     assert list(trips) == [pytest.approx(-2.20596)]
 
 
