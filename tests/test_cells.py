@@ -150,3 +150,38 @@ def test_footprint_without_a_gate_contact_fails(tmp_path):
     write_device_gds(tmp_path / "device.gds", [(-1.5, -2, -1.27, 2), (-1.8, -2.9, 1.8, -2.67)])
     with pytest.raises(ToolError, match="gate"):
         layout.footprint(tmp_path / "device.gds")
+
+
+def sg13g2_sizes():
+    path = Path(__file__).resolve().parent.parent / "build" / "sg13g2" / "sizes.json"
+    if not path.is_file():
+        pytest.fail(f"no sizes at {path}: run make sizes KIT=sg13g2 first")
+    return json.loads(path.read_text())
+
+
+def test_comp2_pullup_passes_a_bias_source_on_a_kit_without_hysteresis(sizes):
+    # SKY130: VDDC, MPS on the PMOS bias, MPG gated by IN, the narrow MPO3, then GN
+    by_name = {device.name: device for device in cells.comp2(sizes).devices()}
+    limit, gated, driver = by_name["MPS"], by_name["MPG"], by_name["MPO3"]
+    assert (limit.s, limit.g, limit.d) == ("VDDC", "PB", "GS")
+    assert (gated.s, gated.g, gated.d) == ("GS", "IN", "GX")
+    assert (driver.s, driver.d, driver.w, driver.l) == ("GX", "GN", 1.2, 2.0)
+    source = sizes["comp2"]["devices"]["source"]
+    assert (limit.w, limit.l) == (source["w"], source["l"] / 4)
+
+
+def test_comp2_pullup_on_a_kit_with_hysteresis_has_no_source():
+    by_name = {device.name: device for device in cells.comp2(sg13g2_sizes()).devices()}
+    assert "MPS" not in by_name
+    assert (by_name["MPG"].s, by_name["MPG"].d) == ("VDDC", "GX")
+    assert (by_name["MPO3"].w, by_name["MPO3"].l) == (1.2, 2.0)
+
+
+def test_hysteresis_fingers_follow_the_switch_gates():
+    # The finger stays in while the switch is open: comp1's NMOS switch conducts with GP high,
+    # comp2's PMOS switch with GN low
+    sizes = sg13g2_sizes()
+    comp1 = {device.name: device for device in cells.comp1(sizes).devices()}
+    comp2 = {device.name: device for device in cells.comp2(sizes).devices()}
+    assert (comp1["MNH"].g, comp1["MNH"].d, comp1["MNH"].s) == ("GP", "D2", "DH")
+    assert (comp2["MPH"].g, comp2["MPH"].d, comp2["MPH"].s) == ("GN", "D2", "DH")

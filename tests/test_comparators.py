@@ -1,4 +1,5 @@
 # Comparator and switch equations, and the predict step's comparator pairs
+import json
 import math
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 from walkchargesizer import comparators, kits, predict, sizing, spec
 from walkchargesizer.errors import ToolError
 
+ROOT = Path(__file__).resolve().parent.parent
 VT27 = 8.617333e-5 * 300.15
 
 
@@ -167,3 +169,46 @@ def test_offset_run_needs_every_trip():
         comparators.read_trips(text, 3, "run.log", 20)
     with pytest.raises(ToolError, match="not a finite number"):
         comparators.read_trips("trip_mv0 = 7.x\n", 1, "run.log", 20)
+
+
+CYCLE_LOG = "run_end_s = 1.250000e-01\ncycle_supply_na = 3.98e+01\ngn_crossings = 2.000000e+00\n"
+
+
+def test_cycle_run_reads_its_supply_and_crossings():
+    assert comparators.read_cycle(CYCLE_LOG, "run.log") == (39.8, 2)
+    assert comparators.read_cycle(CYCLE_LOG.replace("= 2.0", "= 14.0"), "run.log") == (39.8, 14)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("cycle_supply_na = 3.98e+01\n", ""), "cycle_supply_na"),
+    (("gn_crossings = 2.000000e+00\n", ""), "gn_crossings"),
+    (("= 2.000000e+00", "= 0.000000e+00"), "close and end open"),
+    (("= 2.000000e+00", "= 3.000000e+00"), "close and end open"),
+    (("run_end_s = 1.250000e-01", "run_end_s = 9.000000e-02"), "not at its stop time"),
+    (("cycle_supply_na = 3.98e+01", "cycle_supply_na = 3.x8e+01"), "cycle_supply_na")])
+def test_cycle_run_with_a_missing_figure_an_open_switch_or_a_short_run_fails(change, message):
+    with pytest.raises(ToolError, match=message):
+        comparators.read_cycle(CYCLE_LOG.replace(*change), "run.log")
+
+
+def test_largest_input_pairs_just_past_and_inside():
+    sizes = {"comp1": predicted(), "comp2": predicted(-1)}
+    sizes["comp2"]["predictions"]["largest_input"] = {"supply_na_by_corner": {"tt": 50.0}}
+    for value, beyond in ((65.1, True), (64.9, False), (38.4, True), (38.5, False)):
+        found = dict(measured(trip=-8.0), supply_largest_na={"tt": value})
+        pairs = {pair["name"]: pair for pair in predict.comparator_pairs(sizes, {"comp1": measured(),
+                                                                                "comp2": found})}
+        assert (pairs["comp2_supply_largest_tt"]["ratio"] > predict.RATIO_LIMIT) is beyond, value
+    assert "comp1_supply_largest_tt" not in pairs
+
+
+@pytest.mark.parametrize("tag", ["sky130", "sg13g2"])
+def test_cycle_supply_against_the_static_run(tag):
+    # A second simulation: over one cycle at the largest input the switch is open for all but a few
+    # milliseconds, so the cycle's mean lies near the static current at the specification's peak
+    record = json.loads((ROOT / "build" / tag / "predict.json").read_text())
+    found = record["measured"]["comp2"]
+    for corner, value in found["supply_largest_na"].items():
+        static = found["supply_na"][corner]
+        print(f"{tag} {corner}: {value:.1f} nA over the cycle at the largest input, {static:.1f} nA static at 0.7 V")
+        assert value == pytest.approx(static, rel=0.15)

@@ -175,6 +175,10 @@ def step_predict(args):
             measured[name]["offset"] = labels
         found = predict.comparator_pairs(sizes, measured)
         print_pairs(found, 3)
+        largest = sizes["comp2"]["predictions"].get("largest_input")
+        for corner, crossings in measured["comp2"].get("crossings_largest", {}).items():
+            print(f"predict: comp2 over one cycle at {largest['peak_v']:g} V peak at {corner}: GN crossed 0 V "
+                  f"{crossings} times")
         problems += predict.check_rows(found, predict.pending_text(args.pending), kit_tag(args.kit),
                                        managed=("comp1_", "comp2_"))
         record.update({"comparators": found, "measured": measured, "comparator_cpu_s": cpu})

@@ -78,6 +78,11 @@ def hysteresis(size, *devices):
     return devices if "load_hysteresis" in size else ()
 
 
+def pullup(size, *devices):
+    """comp2's pull-up limit, on a kit whose sizes hold one."""
+    return devices if "pullup_limit" in size else ()
+
+
 def gated(comparator):
     return GATED[comparator]
 
@@ -103,10 +108,12 @@ def comp1(sizes):
         _device("MC2", PHV, size["cascode"], "D2", "VCG", "F2", "VDDC"),
         _device("MNL1", NHV, size["load"], "D1", "D1", "VSSC", "VSSQ"),
         _device("MNL2", NHV, size["load_out"], "D2", "D1", "VSSC", "VSSQ"),
-        # While switch_p is open W1 is high, and the finger MNL3 pulls D2 harder, so IN must rise
-        # further before comp1 closes the switch than it falls before comp1 opens it
+        # While switch_p is open GP is high, and the finger MNL3 pulls D2 harder, so IN must rise
+        # further before comp1 closes the switch than it falls before comp1 opens it. GP, not W1,
+        # switches the finger: W1 may stall short of its swing while W2 and GP flip, and the
+        # switch then chatters with the finger still in (design review entry 58)
         *hysteresis(size, _device("MNL3", NHV, size.get("load_hysteresis"), "DH", "D1", "VSSC", "VSSQ"),
-                    _device("MNH", NHV, size.get("hysteresis_switch"), "D2", "W1", "DH", "VSSQ")),
+                    _device("MNH", NHV, size.get("hysteresis_switch"), "D2", "GP", "DH", "VSSQ")),
         _device("MPO1", PHV, size["starve_source"], "W1", "PB", "VDDC", "VDDC"),
         _device("MNO1", NHV, size["stage1"], "W1", "D2", "VSSC", "VSSQ"),
         _device("MPO2", PHV, size["stage2"], "W2", "W1", "VDDC", "VDDC"),
@@ -142,16 +149,19 @@ def comp2(sizes):
         _device("MNC2", NHV, size["cascode"], "D2", "VCG", "F2", "VSSQ"),
         _device("MPL1", PHV, size["load"], "D1", "D1", "VDDC", "VDDC"),
         _device("MPL2", PHV, size["load_out"], "D2", "D1", "VDDC", "VDDC"),
-        # The mirror image: while switch_n is open W1 is low and MPL3 lifts D2 harder
+        # The mirror image: while switch_n is open GN is low and MPL3 lifts D2 harder
         *hysteresis(size, _device("MPL3", PHV, size.get("load_hysteresis"), "DH", "D1", "VDDC", "VDDC"),
-                    _device("MPH", PHV, size.get("hysteresis_switch"), "D2", "W1", "DH", "VDDC")),
+                    _device("MPH", PHV, size.get("hysteresis_switch"), "D2", "GN", "DH", "VDDC")),
         _device("MPO1", PHV, size["stage1"], "W1", "D2", "VDDC", "VDDC"),
         _device("MNO1", NHV, size["starve_sink"], "W1", "IBIAS", "VSSC", "VSSQ"),
         _device("MNO2", NHV, size["stage2"], "W2", "W1", "VSSC", "VSSQ"),
         _device("MPO2", PHV, size["starve_source"], "W2", "PB", "VDDC", "VDDC"),
-        # The mirror image: GN falls to VOUTN, and rises only through a device gated by IN
+        # The mirror image: GN falls to VOUTN, and rises only through a device gated by IN. GN's
+        # pull-up draws from VDDC, so on a kit without hysteresis, where the loop chatters, MPS
+        # also bounds it to a few units of bias (design review entry 58)
+        *pullup(size, _device("MPS", PHV, size.get("pullup_limit"), "GS", "PB", "VDDC", "VDDC")),
         _device("MPO3", PHV, size["driver_p"], "GN", "W2", "GX", "VDDC"),
-        _device("MPG", PHV, gated("comp2"), "GX", "IN", "VDDC", "VDDC"),
+        _device("MPG", PHV, gated("comp2"), "GX", "IN", "GS" if "pullup_limit" in size else "VDDC", "VDDC"),
         _device("MNO3", NHV, size["driver_n"], "GN", "W2", "VOUTN", "VSSQ"),
     )
     return Cell("comp2", ("IN", "VOUTN", "GN", "VDDC", "VSSC", "VSSQ", "IBIAS"), items)

@@ -105,6 +105,49 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
     return "\n".join(lines) + "\n"
 
 
+# The cycle bench holds VOUTN this far short of the EMF peak, as a stored output, so that IN
+# passes it by as much near its negative peak and the switch closes and opens once
+CYCLE_SHORT_V = 0.02
+CYCLE_HZ = 8.0
+# The cycle bench's own largest step; a kit may bound it further (kits.Kit.step_s). At 200 us the
+# trapezoidal rule rings on GN and W2 once the switch opens: on SKY130 at tt GN went from rail to
+# rail at every step and W2 0.4 V past its rail, 42 crossings against 2 at 20 us and at 5 us
+CYCLE_STEP_S = 5e-6
+
+
+def cycle_deck(kit, corner, netlist, switch, rail, peak, bias_na):
+    """comp2 driving switch_n over one 8 Hz cycle of an ideal sine at IN, VOUTN stored short of
+    the peak, on the rails that the pumps give at that peak: the mean current from VDDC, bias
+    input included, and the count of GN's crossings of 0 V."""
+    stop = 1 / CYCLE_HZ
+    lines = ["* comp2: mean supply current over one cycle at a peak", *kit.mosfet_models(corner["process"]),
+             f".temp {corner['temp']}", f".include {netlist}", f".include {switch}",
+             f"VDD VDDC 0 {rail['vddq_v']}", f"VSS VSSC 0 {rail['vssq_v']}", "VSQ VSSQ VSSC 0",
+             f"VOUT VOUTN 0 {CYCLE_SHORT_V - peak:.4f}", f"VIN IN 0 SIN(0 {peak} {CYCLE_HZ:g})",
+             "X1 IN VOUTN GN VDDC VSSC VSSQ IB1 comp2", "XS IN VOUTN GN VSSQ switch_n", f"IB1 VDDC IB1 {bias_na}n",
+             ".control", "save i(vdd) v(gn)", f"tran {stop / 1000:g} {stop:g} 0 {kit.step_s(CYCLE_STEP_S):g}",
+             "let run_end_s = vecmax(time)", "print run_end_s",
+             f"meas tran drawn avg i(vdd) from=0 to={stop:g}", "let cycle_supply_na = -drawn * 1e9",
+             "print cycle_supply_na", *crossing_lines("v(gn)", "gn_crossings"), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_cycle(text, where):
+    """The mean supply current of a finished cycle run and GN's crossings of 0 V. The switch must
+    close at least once and end open, so the count is even and at least 2; the comparators may
+    bounce at an edge, where W2 passes slowly through the driver's middle."""
+    runend.check(text, 1 / CYCLE_HZ, where)
+    found = ngspice.figures(text)
+    for figure in ("cycle_supply_na", "gn_crossings"):
+        if figure not in found:
+            raise ToolError(f"the cycle run printed no {figure}, see {where}")
+    crossings = round(found["gn_crossings"])
+    if crossings < 2 or crossings % 2:
+        raise ToolError(f"GN crossed 0 V {found['gn_crossings']:g} times in the cycle run, where the switch must "
+                        f"close and end open, see {where}")
+    return found["cycle_supply_na"], crossings
+
+
 def ramp_delay_us(switched_us, trip_mv, start_mv, slope_v_per_s):
     """Delay from the ramp's crossing of the trip point to the output's crossing of 0 V."""
     crossing_us = abs(start_mv - trip_mv) / 1000 / slope_v_per_s * 1e6
@@ -204,6 +247,17 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
             bias = sizes[name]["bias"]["ibias_na_by_corner"][corner_name]
             jobs[(name, "timing", corner_name)] = timing_deck(kit, corner, name, netlists[name], rails[corner_name],
                                                               peak, slope_v_per_s, bias)
+    largest = sizes["comp2"]["predictions"].get("largest_input")
+    if largest is None and "reference" in sizes:
+        raise ToolError("the sizes hold no prediction of comp2's current at the largest input: run make sizes")
+    if largest:
+        switch = (Path(build) / "netlists" / "switch_n.spice").resolve()
+        if not switch.is_file():
+            raise ToolError(f"no netlist at {switch}: run the netlists step first (make netlists)")
+        for corner_name, corner in limits.corners.items():
+            bias = sizes["comp2"]["bias"]["ibias_na_by_corner"][corner_name]
+            jobs[("comp2", "cycle", corner_name)] = cycle_deck(kit, corner, netlists["comp2"], switch,
+                                                               largest["rails_v"][corner_name], largest["peak_v"], bias)
     folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
     count = ngspice.workers_for(workers)
     print(f"predict: {len(jobs)} comparator runs, {count} at once", flush=True)
@@ -212,8 +266,13 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
 
     measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}} for name in COMPARATORS}
     for job, (text, _) in done.items():
-        name, _, label = job
+        name, kind, label = job
         where = folders[job] / "run.log"
+        if kind == "cycle":
+            supply, crossings = read_cycle(text, where)
+            measured[name].setdefault("supply_largest_na", {})[label] = supply
+            measured[name].setdefault("crossings_largest", {})[label] = crossings
+            continue
         runend.check(text, ramp_duration_s(slope_v_per_s), where)
         found = ngspice.figures(text)
         for figure in ("supply_na", "trip_mv", "switched_us"):

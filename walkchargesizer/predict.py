@@ -112,6 +112,9 @@ def comparator_pairs(sizes, measured):
         for corner, value in found["supply_na"].items():
             pairs.append(pair(f"{name}_supply_{corner}", corner, predictions["static_current_na_by_corner"][corner],
                               value, "nA"))
+        for corner, value in found.get("supply_largest_na", {}).items():
+            pairs.append(pair(f"{name}_supply_largest_{corner}", corner,
+                              predictions["largest_input"]["supply_na_by_corner"][corner], value, "nA"))
         for corner, value in found["trip_mv"].items():
             pairs.append(pair(f"{name}_trip_{corner}", corner, abs(predictions["early_turnoff_mv_by_corner"][corner]),
                               abs(value), "mV"))

@@ -500,7 +500,9 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
         "starve_sink": {"w": 10.0, "l": longest, "nf": 1},
         "stage2": {"w": 1.2, "l": 2.0, "nf": 1},
         "starve_source": {"w": 5.0, "l": longest, "nf": 1},
-        "driver_p": {"w": 4.0, "l": 0.5, "nf": 1},
+        # The pull-up draws from VDDC, and W2 can pass slowly through the driver's middle at an
+        # edge; a narrow long device holds that crowbar to microamps (design review entry 58)
+        "driver_p": {"w": 1.2, "l": 2.0, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
 
@@ -519,6 +521,9 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
 
     sizes["load_out"] = {"w": round(load["w"] * ratio, 1), "l": load["l"], "nf": 1}
     ratio = sizes["load_out"]["w"] / load["w"]
+    # Without hysteresis the loop chatters at every edge, so the pull-up takes a bias source too
+    if not kit.hysteresis:
+        sizes["pullup_limit"] = pullup_limit(sizes["source"])
 
     # Cascode bias for the fold nodes above VSSC, then the headroom at every corner
     margins = shortest_cascode_bias(comp2_margins_v, devices, sizes, rails, peak, unit_by_corner, "sinks",
@@ -542,8 +547,21 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
             "cg_bias": "comp2_margins_v: shortest cascode-bias diode that keeps the fold nodes 100 mV above VSSC",
             "others": "fixed choices: long mirrors at 20 um for matching, minimum-size output stages",
             **hysteresis_equations(kit),
+            **({} if kit.hysteresis else {"pullup_limit": "pullup_limit: a copy of the bias source at a quarter "
+                                                          "of its length, about four units, in series with the "
+                                                          "driver's pull-up"}),
         },
     }
+
+
+# Units of bias that the source in series with comp2's pull-up passes, by its length
+PULLUP_LIMIT_UNITS = 4
+
+
+def pullup_limit(source):
+    """The source that bounds the current with which comp2's driver lifts GN: the bias source's
+    width at a quarter of its length, so about four units in weak inversion."""
+    return {"w": source["w"], "l": round(source["l"] / PULLUP_LIMIT_UNITS, 2), "nf": 1}
 
 
 # The reverse-charge window of the Rectifier sizer architecture (section Operating figures)
@@ -671,6 +689,8 @@ def size(limits, devices, rails, tables_folder, quadrupler):
         "equation": "unit_for_budget_a gives the first unit, the largest on a 0.5 nA step whose ff_hot current, "
                     "12 units, fits the budget with the leakage known before the switches are sized; the unit then "
                     "steps down until the supply current at ff_hot and every pause drain fit"}
+    found["comp2"]["predictions"]["largest_input"] = largest_input_supply(
+        limits, devices, way, pump_sizes, largest, found["comp2"]["predictions"]["static_current_na_by_corner"])
     found["ratings"] = dict(ratings, equation="largest_input_v: the highest peak on a 10 mV step, up to the "
                                               "reference paper's waist level, at which the pump diodes, the positive "
                                               "keep-off device and the devices between IN and an output stay inside "
@@ -679,6 +699,19 @@ def size(limits, devices, rails, tables_folder, quadrupler):
 
 
 UNIT_STEP_A = 0.5e-9
+
+
+def largest_input_supply(limits, devices, way, pump_sizes, largest_v, static_na):
+    """comp2's mean current over a cycle at the largest input, with the rails that the pumps give
+    there. The bias does not follow the peak, the switch is open for all but a few milliseconds of
+    the cycle, and the driver's pull-up passes current only while GN rises, so the prediction is
+    the static current at each corner."""
+    rails = {}
+    for corner in limits.corners:
+        found = supply.rails(way, devices[corner], largest_v, pump_sizes)
+        rails[corner] = {"vddq_v": round(found["vddq_v"], 4), "vssq_v": round(found["vssq_v"], 4)}
+    return {"peak_v": largest_v, "rails_v": rails, "supply_na_by_corner": dict(static_na),
+            "equation": "static_current_a at each corner; supply.rails at the largest input for the bench's rails"}
 
 
 def size_comparators(limits, kit, devices, rails, unit_by_corner):
