@@ -165,7 +165,7 @@ def test_comp2_pullup_passes_a_bias_source_on_a_kit_without_hysteresis(sizes):
     limit, gated, driver = by_name["MPS"], by_name["MPG"], by_name["MPO3"]
     assert (limit.s, limit.g, limit.d) == ("VDDC", "PB", "GS")
     assert (gated.s, gated.g, gated.d) == ("GS", "IN", "GX")
-    assert (driver.s, driver.d, driver.w, driver.l) == ("GX", "GN", 1.2, 2.0)
+    assert (driver.s, driver.d, driver.w, driver.l) == ("GX", "GN", 1.2, 10.0)
     source = sizes["comp2"]["devices"]["source"]
     assert (limit.w, limit.l) == (source["w"], source["l"] / 4)
 
@@ -174,7 +174,7 @@ def test_comp2_pullup_on_a_kit_with_hysteresis_has_no_source():
     by_name = {device.name: device for device in cells.comp2(sg13g2_sizes()).devices()}
     assert "MPS" not in by_name
     assert (by_name["MPG"].s, by_name["MPG"].d) == ("VDDC", "GX")
-    assert (by_name["MPO3"].w, by_name["MPO3"].l) == (1.2, 2.0)
+    assert (by_name["MPO3"].w, by_name["MPO3"].l) == (1.2, 10.0)
 
 
 def test_hysteresis_fingers_follow_the_switch_gates():

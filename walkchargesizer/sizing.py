@@ -501,8 +501,8 @@ def size_comp2(limits, kit, devices, rails, unit_by_corner=None):
         "stage2": {"w": 1.2, "l": 2.0, "nf": 1},
         "starve_source": {"w": 5.0, "l": longest, "nf": 1},
         # The pull-up draws from VDDC, and W2 can pass slowly through the driver's middle at an
-        # edge; a narrow long device holds that crowbar to microamps (design review entry 58)
-        "driver_p": {"w": 1.2, "l": 2.0, "nf": 1},
+        # edge; a narrow long device holds that crowbar to about a microamp (design review entry 58)
+        "driver_p": {"w": 1.2, "l": 10.0, "nf": 1},
         "driver_n": {"w": 2.0, "l": 0.5, "nf": 1},
     }
 

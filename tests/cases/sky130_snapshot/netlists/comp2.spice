@@ -23,7 +23,7 @@ XMNO1 W1 IBIAS VSSC VSSQ sky130_fd_pr__nfet_g5v0d10v5 W=10.0 L=20.0 nf=1
 XMNO2 W2 W1 VSSC VSSQ sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=2.0 nf=1
 XMPO2 W2 PB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=20.0 nf=1
 XMPS GS PB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 W=10.0 L=5.0 nf=1
-XMPO3 GN W2 GX VDDC sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=2.0 nf=1
+XMPO3 GN W2 GX VDDC sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=10.0 nf=1
 XMPG GX IN GS VDDC sky130_fd_pr__pfet_g5v0d10v5 W=8.0 L=0.5 nf=1
 XMNO3 GN W2 VOUTN VSSQ sky130_fd_pr__nfet_g5v0d10v5 W=2.0 L=0.5 nf=1
 .ends comp2
