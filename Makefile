@@ -5,7 +5,7 @@ BUILD := build/$(KIT)
 KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block snapshot test clean
+.PHONY: all tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block cellsupply snapshot test clean
 
 all: layout
 
@@ -62,6 +62,11 @@ rating:
 # takes the netlists and the pumps bench's rails as built
 block:
 	$(PYTHON) -m walkchargesizer.block --kit $(KIT_NAME) --folder $(BUILD) --report reports/block_$(KIT).txt
+
+# Each cell's supply current at open load from 0.4 V to the kit's largest input, at every corner,
+# outside CI; like block, it takes the netlists and sizes as built
+cellsupply:
+	$(PYTHON) -m walkchargesizer.cellsupply --kit $(KIT_NAME) --folder $(BUILD) --report reports/cellsupply_$(KIT).txt
 
 # The SKY130 snapshot that tests/test_snapshot.py holds the build to, written from the build
 snapshot:

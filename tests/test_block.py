@@ -3,18 +3,20 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import block, kits, ngspice, spec
+from walkchargesizer import block, cellsupply, kits, ngspice, spec
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "block_standin"
 REPORTS = {"sky130": ROOT / "reports" / "block_sky130.txt", "sg13g2": ROOT / "reports" / "block_sg13g2.txt"}
 
-# Stand-in cells: rails held at 1.0 V and -0.83 V, the outputs 0.35 V and 0.23 V inside them, 10 Mohm
-# across the reference's supply and 1 kohm from IN to VOUTN in place of switch_n
+# Stand-in cells: rails held at 1.0 V and -0.83 V, the outputs 0.35 V and 0.23 V inside them, 10, 20
+# and 40 Mohm across the supplies of the reference, comp1 and comp2, and 1 kohm from IN to VOUTN in
+# place of switch_n
 VDDQ, VSSQ = 1.0, -0.83
 VOUTP, VOUTN = VDDQ - 0.35, VSSQ + 0.23
 R_REFERENCE, R_SWITCH, R_COIL = 10e6, 1e3, 98.0
+R_CELLS = {"reference": R_REFERENCE, "comp1": 20e6, "comp2": 40e6}
 STANDIN_SIZES = {"rails": {"tt": {"0.7": {"simulated": {"vddq_v": VDDQ, "vssq_v": VSSQ},
                                           "predicted": {"drops_v": {"D1": 0.2, "D3": 0.2}}}}}}
 
@@ -35,7 +37,7 @@ def standin_figures(tmp_path_factory):
     deck = block.render(kit, "tt", limits.corners["tt"], run, STANDIN_SIZES, STANDIN, "200u")
     folder = tmp_path_factory.mktemp("block")
     text, _ = ngspice.run(deck, folder, kit.spiceinit(), kit.environment())
-    return block.read_run(text, run, folder / "run.log")
+    return {**block.read_run(text, run, folder / "run.log"), **cellsupply.read_cells(text, folder / "run.log")}
 
 
 def test_standin_figures_against_hand_calculation(standin_figures):
@@ -43,7 +45,12 @@ def test_standin_figures_against_hand_calculation(standin_figures):
     span = VOUTP - VOUTN
     assert found["output_v"] == pytest.approx(span, abs=1e-4)
     assert found["deviation_mv"] == pytest.approx((2 * 0.7 - span) * 1000, abs=0.1)
-    assert found["supply_na"] == pytest.approx((VDDQ - VSSQ) / R_REFERENCE * 1e9, rel=1e-3)
+    rail = VDDQ - VSSQ
+    assert found["supply_na"] == pytest.approx(sum(rail / r for r in R_CELLS.values()) * 1e9, rel=1e-3)
+    # Each cell's own source reads its own resistor, so a swapped or reversed source fails here
+    for cell, resistance in R_CELLS.items():
+        print(f"{cell}: {found[f'{cell}_na']:.2f} nA against {rail / resistance * 1e9:.2f} nA from Ohm's law")
+        assert found[f"{cell}_na"] == pytest.approx(rail / resistance * 1e9, rel=1e-3)
     efficiency = 100 * span * block.LOAD_A / harvester_power_w(0.7, VOUTN, R_SWITCH)
     assert found["efficiency_pct"] == pytest.approx(efficiency, rel=0.01)
     assert abs(found["change_mv"]) < 0.1

@@ -57,9 +57,10 @@ def presets(sizes, corner, run):
     return {name: round(values[name], 4) for name in PRESET_NODES}
 
 
-def render(kit, corner_name, corner, run, sizes, netlists, tmax):
-    """The block deck of one run: models, temperature, parameters, cells and the start."""
-    held = " ".join(f"pre_{name}={value}" for name, value in presets(sizes, corner_name, run).items())
+def render(kit, corner_name, corner, run, sizes, netlists, tmax, held=None):
+    """The block deck of one run: models, temperature, parameters, cells and the start. held, where
+    given, holds the preset values in place of presets()."""
+    held = " ".join(f"pre_{name}={value}" for name, value in (held or presets(sizes, corner_name, run)).items())
     header = [*kit.corner_models(corner), f".temp {corner['temp']}",
               f".param peak={run.peak_v} iload={run.load_a} cycles={run.cycles} tmax={tmax} "
               f"zero={int(run.start == 'zero')}", f".param {held}"]
@@ -107,21 +108,29 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     count = min(ngspice.workers_for(workers), len(decks))
     print(f"block: {len(decks)} runs of the {kit.tag} block, step bound {tmax}, {count} at once", flush=True)
 
+    rows = run_decks("block", kit, decks, count, lambda key: f"{key[0]} {key[1].name}",
+                     lambda key, text, where: read_run(text, key[1], where))
+    rows = [dict(row, corner=row["key"][0], run=row["key"][1]) for row in rows]
+    write_report(report, kit, folder / "sizes.json", tmax, rows,
+                 date or datetime.date.today().isoformat())
+    return rows
+
+
+def run_decks(step, kit, decks, count, name_of, read):
+    """Run {key: (deck, folder)} count at once and return a row a deck: its key, CPU time, whether
+    it finished, ngspice's message where it stopped, and read(key, text, where) where it finished."""
     def report_one(key, cpu):
-        print(f"block: {key[0]} {key[1].name} ended" + (f" after {cpu:.0f} s of CPU" if cpu == cpu else
-                                                          ", stopped by ngspice"), flush=True)
+        print(f"{step}: {name_of(key)} ended" + (f" after {cpu:.0f} s of CPU" if cpu == cpu else
+                                                  ", stopped by ngspice"), flush=True)
 
     rows = []
     done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count, report_one, keep_stopped=True)
-    for (corner_name, run), (text, cpu) in done.items():
-        where = decks[(corner_name, run)][1] / "run.log"
+    for key, (text, cpu) in done.items():
         said = runend.stop_message(text)
-        row = {"corner": corner_name, "run": run, "cpu_s": cpu, "finished": said is None, "said": said}
+        row = {"key": key, "cpu_s": cpu, "finished": said is None, "said": said}
         if said is None:
-            row["figures"] = read_run(text, run, where)
+            row["figures"] = read(key, text, decks[key][1] / "run.log")
         rows.append(row)
-    write_report(report, kit, folder / "sizes.json", tmax, rows,
-                 date or datetime.date.today().isoformat())
     return rows
 
 
@@ -164,27 +173,33 @@ def check_runs(rows):
         raise ToolError(f"the report lacks the runs {', '.join(missing)}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m walkchargesizer.block")
+def command(step, run_all_of, name_of, argv=None):
+    """The command line of a block study that writes reports/STEP_TAG.txt: run it, print the
+    report's path and the runs that ngspice stopped, named by name_of(row), and exit 1 if any."""
+    parser = argparse.ArgumentParser(prog=f"python -m walkchargesizer.{step}")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--folder", help="the kit's build folder (default: build/TAG)")
     parser.add_argument("--limits", help="limits file (default: signoff/rectifier_TAG.limits.toml)")
-    parser.add_argument("--report", help="report file (default: reports/block_TAG.txt)")
+    parser.add_argument("--report", help=f"report file (default: reports/{step}_TAG.txt)")
     parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
     args = parser.parse_args(argv)
     try:
         kit = kits.kit(args.kit)
         folder = Path(args.folder or ROOT / "build" / kit.tag)
         limits = Path(args.limits or ROOT / "signoff" / f"rectifier_{kit.tag}.limits.toml")
-        report = Path(args.report or ROOT / "reports" / f"block_{kit.tag}.txt")
-        rows = run_all(args.kit, folder, limits, report, args.workers)
+        report = Path(args.report or ROOT / "reports" / f"{step}_{kit.tag}.txt")
+        rows = run_all_of(args.kit, folder, limits, report, args.workers)
     except ToolError as error:
-        sys.exit(f"block: {error}")
-    stopped = [f"{row['corner']} {row['run'].name}" for row in rows if not row["finished"]]
-    print(f"block: wrote {report}; {len(rows) - len(stopped)} of {len(rows)} runs finished"
+        sys.exit(f"{step}: {error}")
+    stopped = [name_of(row) for row in rows if not row["finished"]]
+    print(f"{step}: wrote {report}; {len(rows) - len(stopped)} of {len(rows)} runs finished"
           + (f", stopped: {', '.join(stopped)}" if stopped else ""))
     if stopped:
         sys.exit(1)
+
+
+def main(argv=None):
+    command("block", run_all, lambda row: f"{row['corner']} {row['run'].name}", argv)
 
 
 if __name__ == "__main__":
