@@ -70,6 +70,12 @@ def test_misses_name_the_share_the_sum_at_the_largest_input_and_a_stopped_run(tm
     assert "20% apart" in found[2][2]
 
 
+def test_a_comp1_that_draws_nothing_leaves_no_share_and_a_miss(tmp_path):
+    kit, read = cellsupply.read_report(write(tmp_path, rows({("tt", 0.4): {"comp1_na": 0.0, "comp2_na": 0.2}})))
+    assert read[("tt", 0.4)]["comp2_share"] is None
+    assert cellsupply.misses(read, 0.88) == [("tt", 0.4, "comp1 draws no current, comp2 0.2 nA")]
+
+
 def test_garbled_short_or_missing_report_fails(tmp_path):
     text = write(tmp_path, rows()).read_text()
     broken = {

@@ -101,7 +101,8 @@ def write_report(path, kit, sizes_path, tmax, rows, date):
     for row in rows:
         figures = row.get("figures", {})
         total = sum(figures[f"{cell}_na"] for cell in CELLS) if figures else None
-        apart = share(figures["comp1_na"], figures["comp2_na"]) if figures else None
+        # A comp1 that draws nothing leaves no share, and misses() lists the run
+        apart = share(figures["comp1_na"], figures["comp2_na"]) if figures and figures["comp1_na"] > 0 else None
         lines.append(" ".join([
             row["corner"], f"{row['peak_v']:g}", str(CYCLES), tmax, "yes" if row["finished"] else "no",
             *(runreport.cell(figures.get(f"{cell}_na"), 1) for cell in CELLS), runreport.cell(total, 1),
@@ -127,13 +128,14 @@ def misses(rows, largest_v):
         if row["finished"] != "yes":
             found.append((corner, peak, "stopped by ngspice"))
             continue
-        apart = share(row["comp1_na"], row["comp2_na"])
-        if apart > SHARE:
+        apart = row["comp2_share"]
+        if apart is None:
+            found.append((corner, peak, f"comp1 draws no current, comp2 {row['comp2_na']:.1f} nA"))
+        elif apart > SHARE:
             found.append((corner, peak, f"comp2 {row['comp2_na']:.1f} nA against comp1 {row['comp1_na']:.1f} nA, "
                                         f"{apart:.0%} apart"))
-        total = row["reference_na"] + row["comp1_na"] + row["comp2_na"]
-        if abs(peak - largest_v) < 1e-9 and total > SUM_LIMIT_NA:
-            found.append((corner, peak, f"{total:.1f} nA in sum against {SUM_LIMIT_NA:g} nA"))
+        if abs(peak - largest_v) < 1e-9 and row["sum_na"] > SUM_LIMIT_NA:
+            found.append((corner, peak, f"{row['sum_na']:.1f} nA in sum against {SUM_LIMIT_NA:g} nA"))
     return found
 
 
