@@ -11,7 +11,8 @@ pause bench cases 26 to 32. Entries 33 to 37 are the architecture's third review
 sizing the comparators and switches on SG13G2 through the kit seam added cases 38 to
 43, the repair of the predict step's offset runs case 44, and sizing the SG13G2
 reference, clamp and keep-off path with the largest input of each kit cases 45 to
-48, and the whole-block transients of both kits cases 49 to 51. Entries 53 and 57
+48, and the whole-block transients of both kits cases 49 to 51, and the repair of comp2's
+supply current over the input range case 58. Entries 53 and 57
 are two of the architecture's fourth review round, numbered as there, which the
 repair of the offset runs covers; its entries 52 and 54 to 56 come with the step
 method, the block benches and the faults, not built yet. The numbers in the
@@ -705,3 +706,54 @@ that holds it.
        one-copy log that passes, stand-in outputs that cross once, twice and
        never); ``reports/offset_sky130.txt`` and
        ``reports/offset_sg13g2.txt`` from ``make offsets`` on 2026-12-25.
+   * - 58
+     - comp2's supply current grows with the input peak. In the block at
+       open load (6 cycles, 0 V sources in every comp2 terminal, 2026-12-25)
+       comp2 drew 109 nA against comp1's 39.5 nA at SKY130 tt and 1.58 V
+       (113 and 39.5 nA at 5 us steps), and 200.5 against 49.1 nA at SG13G2
+       ff_hot and 0.88 V. All of the excess ran from VDDC through MPG, MPO3
+       and MNO3 into VOUTN, inside the negative conduction window, where GN
+       crossed 0 V 184 times (SKY130) and 216 times (SG13G2) in one window,
+       with spikes to 50 uA each time W2 passed the driver's middle. On
+       SG13G2 W1 stayed between -0.9 and -1.15 V while W2 and GN flipped, so
+       the hysteresis finger, switched by W1, never left the mirror. comp1's
+       gate crossed as often, but its driver lifts GP from VOUTP and pulls it
+       down to VSSQ, so none of it reaches VDDC. The excess grows with the
+       driver's span, VDDC - VOUTN, about twice the peak. The sizing step's
+       five units describe the bias branches with the switch at rest, and the
+       predict step drove one ramp with an ideal IN and no loop.
+     - high
+     - Both kits: comp2's pull-up MPO3 is 1.2/10 where it was 4/0.5, which
+       holds the driver's crowbar to about a microamp; with an ideal IN at
+       the largest input comp2 then drew 61.5 nA at ff_hot over the cycle
+       (59.7 nA predicted) where the 4/0.5 device drew 74.7 nA, bouncing 14
+       times at its turn-on edge with up to 36 uA for about 12 us. SG13G2:
+       GN switches comp2's finger (MPH) and GP comp1's (MNH), so the
+       hysteresis engages once the switch's gate has moved; at 1 us comp2
+       then drew 26.0 and 48.5 nA against comp1's 26.1 and 49.0 nA (tt at
+       0.7 V, ff_hot at 0.88 V, open load) with no crossing in the last
+       cycle, and 50.3 against 50.0 nA at 22 uA. A source of 4 or 20 bias
+       units in series with the pull-up made ngspice stop 8 of 12 SG13G2
+       runs, so SG13G2 has none; a 1.2/2 pull-up stopped one of 13 (ff_hot at
+       0.88 V from the study's rails, at 0.217 s), a run that the 4/0.5 and
+       1.2/10 devices took to its end. SKY130: MPS, the PMOS bias source at
+       a quarter of its length, between VDDC and MPG bounds the pull-up to
+       about four units; the chatter of entry 50 stays, at no cost to VDDC.
+       A 1.2/2 pull-up without MPS left comp2 26% and 29% above comp1 at
+       1.58 V at tt and ss_cold. A unit-finger hysteresis on SKY130 was
+       tried and not kept: with the 4/0.5 driver and no limit it let W2 rest
+       at mid-rail for 0.33 ms at ff_hot and 1.58 V (397 nA). The fail-safe
+       devices are unchanged, and MPS and MPO3 pass current only while GN
+       rises. Costs: on SKY130 at ss_cold and 0.55 V from 0 V the outputs
+       end 24 cycles at 0.503 V against 0.615 V, still rising 43 mV a
+       cycle; comp1's driver keeps its crowbar, which draws on VOUTP and
+       VSSQ (GP crossed 12 to 38 times a cycle on SG13G2 at 0.88 V and
+       ff_hot). In ``make cellsupply KIT=sg13g2`` ngspice stopped the run at
+       tt and 0.55 V at 0.216 s, a deck that 0.5 us steps and the comp2 of
+       before the repair took to its end (``miss:sg13g2:cellsupply``).
+       ``make block KIT=sg13g2`` was not run again; its 0.7 V runs were.
+     - ``make cellsupply`` (``reports/cellsupply_KIT.txt``, every corner
+       from 0.4 V to the largest input, ``tests/test_cellsupply.py``); the
+       predict step's ``comp2_supply_largest`` pairs from one cycle at the
+       largest input; the 24 fail-safe cases in ``tests/test_comp1_sim.py``;
+       ``make block`` on 2026-12-25.

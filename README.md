@@ -37,8 +37,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | `make benches` | the reference and clamp cell benches at every corner, into `build/KIT/benches.json` |
 | `make pause` | the pause bench at every corner on the schematics; writes `reports/pause_KIT.txt` and stops with exit 1 when a run stops early or a pause row fails |
 | `make block` | the whole block at every corner from preset rails (0.7 V, open load and 22 uA, 8 cycles) and from 0 V (0.4 V and 0.55 V, 24 cycles), outside CI; writes `reports/block_KIT.txt` and stops with exit 1 when ngspice stops a run |
+| `make cellsupply` | the whole block at open load at every corner from 0.4 V to the kit's largest input (6 cycles each), outside CI; writes `reports/cellsupply_KIT.txt` with the supply current of the reference, comp1 and comp2 and stops with exit 1 when ngspice stops a run |
 | `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
-| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point and delay, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, and each offset sigma against the committed report of `make offsets`, which must have run on the build's comparators; with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
+| `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point and delay, comp2's mean current over one cycle at the largest input, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, and each offset sigma against the committed report of `make offsets`, which must have run on the build's comparators; with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make offsets` | the offset runs, 200 one-copy decks of each comparator at tt with each mismatch type alone and both, outside CI; writes `reports/offset_KIT.txt` with the hash of what they ran on. Run it after any change to a comparator, its bias or the rails, and commit the report |
 | `make` or `make layout` | layouts of comp1 and switch_p under `build/sky130/` |
 | `make signoff` | `signoff run signoff/rectifier_KIT.toml` |
@@ -123,7 +124,7 @@ Every way the study rejects, and why, is in the document. The pumps bench agrees
 |---|---|---|
 | comp1 | IN VOUTP GP VDDC VSSC VSSQ IBIAS | thick-oxide NMOS pair on a tail sink, gates on IN and VOUTP (subcell `comp1_pair` in a closed substrate-tap ring), folded into PMOS common-gate devices whose bias diode holds the fold nodes below VDDC, an NMOS mirror load whose ratio sets the early turn-off, two current-starved stages and a driver for the switch gate GP. The driver lifts GP to VOUTP from its own n-well and pulls it down only through a device gated by IN |
 | switch_p | IN VOUTP GP VSSQ | PMOS pass switch in its own n-well on VOUTP, in a substrate-tap ring on VSSQ |
-| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver that pulls GN to VOUTN and lifts it only through a device gated by IN. Its first stage is a long PMOS over a copy of a fold sink, so that it holds GN on VOUTN as VDDC collapses (design review entry 25) (netlist only) |
+| comp2 | IN VOUTN GN VDDC VSSC VSSQ IBIAS | the mirror of comp1: thick-oxide PMOS pair on a tail source, gates on IN and VOUTN (subcell `comp2_pair` in a substrate-tap ring), folded into NMOS common-gate devices, a PMOS mirror load, two current-starved stages and a driver that pulls GN to VOUTN and lifts it only through a device gated by IN and a narrow PMOS, on SKY130 also through a bias source of about four units (design review entry 58). Its first stage is a long PMOS over a copy of a fold sink, so that it holds GN on VOUTN as VDDC collapses (design review entry 25) (netlist only) |
 | switch_n | IN VOUTN GN VSSQ | NMOS pass switch from VOUTN to IN, body on VSSQ, in a substrate-tap guard ring (netlist only) |
 | quadrupler | GND FLYP FLYN VDDQ VSSQ | four diode-connected devices in two Greinacher pumps (netlist only, both kits); the flying and storage capacitors of 2.2 uF are outside |
 | reference | VDDC VSSC VSSQ IBIAS1 IBIAS2 | a beta multiplier in weak inversion: an NMOS diode, an NMOS of eight of its fingers over a high-sheet poly resistor (sky130_fd_pr__res_xhigh_po), a 1:1 PMOS mirror, a start-up native, and one PMOS output for each comparator's IBIAS (netlist only) |
@@ -143,7 +144,7 @@ Every size comes from equations in `walkchargesizer/sizing.py`, `reference.py` a
 3. The clamp: among stacks of 3 to 8 thick PMOS diodes that draw under 1 nA at the 0.7 V-peak span at ff_hot and, at every corner, carry at the kit's thick-oxide rating what the pumps push there at the largest input, the one that draws least at the span that the keep-off path leaves in a pause at the largest input, or, among stacks within 10% of that least current, the one of least gate area (`size_clamp`). The pumps are first taken as ideal, with no diode drop: 8 Hz times 2.2 uF times 2 Vpk less half the span, 7.2 uA on SKY130. Where no stack holds that, they are taken with their own diodes' drops from the supply study's rails model, as the load at which the pumps' span falls to the rating (`pump_load_at_span_a`).
 4. The reference: its resistor from (VGS1 - VGS2) / I in the tables, with the wide device's body bias I R in a fixed point, and its current at each corner from the operating point at that corner's resistance (`reference.size_reference`). The tables step measures the resistor at two lengths at each corner.
 5. The bias unit: the largest on a 0.5 nA step whose supply current at ff_hot (twelve units: five for each comparator, two for the reference's branches, with the clamp's and keep-off's leakage) and every predicted pause drain fit 80% of 200 nA (`protection.unit_for_budget_a`, then a step down until both fit). The rest of the two limits is left for crowbar current and for leakage that the tables under-read in a pause.
-6. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed turn-on (8 mV at tt) with the pair's slope factor from gm/ID, on SG13G2 a mirror finger that the output switches in while the switch is open, so that the early turn-off lies at 3 mV (section Whole-block transients), the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, on a 20 um cascode or, where no bias diode does that, a 40 um one. The cascode's body bias is taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
+6. comp1 and comp2 on the reference's current at each corner: each pair's area from its share of the offset sigma, the load mirror ratio from the designed turn-on (8 mV at tt) with the pair's slope factor from gm/ID, on SG13G2 a mirror finger that the switch's gate switches in while the switch is open, so that the early turn-off lies at 3 mV (section Whole-block transients), comp2's pull-up from VDDC through a 1.2/10 PMOS and, on SKY130, whose comparators have no hysteresis, through a copy of the bias source at a quarter of its length (section Supply current over the input range), the mirror's input 8 um wide or narrower where its output would need a finger wider than the tables hold, and the shortest cascode-bias diode that keeps every fold node 100 mV from its rail at every corner, on a 20 um cascode or, where no bias diode does that, a 40 um one. The cascode's body bias is taken as the margin itself. Every length is at most the longest that the kit's tables hold (20 um on SKY130, 10 um on SG13G2).
 7. Both switches: 10 um fingers for 400 ohm at full gate drive on the rails at tt.
 8. The supply current at every corner and a pause's rails and drain at every corner and level, with each switch's gate margin in a pause at ff_hot: the VGS at which the switch would pass 200 nA, less the 0 V that its pull device leaves, against 4 n kT/q.
 
@@ -164,7 +165,7 @@ The sizing step stops with exit 2 when the reference or a comparator has no head
 | comp2 cascodes MNC1, MNC2; cascode bias MNCB | 20/1 in 2; 1.2/1 | 40/1 in 4; 1.2/5 |
 | comp2 loads MPL1, MPL2 | 8/10, 9.5/10 | 8/10, 10/10 |
 | comp2 stage 1 MPO1, its sink MNO1, stage 2 MNO2, starve source MPO2 | 1.2/3, 10/20, 1.2/2, 5/20 | 1.2/3, 10/10, 1.2/2, 5/10 |
-| comp2 driver MPO3 through MPG gated by IN, MNO3 to VOUTN | 4/0.5, 8/0.5, 2/0.5 | 4/0.5, 8/0.5, 2/0.5 |
+| comp2 driver MPO3 through MPG gated by IN, MNO3 to VOUTN (since 2026-12-25) | 1.2/10, 8/0.5, 2/0.5, with the pull-up limit MPS 10/5 from VDDC into MPG | 1.2/10, 8/0.5, 2/0.5 |
 | switch_p MSW | 80/0.5 in 8: 385 ohm at VSG = 1.32 V | 40/0.5 in 4: 311 ohm at VSG = 1.54 V |
 | switch_n MSW | 20/0.5 in 2: 286 ohm at VGS = 1.43 V | 10/0.5: 290 ohm at VGS = 1.71 V |
 
@@ -205,26 +206,28 @@ The reference bench (`benches/reference.sp`) holds one copy on the pumps bench's
 
 On SKY130 neither comparator works at 0.4 V peak at any corner, so neither switch closes the startup bench's pre-charge there and the sizing step prints no cycle count. On SG13G2 comp1 works at 0.4 V only at ff_hot and comp2 at tt and ff_hot, where the switches close the pre-charge in 2.3 cycles (switch_p, ff_hot) and 4.5 and 2.0 cycles (switch_n, tt and ff_hot). Both are listed misses (`miss:sky130:comparators_at_0v4`, `miss:sg13g2:comparators_at_0v4`) and the startup rows stay open. Every comparator keeps little headroom at ss_cold and 0.7 V, which the start study takes up (design review entry 41). Below the rails at which they work, both comparators on both kits hold their switches off all the way down to VDDC = 0 V with VSSC held, at 0.7 V and 0.4 V common mode and every corner (`tests/test_comp1_sim.py`, 24 cases).
 
-`make predict` runs each comparator's schematic on the pumps bench's rails with its bias current at the corner as an ideal source (the reference's predicted current on SKY130, the kit's 10 nA unit on SG13G2): the supply current with the switch off and the trip point at every corner, and the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s. Trip points are magnitudes. The offset sigma of each comparator comes from `make offsets`, which runs outside CI: 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). It writes `reports/offset_sky130.txt` or `reports/offset_sg13g2.txt`, committed, with each run's figures and pair and the SHA-256 of what the runs depend on: every offset deck, with the text of the comparator netlist that it includes, and both comparators' sizes with their predictions. So a change of a comparator's size, netlist, bias, rails, models, seeds or sweep makes the report stale, and a change of another cell's size does not. The predict step computes the same hash from its build and reads the sigma pairs from the report; it fails with a message that names `make offsets KIT=...` when the report is missing, garbled, of another kit, short of a run or stale (`tests/test_offsets.py`).
+`make predict` runs each comparator's schematic on the pumps bench's rails with the reference's predicted current at the corner as an ideal bias source: the supply current with the switch off and the trip point at every corner, and the delay from the ramp's crossing of the trip point to the output's crossing of 0 V on the EMF's own ramp of 14.25 V/s. It also runs comp2 driving switch_n over one 8 Hz cycle of an ideal sine at the kit's largest input, with VOUTN stored 20 mV short of the peak and the rails that the supply study gives at that peak, and compares the mean current from VDDC, bias input included, with the sizing step's static current: the bias does not follow the peak, and the switch closes only for a few milliseconds near the negative peak. GN must cross 0 V an even number of times and at least twice, so that the run has closed and opened the switch. This bench steps at most 5 us: at 200 us the trapezoidal rule rang on GN and W2 once the switch opened, and GN crossed 0 V 42 times at SKY130 tt against 2 at 20 us and at 5 us. Trip points are magnitudes. The offset sigma of each comparator comes from `make offsets`, which runs outside CI: 200 copies of the comparator at tt, first with only the NMOS mismatch on, then only the PMOS, then both (the kit's mismatch parameters of the other type set to zero, section Kits and roles). It writes `reports/offset_sky130.txt` or `reports/offset_sg13g2.txt`, committed, with each run's figures and pair and the SHA-256 of what the runs depend on: every offset deck, with the text of the comparator netlist that it includes, and both comparators' sizes with their predictions. So a change of a comparator's size, netlist, bias, rails, models, seeds or sweep makes the report stale, and a change of another cell's size does not. The predict step computes the same hash from its build and reads the sigma pairs from the report; it fails with a message that names `make offsets KIT=...` when the report is missing, garbled, of another kit, short of a run or stale (`tests/test_offsets.py`).
 
 Each offset run pools its 200 trip points from 200 decks of one copy that run side by side, one thread a ngspice run, deck k on seed 17 + k, so the three runs of a comparator draw on the same seeds. The kit names its deck size, and a kit whose comparators have hysteresis must take one copy a deck: such a comparator is bistable between its trip points, and copies that share a DC sweep flip together, since when one flips Newton can carry the others with it (design review entry 57). In 40 SG13G2 decks of five copies on seeds 17 to 56 (both mismatch types, tt, 2026-12-25), four or five copies gave the same trip in 32 comp2 decks and 23 comp1 decks (36 and 26 with the NMOS mismatch alone, 36 and 30 with the PMOS alone), and the five copies of comp2 on seed 17 all gave -2.206 mV, the trip that the first copy's draw gives alone (`tests/cases/offset_logs`). Each copy's sweep must cross 0 V exactly once, counted by the deck from the sign of the output at each sweep point; a copy that crosses twice or never, a missing or unreadable trip point or crossing count, or a trip point beyond the deck's copies fails the run, with the deck's folder, which names its seed. None of 240 SG13G2 decks of five copies (both comparators, each mismatch type, seeds 17 to 56) held a copy that crossed twice, so the test of a second crossing runs a behavioural stand-in output through the same lines; the count is checked against NumPy's on a sine with 16 crossings. The trip points come out on the sweep's 0.5 mV grid, because the output crosses from rail to rail between two points. That adds 0.14 mV in quadrature to each sigma, under 1% of the smallest one here (1.04 mV).
 
 A sigma from n copies is known only within the chi-square distribution of its sample variance: at 95% the true sigma lies between 0.9107 and 1.1089 times a sigma from 200 copies (between 0.80 and 1.34 times one from 30). Each sigma pair therefore prints its ratio with the 95% interval of that ratio. A pair whose ratio is beyond 1.3 is a `predict:` row, and so is a pair whose ratio is within 1.3 but whose interval reaches past it, with a reason that says the comparison is undecided at that count. At 200 copies a pair is decided only where its ratio is within about 1.17 (prediction below ngspice) or 1.18 (above). The interval assumes normal trip points, so the predict step prints the pooled trips' excess kurtosis beside it, which is 0 for normal draws and has a standard error of about 0.35 at 200 copies. An excess kurtosis of 1 would widen the spread of the sigma by about a fifth. In the runs below it lies between -0.60 and 0.96, and the widest, SKY130 comp2's PMOS term at 0.96, belongs to a pair whose interval ends at 1.12.
 
-In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Since the offset runs left CI, the predict step's comparator runs took 14.8 s of CPU on SKY130 and 9.9 s on SG13G2 (`make predict`, 2026-12-25), and `make offsets` took about 540 s of CPU on SKY130 (68 s to 115 s a run) and about 320 s on SG13G2 (50 s to 57 s a run), four decks at once (2026-12-25). Supply current, trip point and delay from `make predict` and `make predict KIT=sg13g2` on 2026-12-24, with the SG13G2 rows of 2026-12-25 below; the offset sigmas from `make offsets` and `make offsets KIT=sg13g2` on 2026-12-25, in one-copy decks on both kits:
+In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Since the offset runs left CI, the predict step's comparator runs took 14.8 s of CPU on SKY130 and 9.9 s on SG13G2 (`make predict`, 2026-12-25), to which comp2's three cycle runs at the largest input add about 10 s and 107 s, and `make offsets` took about 540 s of CPU on SKY130 (68 s to 115 s a run) and about 320 s on SG13G2 (50 s to 57 s a run), four decks at once (2026-12-25). Supply current, trip point and delay from `make predict` and `make predict KIT=sg13g2` on 2026-12-24, with SKY130 comp2's delay, the SG13G2 rows and the cycle rows of 2026-12-25 below, after comp2's driver changed; the offset sigmas from `make offsets` and `make offsets KIT=sg13g2` on 2026-12-25, in one-copy decks on both kits:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
 | SKY130 supply current (nA), tt, ss_cold, ff_hot | 37.5 / 36.2 (1.04), 28.2 / 26.4 (1.07), 50.0 / 49.1 (1.02) | 37.5 / 36.7 (1.02), 28.2 / 27.0 (1.04), 50.0 / 49.6 (1.01) |
 | SKY130 trip point (mV) | 7.89 / 6.81 (1.16), 6.65 / 5.32 (1.25), 9.42 / 8.18 (1.15) | 7.97 / 8.31 (1.04), 6.72 / 7.82 (1.16), 9.51 / 9.18 (1.04) |
-| SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.6 (1.04), 59.6 / 64.5 (1.08), 58.0 / 56.8 (1.02) |
+| SKY130 delay (us) | 125 / 132 (1.06), 116 / 118 (1.01), 122 / 130 (1.07) | 63.3 / 60.7 (1.04), 59.6 / 65.0 (1.09), 58.0 / 57.2 (1.01) |
+| SKY130 comp2's mean current over one cycle at 1.58 V (nA) | | 37.5 / 39.8 (1.06), 28.2 / 29.8 (1.06), 50.0 / 53.0 (1.06) |
 | SKY130 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 2.03 / 1.98 (1.02, 1.00 to 1.13), 2.60 / 2.28 (1.14, 1.03 to 1.26), 3.30 / 2.86 (1.15, 1.04 to 1.27) | 1.37 / 1.53 (1.12, 1.02 to 1.24), 2.51 / 2.47 (1.02, 1.00 to 1.12), 2.86 / 2.76 (1.04, 1.00 to 1.14) |
 | SKY130 trips' excess kurtosis, NMOS, PMOS, total | 0.41, 0.29, -0.17 | -0.04, 0.96, 0.31 |
 | SG13G2 supply current (nA), on the reference's current | 32.5 / 32.7 (1.01), 19.6 / 19.6 (1.00), 59.7 / 60.3 (1.01) | 32.5 / 32.5 (1.00), 19.6 / 19.6 (1.00), 59.7 / 59.9 (1.00) |
-| SG13G2 trip point (mV), the early turn-off since the hysteresis of 2026-12-25 | 3.16 / 3.31 (1.05), 2.67 / 2.81 (1.05), 3.77 / 3.93 (1.04) | 3.02 / 2.93 (1.03), 2.55 / 2.56 (1.00), 3.60 / 3.55 (1.02) |
-| SG13G2 delay (us) | 157 / 186 (1.19), 161 / 191 (1.18), 138 / 163 (1.18) | 241 / 259 (1.07), 235 / 257 (1.09), 224 / 241 (1.08) |
-| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.26 (1.16, 1.06 to 1.29), 1.02 / 1.04 (1.01, 1.00 to 1.12), 2.20 / 2.41 (1.10, 1.00 to 1.22) | 1.85 / 1.98 (1.07, 1.00 to 1.19), 1.82 / 1.89 (1.04, 1.00 to 1.15), 2.59 / 2.62 (1.01, 1.00 to 1.12) |
-| SG13G2 trips' excess kurtosis, NMOS, PMOS, total | -0.06, -0.07, 1.04 | 0.25, -0.53, 0.26 |
+| SG13G2 trip point (mV), the early turn-off since the hysteresis of 2026-12-25 | 3.16 / 3.31 (1.05), 2.67 / 2.81 (1.05), 3.77 / 3.93 (1.04) | 3.02 / 2.93 (1.03), 2.55 / 2.56 (1.00), 3.60 / 3.42 (1.05) |
+| SG13G2 delay (us) | 157 / 185 (1.18), 161 / 190 (1.18), 138 / 163 (1.18) | 241 / 259 (1.07), 235 / 256 (1.09), 224 / 232 (1.04) |
+| SG13G2 comp2's mean current over one cycle at 0.88 V (nA) | | 32.5 / 33.4 (1.03), 19.6 / 20.1 (1.02), 59.7 / 61.4 (1.03) |
+| SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.26 (1.16, 1.06 to 1.29), 1.02 / 1.03 (1.01, 1.00 to 1.12), 2.20 / 2.40 (1.09, 1.00 to 1.21) | 1.85 / 1.97 (1.07, 1.00 to 1.18), 1.82 / 1.89 (1.04, 1.00 to 1.15), 2.59 / 2.62 (1.01, 1.00 to 1.12) |
+| SG13G2 trips' excess kurtosis, NMOS, PMOS, total | -0.05, -0.04, 1.00 | 0.27, -0.54, 0.26 |
 
 No pair is beyond a factor of 1.3 and every interval ends inside it, so no sigma pair is undecided. The SKY130 sigmas are those of the earlier one-copy runs, to the digit. On SG13G2 the decks of five copies had given comp2's NMOS term 1.48 mV (ratio 1.25, interval to 1.37, undecided, with excess kurtosis 2.79) and comp2's pooled mean -4.69 mV against -2.83 mV now; in one-copy decks the term reads 1.98 mV and `predict:sg13g2:comp2_sigma_nmos` is gone. SG13G2 comp1's total has an excess kurtosis of 1.04, set mostly by one trip at -5.27 mV, 3.6 sigma below the mean (0.62 without the two extremes); each deck holds one copy and crossed once, so the draw is the kit's own. An excess kurtosis of 1 widens the spread of a sigma by about a fifth, which would take that pair's interval from 1.22 to about 1.24, still inside 1.3. The SG13G2 trip and delay rows come from `make predict KIT=sg13g2` on 2026-12-25, with the hysteresis; the rows before them read 8.05 mV and 8.03 mV for the trips at tt. SG13G2 comp1's total sigma, which read 3.11 mV (ratio 1.42) over the earlier 30 copies, read 2.50 mV over 200 on the kit's 10 nA unit and reads 2.54 mV on the reference's current (design review entry 44). The SG13G2 rows come from `make predict KIT=sg13g2` after the comparators were sized again on the reference's current (6.5 nA at tt, 3.92 nA at ss_cold, 11.94 nA at ff_hot); its offset runs took 305 s of CPU on 8 cores.
 
@@ -270,28 +273,49 @@ Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diod
 
 ### Whole-block transients
 
-`make block` runs the block of cells (quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n) behind the coil's 98 ohm, with ideal 2.2 uF pump and flying capacitors and 47 uF outputs (`benches/block.sp`), twelve runs a kit: at 0.7 V peak with open load and with 22 uA between the outputs, 8 cycles each, and at 0.4 V and 0.55 V from every node at 0 V, 24 cycles each, at tt, ss_cold and ff_hot. A 0.7 V run starts with the outputs 20 mV short of the peak, the pump rails where the pumps bench left them at that peak, and the flying nodes at the peak less the study's diode drop. Those six nodes are held on sources through bench switches while ngspice finds the operating point, so that every node inside the cells starts consistent with them, and the switches open within the first 2 us. The report `reports/block_KIT.txt` gives, over the last cycle of each run, the deviation (twice the peak less the mean output span), the change of the span over that cycle, the mean supply current from VDDQ into both comparators and the reference, the output span, and under load the efficiency: load energy over the energy that the harvester delivers at IN less what the bench capacitors gained. A run that ngspice stops is written with ngspice's message. The runs take the netlists and rails in `build/KIT` as they stand. CI runs none of them; `tests/test_block.py` fails when either committed report lacks a run or holds one that ngspice stopped, and checks the bench's figures against a hand calculation on stand-in cells (`tests/cases/block_standin/`: fixed rails and outputs, 10 Mohm across the supply and 1 kohm in place of switch_n).
+`make block` runs the block of cells (quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n) behind the coil's 98 ohm, with ideal 2.2 uF pump and flying capacitors and 47 uF outputs (`benches/block.sp`), twelve runs a kit: at 0.7 V peak with open load and with 22 uA between the outputs, 8 cycles each, and at 0.4 V and 0.55 V from every node at 0 V, 24 cycles each, at tt, ss_cold and ff_hot. A 0.7 V run starts with the outputs 20 mV short of the peak, the pump rails where the pumps bench left them at that peak, and the flying nodes at the peak less the study's diode drop. Those six nodes are held on sources through bench switches while ngspice finds the operating point, so that every node inside the cells starts consistent with them, and the switches open within the first 2 us. The report `reports/block_KIT.txt` gives, over the last cycle of each run, the deviation (twice the peak less the mean output span), the change of the span over that cycle, the mean supply current from VDDQ into both comparators and the reference, the output span, and under load the efficiency: load energy over the energy that the harvester delivers at IN less what the bench capacitors gained. A run that ngspice stops is written with ngspice's message. The runs take the netlists and rails in `build/KIT` as they stand. CI runs none of them; `tests/test_block.py` fails when either committed report lacks a run or holds one that ngspice stopped, and checks the bench's figures against a hand calculation on stand-in cells (`tests/cases/block_standin/`: fixed rails and outputs, 10, 20 and 40 Mohm across the supplies of the reference, comp1 and comp2, and 1 kohm in place of switch_n).
 
 Every transient that the project reads prints its end, `run_end_s`, and fails when ngspice gave the run up, quoting ngspice's own line ("Timestep too small ..."), or when the end falls short of the stop time (`walkchargesizer/runend.py`; `tests/test_runend.py` reads the committed log of a stopped SG13G2 run).
 
 On SG13G2 two things mend the stop that ngspice gave every whole-block run: the comparators switch in hysteresis, and the benches that hold the comparators run with steps of at most 1 us (`comparator_step_s` of the kit). SKY130 keeps its cells and each bench's own step (200 us here). At the bench's own 200 us, ngspice stopped 11 of the 12 SG13G2 runs with "Timestep too small" (trouble with node in), from 26 ms to 0.76 s into the run, in runs of `make block KIT=sg13g2` with the bound removed on 2026-12-25. The SG13G2 transistors are compact models compiled from Verilog-A (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step, where SKY130's BSIM4 limits each step. Across a comparator's flip in a long step, a node that a saturated current source drives against a device that just turned off (W1 of comp1, in the traced case 34 V past its rail after the second iteration) has almost no conductance in the linearized circuit, so the iterate runs off to kilovolts and the model's currents overflow. ngspice gives every step at least 100 iterations and starts the shorter retry from the last of them, so the NaN stays and the step falls to its least. From the operating point, steps of 20 us stopped the open-load run at all three corners (at 0.154, 0.594 and 0.343 s at tt, ss_cold and ff_hot), and steps of 5 us, 2 us and 1 us still stopped it at ff_hot, at 0.969, 0.532 and 0.342 s (single runs of the block bench on 2026-12-25 with the step given, the last in a first `make block KIT=sg13g2` at the bound).
 
-Those late stops fall where the loop of comparator, switch and IN chatters. Once a switch closes, IN moves toward the output by the coil's share of the overdrive, so the switch's drop is about Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it, and a comparator that opens the switch at the same threshold opens it again at once near the edges of each conduction window. The SG13G2 comparators therefore close their switch at the designed 8 mV and open it at 3 mV: a load-mirror finger (MNL3 with its switch MNH in comp1, MPL3 with MPH in comp2) adds to the mirror's output while W1 says the switch is open. The sizing step predicts 8.14 mV and 3.16 mV for comp1 and -8.03 mV and -3.02 mV for comp2 at tt, and ngspice sweeps give 7.45 and 3.35 mV and -8.24 and -2.94 mV (`tests/test_hysteresis.py`). The 3 mV early turn-off still outlasts the comparators' delay on the EMF's ramp, so the reverse-charge equation still gives none. The offset benches now sweep each comparator from its switch closed to its switch open, the edge of the early turn-off. With the finger, ff_hot's open-load run at 1 us ran to its end. The IN-gated devices and the 24 fail-safe cases are untouched (`tests/test_comp1_sim.py`). SKY130 keeps its comparators: its chatter stays (design review entry 50), and its BSIM4 models end every run. A 1.2 um finger at 14.5 um, the size that the SKY130 tables give, left a bistable band from 2.8 mV to 5.9 mV in an ngspice sweep against the 3.2 mV and 8.1 mV designed, since narrow devices there carry less than their W/L share.
+Those late stops fall where the loop of comparator, switch and IN chatters. Once a switch closes, IN moves toward the output by the coil's share of the overdrive, so the switch's drop is about Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it, and a comparator that opens the switch at the same threshold opens it again at once near the edges of each conduction window. The SG13G2 comparators therefore close their switch at the designed 8 mV and open it at 3 mV: a load-mirror finger (MNL3 with its switch MNH in comp1, MPL3 with MPH in comp2) adds to the mirror's output while the switch's gate (GP, GN) holds the switch open. Until 2026-12-25 W1 switched the finger, and W1 can stall short of its swing while W2 and the gate flip, so the finger stayed in and the loop went on chattering (section Supply current over the input range). The sizing step predicts 8.14 mV and 3.16 mV for comp1 and -8.03 mV and -3.02 mV for comp2 at tt, and ngspice sweeps give 7.45 and 3.35 mV and -8.24 and -2.94 mV (`tests/test_hysteresis.py`). The 3 mV early turn-off still outlasts the comparators' delay on the EMF's ramp, so the reverse-charge equation still gives none. The offset benches now sweep each comparator from its switch closed to its switch open, the edge of the early turn-off. With the finger, ff_hot's open-load run at 1 us ran to its end. The IN-gated devices and the 24 fail-safe cases are untouched (`tests/test_comp1_sim.py`). SKY130 keeps its comparators: its chatter stays (design review entry 50), and its BSIM4 models end every run. A 1.2 um finger at 14.5 um, the size that the SKY130 tables give, left a bistable band from 2.8 mV to 5.9 mV in an ngspice sweep against the 3.2 mV and 8.1 mV designed, since narrow devices there carry less than their W/L share.
 
 At 1 us the SG13G2 runs are costly: 757 s to 915 s of CPU for an 8-cycle run and 2410 s to 2456 s for a 24-cycle one, against 4 s to 35 s and 6 s to 296 s on SKY130 at 200 us. The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
 
-Results of `make block` on 2026-12-25:
+Results of `make block` on 2026-12-25, after comp2's repair on SKY130 (design review entry 58). The SG13G2 rows' open-load and loaded columns come from the bench's six 0.7 V runs with the repaired comp2, run alone on 2026-12-25 (842 s to 1050 s of CPU a run). Their start columns, and `reports/block_sg13g2.txt`, come from `make block KIT=sg13g2` before the repair: all twelve runs at the 1 us bound take about 90 minutes on 8 cores, and they were not run again in this release.
 
 | Kit, corner | open load: deviation, change, supply | loaded: output, efficiency, supply | 0.4 V from 0 V: output after 24 cycles | 0.55 V from 0 V: output after 24 cycles |
 |---|---|---|---|---|
-| SKY130 tt | 16.7 mV, 0.35 mV, 87.2 nA | 1.2193 V, 91%, 89.2 nA | 0.0924 V | 0.9775 V |
-| SKY130 ss_cold | 16.3 mV, 1 mV, 60.9 nA | 1.1846 V, 88.7%, 61.9 nA | 0.0001 V | 0.615 V |
-| SKY130 ff_hot | 18.7 mV, 0.27 mV, 123.7 nA | 1.2281 V, 91.1%, 126.5 nA | 0.4981 V | 1.0755 V |
-| SG13G2 tt | 17.5 mV, 0.19 mV, 82.6 nA | 1.222 V, 91.3%, 79.6 nA | 0.64 V | 1.0838 V |
+| SKY130 tt | 17.7 mV, 0.82 mV, 87.3 nA | 1.2194 V, 91%, 89.2 nA | 0.0601 V | 0.9764 V |
+| SKY130 ss_cold | 15.5 mV, 0.66 mV, 60.8 nA | 1.1846 V, 88.7%, 61.9 nA | 0.0001 V | 0.5031 V |
+| SKY130 ff_hot | 18.7 mV, 0.27 mV, 123.6 nA | 1.2138 V, 89.1%, 126.1 nA | 0.4972 V | 1.0752 V |
+| SG13G2 tt | 15.9 mV, 0 mV, 78.0 nA | 1.222 V, 91.4%, 79.5 nA | 0.64 V | 1.0838 V |
 | SG13G2 ss_cold | 13.9 mV, 0 mV, 46.8 nA | 1.2075 V, 90.6%, 47.6 nA | 0.0534 V | 1.0772 V |
-| SG13G2 ff_hot | 20.9 mV, 0.18 mV, 169.1 nA | 1.2272 V, 90.6%, 147.5 nA | 0.7799 V | 1.0797 V |
+| SG13G2 ff_hot | 18.1 mV, 0 mV, 143.8 nA | 1.2272 V, 90.6%, 146.9 nA | 0.7799 V | 1.0797 V |
 
-At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.1 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles.
+At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.1 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles. Before the repair SG13G2's open-load supply at ff_hot read 169.1 nA, 25 nA of it comp2's excess, and deviation 20.9 mV. SKY130's chatter makes its 8-cycle figures move from run to run: under load at ff_hot the same bench gave 89.1% here and 91.5% over 16 cycles, and 89.5% over 8 cycles with the comp2 of before the repair.
+
+### Supply current over the input range
+
+The specification binds the supply current at 0.7 V peak only, but no cell may draw more as the peak grows. `make cellsupply` runs the block at open load at 0.4 V, 0.55 V and 0.7 V, then in steps of 0.3 V up to the kit's largest input, at every corner, for 6 cycles from the outputs 20 mV short of the peak and the pump rails and flying nodes where the supply study puts them at that peak. The block bench reads the reference, comp1 and comp2 each through its own 0 V source, and the report `reports/cellsupply_KIT.txt` gives each cell's mean current over the last cycle, their sum, and comp2's distance from comp1 as a share of comp1's current, which follows the reference. comp2 must lie within 20% of comp1 at every peak and corner, and the three cells must draw at most 200 nA together at the largest input. `tests/test_cellsupply.py` fails when a run of either committed report misses and no `miss:KIT:cellsupply` row in `signoff/pending` names it, or when such a row stays listed after every run passes. The per-cell sources are checked against Ohm's law on the stand-in cells, which now draw 10, 20 and 40 Mohm across their supplies (`tests/test_block.py`), and comp2's current at tt and 0.7 V against the four units that it draws from VDDC at open load.
+
+Until 2026-12-25 comp2's current grew with the peak. Runs of the block at open load with a 0 V source in every terminal of comp2 gave 109 nA for comp2 against 39.5 nA for comp1 at SKY130 tt and 1.58 V (113 nA at 5 us steps), and 200.5 nA against 49.1 nA at SG13G2 ff_hot and 0.88 V. The excess flowed from VDDC through MPG, MPO3 and MNO3 into VOUTN, all within the negative conduction window, where GN crossed 0 V 184 times (SKY130) and 216 times (SG13G2) in one window. Each time W2 passed slowly through the driver's middle, the driver drew up to 50 uA. On SG13G2 W1 stayed low while W2 and GN flipped, so the hysteresis finger, switched by W1 then, never left the mirror and the loop went on chattering. comp1's gate crossed as often, but its driver lifts GP from VOUTP and pulls it down to VSSQ, so none of that charge is drawn from VDDC. The driver's span, VDDC - VOUTN, is about twice the peak, so the excess grew with it. The sizing step's five units count the bias branches with the switch at rest, and the predict step had run comp2 on one ramp with an ideal IN, where GN crosses once.
+
+The mend has three parts (design review entry 58). comp2's pull-up MPO3 is 1.2/10 on both kits, which holds the driver's crowbar to about a microamp. On SG13G2 the switch gates switch the hysteresis fingers (GN for comp2's MPH, GP for comp1's MNH), so the finger engages once the switch has moved. On SKY130, whose comparators have no hysteresis and keep chattering (design review entry 50), MPS, a copy of the bias source at a quarter of its length, sits between VDDC and MPG and bounds the pull-up to about four units. A source like it on SG13G2, of 4 or 20 units, made ngspice stop 8 of 12 block runs there with "Timestep too small", so SG13G2 has none. MPG, MNO3 and the keep-off devices are unchanged, MPS and MPO3 pass current only while GN rises, and the 24 fail-safe cases pass (`tests/test_comp1_sim.py`). On SKY130 the start from 0 V at ss_cold and 0.55 V is slower: after 24 cycles the outputs span 0.503 V against 0.615 V before, still rising 43 mV a cycle. comp1's driver keeps its crowbar, which draws on VOUTP and VSSQ.
+
+Results of `make cellsupply` on 2026-12-25, with each cell's mean current over the last of 6 cycles at open load (share: comp2's distance from comp1 over comp1's current):
+
+| Kit, corner | 0.7 V: reference, comp1, comp2 | Largest input: reference, comp1, comp2, sum | Widest share from 0.7 V up | Below 0.7 V |
+|---|---|---|---|---|
+| SKY130 tt | 29.5, 28.4, 28.9 nA | 1.58 V: 39.2, 40.8, 43.6, 123.6 nA | 7.0% at 1.58 V | every cell below 0.1 nA at 0.4 V; 5.0% at 0.55 V |
+| SKY130 ss_cold | 21.0, 19.6, 19.9 nA | 29.8, 30.7, 33.2, 93.7 nA | 8.1% at 1.58 V | below 0.1 nA at 0.4 V; 0.6 against 0.4 nA at 0.55 V (57%, listed) |
+| SKY130 ff_hot | 41.1, 40.5, 41.2 nA | 50.9, 52.9, 55.7, 159.5 nA | 5.3% at 1.58 V | 6.8 against 5.0 nA at 0.4 V (36%, listed); 1.2% at 0.55 V |
+| SG13G2 tt | 25.9, 26.1, 26.0 nA | 0.88 V: 26.1, 26.5, 26.3, 78.9 nA | 0.9% at 0.88 V | 1.3% at 0.4 V; at 0.55 V stopped by ngspice (listed) |
+| SG13G2 ss_cold | 15.6, 15.7, 15.6 nA | 15.7, 16.0, 15.8, 47.5 nA | 1.2% at 0.88 V | below 0.1 nA at 0.4 V (66%, listed); 0.1% at 0.55 V |
+| SG13G2 ff_hot | 47.6, 48.3, 47.9 nA | 48.1, 49.0, 48.5, 145.6 nA | 1.0% at 0.88 V | 0.0% at 0.4 V; 0.6% at 0.55 V |
+
+On SKY130 the reference and the comparators have not started at 0.4 V at tt and ss_cold, nor at 0.55 V at ss_cold, where every cell draws a few nanoamps or less. The two runs whose share passes a fifth lie there, below the comparators' least input peaks, and `miss:sky130:cellsupply` lists them. Each SKY130 run took 2 s to 61 s of CPU. On SG13G2 the cells have not started at 0.4 V and ss_cold, and at tt and 0.55 V ngspice stopped the run at 0.216 s with "Timestep too small" (trouble with node in), in comp2's conduction window, the failure of design review entry 49. The same deck ran to its end at 0.5 us steps (comp2 25.7 nA against comp1 26.0 nA) and with the comp2 of before the repair at 1 us, so whether a run at the bound ends changes from netlist to netlist. `miss:sg13g2:cellsupply` lists both runs. Each SG13G2 run took 554 s to 843 s of CPU, three at once.
 
 ## Results
 
@@ -326,7 +350,7 @@ The CPU time of a cycle revises the CI budget of the Rectifier sizer architectur
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which needs hours of CPU at that kit's step bound; the SG13G2 rating at that bound; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only.
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which needs hours of CPU at that kit's step bound; the SG13G2 rating at that bound; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only. The committed `reports/block_sg13g2.txt` holds comp2 of before its repair (design review entry 58), since the twelve SG13G2 runs were not repeated; its 0.7 V runs were repeated alone (section Whole-block transients).
 
 The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
