@@ -315,7 +315,7 @@ Results of `make cellsupply` on 2026-12-25, with each cell's mean current over t
 | SG13G2 ss_cold | 15.6, 15.7, 15.6 nA | 15.7, 16.0, 15.8, 47.5 nA | 1.2% at 0.88 V | below 0.1 nA at 0.4 V (66%, listed); 0.1% at 0.55 V |
 | SG13G2 ff_hot | 47.6, 48.3, 47.9 nA | 48.1, 49.0, 48.5, 145.6 nA | 1.0% at 0.88 V | 0.0% at 0.4 V; 0.6% at 0.55 V |
 
-On SKY130 the reference and the comparators have not started at 0.4 V at tt and ss_cold, nor at 0.55 V at ss_cold, where every cell draws a few nanoamps or less. The two runs whose share passes a fifth lie there, below the comparators' least input peaks, and `miss:sky130:cellsupply` lists them. Each SKY130 run took 2 s to 61 s of CPU. On SG13G2 the cells have not started at 0.4 V and ss_cold, and at tt and 0.55 V ngspice stopped the run at 0.216 s with "Timestep too small" (trouble with node in), in comp2's conduction window, the failure of design review entry 49. The same deck ran to its end at 0.5 us steps (comp2 25.7 nA against comp1 26.0 nA) and with the comp2 of before the repair at 1 us, so whether a run at the bound ends changes from netlist to netlist. `miss:sg13g2:cellsupply` lists both runs. Each SG13G2 run took 554 s to 843 s of CPU, three at once.
+On SKY130 the reference and the comparators have not started at 0.4 V at tt and ss_cold, nor at 0.55 V at ss_cold, where every cell draws 1.1 nA or less, and at ff_hot and 0.4 V the reference gives about a quarter of its running current. The two runs whose share passes a fifth lie there, below the comparators' least input peaks, and `miss:sky130:cellsupply` lists them. Each SKY130 run took 2 s to 61 s of CPU. On SG13G2 the cells have not started at 0.4 V and ss_cold, and at tt and 0.55 V ngspice stopped the run at 0.216 s with "Timestep too small" (trouble with node in), in comp2's conduction window, the failure of design review entry 49. The same deck ran to its end at 0.5 us steps (comp2 25.7 nA against comp1 26.0 nA) and with the comp2 of before the repair at 1 us, so whether a run at the bound ends changes from netlist to netlist. `miss:sg13g2:cellsupply` lists both runs. Each SG13G2 run took 554 s to 843 s of CPU, three at once.
 
 ## Results
 
