@@ -212,7 +212,7 @@ Each offset run pools its 200 trip points from 200 decks of one copy that run si
 
 A sigma from n copies is known only within the chi-square distribution of its sample variance: at 95% the true sigma lies between 0.9107 and 1.1089 times a sigma from 200 copies (between 0.80 and 1.34 times one from 30). Each sigma pair therefore prints its ratio with the 95% interval of that ratio. A pair whose ratio is beyond 1.3 is a `predict:` row, and so is a pair whose ratio is within 1.3 but whose interval reaches past it, with a reason that says the comparison is undecided at that count. At 200 copies a pair is decided only where its ratio is within about 1.17 (prediction below ngspice) or 1.18 (above). The interval assumes normal trip points, so the predict step prints the pooled trips' excess kurtosis beside it, which is 0 for normal draws and has a standard error of about 0.35 at 200 copies. An excess kurtosis of 1 would widen the spread of the sigma by about a fifth. In the runs below it lies between -0.60 and 0.96, and the widest, SKY130 comp2's PMOS term at 0.96, belongs to a pair whose interval ends at 1.12.
 
-In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Since the offset runs left CI, the predict step's comparator runs took 14.8 s of CPU on SKY130 and 9.9 s on SG13G2 (`make predict`, 2026-12-25), to which comp2's three cycle runs at the largest input add about 10 s and 107 s, and `make offsets` took about 540 s of CPU on SKY130 (68 s to 115 s a run) and about 320 s on SG13G2 (50 s to 57 s a run), four decks at once (2026-12-25). Supply current, trip point and delay from `make predict` and `make predict KIT=sg13g2` on 2026-12-24, with SKY130 comp2's delay, the SG13G2 rows and the cycle rows of 2026-12-25 below, after comp2's driver changed; the offset sigmas from `make offsets` and `make offsets KIT=sg13g2` on 2026-12-25, in one-copy decks on both kits:
+In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of CPU on SKY130, 670 s of it in the six offset runs (86 s to 156 s a run), and 245 s on SG13G2, 239 s of it in the offset runs (33 s to 47 s a run). Since the offset runs left CI, the predict step's comparator runs took 14.8 s of CPU on SKY130 and 9.9 s on SG13G2 (`make predict`, 2026-12-25), to which comp2's three cycle runs at the largest input add about 10 s and 107 s. comp2's 1.2/10 pull-up lifts GN more slowly, so its delay on SG13G2 moved from 259, 257 and 241 us to 270, 270 and 240 us. `make offsets` took about 540 s of CPU on SKY130 (68 s to 115 s a run) and about 320 s on SG13G2 (50 s to 57 s a run), four decks at once (2026-12-25). Supply current, trip point and delay from `make predict` and `make predict KIT=sg13g2` on 2026-12-24, with SKY130 comp2's delay, the SG13G2 rows and the cycle rows of 2026-12-25 below, after comp2's driver changed; the offset sigmas from `make offsets` and `make offsets KIT=sg13g2` on 2026-12-25, in one-copy decks on both kits:
 
 | Pair | comp1, predicted / ngspice (ratio) | comp2, predicted / ngspice (ratio) |
 |---|---|---|
@@ -224,8 +224,8 @@ In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of 
 | SKY130 trips' excess kurtosis, NMOS, PMOS, total | 0.41, 0.29, -0.17 | -0.04, 0.96, 0.31 |
 | SG13G2 supply current (nA), on the reference's current | 32.5 / 32.7 (1.01), 19.6 / 19.6 (1.00), 59.7 / 60.3 (1.01) | 32.5 / 32.5 (1.00), 19.6 / 19.6 (1.00), 59.7 / 59.9 (1.00) |
 | SG13G2 trip point (mV), the early turn-off since the hysteresis of 2026-12-25 | 3.16 / 3.31 (1.05), 2.67 / 2.81 (1.05), 3.77 / 3.93 (1.04) | 3.02 / 2.93 (1.03), 2.55 / 2.56 (1.00), 3.60 / 3.42 (1.05) |
-| SG13G2 delay (us) | 157 / 185 (1.18), 161 / 190 (1.18), 138 / 163 (1.18) | 241 / 259 (1.07), 235 / 256 (1.09), 224 / 232 (1.04) |
-| SG13G2 comp2's mean current over one cycle at 0.88 V (nA) | | 32.5 / 33.4 (1.03), 19.6 / 20.1 (1.02), 59.7 / 61.4 (1.03) |
+| SG13G2 delay (us) | 157 / 185 (1.18), 161 / 190 (1.18), 138 / 163 (1.18) | 241 / 270 (1.12), 235 / 270 (1.15), 224 / 240 (1.07) |
+| SG13G2 comp2's mean current over one cycle at 0.88 V (nA) | | 32.5 / 33.3 (1.02), 19.6 / 20.0 (1.02), 59.7 / 61.5 (1.03) |
 | SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.26 (1.16, 1.06 to 1.29), 1.02 / 1.03 (1.01, 1.00 to 1.12), 2.20 / 2.40 (1.09, 1.00 to 1.21) | 1.85 / 1.97 (1.07, 1.00 to 1.18), 1.82 / 1.89 (1.04, 1.00 to 1.15), 2.59 / 2.62 (1.01, 1.00 to 1.12) |
 | SG13G2 trips' excess kurtosis, NMOS, PMOS, total | -0.05, -0.04, 1.00 | 0.27, -0.54, 0.26 |
 
