@@ -48,12 +48,17 @@ def presets(sizes, corner, run):
     try:
         rails = sizes["rails"][corner][f"{run.peak_v:g}"]
         simulated, drops = rails["simulated"], rails["predicted"]["drops_v"]
-        values = {"voutp": run.peak_v - PRESET_SHORT_V, "voutn": PRESET_SHORT_V - run.peak_v,
-                  "vddq": simulated["vddq_v"], "vssq": simulated["vssq_v"],
-                  "flyp": run.peak_v - drops["D1"], "flyn": drops["D3"] - run.peak_v}
+        return held_values(run.peak_v, simulated["vddq_v"], simulated["vssq_v"], drops)
     except (KeyError, TypeError):
         raise ToolError(f"the sizes hold no pumps bench rails at {run.peak_v:g} V for {corner}: "
                         f"run make pumps first") from None
+
+
+def held_values(peak_v, vddq_v, vssq_v, drops):
+    """The six held values of a preset run: the outputs 20 mV short of the peak, the pump rails as
+    given, and each flying node at the peak less its diode's drop."""
+    values = {"voutp": peak_v - PRESET_SHORT_V, "voutn": PRESET_SHORT_V - peak_v, "vddq": vddq_v, "vssq": vssq_v,
+              "flyp": peak_v - drops["D1"], "flyn": drops["D3"] - peak_v}
     return {name: round(values[name], 4) for name in PRESET_NODES}
 
 

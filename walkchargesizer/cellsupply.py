@@ -32,15 +32,12 @@ def peaks(spec_peak_v, largest_v):
     return found
 
 
-def predicted_presets(kit, sizes, tables_folder, corner, peak_v):
-    """Held values of an open-load run at any peak: outputs 20 mV short of it, and the pump rails
-    and flying nodes where the supply study puts them at that peak."""
+def predicted_presets(kit, sizes, devices, peak_v):
+    """Held values of an open-load run at any peak, on one corner's devices: outputs 20 mV short of
+    it, and the pump rails and flying nodes where the supply study puts them at that peak."""
     way, pump_sizes = supply.chosen_pumps(kit, sizes["quadrupler"])
-    rail = supply.rails(way, supply.Devices(tables_folder, corner, kit), peak_v, pump_sizes)
-    values = {"voutp": peak_v - block.PRESET_SHORT_V, "voutn": block.PRESET_SHORT_V - peak_v,
-              "vddq": rail["vddq_v"], "vssq": rail["vssq_v"],
-              "flyp": peak_v - rail["drops_v"]["D1"], "flyn": rail["drops_v"]["D3"] - peak_v}
-    return {name: round(values[name], 4) for name in block.PRESET_NODES}
+    rail = supply.rails(way, devices, peak_v, pump_sizes)
+    return block.held_values(peak_v, rail["vddq_v"], rail["vssq_v"], rail["drops_v"])
 
 
 def share(comp1_na, comp2_na):
@@ -69,11 +66,12 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
         raise ToolError(f"the sizes of {kit.tag} hold no largest input: run make sizes")
     tmax = block.tmax_of(kit)
     levels = peaks(limits.vdd("tt"), sizes["ratings"]["largest_input_v"])
+    devices = {name: supply.Devices(folder / "tables", name, kit) for name in limits.corners}
     decks = {}
     for peak in sorted(levels, reverse=True):
         run = block.Run(f"open_load_{peak:g}", "preset", peak, 0.0, CYCLES)
         for corner_name, corner in limits.corners.items():
-            held = predicted_presets(kit, sizes, folder / "tables", corner_name, peak)
+            held = predicted_presets(kit, sizes, devices[corner_name], peak)
             deck = block.render(kit, corner_name, corner, run, sizes, folder / "netlists", tmax, held)
             decks[(corner_name, peak)] = (deck, folder / "cellsupply" / f"{corner_name}_{peak:g}")
     count = min(ngspice.workers_for(workers), len(decks))
