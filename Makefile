@@ -5,7 +5,7 @@ BUILD := build/$(KIT)
 KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block cellsupply snapshot test clean
+.PHONY: all tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block stepstudy cellsupply snapshot test clean
 
 all: layout
 
@@ -62,6 +62,11 @@ rating:
 # takes the netlists and the pumps bench's rails as built
 block:
 	$(PYTHON) -m walkchargesizer.block --kit $(KIT_NAME) --folder $(BUILD) --report reports/block_$(KIT).txt
+
+# The preset block runs at the bench's own step with each variant of the step study, outside CI;
+# ngspice stops most of them, and the report counts where
+stepstudy:
+	$(PYTHON) -m walkchargesizer.stepstudy --kit $(KIT_NAME) --folder $(BUILD) --report reports/stepstudy_$(KIT).txt
 
 # Each cell's supply current at open load from 0.4 V to the kit's largest input, at every corner,
 # outside CI; like block, it takes the netlists and sizes as built
