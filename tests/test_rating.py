@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import reportcheck
+
 from walkchargesizer import cells, kits, ngspice, rating, spec
 from walkchargesizer.errors import ToolError
 
@@ -193,15 +195,8 @@ def test_garbled_report_fails(tmp_path):
         "device count": good.replace(good.splitlines()[-3] + "\n", ""),
         "row name": good.replace("\nend\n", "\ndevise tt probe.M1 1.0 d-g 5.5 within cited\nend\n"),
     }
-    for what, text in garbled.items():
-        print(f"report: a report with a bad {what} must fail")
-        assert text != good
-        path = tmp_path / "rating.txt"
-        path.write_text(text)
-        with pytest.raises(ToolError):
-            rating.read_report(path)
-    with pytest.raises(ToolError, match="no rating report"):
-        rating.read_report(tmp_path / "none.txt")
+    assert all(text != good for text in garbled.values())
+    reportcheck.refuses(rating.read_report, tmp_path, garbled, "rating")
 
 
 def pending_rows(kit, kind):

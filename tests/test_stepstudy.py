@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import reportcheck
 from walkchargesizer import block, kits, stepstudy
 from walkchargesizer.errors import ToolError
 
@@ -89,14 +90,9 @@ def test_report_reads_back_and_sums_up(tmp_path):
 
 def test_garbled_or_missing_report_fails(tmp_path):
     text = write(tmp_path, rows()).read_text()
-    for bad in (text.replace("\nend\n", "\n"), text.replace(" 0.0300 ", " 0.03x0 ", 1),
-                text.replace(" yes ", " maybe ", 1)):
-        path = tmp_path / "bad.txt"
-        path.write_text(bad)
-        with pytest.raises(ToolError):
-            stepstudy.read_report(path)
-    with pytest.raises(ToolError, match="no stepstudy report"):
-        stepstudy.read_report(tmp_path / "missing.txt")
+    reportcheck.refuses(stepstudy.read_report, tmp_path, {
+        "end line": text.replace("\nend\n", "\n"), "number": text.replace(" 0.0300 ", " 0.03x0 ", 1),
+        "finished word": text.replace(" yes ", " maybe ", 1)}, "stepstudy")
 
 
 def test_committed_report_holds_every_variant():
