@@ -3,7 +3,6 @@ import dataclasses
 import datetime
 import math
 import re
-import sys
 from pathlib import Path
 
 from . import block, kits, ngspice, runend, runreport, spec
