@@ -71,7 +71,7 @@ def rows(stopped=()):
             finished = (corner, run.name) not in stopped
             figures = {"deviation_mv": 17.9, "change_mv": 0.4, "supply_na": 87.3, "output_v": 1.382,
                        "efficiency_pct": 90.9 if run.load_a else None}
-            found.append({"corner": corner, "run": run, "cpu_s": 12.0, "finished": finished,
+            found.append({"corner": corner, "run": run, "cpu_s": 12.0 if finished else float("nan"), "finished": finished,
                           "said": None if finished else "Timestep too small; time = 0.02",
                           **({"figures": figures} if finished else {})})
     return found
@@ -89,6 +89,10 @@ def test_report_reads_back(tmp_path):
     assert read[("tt", "loaded")]["efficiency_pct"] == 90.9
     assert read[("tt", "open_load")]["efficiency_pct"] is None
     assert block.stopped_runs(read) == ["ff_hot loaded"]
+    # 12 s of CPU over 8 and 24 cycles; a stopped run's time is not known
+    assert read[("tt", "loaded")]["cpu_cycle_s"] == 1.5
+    assert read[("tt", "start_400")]["cpu_cycle_s"] == 0.5
+    assert read[("ff_hot", "loaded")]["cpu_cycle_s"] is None
 
 
 def test_garbled_or_short_report_fails(tmp_path):
