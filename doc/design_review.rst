@@ -12,10 +12,11 @@ sizing the comparators and switches on SG13G2 through the kit seam added cases 3
 43, the repair of the predict step's offset runs case 44, and sizing the SG13G2
 reference, clamp and keep-off path with the largest input of each kit cases 45 to
 48, and the whole-block transients of both kits cases 49 to 51, and the repair of comp2's
-supply current over the input range case 58. Entries 53 and 57
-are two of the architecture's fourth review round, numbered as there, which the
-repair of the offset runs covers; its entries 52 and 54 to 56 come with the step
-method, the block benches and the faults, not built yet. The numbers in the
+supply current over the input range case 58, and the study of a step method
+for the SG13G2 block benches case 59. Entries 52 to 55 and 57 are the
+architecture's fourth review round, numbered as there: the repair of the offset
+runs covers 53 and 57, and the step study 52, 54 and 55. Its entry 56 comes
+with the faults, not built yet. The numbers in the
 "failing case" column of entries 1 to 11, 13 and 17 to 20 are hand estimates, the
 others come from the named runs. No limit of the specification was changed for
 any entry.
@@ -585,7 +586,7 @@ that holds it.
        first step at tt and ff_hot. Charging the presets from every node at
        0 V by current pulses over 20 ms stops during the charge at every
        corner. The bench stays out of signoff.
-     - ``tests/test_pause_sg13g2.py``; ``miss:sg13g2:pause`` and
+     - ``make pause KIT=sg13g2``; ``miss:sg13g2:pause`` and
        ``todo:sg13g2:pause``. The rating bench stops the same way at 0.88 V,
        also with a 10 us step (1.218 s at tt) (``miss:sg13g2:rating``).
    * - 49
@@ -661,12 +662,29 @@ that holds it.
        three corners and 2 for the pause bench.
      - high
      - The SG13G2 pause bench runs outside CI (``make pause KIT=sg13g2``
-       writes ``reports/pause_sg13g2.txt``) and CI reads its last committed
-       report. The SG13G2 open_load, loaded and startup benches cannot meet
-       their budget lines at 1 us; their counts or the budget must be set
-       when those benches are built.
-     - ``tests/test_pause_sg13g2.py``; ``reports/block_sg13g2.txt`` CPU
-       column.
+       writes ``reports/pause_sg13g2.txt``), and no test judges its rows
+       from that report (entry 52). The SG13G2 open_load, loaded and
+       startup benches cannot meet their budget lines at 1 us; the step
+       study of entry 59 found no method that ends them sooner.
+     - ``reports/block_sg13g2.txt`` CPU columns; ``todo:sg13g2:pause``.
+   * - 52
+     - SG13G2 fallback (the shared design review's fourth round). Tool rows
+       for SG13G2's block rows, with a test that judges them from the
+       committed ``make block`` report, would pass a landing that cut
+       switch_p to a tenth, since the report keeps its old figures; signoff
+       runs those benches to their end at the 1 us bound, so it is neither
+       wrong nor unable.
+     - high
+     - No 'tool:' reason and no test that judges a row from a committed
+       report. No step method was accepted (entry 59), so SG13G2's block
+       rows, pause rows and spec faults stay in ``signoff/pending`` as not
+       built, their reasons naming the figures and CPU a cycle of ``make
+       block KIT=sg13g2``. ``tests/test_pause_sg13g2.py``, which judged the
+       pause rows from ``reports/pause_sg13g2.txt``, now tests only the
+       report's reader.
+     - ``signoff/pending`` (``rectifier_sg13g2:spec:*``,
+       ``todo:sg13g2:pause``, ``todo:sg13g2:fault/*``);
+       ``tests/test_pause_sg13g2.py``.
    * - 53
      - CI budget at 10 s a cycle (the shared design review's fourth round).
        SG13G2's block benches need about 336 cycles in CI, 56 CPU minutes at
@@ -684,6 +702,30 @@ that holds it.
        built yet (``rectifier_sg13g2:spec:*`` rows in ``signoff/pending``).
      - ``tests/test_offsets.py`` (stale hash, missing report, each garbled
        line); the predict step in ``.ci/run``; the README's CI wall time.
+   * - 54
+     - SG13G2 pause bench at the 1 us bound (the shared design review's
+       fourth round). Cost follows the step count, about 0.84 ms a step, so
+       each second of rest costs about 840 s of CPU and the bench's six
+       runs about an hour.
+     - medium
+     - Not built: the rest can run at the bench's own step only under a
+       method that holds the bound near the trip points alone, and none was
+       found (entry 59). The bench stays out of signoff and
+       ``todo:sg13g2:pause`` says what stops it.
+     - ``todo:sg13g2:pause``; ``make pause KIT=sg13g2``.
+   * - 55
+     - Acceptance of a step method (the shared design review's fourth
+       round). Whether a run ends does not change smoothly with the bound,
+       so a method that stops 3% of runs passes 24 runs about half the
+       time and then fails about two landings in three.
+     - medium
+     - A method needs 60 runs without a stop (``make block`` at two
+       settings, the pause bench at three corners, each spec fault's cell
+       variant at its bench and three corners) before any SG13G2 bench
+       takes it. No candidate of entry 59 ended its first six runs, so
+       none reached the 60; the acceptance was not run.
+     - ``reports/stepstudy_sg13g2.txt`` (the count of runs that ended for
+       each setting); ``tests/test_stepstudy.py``.
    * - 57
      - SG13G2 offset runs in decks of five copies. The comparators have
        hysteresis, so copies that share a sweep flip together: in 40 decks of
@@ -757,3 +799,46 @@ that holds it.
        predict step's ``comp2_supply_largest`` pairs from one cycle at the
        largest input; the 24 fail-safe cases in ``tests/test_comp1_sim.py``;
        ``make block`` on 2026-12-25.
+   * - 59
+     - SG13G2 step method. The Rectifier sizer architecture (section
+       Benches) asks for about 4 s of CPU a cycle, and the kit's 1 us bound takes 85 to 109 s a cycle in ``make block
+       KIT=sg13g2``. At the bench's own 200 us step ngspice stops all six
+       preset runs of ``make block`` (0.7 V, open load and 22 uA, three
+       corners) 26 ms to 98 ms in, at the comparators' first flips. With
+       both comparators taken out the same runs end at 0.21 to 0.23 s a
+       cycle, and with the quadrupler replaced by sources at the pumps
+       bench's rails 5 of 6 end at 0.9 to 1.5 s a cycle, so a method that
+       ended every run near that step would meet the target. A comparator
+       with its switch on fixed rails and an ideal bias ran to its end in
+       42 scratch runs (either comparator, three corners, 0 to 22 uA,
+       outputs 20 and 100 mV short, 0.7 and 0.88 V peak); adding the keep-off path,
+       switch_p held off, the clamp and the flying capacitors on floating
+       nodes gives a deck that stops at 0.098 s and ends at 1 us.
+     - high
+     - Three attempts, none kept, each on the six preset runs at 200 us
+       (``make stepstudy KIT=sg13g2``, 2026-12-25). (1) ngspice options:
+       the gear method, trtol of 1, both, Sparse 1.3 in place of KLU and
+       an itl4 of 100 ended 0 of 30 runs, with stops from 26 ms to 0.48 s;
+       an xmu of 0.3 in a scratch run ended 0 of 6. (2) A step bound held
+       only while either comparator's input difference lies within -5 to
+       15 mV: a sine whose amplitude that window sets, on a 1 nF capacitor,
+       meant to hold the step by its truncation error, ended 1 of 12 (ss_cold
+       open load at 51.37 kHz, 5.4 s a cycle); ngspice kept 200 us steps
+       while it ran, since the sampled sine aliases. An XSPICE triangle at
+       2.5 kHz outside the window and 250 kHz inside, whose corners are
+       breakpoints, ended 0 of 6: each stopped at 25 to 26 ms, as the
+       window opened, with trouble at comp2's or VOUTP's 0 V source, as
+       the DAC pacer's edges stopped SKY130; a 2 us bound on every step, in
+       a scratch run of the same six, ended all six at 44 to 52 s a cycle,
+       which points at the breakpoints or the pacer's sudden onset, not
+       at the length of the steps. (3) 1 pF from the bench on
+       the comparators' high-impedance nodes (D2, W1, W2 or the switch
+       gates of both, or all eight), a stand-in for node capacitance in
+       the cells: 0 of 30 ended. The best stays the 1 us bound, under which
+       every run of ``make block`` ends. SG13G2's block rows, pause rows
+       and spec faults stay in ``signoff/pending`` as not built (entry 52),
+       and no bench takes a method.
+     - ``make stepstudy KIT=sg13g2`` (``reports/stepstudy_sg13g2.txt``,
+       ``tests/test_stepstudy.py``); ``tests/test_sg13g2_stop.py`` on the
+       committed stop deck ``tests/cases/sg13g2_stop.sp``; ``make block
+       KIT=sg13g2`` on 2026-12-25.

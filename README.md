@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench runs outside CI, since at that kit's step bound its three corners take hours of CPU (section Whole-block transients), and pytest reads its last committed report (`tests/test_pause_sg13g2.py`). It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench stays out of CI and of signoff: ngspice stops it at its own step, and at the kit's step bound its three corners take hours of CPU (section Whole-block transients). It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -37,6 +37,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | `make benches` | the reference and clamp cell benches at every corner, into `build/KIT/benches.json` |
 | `make pause` | the pause bench at every corner on the schematics; writes `reports/pause_KIT.txt` and stops with exit 1 when a run stops early or a pause row fails |
 | `make block` | the whole block at every corner from preset rails (0.7 V, open load and 22 uA, 8 cycles) and from 0 V (0.4 V and 0.55 V, 24 cycles), outside CI; writes `reports/block_KIT.txt` and stops with exit 1 when ngspice stops a run |
+| `make stepstudy` | the six preset runs of `make block` at the bench's own 200 us step with each variant of the step study (ngspice options, pacers, node capacitance, and three cut-down blocks), outside CI; writes `reports/stepstudy_KIT.txt` with where ngspice stopped each run and the CPU time a cycle of each run that ended |
 | `make cellsupply` | the whole block at open load at every corner from 0.4 V to the kit's largest input (6 cycles each), outside CI; writes `reports/cellsupply_KIT.txt` with the supply current of the reference, comp1 and comp2 and stops with exit 1 when ngspice stops a run |
 | `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
 | `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point and delay, comp2's mean current over one cycle at the largest input, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, and each offset sigma against the committed report of `make offsets`, which must have run on the build's comparators; with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
@@ -245,7 +246,7 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 | ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
 | ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
 
-On SG13G2, at the bench's own 200 us step, ngspice stopped the pause bench at every corner with "Timestep too small" (trouble with node in) before its end: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold (design review entry 48). The cause and the 1 us step bound that mends it are in section Whole-block transients. At that bound its three corners take hours of CPU, so the SG13G2 bench runs outside CI: `make pause KIT=sg13g2` writes `reports/pause_sg13g2.txt`, and `tests/test_pause_sg13g2.py` reads the committed report. The test fails when a corner stopped or missed a row and no `miss:sg13g2:pause` row lists it, and when every corner passes while that row is still listed. Without a report it passes only while that row says the bench was not run. The bench stays out of `signoff/rectifier_sg13g2.toml` and `todo:sg13g2:pause` stays open. Runs of `make pause KIT=sg13g2` at the bound, begun on 2026-12-25, reached 1.39 s of their 2.375 s at every corner in 37 minutes, about an hour of CPU a corner, and were stopped when the comparators took their hysteresis, so no report is committed and `miss:sg13g2:pause` lists the bench as not run at the bound. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
+On SG13G2, at the bench's own 200 us step, ngspice stopped the pause bench at every corner with "Timestep too small" (trouble with node in) before its end: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold (design review entry 48). The cause and the 1 us step bound that mends it are in section Whole-block transients. At that bound its three corners take hours of CPU, and no step method that ends it at its own step was found in this release (design review entry 59), so the SG13G2 bench stays out of CI and out of `signoff/rectifier_sg13g2.toml`, and `todo:sg13g2:pause` stays open. `make pause KIT=sg13g2` runs it and writes `reports/pause_sg13g2.txt`; no test judges its rows from that report (design review entry 52), and `tests/test_pause_sg13g2.py` tests only the report's reader. Runs of `make pause KIT=sg13g2` at the bound, begun on 2026-12-25, reached 1.39 s of their 2.375 s at every corner in 37 minutes, about an hour of CPU a corner, and were stopped when the comparators took their hysteresis, so no report is committed and `miss:sg13g2:pause` lists the bench as not run at the bound. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
@@ -273,7 +274,7 @@ Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diod
 
 ### Whole-block transients
 
-`make block` runs the block of cells (quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n) behind the coil's 98 ohm, with ideal 2.2 uF pump and flying capacitors and 47 uF outputs (`benches/block.sp`), twelve runs a kit: at 0.7 V peak with open load and with 22 uA between the outputs, 8 cycles each, and at 0.4 V and 0.55 V from every node at 0 V, 24 cycles each, at tt, ss_cold and ff_hot. A 0.7 V run starts with the outputs 20 mV short of the peak, the pump rails where the pumps bench left them at that peak, and the flying nodes at the peak less the study's diode drop. Those six nodes are held on sources through bench switches while ngspice finds the operating point, so that every node inside the cells starts consistent with them, and the switches open within the first 2 us. The report `reports/block_KIT.txt` gives, over the last cycle of each run, the deviation (twice the peak less the mean output span), the change of the span over that cycle, the mean supply current from VDDQ into both comparators and the reference, the output span, and under load the efficiency: load energy over the energy that the harvester delivers at IN less what the bench capacitors gained. A run that ngspice stops is written with ngspice's message. The runs take the netlists and rails in `build/KIT` as they stand. CI runs none of them; `tests/test_block.py` fails when either committed report lacks a run or holds one that ngspice stopped, and checks the bench's figures against a hand calculation on stand-in cells (`tests/cases/block_standin/`: fixed rails and outputs, 10, 20 and 40 Mohm across the supplies of the reference, comp1 and comp2, and 1 kohm in place of switch_n).
+`make block` runs the block of cells (quadrupler, clamp, keepoff, reference, comp1 with switch_p and comp2 with switch_n) behind the coil's 98 ohm, with ideal 2.2 uF pump and flying capacitors and 47 uF outputs (`benches/block.sp`), twelve runs a kit: at 0.7 V peak with open load and with 22 uA between the outputs, 8 cycles each, and at 0.4 V and 0.55 V from every node at 0 V, 24 cycles each, at tt, ss_cold and ff_hot. A 0.7 V run starts with the outputs 20 mV short of the peak, the pump rails where the pumps bench left them at that peak, and the flying nodes at the peak less the study's diode drop. Those six nodes are held on sources through bench switches while ngspice finds the operating point, so that every node inside the cells starts consistent with them, and the switches open within the first 2 us. The report `reports/block_KIT.txt` gives, over the last cycle of each run, the deviation (twice the peak less the mean output span), the change of the span over that cycle, the mean supply current from VDDQ into both comparators and the reference, the output span, and under load the efficiency: load energy over the energy that the harvester delivers at IN less what the bench capacitors gained, and the run's CPU time, whole and over its cycles. A run that ngspice stops is written with ngspice's message. The runs take the netlists and rails in `build/KIT` as they stand. CI runs none of them; `tests/test_block.py` fails when either committed report lacks a run or holds one that ngspice stopped, and checks the bench's figures against a hand calculation on stand-in cells (`tests/cases/block_standin/`: fixed rails and outputs, 10, 20 and 40 Mohm across the supplies of the reference, comp1 and comp2, and 1 kohm in place of switch_n).
 
 Every transient that the project reads prints its end, `run_end_s`, and fails when ngspice gave the run up, quoting ngspice's own line ("Timestep too small ..."), or when the end falls short of the stop time (`walkchargesizer/runend.py`; `tests/test_runend.py` reads the committed log of a stopped SG13G2 run).
 
@@ -281,20 +282,52 @@ On SG13G2 two things mend the stop that ngspice gave every whole-block run: the 
 
 Those late stops fall where the loop of comparator, switch and IN chatters. Once a switch closes, IN moves toward the output by the coil's share of the overdrive, so the switch's drop is about Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it, and a comparator that opens the switch at the same threshold opens it again at once near the edges of each conduction window. The SG13G2 comparators therefore close their switch at the designed 8 mV and open it at 3 mV: a load-mirror finger (MNL3 with its switch MNH in comp1, MPL3 with MPH in comp2) adds to the mirror's output while the switch's gate (GP, GN) holds the switch open. Until 2026-12-25 W1 switched the finger, and W1 can stall short of its swing while W2 and the gate flip, so the finger stayed in and the loop went on chattering (section Supply current over the input range). The sizing step predicts 8.14 mV and 3.16 mV for comp1 and -8.03 mV and -3.02 mV for comp2 at tt, and ngspice sweeps give 7.45 and 3.35 mV and -8.24 and -2.94 mV (`tests/test_hysteresis.py`). The 3 mV early turn-off still outlasts the comparators' delay on the EMF's ramp, so the reverse-charge equation still gives none. The offset benches now sweep each comparator from its switch closed to its switch open, the edge of the early turn-off. With the finger, ff_hot's open-load run at 1 us ran to its end. The IN-gated devices and the 24 fail-safe cases are untouched (`tests/test_comp1_sim.py`). SKY130 keeps its comparators: its chatter stays (design review entry 50), and its BSIM4 models end every run. A 1.2 um finger at 14.5 um, the size that the SKY130 tables give, left a bistable band from 2.8 mV to 5.9 mV in an ngspice sweep against the 3.2 mV and 8.1 mV designed, since narrow devices there carry less than their W/L share.
 
-At 1 us the SG13G2 runs are costly: 757 s to 915 s of CPU for an 8-cycle run and 2410 s to 2456 s for a 24-cycle one, against 4 s to 35 s and 6 s to 296 s on SKY130 at 200 us. The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
+At 1 us the SG13G2 runs are costly: 763 s to 873 s of CPU for an 8-cycle run and 2041 s to 2063 s for a 24-cycle one, against 4 s to 28 s and 5 s to 257 s on SKY130 at 200 us (table below). The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
 
-Results of `make block` on 2026-12-25, after comp2's repair on SKY130 (design review entry 58). The SG13G2 rows' open-load and loaded columns come from the bench's six 0.7 V runs with the repaired comp2, run alone on 2026-12-25 (842 s to 1050 s of CPU a run). Their start columns, and `reports/block_sg13g2.txt`, come from `make block KIT=sg13g2` before the repair: all twelve runs at the 1 us bound take about 90 minutes on 8 cores, and they were not run again in this release.
+Results of `make block` on 2026-12-25 on both kits, with the comp2 of design review entry 58 (`reports/block_KIT.txt`; all twelve SG13G2 runs at the 1 us bound took 50 minutes with six at once, beside other runs on the 8 cores):
 
 | Kit, corner | open load: deviation, change, supply | loaded: output, efficiency, supply | 0.4 V from 0 V: output after 24 cycles | 0.55 V from 0 V: output after 24 cycles |
 |---|---|---|---|---|
 | SKY130 tt | 17.7 mV, 0.82 mV, 87.3 nA | 1.2194 V, 91%, 89.2 nA | 0.0601 V | 0.9764 V |
 | SKY130 ss_cold | 15.5 mV, 0.66 mV, 60.8 nA | 1.1846 V, 88.7%, 61.9 nA | 0.0001 V | 0.5031 V |
 | SKY130 ff_hot | 18.7 mV, 0.27 mV, 123.6 nA | 1.2138 V, 89.1%, 126.1 nA | 0.4972 V | 1.0752 V |
-| SG13G2 tt | 15.9 mV, 0 mV, 78.0 nA | 1.222 V, 91.4%, 79.5 nA | 0.64 V | 1.0838 V |
-| SG13G2 ss_cold | 13.9 mV, 0 mV, 46.8 nA | 1.2075 V, 90.6%, 47.6 nA | 0.0534 V | 1.0772 V |
-| SG13G2 ff_hot | 18.1 mV, 0 mV, 143.8 nA | 1.2272 V, 90.6%, 146.9 nA | 0.7799 V | 1.0797 V |
+| SG13G2 tt | 15.9 mV, 0 mV, 78.0 nA | 1.2220 V, 91.4%, 79.5 nA | 0.6400 V | 1.0838 V |
+| SG13G2 ss_cold | 13.9 mV, 0 mV, 46.8 nA | 1.2075 V, 90.6%, 47.6 nA | 0.0495 V | 1.0772 V |
+| SG13G2 ff_hot | 18.1 mV, 0 mV, 143.8 nA | 1.2272 V, 90.6%, 146.9 nA | 0.7800 V | 1.0811 V |
 
-At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.1 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles. Before the repair SG13G2's open-load supply at ff_hot read 169.1 nA, 25 nA of it comp2's excess, and deviation 20.9 mV. SKY130's chatter makes its 8-cycle figures move from run to run: under load at ff_hot the same bench gave 89.1% here and 91.5% over 16 cycles, and 89.5% over 8 cycles with the comp2 of before the repair.
+CPU time a cycle of each run (its whole CPU time over its cycles, the models' load included), from the same reports:
+
+| Kit, corner | open load, 8 cycles | loaded, 8 cycles | 0.4 V from 0 V, 24 cycles | 0.55 V from 0 V, 24 cycles |
+|---|---|---|---|---|
+| SKY130 tt, 200 us | 2.4 s | 0.5 s | 0.2 s | 0.5 s |
+| SKY130 ss_cold, 200 us | 1.5 s | 0.5 s | 0.2 s | 0.2 s |
+| SKY130 ff_hot, 200 us | 3.5 s | 0.7 s | 8.6 s | 10.7 s |
+| SG13G2 tt, 1 us | 96.6 s | 100.1 s | 85.5 s | 85.5 s |
+| SG13G2 ss_cold, 1 us | 109.2 s | 109.1 s | 85.0 s | 86.0 s |
+| SG13G2 ff_hot, 1 us | 95.4 s | 96.2 s | 85.3 s | 85.7 s |
+
+At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.0 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles. Before the repair SG13G2's open-load supply at ff_hot read 169.1 nA, 25 nA of it comp2's excess, and deviation 20.9 mV. SKY130's chatter makes its 8-cycle figures move from run to run: under load at ff_hot the same bench gave 89.1% here and 91.5% over 16 cycles, and 89.5% over 8 cycles with the comp2 of before the repair.
+
+### Step study on SG13G2
+
+The SG13G2 block benches cannot join CI at the 1 us bound (section Whole-block transients): the counts that CI must run on that kit fit their budget lines only at about 4 s of CPU a cycle (Rectifier sizer architecture, section Benches). `make stepstudy KIT=sg13g2` looks for a method that ends them sooner. It runs the six preset runs of `make block` (0.7 V, open load and 22 uA, 8 cycles, three corners) at the bench's own 200 us step, once with the bench as it is and once with each variant of three attempts, plus three cut-down blocks that show which parts make the stop. A variant adds lines to the deck before its control block or replaces whole lines of it, and fails when the deck lacks one of them. The report `reports/stepstudy_KIT.txt` gives, for each run, whether it ended, where ngspice stopped it, and the CPU time a cycle of a run that ended (ngspice's time is not known for a stopped run).
+
+Results of `make stepstudy KIT=sg13g2` on 2026-12-25 (102 runs, two at once, about 8 minutes):
+
+| Variant | Attempt | Runs that ended, of 6 | Stops | CPU a cycle of the runs that ended |
+|---|---|---|---|---|
+| the bench as it is | | 0 | 26 to 98 ms | |
+| `.option method=gear`, `trtol=1`, both, `sparse`, `itl4=100` | ngspice options | 0 of each | 26 ms to 0.48 s | |
+| sine at 51.37 kHz, or 103.7 kHz, on a 1 nF capacitor, its amplitude on while either comparator's input difference lies within -5 to 15 mV | a step bound held near the trip points by the sine's truncation error | 1 (51.37 kHz), 0 (103.7 kHz) | 28 ms to 0.20 s | 5.4 s (ss_cold, open load) |
+| XSPICE triangle at 2.5 kHz outside that window and 250 kHz inside, its corners breakpoints | a step bound held near the trip points by breakpoints | 0 | 25 to 26 ms, at a 0 V source of comp2 or VOUTP | |
+| 1 pF on both switch gates, on both comparators' D2, W1 or W2, or on all eight | node capacitance, a stand-in for capacitance in the cells | 0 of each | 26 ms to 0.27 s | |
+| both comparators left out | cut-down block | 6 | | 0.21 to 0.23 s |
+| quadrupler replaced by sources at the pumps bench's rails | cut-down block | 5 | 0.34 s | 0.88 to 1.47 s |
+| as above, and the reference replaced by ideal bias sources | cut-down block | 3 | 35 ms to 0.71 s | 0.58 to 1.30 s |
+
+None of the three attempts is kept (design review entry 59). While the sine pacer ran, ngspice kept its 200 us steps, since the sine sampled at that step aliases; the triangle's breakpoints cut the step to a tenth of their spacing, and the runs stopped as the window opened, as the DAC pacer's edges stopped SKY130's runs. A 2 us bound on every step, in a scratch run of the same six on 2026-12-25, ended all six at 44 to 52 s of CPU a cycle, half the cost of the 1 us bound, which points at the triangle's breakpoints or its sudden onset, not at the length of the steps, as what stops those runs. An `.option xmu=0.3` in a scratch run of the same six ended none. The cut-down blocks show that the cells would run near 1 s a cycle if the flips passed: the stop needs the comparators, and the pumps and reference make it more likely. A comparator with its switch on fixed rails and an ideal bias ended every one of 42 scratch runs on 2026-12-25 (either comparator, three corners, 0 to 22 uA, outputs 20 and 100 mV short, 0.7 and 0.88 V peak). The shortest deck found that stops, comp2 with switch_n, the keep-off path, switch_p held off, the clamp and the flying capacitors on floating nodes, on fixed rails, is committed as `tests/cases/sg13g2_stop.sp`: ngspice stops it at 0.098 s at the bench's step and ends it at 1 us (38 s of CPU, one run on 2026-12-25), and `tests/test_sg13g2_stop.py` fails when a change of ngspice or of the kit lets it end at 200 us.
+
+SG13G2 therefore keeps the 1 us bound, and its block rows, pause rows and spec faults stay in `signoff/pending` as items not built, with `make block`'s figures in their reasons and no 'tool:' reason (design review entry 52). No method reached the acceptance of 60 runs without a stop (design review entry 55).
 
 ### Supply current over the input range
 
@@ -350,7 +383,7 @@ The CPU time of a cycle revises the CI budget of the Rectifier sizer architectur
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which needs hours of CPU at that kit's step bound; the SG13G2 rating at that bound; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only. The committed `reports/block_sg13g2.txt` holds comp2 of before its repair (design review entry 58), since the twelve SG13G2 runs were not repeated; its 0.7 V runs were repeated alone (section Whole-block transients).
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which needs hours of CPU at that kit's step bound; the SG13G2 rating at that bound; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only. On SG13G2 those benches end only at the kit's 1 us step bound, 85 to 109 s of CPU a cycle, and the step study found no cheaper method (section Step study on SG13G2), so the SG13G2 block rows, pause rows and spec faults stay open as not built.
 
 The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
