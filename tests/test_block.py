@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import reportcheck
 from walkchargesizer import block, cellsupply, kits, ngspice, spec
 from walkchargesizer.errors import ToolError
 
@@ -105,14 +106,7 @@ def test_garbled_or_short_report_fails(tmp_path):
         "an unread line": text.replace("\nend\n", "\nsomething else\nend\n"),
         "a bad finished word": text.replace(" yes ", " maybe ", 1),
     }
-    for what, bad in broken.items():
-        path = tmp_path / "bad.txt"
-        path.write_text(bad)
-        with pytest.raises(ToolError):
-            block.read_report(path)
-            pytest.fail(f"a report with {what} was read")
-    with pytest.raises(ToolError, match="no block report"):
-        block.read_report(tmp_path / "missing.txt")
+    reportcheck.refuses(block.read_report, tmp_path, broken, "block")
 
 
 def test_report_must_hold_every_run(tmp_path):

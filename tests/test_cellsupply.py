@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import reportcheck
 from walkchargesizer import cellsupply, kits, predict, spec
 from walkchargesizer.errors import ToolError
 
@@ -84,14 +85,7 @@ def test_garbled_short_or_missing_report_fails(tmp_path):
         "a missing run": "\n".join(line for line in text.splitlines() if not line.startswith("ss_cold 0.7 ")) + "\n",
         "an unread line": text.replace("\nend\n", "\nsomething else\nend\n"),
     }
-    for what, bad in broken.items():
-        path = tmp_path / "bad.txt"
-        path.write_text(bad)
-        with pytest.raises(ToolError):
-            cellsupply.read_report(path)
-            pytest.fail(f"a report with {what} was read")
-    with pytest.raises(ToolError, match="no cellsupply report"):
-        cellsupply.read_report(tmp_path / "missing.txt")
+    reportcheck.refuses(cellsupply.read_report, tmp_path, broken, "cellsupply")
 
 
 def test_report_must_hold_every_run(tmp_path):

@@ -1,8 +1,6 @@
 # SG13G2 pause bench: the reader of its report
-import pytest
-
+import reportcheck
 from walkchargesizer import cellbench, kits, pauserun
-from walkchargesizer.errors import ToolError
 
 LEVELS = (0.7, 0.88)
 
@@ -28,11 +26,7 @@ def test_garbled_or_short_report_fails(tmp_path):
     path = tmp_path / "pause.txt"
     pauserun.write_report(path, kits.kit("ihp-sg13g2"), "sizes.json", 1e-6, report_rows(), "2026-12-25")
     text = path.read_text()
-    for bad in (text.replace("\nend\n", "\n"), text.replace("110.40", "11x.40"),
-                text.replace(" yes ", " maybe ", 1), text.replace("corners 3", "corners 4"),
-                text.replace("25.30", "-", 1)):
-        path.write_text(bad)
-        with pytest.raises(ToolError):
-            pauserun.read_report(path)
-    with pytest.raises(ToolError, match="no pause report"):
-        pauserun.read_report(tmp_path / "missing.txt")
+    reportcheck.refuses(pauserun.read_report, tmp_path, {
+        "end line": text.replace("\nend\n", "\n"), "number": text.replace("110.40", "11x.40"),
+        "finished word": text.replace(" yes ", " maybe ", 1), "count": text.replace("corners 3", "corners 4"),
+        "missing figure": text.replace("25.30", "-", 1)}, "pause")
