@@ -111,18 +111,16 @@ def stop_time(said):
     found = STOP_TIME.search(said or "")
     if not found:
         raise ToolError(f"ngspice's message gives no time: {said!r}")
-    value = runreport.number(found.group(1), "stop time", "ngspice's message")
-    return value
+    return runreport.number(found.group(1), "stop time", "ngspice's message")
 
 
-def run_all(kit_name, build, limits_path, report, workers=None, date=None, names=None):
+def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     kit = kits.kit(kit_name)
     limits = spec.load(limits_path)
     folder = Path(build)
     sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
-    chosen = [variant(name) for name in names] if names else list(VARIANTS)
     decks = {}
-    for found in chosen:
+    for found in VARIANTS:
         for run in RUNS:
             for corner_name, corner in limits.corners.items():
                 held = block.presets(sizes, corner_name, run)
