@@ -376,7 +376,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 913 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits (the comparator runs 24.1 s of CPU on SKY130 and 99.4 s on SG13G2, most of the latter in comp2's three cycle runs at the largest input; the offset sigmas read from the committed reports), pytest (405 tests, 190 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 455 s and SG13G2's (offset bench, 30 samples) 41 s of it, side by side. The same run took 766 s on 59b7836, before the cycle runs, and 1366 s on db87b6f, with the 200-copy offset runs in CI. The offset, whole-block, cell-supply and SG13G2 pause runs are not part of it | `.ci/run` on a clean clone of 6536684, 2026-12-25 |
+| Whole CI run | 942 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits (the offset sigmas read from the committed reports), pytest (429 tests, 177 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 469 s and SG13G2's (offset bench, 30 samples) 43 s of it, side by side. The same run took 913 s on 6536684, 766 s on 59b7836, before comp2's cycle runs, and 1366 s on db87b6f, with the 200-copy offset runs in CI. The offset, whole-block, step-study, cell-supply and SG13G2 pause runs are not part of it, and no SG13G2 block bench is, since at the kit's 1 us bound its runs take 85 to 109 s of CPU a cycle (section Step study on SG13G2) | `.ci/run` on a clean clone of 60e9c88, 2026-12-25 |
 | Sign-off | `SIGNOFF OPEN` on both kits. SKY130: drc, lvs and pex pass for comp1 and switch_p, offset and pause rows met. SG13G2: no cell has a layout, so drc, lvs and pex have nothing to judge, and the offset rows are met on the schematics. Every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml`, 2026-12-24 |
 
 The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line. The offset line of that budget (2 CPU minutes a kit for the offset bench and the predict step's Monte Carlo) was set for 30 copies. With 200 copies a run the predict step's Monte Carlo alone took about 11 CPU minutes on SKY130 and 4 on SG13G2, and the whole CI run about 22 minutes on 2 cores. Those runs now go through `make offsets` outside CI, so the whole CI run takes about 15 minutes on 2 cores and leaves about 45 of its 60 for the whole-block benches and the faults.
