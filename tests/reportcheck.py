@@ -15,3 +15,11 @@ def refuses(read, folder, texts, name):
             read(path)
     with pytest.raises(ToolError, match=f"no {name} report"):
         read(folder / "missing.txt")
+
+
+def run_row(figures, finished, cpu_s, stop_s, **key):
+    """One run as a block study's runner gives it to write_report: key fields, CPU time, whether it
+    finished, and the figures of a finished run or ngspice's message of a stopped one."""
+    return {**key, "cpu_s": cpu_s if finished else float("nan"), "finished": finished,
+            "said": None if finished else f"Timestep too small; time = {stop_s}",
+            **({"figures": figures} if finished else {})}

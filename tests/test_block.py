@@ -72,9 +72,7 @@ def rows(stopped=()):
             finished = (corner, run.name) not in stopped
             figures = {"deviation_mv": 17.9, "change_mv": 0.4, "supply_na": 87.3, "output_v": 1.382,
                        "efficiency_pct": 90.9 if run.load_a else None}
-            found.append({"corner": corner, "run": run, "cpu_s": 12.0 if finished else float("nan"), "finished": finished,
-                          "said": None if finished else "Timestep too small; time = 0.02",
-                          **({"figures": figures} if finished else {})})
+            found.append(reportcheck.run_row(figures, finished, 12.0, 0.02, corner=corner, run=run))
     return found
 
 

@@ -38,9 +38,7 @@ def rows(changes=None):
             figures = {"reference_na": 26.0, "comp1_na": 26.5, "comp2_na": 26.3, "change_mv": 0.01}
             figures.update((changes or {}).get((corner, peak), {}))
             finished = figures.pop("finished", True)
-            found.append({"corner": corner, "peak_v": peak, "cpu_s": 600.0, "finished": finished,
-                          "said": None if finished else "Timestep too small; time = 0.34",
-                          **({"figures": figures} if finished else {})})
+            found.append(reportcheck.run_row(figures, finished, 600.0, 0.34, corner=corner, peak_v=peak))
     return found
 
 
