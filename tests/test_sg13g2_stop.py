@@ -1,10 +1,9 @@
 # The simulator's stop on SG13G2 at the bench's own step
-import re
 from pathlib import Path
 
 import pytest
 
-from walkchargesizer import kits, ngspice, runend, transient
+from walkchargesizer import kits, ngspice, runend, stepstudy, transient
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,5 +34,4 @@ def test_ngspice_stops_the_deck_at_200_us(tmp_path):
         ngspice.run(text, tmp_path / "run", kit.spiceinit(), kit.environment())
     print(stopped.value)
     said = runend.stop_message((tmp_path / "run" / "run.log").read_text())
-    time = float(re.search(r"time = (\S+),", said).group(1))
-    assert 0.05 < time < STOP_S
+    assert 0.05 < stepstudy.stop_time(said) < STOP_S

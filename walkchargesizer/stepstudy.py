@@ -120,16 +120,17 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     folder = Path(build)
     sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
     decks = {}
-    for found in VARIANTS:
-        for run in RUNS:
-            for corner_name, corner in limits.corners.items():
-                held = block.presets(sizes, corner_name, run)
-                deck = block.render(kit, corner_name, corner, run, sizes, folder / "netlists", f"{block.STEP_S:g}", held)
-                try:
-                    ibias = sizes["comp1"]["bias"][IDEAL_BIAS_NA][corner_name]
-                except (KeyError, TypeError):
-                    raise ToolError(f"the sizes hold no comp1 bias at {corner_name}: run make sizes") from None
-                values = {"pre_vddq": held["vddq"], "pre_vssq": held["vssq"], "ibias": ibias}
+    # Render each run's deck once, then give it to every variant
+    for run in RUNS:
+        for corner_name, corner in limits.corners.items():
+            held = block.presets(sizes, corner_name, run)
+            deck = block.render(kit, corner_name, corner, run, sizes, folder / "netlists", f"{block.STEP_S:g}", held)
+            try:
+                ibias = sizes["comp1"]["bias"][IDEAL_BIAS_NA][corner_name]
+            except (KeyError, TypeError):
+                raise ToolError(f"the sizes hold no comp1 bias at {corner_name}: run make sizes") from None
+            values = {"pre_vddq": held["vddq"], "pre_vssq": held["vssq"], "ibias": ibias}
+            for found in VARIANTS:
                 decks[(found.name, corner_name, run.name)] = (
                     apply(deck, found, values), folder / "stepstudy" / f"{found.name}_{corner_name}_{run.name}")
     count = min(ngspice.workers_for(workers), len(decks))
