@@ -5,9 +5,15 @@ BUILD := build/$(KIT)
 KIT_NAME := $(if $(filter sg13g2,$(KIT)),ihp-sg13g2,$(KIT))
 TOOL := $(PYTHON) -m walkchargesizer --kit $(KIT_NAME)
 
-.PHONY: all tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block stepstudy cellsupply snapshot test clean
+.PHONY: all model tables sizes netlists pumps benches pause predict offsets layout views signoff transient rating block corpus modelcheck cellsupply snapshot test clean
 
 all: layout
+
+# The kit's transistor model with Newton limiting, which every transient on SG13G2 loads; a kit
+# whose models limit their own steps builds nothing
+model: $(BUILD)/model/digest
+$(BUILD)/model/digest: walkchargesizer/kits.py walkchargesizer/limiting.py
+	$(TOOL) model
 
 tables: $(BUILD)/tables/build.json
 $(BUILD)/tables/build.json: walkchargesizer/*.py walkchargesizer/templates/*.j2 signoff/rectifier_$(KIT).limits.toml
@@ -20,7 +26,7 @@ $(BUILD)/sizes.json: walkchargesizer/*.py signoff/rectifier_$(KIT).limits.toml $
 netlists: sizes
 	$(TOOL) netlists
 
-pumps: netlists
+pumps: netlists model
 	$(TOOL) pumps
 
 benches: pumps
@@ -63,10 +69,15 @@ rating:
 block:
 	$(PYTHON) -m walkchargesizer.block --kit $(KIT_NAME) --folder $(BUILD) --report reports/block_$(KIT).txt
 
-# The preset block runs at the bench's own step with each variant of the step study, outside CI;
-# ngspice stops most of them, and the report counts where
-stepstudy:
-	$(PYTHON) -m walkchargesizer.stepstudy --kit $(KIT_NAME) --folder $(BUILD) --report reports/stepstudy_$(KIT).txt
+# The limiter study: every candidate copy of the model on the same corpus of block, cell-supply,
+# pause and fault-copy runs, outside CI
+corpus: model
+	$(PYTHON) -m walkchargesizer.corpus --kit $(KIT_NAME) --folder $(BUILD) --report reports/corpus_$(KIT).txt
+
+# The six preset block runs on the limited copy at the bench's own step against the kit's model
+# at the 1 us bound, once a change of the limiter or the simulator options; about 80 CPU minutes
+modelcheck: model
+	$(PYTHON) -m walkchargesizer.modelcheck --kit $(KIT_NAME) --folder $(BUILD) --report reports/modelcheck_$(KIT).txt
 
 # Each cell's supply current at open load from 0.4 V to the kit's largest input, at every corner,
 # outside CI; like block, it takes the netlists and sizes as built

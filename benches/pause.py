@@ -17,14 +17,17 @@ def main():
         kit = kits.bench_kit(sys.argv[1:], "pause")
     except kits.ToolError as error:
         sys.exit(str(error))
-    sizes_path = Path(f"build/{kit.tag}/sizes.json")
-    netlists = Path(f"build/{kit.tag}/netlists")
+    build = Path(f"build/{kit.tag}")
+    sizes_path = build / "sizes.json"
+    netlists = build / "netlists"
     corner = os.environ["SIGNOFF_CORNER"]
     try:
         sizes = json.loads(sizes_path.read_text())
-        lines = pausedeck.parameters(sizes, corner, kit.step_s(pausedeck.PAUSE_STEP_S))
-    except (FileNotFoundError, KeyError, json.JSONDecodeError) as error:
-        sys.exit(f"pause: no pause rails for {corner} in {sizes_path} ({error!r}); run make pumps KIT={kit.tag}")
+        lines = pausedeck.parameters(sizes, corner)
+        start_up = kit.transient_spiceinit(build)
+    except (FileNotFoundError, KeyError, json.JSONDecodeError, kits.ToolError) as error:
+        sys.exit(f"pause: no pause rails for {corner} in {sizes_path} or no transient model ({error}); "
+                 f"run make pumps KIT={kit.tag}")
 
     # signoff hands the bench only its own cell, comp1; the others have no layout yet, so their
     # schematic netlists, the ones that signoff holds them to, come straight from the build
@@ -41,15 +44,17 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / "pause.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    # ngspice reads the run folder's start-up file first, and on SG13G2 it loads the limited model
+    (folder / ".spiceinit").write_text(start_up)
     print(f"pause: {corner}, rails preset from the sizes, {pausedeck.PAUSE_REST_S} s at rest, "
           f"{pausedeck.PAUSE_CYCLES} cycles after the restart", flush=True)
     done = subprocess.run(["ngspice", "-b", "pause.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, **kit.environment()))
     print(done.stdout)
     try:
+        runend.check_echoes(start_up, done.stdout, folder / "pause.sp")
         runend.check(done.stdout, pausedeck.PAUSE_REST_S + pausedeck.PAUSE_CYCLES / 8, folder / "pause.sp")
-    except runend.ToolError as error:
+    except kits.ToolError as error:
         sys.exit(f"pause: {error}")
     if done.returncode != 0 or "error" in done.stdout.lower():
         sys.exit(f"pause: ngspice exited with {done.returncode} or reported an error")

@@ -78,3 +78,11 @@ def test_run_many_keeps_only_a_stopped_run(tmp_path, monkeypatch):
         ngspice.run_many({"stopped": decks["stopped"]}, "", workers=1)
     with pytest.raises(ToolError):
         ngspice.run_many({"broken": decks["broken"]}, "", workers=1, keep_stopped=True)
+
+
+def test_stop_time_from_ngspice_message():
+    said = 'Timestep too small; time = 0.0977099, timestep = 2.5e-16: trouble with node "in"'
+    assert runend.stop_time(said) == pytest.approx(0.0977099)
+    for bad in ("Timestep too small; timestep = 2.5e-16", "Timestep too small; time = nan, timestep", None):
+        with pytest.raises(ToolError):
+            runend.stop_time(bad)

@@ -4,11 +4,11 @@ import json
 import sys
 from pathlib import Path
 
-from . import (cellbench, cells, comparators, kits, layout, netlist, offsets, pausedeck, predict, protection, pumps,
-               reference, sizing, spec, supply, tables)
+from . import (cellbench, cells, comparators, kits, layout, limiting, netlist, offsets, pausedeck, predict, protection,
+               pumps, reference, sizing, spec, supply, tables)
 from .errors import ToolError, read_json
 
-STEPS = ("tables", "sizes", "netlists", "pumps", "benches", "predict", "layout")
+STEPS = ("model", "tables", "sizes", "netlists", "pumps", "benches", "predict", "layout")
 
 
 def folder(args):
@@ -28,6 +28,20 @@ def read_sizes(args):
     if sizes.get("kit") != args.kit:
         raise ToolError(f"{path} holds sizes for kit {sizes.get('kit')!r}, not {args.kit!r}")
     return sizes
+
+
+def step_model(args):
+    kit = kits.kit(args.kit)
+    if kit.limited is None:
+        # Write the digest that names the kit's own models, so that make sees the step done
+        path = folder(args) / "model" / "digest"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(kit.model_digest(folder(args)) + "\n")
+        print(f"model: kit {args.kit} takes its own models for every run, so there is no copy to build")
+        return
+    library = limiting.build(kit.limited, kits.pdk_root(), folder(args) / "model")
+    print(f"model: wrote {library}, limited copy of {kit.limited.source}/{kit.limited.top}, "
+          f"digest {kit.model_digest(folder(args))[:12]}")
 
 
 def step_tables(args):
@@ -264,7 +278,7 @@ def main(argv=None):
     try:
         if args.step == "layout" and not kits.kit(args.kit).laid_out:
             raise ToolError(f"layout on kit {args.kit} is known but not built yet in this release")
-        steps = {"tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "pumps": step_pumps,
+        steps = {"model": step_model, "tables": step_tables, "sizes": step_sizes, "netlists": step_netlists, "pumps": step_pumps,
                  "benches": step_benches,
                  "predict": step_predict, "layout": step_layout}
         steps[args.step](args)

@@ -90,18 +90,13 @@ def read_run(text, run, where="run.log"):
     return {name: found[name] if name in names else None for name in FIGURES}
 
 
-def tmax_of(kit):
-    """The largest step of the block's transient on the kit, as ngspice reads it."""
-    return f"{kit.step_s(STEP_S):g}"
-
-
 def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     kit = kits.kit(kit_name)
     limits = spec.load(limits_path)
     folder = Path(build)
     sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
     netlists = folder / "netlists"
-    tmax = tmax_of(kit)
+    tmax = f"{STEP_S:g}"
     if tuple(limits.corners) != CORNERS:
         raise ToolError(f"the block bench runs the corners {', '.join(CORNERS)}, and {limits_path} has "
                         f"{', '.join(limits.corners)}")
@@ -114,7 +109,7 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     count = min(ngspice.workers_for(workers), len(decks))
     print(f"block: {len(decks)} runs of the {kit.tag} block, step bound {tmax}, {count} at once", flush=True)
 
-    rows = run_decks("block", kit, decks, count, lambda key: f"{key[0]} {key[1].name}",
+    rows = run_decks("block", kit, folder, decks, count, lambda key: f"{key[0]} {key[1].name}",
                      lambda key, text, where: read_run(text, key[1], where))
     rows = [dict(row, corner=row["key"][0], run=row["key"][1]) for row in rows]
     write_report(report, kit, folder / "sizes.json", tmax, rows,
@@ -122,15 +117,17 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     return rows
 
 
-def run_decks(step, kit, decks, count, name_of, read):
-    """Run {key: (deck, folder)} count at once and return a row a deck: its key, CPU time, whether
-    it finished, ngspice's message where it stopped, and read(key, text, where) where it finished."""
+def run_decks(step, kit, folder, decks, count, name_of, read):
+    """Run {key: (deck, folder)} count at once, with the transient start-up file of the kit's build
+    folder, and return a row a deck: its key, CPU time, whether it finished, ngspice's message where
+    it stopped, and read(key, text, where) where it finished."""
     def report_one(key, cpu):
         print(f"{step}: {name_of(key)} ended" + (f" after {cpu:.0f} s of CPU" if cpu == cpu else
                                                   ", stopped by ngspice"), flush=True)
 
     rows = []
-    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count, report_one, keep_stopped=True)
+    done = ngspice.run_many(decks, kit.transient_spiceinit(folder), kit.environment(), count, report_one,
+                            keep_stopped=True)
     for key, (text, cpu) in done.items():
         said = runend.stop_message(text)
         row = {"key": key, "cpu_s": cpu, "finished": said is None, "said": said}

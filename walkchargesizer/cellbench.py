@@ -38,7 +38,7 @@ def parameters(bench, sizes, corner, peak_v, kit):
         return [f".param vddq={rail['vddq_v']} vssq={rail['vssq_v']} output={peak_v - pausedeck.PAUSE_SHORT_V} "
                 f"largest={sizes['ratings']['largest_input_v']} cycles={CLAMP_CYCLES}"]
     if bench == "pause":
-        return pausedeck.parameters(sizes, corner, kit.step_s(pausedeck.PAUSE_STEP_S))
+        return pausedeck.parameters(sizes, corner)
     raise ToolError(f"no cell bench named {bench!r}")
 
 
@@ -152,7 +152,7 @@ def run(kit_name, build, limits_path, benches=("reference", "clamp", "pause"), w
     count = ngspice.workers_for(workers)
     print(f"benches: {len(decks)} runs ({', '.join(benches)} at {', '.join(limits.corners)}), {count} at once",
           flush=True)
-    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count,
+    done = ngspice.run_many(decks, kit.transient_spiceinit(folder), kit.environment(), count,
                             report=lambda key, cpu: print(f"benches: {key[0]} at {key[1]} took {cpu:.1f} s of CPU",
                                                           flush=True))
     record = {}

@@ -64,7 +64,7 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
     sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
     if "ratings" not in sizes:
         raise ToolError(f"the sizes of {kit.tag} hold no largest input: run make sizes")
-    tmax = block.tmax_of(kit)
+    tmax = f"{block.STEP_S:g}"
     levels = peaks(limits.vdd("tt"), sizes["ratings"]["largest_input_v"])
     devices = {name: supply.Devices(folder / "tables", name, kit) for name in limits.corners}
     decks = {}
@@ -82,7 +82,7 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
         runend.check(text, CYCLES / block.FREQUENCY_HZ, where)
         return read_cells(text, where)
 
-    rows = block.run_decks("cellsupply", kit, decks, count, lambda key: f"{key[0]} at {key[1]:g} V", read)
+    rows = block.run_decks("cellsupply", kit, folder, decks, count, lambda key: f"{key[0]} at {key[1]:g} V", read)
     rows = [dict(row, corner=row["key"][0], peak_v=row["key"][1]) for row in rows]
     rows.sort(key=lambda row: (list(limits.corners).index(row["corner"]), row["peak_v"]))
     write_report(report, kit, folder / "sizes.json", tmax, rows, date or datetime.date.today().isoformat())

@@ -89,6 +89,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
     out = spec["output"]
     # The input falls for comp1 and rises for comp2, from the switch on to the switch off
     start, end = spec["sign"] * SWEEP_MV / 1000, -spec["sign"] * SWEEP_MV / 1000
+    # Step the ramp at a 2000th of its length, which resolves the switching delay
     duration = ramp_duration_s(slope_v_per_s)
     lines = [f"* {name}: supply current, trip point and ramp delay", *kit.mosfet_models(corner["process"]),
              f".temp {corner['temp']}", f".include {netlist}", *supplies(name, rail, peak)[:-1],
@@ -98,7 +99,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
              "print supply_na",
              f"dc VDIFF {start} {end} {-spec['sign'] * STEP_MV / 2000}",
              f"meas dc trip when v({out})=0 {spec['fall']}=1", "let trip_mv = trip * 1000", "print trip_mv",
-             f"tran {duration / 4000} {duration} 0 {kit.step_s(duration / 2000):g}",
+             f"tran {duration / 4000} {duration} 0 {duration / 2000:g}",
              "let run_end_s = vecmax(time)", "print run_end_s",
              f"meas tran switched when v({out})=0 {spec['fall']}=1", "let switched_us = switched * 1e6",
              "print switched_us", ".endc", ".end"]
@@ -109,7 +110,7 @@ def timing_deck(kit, corner, name, netlist, rail, peak, slope_v_per_s, bias_na):
 # passes it by as much near its negative peak and the switch closes and opens once
 CYCLE_SHORT_V = 0.02
 CYCLE_HZ = 8.0
-# The cycle bench's own largest step; a kit may bound it further (kits.Kit.step_s). At 200 us the
+# The cycle bench's own largest step, which resolves GN's edges. At 200 us the
 # trapezoidal rule rings on GN and W2 once the switch opens: on SKY130 at tt GN went from rail to
 # rail at every step and W2 0.4 V past its rail, 42 crossings against 2 at 20 us and at 5 us
 CYCLE_STEP_S = 5e-6
@@ -125,7 +126,7 @@ def cycle_deck(kit, corner, netlist, switch, rail, peak, bias_na):
              f"VDD VDDC 0 {rail['vddq_v']}", f"VSS VSSC 0 {rail['vssq_v']}", "VSQ VSSQ VSSC 0",
              f"VOUT VOUTN 0 {CYCLE_SHORT_V - peak:.4f}", f"VIN IN 0 SIN(0 {peak} {CYCLE_HZ:g})",
              "X1 IN VOUTN GN VDDC VSSC VSSQ IB1 comp2", "XS IN VOUTN GN VSSQ switch_n", f"IB1 VDDC IB1 {bias_na}n",
-             ".control", "save i(vdd) v(gn)", f"tran {stop / 1000:g} {stop:g} 0 {kit.step_s(CYCLE_STEP_S):g}",
+             ".control", "save i(vdd) v(gn)", f"tran {stop / 1000:g} {stop:g} 0 {CYCLE_STEP_S:g}",
              "let run_end_s = vecmax(time)", "print run_end_s",
              f"meas tran drawn avg i(vdd) from=0 to={stop:g}", "let cycle_supply_na = -drawn * 1e9",
              "print cycle_supply_na", *crossing_lines("v(gn)", "gn_crossings"), ".endc", ".end"]
@@ -261,7 +262,7 @@ def run(kit, limits, sizes, build, slope_v_per_s, workers=None):
     folders = {job: Path(build) / "predict" / "_".join(job) for job in jobs}
     count = ngspice.workers_for(workers)
     print(f"predict: {len(jobs)} comparator runs, {count} at once", flush=True)
-    done = ngspice.run_many({job: (deck, folders[job]) for job, deck in jobs.items()}, kit.spiceinit(),
+    done = ngspice.run_many({job: (deck, folders[job]) for job, deck in jobs.items()}, kit.transient_spiceinit(build),
                             kit.environment(), count, report=RunReport(jobs))
 
     measured = {name: {"supply_na": {}, "trip_mv": {}, "delay_us": {}} for name in COMPARATORS}

@@ -5,6 +5,7 @@ import os
 import re
 from pathlib import Path
 
+from . import limiting
 from .errors import ToolError
 
 # The roles that cell descriptions and sizing name devices by. The pump diode is the supply
@@ -103,9 +104,9 @@ class Kit:
     # Comparator copies in one offset deck. Copies of a comparator with hysteresis that share a
     # sweep flip together, so such a kit takes one (design review entry 57)
     offset_deck_copies: int = 1
-    # Largest transient step of every bench that holds the comparators on this kit, in seconds
-    # (design review entry 49); None leaves each bench its own
-    comparator_step_s: float = None
+    # The kit's transistor model that the project limits for its transients, or None where the
+    # kit's models limit their own Newton steps
+    limited: limiting.Limited = None
     # Whether the comparators switch in a load-mirror finger for hysteresis (design review entry 50)
     hysteresis: bool = False
 
@@ -130,11 +131,22 @@ class Kit:
             raise ToolError(f"kit {self.name} has no {ROLES[role]} (role {role!r}) in this release")
         return self.roles[role]
 
-    def step_s(self, own_s):
-        """A bench's largest transient step: its own, or the kit's bound where that is shorter."""
-        if self.comparator_step_s is None:
-            return own_s
-        return min(own_s, self.comparator_step_s)
+    def transient_spiceinit(self, folder):
+        """ngspice's start-up file for a transient run: the kit's, with the project's limited model
+        from the kit's build folder where the kit has one."""
+        if self.limited is None:
+            return self.spiceinit()
+        return limiting.start_up(self.spiceinit(), self.limited, Path(folder) / "model")
+
+    def model_digest(self, folder):
+        """What names the model of the transients in a report: the digest of the limited copy, or
+        the kit's own models."""
+        if self.limited is None:
+            return "kit"
+        path = Path(folder) / "model" / "digest"
+        if not path.is_file():
+            raise ToolError(f"no digest of the limited model at {path}: run make model first")
+        return path.read_text().strip()
 
     def part_of(self, device):
         """The part of a cell description's device."""
@@ -442,6 +454,48 @@ SKY130 = Sky130(
     laid_out=("comp1", "switch_p"),
     opvar="m.{instance}.m{model}", current="id", resistor_width_um=0.35)
 
+# SG13G2's PSP 103 with Newton limiting on the five terminal voltages that it reads, as a
+# built-in model limits them (design review entry 66). The kit's source never calls $limit, so
+# ngspice's OSDI load evaluates it at the raw Newton iterate, and across a comparator's flip in a
+# 200 us step an internal node runs tens of volts past its rail and the model overflows.
+PSP103_READS = (("Vgs", "V(GP, SI)", ""), ("Vds", "V(DI, SI)", ""), ("Vsb", "V(SI, BP)", ""),
+                ("Vjun_s", "V(SI, BS)", "-"), ("Vjun_d", "V(DI, BD)", "-"))
+PSP103_LIMITER = ('"limitlog"', 0.5)
+PSP103_DECLARATION = "real Vgs, Vds, Vsb, Vdb, Vgb, Vjun_s, Vjun_d, VgsPrime, VsbPrime, VdbPrime, VgdPrime;\n"
+
+
+def psp103_affectations(value):
+    """The voltage affectation block: each read's value(read) with its sign for each channel type."""
+    lines = ["            if (CHNL_TYPE == `NMOS) begin\n"]
+    lines += [f"                {name:<12} = {sign or ' '}{value(name, read)};\n" for name, read, sign in PSP103_READS]
+    lines += ["            end else begin\n"]
+    lines += [f"                {name:<12} = {' ' if sign else '-'}{value(name, read)};\n"
+              for name, read, sign in PSP103_READS]
+    return "".join(lines) + "            end\n"
+
+
+def psp103_edits(raw_at_start=True):
+    """The edits that limit the five reads. raw_at_start reads them raw at the first transient
+    point: at that point ngspice's OSDI load keeps the charges of the evaluation as those at time 0,
+    and the limiter's previous value there is not the operating point's (design review entry 66)."""
+    limit = [f"                {name + '_limited':<16} =  $limit({read}, {PSP103_LIMITER[0]}, {PSP103_LIMITER[1]});\n"
+             for name, read, _ in PSP103_READS]
+    if raw_at_start:
+        raw = [f"                {name + '_limited':<16} =  {read};\n" for name, read, _ in PSP103_READS]
+        limit = ["            if (analysis(\"ic\")) begin\n", *raw, "            end else begin\n", *limit,
+                 "            end\n"]
+    else:
+        limit = [line[4:] for line in limit]
+    limited = psp103_affectations(lambda name, read: f"{name}_limited")
+    declaration = PSP103_DECLARATION + f"real {', '.join(name + '_limited' for name, _, _ in PSP103_READS)};\n"
+    return (limiting.Edit("PSP103_module.include", PSP103_DECLARATION, declaration),
+            limiting.Edit("PSP103_module.include", psp103_affectations(lambda name, read: read), "".join(limit) + limited))
+
+
+SG13G2_PSP103 = limiting.Limited("ihp-sg13g2/libs.tech/verilog-a/psp103", "psp103.va", psp103_edits(), "psp103.osdi",
+                                 "psp103_limited.osdi")
+
+
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout
 # DRC documentation), and the least widths and longest lengths are the models' valid
 # ranges in cornerMOSlv.lib and cornerMOShv.lib. An sg13_lv_nmos on the substrate sees body
@@ -461,7 +515,7 @@ SG13G2 = Sg13g2(
     ways=SG13G2_WAYS,
     cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
     length_suffix="u", opvar="n.{instance}.n{model}", current="ids", resistor_width_um=0.5,
-    comparator_step_s=1e-6, hysteresis=True)
+    hysteresis=True, limited=SG13G2_PSP103)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -50,6 +50,7 @@ def run(deck, folder, spiceinit, env=None, stale=("*.dat",)):
         process.returncode = os.waitstatus_to_exitcode(status)
 
     text = (folder / "run.log").read_text(errors="replace")
+    runend.check_echoes(spiceinit, text, folder / "run.log")
     said = runend.stop_message(text)
     if said:
         raise ToolError(f"ngspice stopped the run: {said}, see {folder / 'run.log'}")

@@ -11,7 +11,7 @@ PAUSE_SHORT_V = 0.02
 # Counts of the bench, fixed so that CI's CPU time is known
 PAUSE_REST_S = 2.0
 PAUSE_CYCLES = 3
-# The bench's own largest step; a kit may bound it further (kits.Kit.step_s)
+# The bench's own largest step
 PAUSE_STEP_S = 200e-6
 # The cells that the bench instantiates
 CELLS = ("quadrupler", "clamp", "keepoff", "reference", "comp1", "switch_p", "comp2", "switch_n")
@@ -40,8 +40,8 @@ def presets(sizes, corner):
     return lines
 
 
-def parameters(sizes, corner, step_s=PAUSE_STEP_S):
+def parameters(sizes, corner):
     """The .param and .ic lines of the pause bench at one corner, with its largest step."""
     low, high = levels(sizes)
     return [f".param peak_a={low} peak_b={high} rest={PAUSE_REST_S} "
-            f"cycles={PAUSE_CYCLES} tmax={step_s:g}", *presets(sizes, corner)]
+            f"cycles={PAUSE_CYCLES} tmax={PAUSE_STEP_S:g}", *presets(sizes, corner)]

@@ -21,11 +21,11 @@ def run(kit_name, build, limits_path, report, workers=None, date=None):
     folder = Path(build)
     sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
     peak = limits.vdd("tt")
-    step = kit.step_s(pausedeck.PAUSE_STEP_S)
+    step = pausedeck.PAUSE_STEP_S
     decks = {corner: (cellbench.render(kit, "pause", corner, limits.corners[corner], sizes, folder / "netlists", peak),
                       folder / "benches" / f"pause_{corner}") for corner in limits.corners}
     print(f"pause: {len(decks)} corners of the {kit.tag} block, step bound {step:g} s", flush=True)
-    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), workers,
+    done = ngspice.run_many(decks, kit.transient_spiceinit(folder), kit.environment(), workers,
                             report=lambda corner, cpu: print(f"pause: {corner} ended", flush=True), keep_stopped=True)
     rows = {}
     for corner, (text, cpu) in done.items():

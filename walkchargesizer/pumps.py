@@ -63,7 +63,7 @@ def run(kit_name, build, limits_path, cycles=CYCLES, workers=None):
     count = ngspice.workers_for(workers)
     print(f"pumps: {len(limits.corners)} corners of {kit_name}, {cycles} cycles from the study's rails, {count} at once",
           flush=True)
-    done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count)
+    done = ngspice.run_many(decks, kit.transient_spiceinit(folder), kit.environment(), count)
     results = {corner: (read_figures(text, decks[corner][1], cycles), cpu) for corner, (text, cpu) in done.items()}
 
     for corner, (found, _) in results.items():

@@ -147,7 +147,7 @@ def render(kit, corner, sizes, netlists, cycles=CYCLES):
         path = (Path(netlists) / f"{instance.cell.name}.spice").resolve()
         check_netlist(path, instance.cell, kit)
         header.append(f".include {path}")
-    header.append(f".param peak={peak} cycles={cycles} tmax={kit.step_s(STEP_S):g}")
+    header.append(f".param peak={peak} cycles={cycles} tmax={STEP_S:g}")
 
     # Put the measurements where the deck marks them
     every = [pair for instance in found for pair in pairs(instance)]
@@ -358,7 +358,7 @@ def run(kit, limits, folder, report_path, workers=None, date=None):
     print(f"rating: {kit.tag} at {peak:g} V peak, {CYCLES} cycles from 0 V, {pairs_count} pairs a corner, "
           f"at {', '.join(decks)}, {count} at once", flush=True)
     try:
-        done = ngspice.run_many(decks, kit.spiceinit(), kit.environment(), count,
+        done = ngspice.run_many(decks, kit.transient_spiceinit(folder), kit.environment(), count,
                                 report=lambda corner, cpu: print(f"rating: {corner} took {cpu:.1f} s of CPU",
                                                                  flush=True))
     except ToolError as error:

@@ -55,9 +55,13 @@ def render(deck, corner, params, kit, netlists=None, cells=CELLS):
 
 
 def simulate(deck, folder, corner, params, kit, netlists=None, cells=CELLS):
-    """Run one deck in its own folder and return the log and ngspice's CPU seconds."""
+    """Run one deck in its own folder and return the log and ngspice's CPU seconds. A deck that
+    runs a transient takes the kit's transient start-up file from the netlists' build folder."""
     ngspice.executable()
-    return ngspice.run(render(deck, corner, params, kit, netlists, cells), folder, kit.spiceinit(), kit.environment())
+    text = render(deck, corner, params, kit, netlists, cells)
+    runs_transient = any(line.split()[:1] in (["tran"], [".tran"]) for line in text.splitlines())
+    start_up = kit.transient_spiceinit(Path(netlists or netlists_of(kit)).parent) if runs_transient else kit.spiceinit()
+    return ngspice.run(text, folder, start_up, kit.environment())
 
 
 def read_waves(path):
@@ -139,7 +143,7 @@ def run(kit, corner_name, cycles, out, load=0.0, short=0.012, netlists=None):
     print(f"transient: {corner_name}, {cycles} cycles, load {load:g} A, VOUTP from {start:g} V, "
           f"VDDC {vddc:g} V and VSSC {vssc:g} V from the pumps bench, in {folder}", flush=True)
     params = {"vdd": corner["vdd"], "vddc": vddc, "vssc": vssc, "cycles": cycles, "load": load, "start": start,
-              "tmax": f"{kit.step_s(STEP_S):g}"}
+              "tmax": f"{STEP_S:g}"}
     text, total = simulate(BENCH, folder, corner, params, kit, netlists)
     runend.check(text, cycles / FREQUENCY, folder / "run.log")
 
