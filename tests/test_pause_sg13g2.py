@@ -1,8 +1,11 @@
 # SG13G2 pause bench: the reader of its report
+from pathlib import Path
+
 import reportcheck
 from walkchargesizer import cellbench, kits, pauserun
 
 LEVELS = (0.7, 0.88)
+SIZES = Path(__file__).resolve().parent.parent / "build" / "sg13g2" / "sizes.json"
 
 
 def report_rows():
@@ -15,7 +18,7 @@ def report_rows():
 
 def test_report_reads_back_and_judges(tmp_path):
     path = tmp_path / "pause.txt"
-    pauserun.write_report(path, kits.kit("ihp-sg13g2"), "sizes.json", 1e-6, report_rows(), "2026-12-25")
+    pauserun.write_report(path, kits.kit("ihp-sg13g2"), SIZES, 2e-4, report_rows(), "2026-12-25")
     kit, rows = pauserun.read_report(path)
     assert kit == "sg13g2" and not rows["ss_cold"]["finished"] and rows["tt"]["figures"]["restart_b"] == 33.0
     finished = {corner: row["figures"] for corner, row in rows.items() if row["finished"]}
@@ -24,7 +27,7 @@ def test_report_reads_back_and_judges(tmp_path):
 
 def test_garbled_or_short_report_fails(tmp_path):
     path = tmp_path / "pause.txt"
-    pauserun.write_report(path, kits.kit("ihp-sg13g2"), "sizes.json", 1e-6, report_rows(), "2026-12-25")
+    pauserun.write_report(path, kits.kit("ihp-sg13g2"), SIZES, 2e-4, report_rows(), "2026-12-25")
     text = path.read_text()
     reportcheck.refuses(pauserun.read_report, tmp_path, {
         "end line": text.replace("\nend\n", "\n"), "number": text.replace("110.40", "11x.40"),

@@ -141,6 +141,7 @@ def write_report(path, kit, sizes_path, tmax, rows, date):
     """A report that read_report takes back: one line a run, and ngspice's message under a stopped one."""
     header = [HEADER.format(tag=kit.tag),
               f"# Run on {date} from {sizes_path}; 0.7 V runs from preset outputs and rails, start runs from 0 V",
+              runreport.model_line(kit, sizes_path),
               "# deviation: twice the peak less the output span over the last cycle; change: span change over it",
               "# supply: mean current from VDDQ into the comparators and the reference over the last cycle",
               "# efficiency: load energy over the harvester's energy at IN less the bench capacitors' gain"]

@@ -57,14 +57,11 @@ def read_cells(text, where):
     return {name: found[name] for name in names}
 
 
-def run_all(kit_name, build, limits_path, report, workers=None, date=None):
-    kit = kits.kit(kit_name)
-    limits = spec.load(limits_path)
-    folder = Path(build)
-    sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
+def render_all(kit, limits, sizes, folder, netlists=None):
+    """{(corner, peak): deck} of every run, highest peak first, on the netlists of the build
+    folder or on those given."""
     if "ratings" not in sizes:
         raise ToolError(f"the sizes of {kit.tag} hold no largest input: run make sizes")
-    tmax = f"{block.STEP_S:g}"
     levels = peaks(limits.vdd("tt"), sizes["ratings"]["largest_input_v"])
     devices = {name: supply.Devices(folder / "tables", name, kit) for name in limits.corners}
     decks = {}
@@ -72,8 +69,20 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
         run = block.Run(f"open_load_{peak:g}", "preset", peak, 0.0, CYCLES)
         for corner_name, corner in limits.corners.items():
             held = predicted_presets(kit, sizes, devices[corner_name], peak)
-            deck = block.render(kit, corner_name, corner, run, sizes, folder / "netlists", tmax, held)
-            decks[(corner_name, peak)] = (deck, folder / "cellsupply" / f"{corner_name}_{peak:g}")
+            decks[(corner_name, peak)] = block.render(kit, corner_name, corner, run, sizes,
+                                                      netlists or folder / "netlists", f"{block.STEP_S:g}", held)
+    return decks
+
+
+def run_all(kit_name, build, limits_path, report, workers=None, date=None):
+    kit = kits.kit(kit_name)
+    limits = spec.load(limits_path)
+    folder = Path(build)
+    sizes = read_json(folder / "sizes.json", "sizes file", "sizes")
+    tmax = f"{block.STEP_S:g}"
+    decks = {key: (deck, folder / "cellsupply" / f"{key[0]}_{key[1]:g}")
+             for key, deck in render_all(kit, limits, sizes, folder).items()}
+    levels = sorted({peak for _, peak in decks})
     count = min(ngspice.workers_for(workers), len(decks))
     print(f"cellsupply: {len(decks)} open-load runs of the {kit.tag} block at {', '.join(f'{p:g}' for p in levels)} V "
           f"peak, {CYCLES} cycles, step bound {tmax}, {count} at once", flush=True)
@@ -93,6 +102,7 @@ def write_report(path, kit, sizes_path, tmax, rows, date):
     """A report that read_report takes back: one line a run, and ngspice's message under a stopped one."""
     header = [HEADER.format(tag=kit.tag),
               f"# Run on {date} from {sizes_path}; open load, outputs preset 20 mV short of each peak and the pump",
+              runreport.model_line(kit, sizes_path),
               "# rails where the supply study puts them there; each cell's mean current from VDDQ over the",
               f"# last of {CYCLES} cycles; comp2_share is |comp2 - comp1| / comp1, held to {SHARE:g}"]
     lines = []

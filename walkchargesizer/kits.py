@@ -107,6 +107,7 @@ class Kit:
     # The kit's transistor model that the project limits for its transients, or None where the
     # kit's models limit their own Newton steps
     limited: limiting.Limited = None
+    limiters: tuple = ()
     # Whether the comparators switch in a load-mirror finger for hysteresis (design review entry 50)
     hysteresis: bool = False
 
@@ -492,6 +493,15 @@ def psp103_edits(raw_at_start=True):
             limiting.Edit("PSP103_module.include", psp103_affectations(lambda name, read: read), "".join(limit) + limited))
 
 
+# The limiter study's candidates, run on one corpus (make corpus KIT=sg13g2); the last is the copy
+# that the build makes
+SG13G2_LIMITERS = (
+    limiting.Candidate("limitlog", "limitlog 0.5 V on the five reads at every point", psp103_edits(raw_at_start=False)),
+    limiting.Candidate("limitlog_itl4", "limitlog 0.5 V at every point, the transient iteration limit itl4 at 200",
+                       psp103_edits(raw_at_start=False), "itl4=200"),
+    limiting.Candidate("limitlog_raw_start", "limitlog 0.5 V, the raw reads at the first transient point",
+                       psp103_edits()),
+)
 SG13G2_PSP103 = limiting.Limited("ihp-sg13g2/libs.tech/verilog-a/psp103", "psp103.va", psp103_edits(), "psp103.osdi",
                                  "psp103_limited.osdi")
 
@@ -515,7 +525,7 @@ SG13G2 = Sg13g2(
     ways=SG13G2_WAYS,
     cells=("quadrupler", "comp1", "comp2", "switch_p", "switch_n", "reference", "keepoff", "clamp"),
     length_suffix="u", opvar="n.{instance}.n{model}", current="ids", resistor_width_um=0.5,
-    hysteresis=True, limited=SG13G2_PSP103)
+    hysteresis=True, limited=SG13G2_PSP103, limiters=SG13G2_LIMITERS)
 
 KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 

@@ -35,6 +35,15 @@ class Limited:
     library: str
 
 
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    """One limiter of the study: its edits, and the ngspice options that its decks add."""
+    name: str
+    summary: str
+    edits: tuple
+    options: str = ""
+
+
 def apply(text, edit):
     """The text with one edit made; the old text must be there exactly once."""
     found = text.count(edit.old)
@@ -93,6 +102,24 @@ def digest(limited, copy):
     for path in sorted(Path(copy).iterdir()):
         hashed.update(path.name.encode() + b"\0" + path.read_bytes())
     return hashed.hexdigest()
+
+
+def libraries(start_up_text, variables):
+    """The compiled libraries that a start-up file loads, with $PDK_ROOT and $PDK taken from
+    variables; a library that is not there fails."""
+    found = []
+    for line in start_up_text.splitlines():
+        words = line.split(maxsplit=1)
+        if words[:1] != ["osdi"] or len(words) < 2:
+            continue
+        text = words[1].strip().strip("'\"")
+        for name in ("PDK_ROOT", "PDK"):
+            text = text.replace(f"${name}", variables.get(name, f"${name}"))
+        path = Path(text)
+        if not path.is_file():
+            raise ToolError(f"the start-up file loads {path}, which is not there")
+        found.append(path)
+    return found
 
 
 def start_up(kit_text, limited, folder):

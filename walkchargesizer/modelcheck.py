@@ -101,8 +101,8 @@ def run_all(kit_name, build, limits_path, report, workers=None, date=None):
 def write_report(path, kit, sizes_path, named, rows, date):
     verdicts = judge(rows)
     header = [HEADER.format(tag=kit.tag),
-              f"# Run on {date} at commit {named} from {sizes_path}, {kit.model_digest(Path(sizes_path).parent)[:12]} "
-              f"the limited model's digest",
+              f"# Run on {date} at commit {named} from {sizes_path}",
+              runreport.model_line(kit, sizes_path),
               "# The preset runs of make block on the kit's compiled model at its 1 us bound and on the limited copy",
               "# at the bench's own step; tolerances: " + ", ".join(f"{name} {value:g}" for name, value in TOLERANCES.items())]
     for (corner, run), missed in verdicts.items():
@@ -123,7 +123,7 @@ def read_report(path):
 
 
 def main(argv=None):
-    block.command("modelcheck", run_all, lambda row: "", argv)
+    block.command("modelcheck", run_all, lambda row: "", argv, fail_on_stop=False)
 
 
 if __name__ == "__main__":

@@ -42,6 +42,7 @@ def write_report(path, kit, sizes_path, step, rows, date):
     header = [HEADER.format(tag=kit.tag),
               f"# Run on {date} from {sizes_path}: copy a at the specification's peak, copy b at the kit's "
               "largest input",
+              runreport.model_line(kit, sizes_path),
               "# drain: nA out of each output over the late half of the rest; restart: mV of span over the restart"]
     lines = []
     for corner, row in rows.items():

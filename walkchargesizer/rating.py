@@ -246,6 +246,7 @@ def write_report(path, kit, sizes_path, peak, cycles, corners, date):
     """A report that read_report takes back."""
     lines = [HEADER.format(tag=kit.tag),
              f"# Run on {date} from {sizes_path}, each corner from every node at 0 V",
+             runreport.model_line(kit, sizes_path),
              "# Each device's largest voltage across any two of its terminals, body included, over the whole run",
              "",
              f"kit {kit.tag}",

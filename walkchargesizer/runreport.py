@@ -10,6 +10,12 @@ def cell(value, digits):
     return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
 
 
+def model_line(kit, sizes_path):
+    """The header line that names the transistor models of the runs, so that a report made on
+    another model shows as stale."""
+    return f"# model {kit.model_digest(Path(sizes_path).parent)}"
+
+
 def write(path, header, kit, count_name, columns, lines, fields=()):
     """The report: its header, the kit, any (name, value) fields, the count of runs, the column
     names and the run lines."""

@@ -22,6 +22,7 @@ The tool needs these programs, which the machine provides:
 | `signoff` | the project's sign-off (DRC, LVS, extraction, specification rows) |
 | Magic 8.3 with `$PDK_ROOT/sky130A` | device generators, placement and wiring, GDS |
 | ngspice 45 | benches and the project's own simulation tests |
+| OpenVAF (`openvaf-r`, else `openvaf`) | compiles the project's Newton-limited copy of SG13G2's PSP 103 (section Transistor model on SG13G2) |
 | netgen, KLayout | called by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This release ends in `SIGNOFF OPEN`: every row that fails is on the list of open items, `signoff/pending`, and no release may be cut while that list holds a row.
@@ -30,6 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 
 | Command | What it does |
 |---|---|
+| `make model` | on SG13G2, the Newton-limited copy of the kit's PSP 103 under `build/sg13g2/model/`, which every SG13G2 transient loads; on SKY130 it builds nothing |
 | `make tables` | the kit's device tables under `build/KIT/tables/` |
 | `make sizes` | the supply study and `build/KIT/sizes.json`: the quadrupler, the predicted rails, the largest input, the keep-off path, the clamp, the reference and its bias unit, comp1, comp2, switch_p and switch_n with each comparator's headroom and least input peak at every corner, the supply current at each corner and the rails and drain of a pause, each size with the equation behind it |
 | `make netlists` | `build/KIT/netlists/CELL.spice` for the quadrupler, reference, keepoff, clamp, comp1, comp2, switch_p and switch_n |
@@ -37,7 +39,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | `make benches` | the reference and clamp cell benches at every corner, into `build/KIT/benches.json` |
 | `make pause` | the pause bench at every corner on the schematics; writes `reports/pause_KIT.txt` and stops with exit 1 when a run stops early or a pause row fails |
 | `make block` | the whole block at every corner from preset rails (0.7 V, open load and 22 uA, 8 cycles) and from 0 V (0.4 V and 0.55 V, 24 cycles), outside CI; writes `reports/block_KIT.txt` and stops with exit 1 when ngspice stops a run |
-| `make stepstudy` | the six preset runs of `make block` at the bench's own 200 us step with each variant of the step study (ngspice options, pacers, node capacitance, and three cut-down blocks), outside CI; writes `reports/stepstudy_KIT.txt` with where ngspice stopped each run and the CPU time a cycle of each run that ended |
+| `make corpus` | the limiter study on SG13G2, outside CI: each candidate copy of the model on the same 61 runs (the block, cell-supply and pause runs, eight crossings, and three fault copies); writes `reports/corpus_sg13g2.txt` |
+| `make modelcheck` | on SG13G2, the six preset runs of `make block` on the limited copy at the bench's own step against the kit's compiled model at its 1 us bound, outside CI (about 80 CPU minutes); writes `reports/modelcheck_sg13g2.txt`, which names its commit. Run it again after any change of the limiter or of the simulator options |
 | `make cellsupply` | the whole block at open load at every corner from 0.4 V to the kit's largest input (6 cycles each), outside CI; writes `reports/cellsupply_KIT.txt` with the supply current of the reference, comp1 and comp2 and stops with exit 1 when ngspice stops a run |
 | `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
 | `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point and delay, comp2's mean current over one cycle at the largest input, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, and each offset sigma against the committed report of `make offsets`, which must have run on the build's comparators; with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
