@@ -842,3 +842,80 @@ that holds it.
        ``tests/test_stepstudy.py``); ``tests/test_sg13g2_stop.py`` on the
        committed stop deck ``tests/cases/sg13g2_stop.sp``; ``make block
        KIT=sg13g2`` on 2026-12-25.
+   * - 60
+     - Which model signoff loads (the shared design review's fifth round).
+       signoff's start-up file for a deck bench loads the kit's four compiled
+       models before any that the configuration adds, and ngspice takes the
+       first library that defines PSP103VA without a warning. The stop deck
+       at 200 us stopped at 0.0977 s under the kit's file alone, with the
+       copy appended after it and under signoff's form with the copy added;
+       it ended only with the copy alone or loaded first. Deck benches for
+       open_load, loaded, startup and the spec faults would therefore run on
+       the kit's model and stop.
+     - high
+     - Every SG13G2 bench that holds a comparator is a command bench that
+       writes the project's start-up file (the kit's, with the copy in place
+       of ``psp103.osdi`` and a marker echoed) into its run folder, and
+       fails when its log lacks the marker. The copy is never added through
+       the configuration's OSDI list. The SG13G2 pause bench in
+       ``signoff/rectifier_sg13g2.toml`` is such a bench; the block benches
+       are not built yet (``rectifier_sg13g2:spec:*``).
+     - ``tests/test_sg13g2_stop.py`` (the kit's model stops the stop deck,
+       the project's start-up file ends it, signoff's form with the copy
+       appended stops it); ``tests/test_limiting.py`` (a log without the
+       marker fails); the pause bench in ``.ci/run``.
+   * - 61
+     - Reverse charge at the 200 us step (the shared design review's fifth
+       round). The comparators' delays, 138 to 241 us predicted, are about
+       one step. The loaded block on the copy with itl4 at 200 gave a
+       reverse charge of 0.21%, 0.067% and 0.011% at 200, 20 and 5 us at
+       tt, and 0.0024%, 0.023% and 0.24% at ff_hot, so the figure does not
+       converge with the step while the row is met by a factor of ten.
+     - medium
+     - None yet: the loaded bench that measures reverse charge is not
+       built. Its measured cycle is to run at a step bound halved until
+       reverse_pct and the gate-crossing count settle, on both kits.
+     - ``rectifier_sg13g2:spec:reverse_charge`` and
+       ``rectifier_sky130:spec:reverse_charge`` in ``signoff/pending``.
+   * - 62
+     - Early stops hidden by itl4 (the shared design review's fifth round).
+       Which deck stopped moved with every small change of the limiter or
+       the bench, every stop fell 10 to 14 ns after the start at
+       vflyn#branch while the hold switches were closed, and only the
+       setting with itl4 at 200 ended all 61 runs of the corpus that chose
+       it. At one stop in 61, the SG13G2 transients of one CI run would stop
+       about two runs in five.
+     - medium
+     - The cause was found before any option was adopted (entry 66), and
+       the chosen copy adds no option. The 21 held-out runs at other peaks,
+       loads and phases that the review asked for were not made in this
+       release, and the corpus runs are rendered by the project's
+       benches, not by signoff; only the pause bench runs as signoff runs
+       it, in CI.
+     - ``reports/corpus_sg13g2.txt`` (``make corpus KIT=sg13g2``); the
+       pause bench in ``.ci/run``.
+   * - 63
+     - A stale baseline (the shared design review's fifth round). The six
+       preset runs on the kit's model at the 1 us bound take about 80 CPU
+       minutes, more than SG13G2's whole CI share, and a committed report
+       without the build's hash would hold the copy to figures of other
+       sizes.
+     - medium
+     - The six-run comparison is made once at a named commit, and again
+       only when the limiter or the simulator options change; its report
+       names the commit and the copy's digest. The standing check in CI is
+       the DC comparison of the copy with the kit's compiled model.
+     - ``make modelcheck KIT=sg13g2`` (``reports/modelcheck_sg13g2.txt``,
+       ``tests/test_modelcheck.py``); ``tests/test_modelcompare.py``.
+   * - 64
+     - The tables and the kit's start-up file (the shared design review's
+       fifth round). The specification runs the SG13G2 tables with the
+       kit's .spiceinit. comp1's and comp2's trips were the same with both
+       models at tt, nominal and with six mismatch seeds.
+     - low
+     - The tables, the offset runs and every DC run keep the kit's own
+       .spiceinit; only transients load the copy. The offset report's hash
+       covers every compiled model that its runs load.
+     - ``tests/test_limiting.py`` (the tables' and the pumps bench's run
+       folders hold the kit's and the transient start-up file);
+       ``tests/test_offsets.py``.

@@ -110,9 +110,11 @@ def test_summary_counts_in_either_order():
 
 def test_garbled_or_missing_report_fails(tmp_path):
     text = write(tmp_path, rows()).read_text()
+    for part in ("\nruns 9\n", " yes ", "\ndigest ", " 1 10.0 "):
+        assert part in text, part
     reportcheck.refuses(corpus.read_report, tmp_path, {
         "cut short": text.replace("\nend\n", "\n"),
-        "count": text.replace("runs 8", "runs 9"),
+        "count": text.replace("\nruns 9\n", "\nruns 10\n"),
         "finished word": text.replace(" yes ", " maybe ", 1),
         "digest": text.replace("\ndigest ", "\nhash "),
         "ended with no time": text.replace(" 1 10.0 ", " 1 - ", 1)}, "corpus")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from walkchargesizer import kits, limiting, runend
+from walkchargesizer import kits, limiting, runend, runreport
 from walkchargesizer.errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,3 +141,42 @@ def test_model_step_builds_the_copy_from_the_kit(tmp_path):
     assert library.is_file() and library.stat().st_size > 0
     assert (tmp_path / "digest").read_text().strip() == KIT.model_digest(BUILD)
     assert shutil.which("openvaf-r") or shutil.which("openvaf")
+
+
+def test_libraries_expand_the_kit_variables_and_need_every_file(tmp_path):
+    print("limiting: the libraries of a start-up file, with a missing one failing")
+    (tmp_path / "kit" / "osdi").mkdir(parents=True)
+    for name in ("a.osdi", "b.osdi"):
+        (tmp_path / "kit" / "osdi" / name).write_text(name)
+    text = "set num_threads=1\nosdi '$PDK_ROOT/$PDK/osdi/a.osdi'\n* osdi not a load\nosdi $PDK_ROOT/kit/osdi/b.osdi\n"
+    found = limiting.libraries(text, {"PDK_ROOT": str(tmp_path), "PDK": "kit"})
+    assert [path.name for path in found] == ["a.osdi", "b.osdi"]
+    assert limiting.libraries("set num_threads=1\n", {}) == []
+    with pytest.raises(ToolError, match="c.osdi, which is not there"):
+        limiting.libraries(text + "osdi $PDK_ROOT/kit/osdi/c.osdi\n", {"PDK_ROOT": str(tmp_path), "PDK": "kit"})
+    with pytest.raises(ToolError, match="not there"):
+        limiting.libraries(text, {"PDK_ROOT": str(tmp_path)})
+
+
+def test_kit_libraries_are_the_kit_compiled_models():
+    found = limiting.libraries(KIT.spiceinit(), KIT.environment())
+    assert "psp103.osdi" in [path.name for path in found]
+    assert all(KIT.limited.library != path.name for path in found)
+    assert limiting.libraries(kits.SKY130.spiceinit(), kits.SKY130.environment()) == []
+
+
+@pytest.mark.parametrize("name", ["block", "cellsupply", "pause", "rating"])
+def test_committed_reports_ran_on_the_built_copy(name):
+    # A report whose runs loaded another model is stale, so its header must name the build's copy
+    print(f"limiting: reports/{name}_sg13g2.txt must name the model that make model builds")
+    digest = (BUILD / "model" / "digest").read_text().strip()
+    named = [line.split()[2] for line in (ROOT / "reports" / f"{name}_sg13g2.txt").read_text().splitlines()
+             if line.startswith("# model ")]
+    assert named == [digest], f"rerun make {name} KIT=sg13g2 on the copy that make model builds"
+
+
+def test_model_line_names_the_digest_or_the_kit(tmp_path):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "digest").write_text("abc123\n")
+    assert runreport.model_line(KIT, tmp_path / "sizes.json") == "# model abc123"
+    assert runreport.model_line(kits.SKY130, tmp_path / "sizes.json") == "# model kit"

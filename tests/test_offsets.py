@@ -135,6 +135,21 @@ def test_the_hash_follows_the_comparators_only(build, tmp_path):
     assert digest_of(build) != first
 
 
+def test_the_hash_follows_the_compiled_models(build, tmp_path, monkeypatch):
+    print("offsets: a change of a compiled model that the runs load must change the hash")
+    library = tmp_path / "models" / "model.osdi"
+    library.parent.mkdir()
+    library.write_bytes(b"first")
+    kit_class = type(kits.SKY130)
+    monkeypatch.setattr(kit_class, "spiceinit", lambda self: f"set num_threads=1\nosdi {library}\n")
+    first = digest_of(build)
+    library.write_bytes(b"second")
+    assert digest_of(build) != first
+    library.unlink()
+    with pytest.raises(ToolError, match="not there"):
+        digest_of(build)
+
+
 def found(sigma=2.0):
     figures = {"mean_mv": 7.0, "sigma_mv": sigma, "copies": 200, "excess_kurtosis": -0.1, "cpu_s": 60.0}
     return {name: {label: dict(figures) for label in offsets.LABELS} for name in comparators.COMPARATORS}

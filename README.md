@@ -281,22 +281,22 @@ Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diod
 
 Every transient that the project reads prints its end, `run_end_s`, and fails when ngspice gave the run up, quoting ngspice's own line ("Timestep too small ..."), or when the end falls short of the stop time (`walkchargesizer/runend.py`; `tests/test_runend.py` reads the committed log of a stopped SG13G2 run).
 
-On SG13G2 two things mend the stop that ngspice gave every whole-block run: the comparators switch in hysteresis, and the benches that hold the comparators run with steps of at most 1 us (`comparator_step_s` of the kit). SKY130 keeps its cells and each bench's own step (200 us here). At the bench's own 200 us, ngspice stopped 11 of the 12 SG13G2 runs with "Timestep too small" (trouble with node in), from 26 ms to 0.76 s into the run, in runs of `make block KIT=sg13g2` with the bound removed on 2026-12-25. The SG13G2 transistors are compact models compiled from Verilog-A (PSP 103), which ngspice evaluates at its last Newton iterate with no limit on the iterate's step, where SKY130's BSIM4 limits each step. Across a comparator's flip in a long step, a node that a saturated current source drives against a device that just turned off (W1 of comp1, in the traced case 34 V past its rail after the second iteration) has almost no conductance in the linearized circuit, so the iterate runs off to kilovolts and the model's currents overflow. ngspice gives every step at least 100 iterations and starts the shorter retry from the last of them, so the NaN stays and the step falls to its least. From the operating point, steps of 20 us stopped the open-load run at all three corners (at 0.154, 0.594 and 0.343 s at tt, ss_cold and ff_hot), and steps of 5 us, 2 us and 1 us still stopped it at ff_hot, at 0.969, 0.532 and 0.342 s (single runs of the block bench on 2026-12-25 with the step given, the last in a first `make block KIT=sg13g2` at the bound).
+On SG13G2 two things mend the stop that ngspice gave every whole-block run: the comparators switch in hysteresis, and every SG13G2 transient loads the project's copy of the kit's PSP 103 with Newton limiting (section Transistor model on SG13G2). SKY130 keeps its cells and each bench's own step (200 us here). With the kit's compiled model at the bench's own 200 us, ngspice stopped 11 of the 12 SG13G2 runs with "Timestep too small" (trouble with node in), from 26 ms to 0.76 s into the run (runs of `make block KIT=sg13g2` on 2026-12-25). PSP 103 is compiled from Verilog-A, and ngspice evaluates it at its last Newton iterate. The kit's source never calls `$limit`, so nothing bounds the iterate's step, where SKY130's BSIM4 limits VGS and VDS. Across a comparator's flip in a long step, a node that a saturated current source drives against a device that just turned off (W1 of comp1, in the traced case 34 V past its rail after the second iteration) has almost no conductance in the linearized circuit, so the iterate runs off to kilovolts and the model's currents overflow. ngspice gives every step at least 100 iterations and starts the shorter retry from the last of them, so the NaN stays and the step falls to its least. With the kit's model, steps of 20 us stopped the open-load run at all three corners, and steps of 5 us, 2 us and 1 us still stopped it at ff_hot until the comparators had hysteresis. Until the copy, the SG13G2 benches therefore ran at steps of at most 1 us, 85 s to 109 s of CPU a cycle.
 
 Those late stops fall where the loop of comparator, switch and IN chatters. Once a switch closes, IN moves toward the output by the coil's share of the overdrive, so the switch's drop is about Ron / (Ron + 98 ohm), 0.75 to 0.8, of the overdrive that closed it, and a comparator that opens the switch at the same threshold opens it again at once near the edges of each conduction window. The SG13G2 comparators therefore close their switch at the designed 8 mV and open it at 3 mV: a load-mirror finger (MNL3 with its switch MNH in comp1, MPL3 with MPH in comp2) adds to the mirror's output while the switch's gate (GP, GN) holds the switch open. Until 2026-12-25 W1 switched the finger, and W1 can stall short of its swing while W2 and the gate flip, so the finger stayed in and the loop went on chattering (section Supply current over the input range). The sizing step predicts 8.14 mV and 3.16 mV for comp1 and -8.03 mV and -3.02 mV for comp2 at tt, and ngspice sweeps give 7.45 and 3.35 mV and -8.24 and -2.94 mV (`tests/test_hysteresis.py`). The 3 mV early turn-off still outlasts the comparators' delay on the EMF's ramp, so the reverse-charge equation still gives none. The offset benches now sweep each comparator from its switch closed to its switch open, the edge of the early turn-off. With the finger, ff_hot's open-load run at 1 us ran to its end. The IN-gated devices and the 24 fail-safe cases are untouched (`tests/test_comp1_sim.py`). SKY130 keeps its comparators: its chatter stays (design review entry 50), and its BSIM4 models end every run. A 1.2 um finger at 14.5 um, the size that the SKY130 tables give, left a bistable band from 2.8 mV to 5.9 mV in an ngspice sweep against the 3.2 mV and 8.1 mV designed, since narrow devices there carry less than their W/L share.
 
-At 1 us the SG13G2 runs are costly: 763 s to 873 s of CPU for an 8-cycle run and 2041 s to 2063 s for a 24-cycle one, against 4 s to 28 s and 5 s to 257 s on SKY130 at 200 us (table below). The SG13G2 pause bench therefore runs outside CI (`make pause KIT=sg13g2`), and the SG13G2 rating bench, whose 48 cycles would need about 6 million steps and every node's waveform, was not run at the bound in this release (design review entry 51).
+With the copy, every SG13G2 run of `make block` ends at the bench's own 200 us step, at 0.6 s to 1.4 s of CPU a cycle against 85 s to 109 s at the old 1 us bound, and every figure lies within 0.8 mV of deviation, 0.8 mV of output, 0.1 nA of supply and 0.1 points of efficiency of the committed report of the 1 us runs. Under the kit's model at the bound and the copy at 200 us, the six preset runs agree within the tolerances of section Transistor model on SG13G2.
 
-Results of `make block` on 2026-12-25 on both kits, with the comp2 of design review entry 58 (`reports/block_KIT.txt`; all twelve SG13G2 runs at the 1 us bound took 50 minutes with six at once, beside other runs on the 8 cores):
+Results of `make block` on 2026-12-25 on both kits, with the comp2 of design review entry 58 (`reports/block_KIT.txt`; SKY130 on the kit's models, SG13G2 on the limited copy, all twelve SG13G2 runs in about 3 minutes, two at once):
 
 | Kit, corner | open load: deviation, change, supply | loaded: output, efficiency, supply | 0.4 V from 0 V: output after 24 cycles | 0.55 V from 0 V: output after 24 cycles |
 |---|---|---|---|---|
 | SKY130 tt | 17.7 mV, 0.82 mV, 87.3 nA | 1.2194 V, 91%, 89.2 nA | 0.0601 V | 0.9764 V |
 | SKY130 ss_cold | 15.5 mV, 0.66 mV, 60.8 nA | 1.1846 V, 88.7%, 61.9 nA | 0.0001 V | 0.5031 V |
 | SKY130 ff_hot | 18.7 mV, 0.27 mV, 123.6 nA | 1.2138 V, 89.1%, 126.1 nA | 0.4972 V | 1.0752 V |
-| SG13G2 tt | 15.9 mV, 0 mV, 78.0 nA | 1.2220 V, 91.4%, 79.5 nA | 0.6400 V | 1.0838 V |
-| SG13G2 ss_cold | 13.9 mV, 0 mV, 46.8 nA | 1.2075 V, 90.6%, 47.6 nA | 0.0495 V | 1.0772 V |
-| SG13G2 ff_hot | 18.1 mV, 0 mV, 143.8 nA | 1.2272 V, 90.6%, 146.9 nA | 0.7800 V | 1.0811 V |
+| SG13G2 tt | 16.2 mV, 0 mV, 78.0 nA | 1.2220 V, 91.3%, 79.5 nA | 0.6399 V | 1.0839 V |
+| SG13G2 ss_cold | 14.1 mV, 0 mV, 46.8 nA | 1.2075 V, 90.5%, 47.6 nA | 0.0495 V | 1.0772 V |
+| SG13G2 ff_hot | 18.6 mV, 0 mV, 143.8 nA | 1.2272 V, 90.6%, 146.9 nA | 0.7798 V | 1.0803 V |
 
 CPU time a cycle of each run (its whole CPU time over its cycles, the models' load included), from the same reports:
 
@@ -305,11 +305,11 @@ CPU time a cycle of each run (its whole CPU time over its cycles, the models' lo
 | SKY130 tt, 200 us | 2.4 s | 0.5 s | 0.2 s | 0.5 s |
 | SKY130 ss_cold, 200 us | 1.5 s | 0.5 s | 0.2 s | 0.2 s |
 | SKY130 ff_hot, 200 us | 3.5 s | 0.7 s | 8.6 s | 10.7 s |
-| SG13G2 tt, 1 us | 96.6 s | 100.1 s | 85.5 s | 85.5 s |
-| SG13G2 ss_cold, 1 us | 109.2 s | 109.1 s | 85.0 s | 86.0 s |
-| SG13G2 ff_hot, 1 us | 95.4 s | 96.2 s | 85.3 s | 85.7 s |
+| SG13G2 tt, 200 us | 1.1 s | 1.4 s | 0.9 s | 1.0 s |
+| SG13G2 ss_cold, 200 us | 1.4 s | 1.4 s | 0.6 s | 1.2 s |
+| SG13G2 ff_hot, 200 us | 1.0 s | 1.3 s | 0.9 s | 0.9 s |
 
-At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.0 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles. Before the repair SG13G2's open-load supply at ff_hot read 169.1 nA, 25 nA of it comp2's excess, and deviation 20.9 mV. SKY130's chatter makes its 8-cycle figures move from run to run: under load at ff_hot the same bench gave 89.1% here and 91.5% over 16 cycles, and 89.5% over 8 cycles with the comp2 of before the repair.
+At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.2 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles. Before the repair SG13G2's open-load supply at ff_hot read 169.1 nA, 25 nA of it comp2's excess, and deviation 20.9 mV. SKY130's chatter makes its 8-cycle figures move from run to run: under load at ff_hot the same bench gave 89.1% here and 91.5% over 16 cycles, and 89.5% over 8 cycles with the comp2 of before the repair.
 
 ### Step study on SG13G2
 
