@@ -16,7 +16,10 @@ supply current over the input range case 58, and the study of a step method
 for the SG13G2 block benches case 59. Entries 52 to 55 and 57 are the
 architecture's fourth review round, numbered as there: the repair of the offset
 runs covers 53 and 57, and the step study 52, 54 and 55. Its entry 56 comes
-with the faults, not built yet. The numbers in the
+with the faults, not built yet. Entries 60 to 64 are the architecture's fifth
+review round, and the limited PSP 103 on SG13G2 added case 66, which replaced the
+step study; that round's entry 65 comes with the block benches' integration
+method, not built yet. The numbers in the
 "failing case" column of entries 1 to 11, 13 and 17 to 20 are hand estimates, the
 others come from the named runs. No limit of the specification was changed for
 any entry.
@@ -408,10 +411,12 @@ that holds it.
        pause bench's upper level use that input.
      - ``test_largest_input_just_inside_and_just_past``; ``make sizes`` on
        both kits; the rating bench, ``make rating``: every SKY130 device inside
-       5.5 V at 1.58 V (worst 4.75 V, pump diode MD1 at ss_cold), SG13G2 listed
-       as ``miss:sg13g2:rating``; ``tests/test_rating.py`` reads each last
-       report, and ``test_largest_input_prediction_against_the_rating_bench``
-       holds the prediction to it.
+       5.5 V at 1.58 V (worst 4.75 V, pump diode MD1 at ss_cold), and every
+       SG13G2 device inside its rating at 0.88 V on the limited copy of entry
+       66 (worst 1.643 V of 1.65 V, pump diodes MD1 and MD2 at ff_hot,
+       2026-12-25); ``tests/test_rating.py`` reads each last report, and
+       ``test_largest_input_prediction_against_the_rating_bench`` holds the
+       prediction to it on both kits.
    * - 36
      - Start bound written as a span. At 0.4 V and ss_cold on SKY130, rails that
        meet a 1.1 V span can still leave comp2's pair without VDDQ.
@@ -586,9 +591,9 @@ that holds it.
        first step at tt and ff_hot. Charging the presets from every node at
        0 V by current pulses over 20 ms stops during the charge at every
        corner. The bench stays out of signoff.
-     - ``make pause KIT=sg13g2``; ``miss:sg13g2:pause`` and
-       ``todo:sg13g2:pause``. The rating bench stops the same way at 0.88 V,
-       also with a 10 us step (1.218 s at tt) (``miss:sg13g2:rating``).
+     - ``make pause KIT=sg13g2``. The rating bench stopped the same way at
+       0.88 V, also with a 10 us step (1.218 s at tt). Both now end on the
+       limited copy of entry 66, and the pause bench is in signoff.
    * - 49
      - SG13G2 whole block. At the benches' own 200 us step ngspice stopped 11
        of the 12 runs of ``make block KIT=sg13g2`` with "Timestep too small"
@@ -621,7 +626,8 @@ that holds it.
        from an operating point with its six stored nodes held on sources
        through bench switches that open within 2 us, where ``uic`` left
        every internal node at 0 V and stopped ss_cold at its first step.
-       comp2's IN-gated PMOS and the 24 fail-safe cases stand.
+       comp2's IN-gated PMOS and the 24 fail-safe cases stand. Entry 66
+       replaced the bound with a Newton-limited copy of the model.
      - ``make block KIT=sg13g2`` (``reports/block_sg13g2.txt``); the 200 us
        runs with the bound removed; ``tests/test_block.py`` reads both
        kits' reports; ``tests/test_runend.py`` with the committed log of the
@@ -666,7 +672,10 @@ that holds it.
        from that report (entry 52). The SG13G2 open_load, loaded and
        startup benches cannot meet their budget lines at 1 us; the step
        study of entry 59 found no method that ends them sooner.
-     - ``reports/block_sg13g2.txt`` CPU columns; ``todo:sg13g2:pause``.
+     - ``reports/block_sg13g2.txt`` CPU columns. On the limited copy of
+       entry 66 the block runs take 0.6 to 1.4 s a cycle and the pause bench
+       29 to 30 s a corner, and the pause bench is in signoff
+       (``reports/pause_sg13g2.txt``, 2026-12-25).
    * - 52
      - SG13G2 fallback (the shared design review's fourth round). Tool rows
        for SG13G2's block rows, with a test that judges them from the
@@ -676,15 +685,13 @@ that holds it.
        wrong nor unable.
      - high
      - No 'tool:' reason and no test that judges a row from a committed
-       report. No step method was accepted (entry 59), so SG13G2's block
-       rows, pause rows and spec faults stay in ``signoff/pending`` as not
-       built, their reasons naming the figures and CPU a cycle of ``make
-       block KIT=sg13g2``. ``tests/test_pause_sg13g2.py``, which judged the
-       pause rows from ``reports/pause_sg13g2.txt``, now tests only the
-       report's reader.
+       report. SG13G2's block rows and spec faults stay in
+       ``signoff/pending`` as not built, their reasons naming the figures of
+       ``make block KIT=sg13g2``. The pause rows are judged by signoff on
+       the limited copy of entry 66. ``tests/test_pause_sg13g2.py`` tests
+       only the reader of ``reports/pause_sg13g2.txt``.
      - ``signoff/pending`` (``rectifier_sg13g2:spec:*``,
-       ``todo:sg13g2:pause``, ``todo:sg13g2:fault/*``);
-       ``tests/test_pause_sg13g2.py``.
+       ``todo:sg13g2:fault/*``); ``tests/test_pause_sg13g2.py``.
    * - 53
      - CI budget at 10 s a cycle (the shared design review's fourth round).
        SG13G2's block benches need about 336 cycles in CI, 56 CPU minutes at
@@ -708,24 +715,24 @@ that holds it.
        each second of rest costs about 840 s of CPU and the bench's six
        runs about an hour.
      - medium
-     - Not built: the rest can run at the bench's own step only under a
-       method that holds the bound near the trip points alone, and none was
-       found (entry 59). The bench stays out of signoff and
-       ``todo:sg13g2:pause`` says what stops it.
-     - ``todo:sg13g2:pause``; ``make pause KIT=sg13g2``.
+     - The limited copy of entry 66 runs the whole bench at its own
+       200 us step, 29 to 30 s of CPU a corner, and the bench is in
+       signoff.
+     - ``make pause KIT=sg13g2`` (``reports/pause_sg13g2.txt``); the pause
+       bench of ``signoff/rectifier_sg13g2.toml`` in ``.ci/run``.
    * - 55
      - Acceptance of a step method (the shared design review's fourth
        round). Whether a run ends does not change smoothly with the bound,
        so a method that stops 3% of runs passes 24 runs about half the
        time and then fails about two landings in three.
      - medium
-     - A method needs 60 runs without a stop (``make block`` at two
-       settings, the pause bench at three corners, each spec fault's cell
-       variant at its bench and three corners) before any SG13G2 bench
-       takes it. No candidate of entry 59 ended its first six runs, so
-       none reached the 60; the acceptance was not run.
-     - ``reports/stepstudy_sg13g2.txt`` (the count of runs that ended for
-       each setting); ``tests/test_stepstudy.py``.
+     - A method needs 60 runs without a stop before any SG13G2 bench takes
+       it. No step method of entry 59 ended its first six runs. The limited
+       copy of entry 66 ended all 61 runs of its corpus (the block runs,
+       eight crossings, the cell-supply runs, the pause bench at three
+       corners and three fault copies at two loads and three corners).
+     - ``reports/corpus_sg13g2.txt`` (``make corpus KIT=sg13g2``);
+       ``tests/test_corpus.py``.
    * - 57
      - SG13G2 offset runs in decks of five copies. The comparators have
        hysteresis, so copies that share a sweep flip together: in 40 decks of
@@ -836,12 +843,13 @@ that holds it.
        gates of both, or all eight), a stand-in for node capacitance in
        the cells: 0 of 30 ended. The best stays the 1 us bound, under which
        every run of ``make block`` ends. SG13G2's block rows, pause rows
-       and spec faults stay in ``signoff/pending`` as not built (entry 52),
-       and no bench takes a method.
-     - ``make stepstudy KIT=sg13g2`` (``reports/stepstudy_sg13g2.txt``,
-       ``tests/test_stepstudy.py``); ``tests/test_sg13g2_stop.py`` on the
-       committed stop deck ``tests/cases/sg13g2_stop.sp``; ``make block
-       KIT=sg13g2`` on 2026-12-25.
+       and spec faults stayed in ``signoff/pending`` as not built (entry
+       52), and no bench took a method, until the limited model of entry 66
+       replaced the bound.
+     - ``make stepstudy KIT=sg13g2`` on 2026-12-25, removed with entry 66,
+       whose variants all assumed the kit's model (its figures stay here);
+       ``tests/test_sg13g2_stop.py`` on the committed stop deck
+       ``tests/cases/sg13g2_stop.sp``.
    * - 60
      - Which model signoff loads (the shared design review's fifth round).
        signoff's start-up file for a deck bench loads the kit's four compiled
@@ -919,3 +927,43 @@ that holds it.
      - ``tests/test_limiting.py`` (the tables' and the pumps bench's run
        folders hold the kit's and the transient start-up file);
        ``tests/test_offsets.py``.
+   * - 66
+     - SG13G2's PSP 103 has no Newton limiting. The kit's Verilog-A source
+       never calls ``$limit``, so ngspice's OSDI load evaluates it at the raw
+       Newton iterate (entries 48 and 49), and every SG13G2 bench with a
+       comparator needed the 1 us bound, 85 to 109 s of CPU a cycle.
+       A first copy limited with limitlog at 0.5 V on its five terminal
+       reads ended 59 of the 61 runs of the corpus; both stops came at the
+       second or third time point (10.4 and 17.1 ns) with trouble at
+       vflyn#branch, while the hold switches were closed. On the stopped
+       cell-supply deck (ff_hot, 0.55 V) the cause is the first transient
+       point: there ngspice's OSDI load (read in ngspice's source) keeps the
+       charges of that evaluation as those at time 0, and the limiter's
+       previous value comes from the state vector, not from the operating
+       point, so the copy is evaluated at limited voltages and the next
+       step sees a charge kick that the circuit never had (comp2's W1 from
+       -0.710 to -0.687 V and D1 from 0.401 to 0.384 V in 1 ns, -254 nA
+       through the flying node's source, where the kit's model moved
+       nothing).
+     - high
+     - The build copies the kit's source, limits the five reads with
+       limitlog at 0.5 V and keeps them raw at the first transient point
+       (``analysis("ic")``), which gives the kit's model's first step
+       (1.4069e-10 A against 1.4070e-10 A through the same source), and
+       compiles it with OpenVAF. Of three candidates on the same 61 runs
+       (the block, cell-supply and pause runs, eight crossings, three fault
+       copies at two loads and three corners): limitlog alone ended 59,
+       limitlog with itl4 at 200 ended 61 and the built copy ended 61, with
+       no option added. Every SG13G2 transient loads it through the
+       project's start-up file (entry 60), and the tables and DC runs keep
+       the kit's (entry 64). The 1 us bound is gone; the predict step's
+       trip-point ramp keeps a step of a 2000th of its length for its
+       resolution.
+     - ``make corpus KIT=sg13g2`` (``reports/corpus_sg13g2.txt``,
+       ``tests/test_corpus.py``); ``tests/test_modelcompare.py`` (DC sweeps
+       of the three devices within 1e-3 above 1 pA, in CI);
+       ``tests/test_sg13g2_stop.py``; ``make modelcheck KIT=sg13g2``
+       (``reports/modelcheck_sg13g2.txt``); ``tests/test_limiting.py``; the
+       reruns of ``make block``, ``make cellsupply``, ``make pause``,
+       ``make rating``, ``make offsets`` and ``make predict`` on SG13G2 on
+       2026-12-25.

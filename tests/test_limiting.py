@@ -165,7 +165,7 @@ def test_kit_libraries_are_the_kit_compiled_models():
     assert limiting.libraries(kits.SKY130.spiceinit(), kits.SKY130.environment()) == []
 
 
-@pytest.mark.parametrize("name", ["block", "cellsupply", "pause", "rating"])
+@pytest.mark.parametrize("name", ["block", "cellsupply", "pause", "rating", "modelcheck"])
 def test_committed_reports_ran_on_the_built_copy(name):
     # A report whose runs loaded another model is stale, so its header must name the build's copy
     print(f"limiting: reports/{name}_sg13g2.txt must name the model that make model builds")

@@ -40,7 +40,7 @@ def test_limited_model_matches_the_kit_model(tmp_path):
         print(f"{device} {corner}: worst {point.difference:.3g} at VDS {point.label:g} V, VGS {point.gate_v:g} V "
               f"({point.kit_a:.6g} A against {point.copy_a:.6g} A)")
     print(f"{cpu:.1f} s of ngspice CPU")
-    assert len(found) == len(modelcompare.DEVICES) * len(modelcompare.CORNERS)
+    assert len(found) == len(kit.limited.devices) * len(modelcompare.CORNERS)
     assert all(comparison.worst <= modelcompare.RELATIVE for comparison in found.values())
 
 
@@ -142,3 +142,15 @@ def test_missing_or_garbled_sweep_file_fails(tmp_path):
     with pytest.raises(ToolError, match="wrote no") as missing:
         modelcompare.read_sweeps(tmp_path, 1)
     print(missing.value)
+
+
+def test_every_transistor_of_the_netlists_is_compared():
+    # A device that the cells take up later must join the DC check
+    kit = kits.kit("ihp-sg13g2")
+    netlists = sorted((BUILD / "netlists").glob("*.spice"))
+    assert netlists, "run make netlists KIT=sg13g2 first"
+    used = {word for path in netlists for line in path.read_text().splitlines() if line[:1] in "Xx"
+            for word in line.split() if word.startswith("sg13_") and kit.part(word).polarity}
+    compared = {name for name, _, _ in kit.limited.devices}
+    print(f"modelcompare: netlists use {sorted(used)}, the check sweeps {sorted(compared)}")
+    assert used and used <= compared

@@ -229,19 +229,21 @@ def test_pause_rails_by_hand(sizes):
     assert "tt" in limits.corners
 
 
-def test_largest_input_prediction_against_the_rating_bench():
+@pytest.mark.parametrize("kit", [kits.SKY130, kits.kit("ihp-sg13g2")], ids=lambda kit: kit.tag)
+def test_largest_input_prediction_against_the_rating_bench(kit):
     # second simulation: the pump diode's largest terminal voltage that the sizing step predicts
-    # at SKY130's largest input, against the rating bench's MD1 and MD2 over 48 cycles from 0 V
+    # at the kit's largest input, against the rating bench's MD1 and MD2 over 48 cycles from 0 V
     from walkchargesizer import rating
-    kit = kits.SKY130
-    sizes = json.loads(SIZES.read_text())
+    build = ROOT / "build" / kit.tag
+    sizes = json.loads((build / "sizes.json").read_text())
     way, pump_sizes = supply.chosen_pumps(kit, sizes["quadrupler"])
-    report = rating.read_report(ROOT / "reports" / "rating_sky130.txt")
+    report = rating.read_report(ROOT / "reports" / f"rating_{kit.tag}.txt")
     largest = sizes["ratings"]["largest_input_v"]
     assert report["largest_input_v"] == largest
     for corner, record in report["corners"].items():
-        found = protection.input_rated_voltages_v(kit, way, supply.Devices(TABLES, corner, kit), pump_sizes, largest)
+        devices = supply.Devices(build / "tables", corner, kit)
+        found = protection.input_rated_voltages_v(kit, way, devices, pump_sizes, largest)
         predicted = next(value for name, (value, _) in found.items() if name.startswith("pump diode"))
         measured = max(record["devices"][name]["largest_v"] for name in ("quadrupler.MD1", "quadrupler.MD2"))
-        print(f"{corner}: pump diode {predicted:.3f} V predicted, {measured:.3f} V on the rating bench")
+        print(f"{kit.tag} {corner}: pump diode {predicted:.3f} V predicted, {measured:.3f} V on the rating bench")
         assert predicted == pytest.approx(measured, rel=0.15)

@@ -183,6 +183,19 @@ def test_report_read_back(tmp_path):
     assert rating.over(report["corners"]) == [("ff_hot", "probe.M1"), ("ff_hot", "probe.RR")]
 
 
+def test_worst_device_may_tie_at_the_report_precision(tmp_path):
+    # Two devices equal to 0.1 mV: the written worst, picked at full precision, may be the second
+    print("rating: a named worst device that ties another in the report reads back")
+    good = (CASES / "rating_report.txt").read_text()
+    rows = [line for line in good.splitlines() if line.startswith("device tt ")]
+    top = next(line for line in rows if line.split()[2] == "probe.RR")
+    other = next(line for line in rows if line.split()[2] != "probe.RR" and line.split()[5] == top.split()[5])
+    tied = good.replace(other, other.replace(other.split()[3], top.split()[3]), 1)
+    path = tmp_path / "tied.txt"
+    for named in ("probe.RR", other.split()[2]):
+        path.write_text(tied.replace("worst tt probe.RR", f"worst tt {named}", 1))
+        assert rating.read_report(path)["corners"]["tt"]["worst"] == named
+
 def test_garbled_report_fails(tmp_path):
     good = (CASES / "rating_report.txt").read_text()
     assert rating.read_report(CASES / "rating_report.txt")["corners"]["tt"]["worst"] == "probe.RR"
@@ -206,14 +219,7 @@ def pending_rows(kit, kind):
 
 @pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=lambda kit: kit.tag)
 def test_committed_report(kit):
-    # A kit whose rating bench ngspice stops, or which was not run at the kit's step bound, has no
-    # report, and a listed miss says so
     path = ROOT / "reports" / f"rating_{kit.tag}.txt"
-    if not path.is_file():
-        stopped = [row for row in pending_rows(kit.tag, "miss") if "stops" in row or "not run" in row]
-        assert stopped, f"no {path.name}, and no miss:{kit.tag}:rating row says that the bench stops or was not run"
-        print(f"report: no {path.name}, listed as a miss: {stopped[0]}")
-        return
     report = rating.read_report(path)
     limits = spec.load(ROOT / "signoff" / f"rectifier_{kit.tag}.limits.toml")
     assert report["kit"] == kit.tag

@@ -502,8 +502,10 @@ SG13G2_LIMITERS = (
     limiting.Candidate("limitlog_raw_start", "limitlog 0.5 V, the raw reads at the first transient point",
                        psp103_edits()),
 )
+# The DC check sweeps every device of the project on the copy and on the kit's model
 SG13G2_PSP103 = limiting.Limited("ihp-sg13g2/libs.tech/verilog-a/psp103", "psp103.va", psp103_edits(), "psp103.osdi",
-                                 "psp103_limited.osdi")
+                                 "psp103_limited.osdi",
+                                 (("sg13_hv_nmos", 10.0, 1.0), ("sg13_hv_pmos", 10.0, 1.0), ("sg13_lv_pmos", 20.0, 5.0)))
 
 
 # The least lengths are rules Gat.a, Gat.a3 and Gat.a4 of the SG13G2 layout rules (KLayout

@@ -26,13 +26,15 @@ class Edit:
 @dataclasses.dataclass(frozen=True)
 class Limited:
     """A kit's model to copy and limit: its source folder under PDK_ROOT, the top file to compile,
-    the edits, the compiled library that the copy replaces in the kit's start-up file, and the
-    name of the copy's library."""
+    the edits, the compiled library that the copy replaces in the kit's start-up file, the
+    name of the copy's library, and the devices (name, width um, length um) whose drain current
+    the DC check holds to the kit's model."""
     source: str
     top: str
     edits: tuple
     replaces: str
     library: str
+    devices: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)

@@ -7,8 +7,6 @@ import numpy as np
 from . import ngspice, transient
 from .errors import ToolError
 
-# The project's devices on SG13G2, width and length in um
-DEVICES = (("sg13_hv_nmos", 10.0, 1.0), ("sg13_hv_pmos", 10.0, 1.0), ("sg13_lv_pmos", 20.0, 5.0))
 CORNERS = ("tt", "ff_hot")
 # Bias in magnitudes, signed by each device's polarity
 DRAIN_V = (0.05, 0.1, 0.3, 0.6, 0.9, 1.2)
@@ -148,11 +146,11 @@ def judge(found, relative=RELATIVE):
 def run_all(kit, build, folder, workers=None):
     """Run every device and corner on the kit's model and on the limited copy, each in its own
     ngspice, and return {(device, corner): Comparison}; fails where any point lies beyond RELATIVE."""
-    if kit.limited is None:
-        raise ToolError(f"kit {kit.name} has no limited model to compare")
+    if kit.limited is None or not kit.limited.devices:
+        raise ToolError(f"kit {kit.name} has no limited model with devices to compare")
     corners = transient.corners(kit)
     decks = {(device, name): deck(kit, device, width, length, name, corners[name])
-             for device, width, length in DEVICES for name in CORNERS}
+             for device, width, length in kit.limited.devices for name in CORNERS}
     start_ups = {"kit": kit.spiceinit(), "copy": kit.transient_spiceinit(build)}
 
     # Run each model's decks in folders of their own

@@ -218,11 +218,15 @@ def assess(kit, found, figures):
     return devices
 
 
+def share(device):
+    return device["largest_v"] / device["rating_v"]
+
+
 def worst(devices):
     """The device with the largest voltage over its rating; the first of equals."""
     if not devices:
         raise ToolError("no devices to judge")
-    return max(devices, key=lambda name: devices[name]["largest_v"] / devices[name]["rating_v"])
+    return max(devices, key=lambda name: share(devices[name]))
 
 
 def over(corners):
@@ -339,9 +343,10 @@ def read_report(path):
                             f"of its corner row")
         if "worst" not in record:
             raise ToolError(f"{path}: no worst device at {corner}")
-        if record["worst"] != worst(record["devices"]):
-            raise ToolError(f"{path}: the worst device at {corner} is {worst(record['devices'])}, "
-                            f"not {record['worst']}")
+        # Voltages are written to 0.1 mV, so the named device may tie another in the report
+        named, top = record["devices"].get(record["worst"]), worst(record["devices"])
+        if named is None or share(named) < share(record["devices"][top]):
+            raise ToolError(f"{path}: the worst device at {corner} is {top}, not {record['worst']}")
     return report
 
 

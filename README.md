@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, SKY130's with the benches offset and pause and SG13G2's with the bench offset. The SG13G2 pause bench stays out of CI and of signoff: ngspice stops it at its own step, and at the kit's step bound its three corners take hours of CPU (section Whole-block transients). It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. On SG13G2 it first builds the Newton-limited copy of the kit's PSP 103 that every SG13G2 transient loads (`make model`, section Transistor model on SG13G2). It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, both with the benches offset and pause. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -249,7 +249,15 @@ The pause bench (`benches/pause.sp`) runs two copies of the block, one at 0.7 V 
 | ss_cold | 3.8 / 38.7 nA | 37.2 / 80.7 nA | 25.4 / 31.1 mV | 0.487 and -0.355 V / 1.065 and -1.209 V |
 | ff_hot | 81.9 / 141.1 nA | 121.7 / 179.1 nA | 27.5 / 31.2 mV | 0.558 and -0.323 V / 1.180 and -1.190 V |
 
-On SG13G2, at the bench's own 200 us step, ngspice stopped the pause bench at every corner with "Timestep too small" (trouble with node in) before its end: in `make pause KIT=sg13g2` on 2026-12-24 at 0.963 s during the rest at tt, at the first step at ff_hot, and at 2.028 s on the restart at ss_cold (design review entry 48). The cause and the 1 us step bound that mends it are in section Whole-block transients. At that bound its three corners take hours of CPU, and no step method that ends it at its own step was found in this release (design review entry 59), so the SG13G2 bench stays out of CI and out of `signoff/rectifier_sg13g2.toml`, and `todo:sg13g2:pause` stays open. `make pause KIT=sg13g2` runs it and writes `reports/pause_sg13g2.txt`; no test judges its rows from that report (design review entry 52), and `tests/test_pause_sg13g2.py` tests only the report's reader. Runs of `make pause KIT=sg13g2` at the bound, begun on 2026-12-25, reached 1.39 s of their 2.375 s at every corner in 37 minutes, about an hour of CPU a corner, and were stopped when the comparators took their hysteresis, so no report is committed and `miss:sg13g2:pause` lists the bench as not run at the bound. The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2, and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
+On SG13G2 the pause bench runs on the limited copy of section Transistor model on SG13G2, at its own 200 us step, as a command bench of `signoff/rectifier_sg13g2.toml` (`benches/pause.py sg13g2`) that writes the project's start-up file into each run folder and fails when a log lacks its marker. With the kit's compiled model ngspice stopped it at every corner at that step (design review entry 48), and at the 1 us bound that ended it each corner took about 3,100 s of CPU. signoff judges pause_drain and pause_restart at the three corners on the schematics, and both rows stay open only until comp1 has a layout, as the offset rows do. Figures of `make pause KIT=sg13g2` on 2026-12-25 (`reports/pause_sg13g2.txt`, 29 s to 30 s of CPU a corner):
+
+| Corner | drain at 0.7 V: VOUTP / VOUTN | drain at 0.88 V: VOUTP / VOUTN | restart at 0.7 V / 0.88 V |
+|---|---|---|---|
+| tt | 64.5 / 86.8 nA | 65.0 / 87.3 nA | 24.6 / 26.8 mV |
+| ss_cold | 27.4 / 45.4 nA | 45.0 / 62.2 nA | 21.7 / 26.1 mV |
+| ff_hot | 168.3 / 127.5 nA | 170.8 / 128.3 nA | 26.5 / 28.0 mV |
+
+The sizing step predicts at most 150.4 nA of drain at ff_hot on SG13G2 against the bench's 170.8 nA (ratio 1.14), and rails at rest of 0.62 and -0.39 V at tt and 0.88 V, where the reference's 0.69 V of span is covered, but not at 0.7 V (0.66 V).
 
 The sizing step predicts at most 149.8 nA at 0.7 V and 152.6 nA at 1.58 V at ff_hot, taking the comparators and reference at their running current at both levels. The bench reads 179.2 nA at 1.58 V (ratio 1.17); the difference is leakage that the tables do not hold, such as switch_n with its body forward-biased by the keep-off drop. The keep-off pair's predicted drops are upper bounds: the negative device's body sits on its gate and is forward-biased in a pause, which the tables do not hold, so VSSQ rests 0.18 V to 0.41 V lower than predicted at 0.7 V. The probe of `tests/test_pause_probe.py`, comp1 and switch_p with both rails at 0 V and no bias, passes: under 0.002 nA through switch_p with VOUTP held at 0.7 V and at 1.58 V.
 
@@ -264,16 +272,18 @@ Each kit's largest input is the lower of 1.58 V peak and the peak at which a dev
 
 `make rating KIT=sky130` (or `KIT=sg13g2`) runs the whole block from every node at 0 V at the kit's largest input, for 48 cycles of 8 Hz at each corner of the kit's limits file, three corners at once. For every device of every cell it takes the largest voltage across each pair of its terminals, body included, over the whole run, and compares the largest with the kit's rating of that device. The report `reports/rating_KIT.txt` lists each device at each corner with that voltage, its pair, its rating and the document and section that give the rating, names the worst device at each corner (the one nearest its rating), and gives the final voltages of the outputs and pump rails and the CPU time a cycle. The target takes the sizes and netlists in `build/KIT` as they stand, so run `make netlists` after the sizes change; it stops when a built netlist differs from the cell description. When a run stops early or a figure is missing, it exits with 2 and writes no report. When a device is over its rating, it writes the report and then exits with 2, and `tests/test_rating.py` fails until a `miss:KIT:rating` row in `signoff/pending` names that device. The deck runs with the gear method and a 20 us step, because the trapezoidal method rang at comp1's node GX between -1.7 V and 15 V on alternate 200 us steps, and longer steps let the comparators' edges slip between points.
 
-Results of `make rating` on 2026-12-24:
+Results of `make rating` on 2026-12-24 (SKY130) and 2026-12-25 (SG13G2, on the limited copy of section Transistor model on SG13G2):
 
 | Kit, corner | Worst device | Largest voltage / rating | Final VOUTP, VOUTN, VDDQ, VSSQ | CPU a cycle |
 |---|---|---|---|---|
 | SKY130 tt | quadrupler.MD1, source to body (FLYP to VSSQ) | 4.720 / 5.5 V | 1.572, -1.573, 1.841, -2.063 V | 8.8 s |
 | SKY130 ss_cold | quadrupler.MD1 | 4.749 / 5.5 V | 1.574, -1.575, 1.814, -2.107 V | 7.8 s |
 | SKY130 ff_hot | quadrupler.MD1 | 4.504 / 5.5 V | 1.570, -1.571, 1.852, -1.847 V | 9.6 s |
-| SG13G2, every corner | none measured: at the bench's own 20 us step ngspice stopped the run with "Timestep too small" at 0.966 s, 1.405 s and 0.970 s (tt, ss_cold, ff_hot), and it has not been run at the kit's 1 us bound | | | |
+| SG13G2 tt | quadrupler.MD2, drain to source | 1.579 / 1.65 V | 0.871, -0.871, 1.398, -1.144 V | 5.6 s |
+| SG13G2 ss_cold | quadrupler.MD2 | 1.501 / 1.65 V | 0.874, -0.873, 1.241, -1.102 V | 5.3 s |
+| SG13G2 ff_hot | quadrupler.MD2 (MD1 equal to 0.1 mV) | 1.643 / 1.65 V | 0.867, -0.869, 1.524, -1.253 V | 5.7 s |
 
-Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diodes, the nearest are the comparators' output stages at 3.93 V. The sizing step's pump-diode voltages at 1.58 V, 4.82, 4.71 and 4.90 V, lie within 9% of the bench's (`test_largest_input_prediction_against_the_rating_bench`). The SG13G2 rating stays a listed miss, `miss:sg13g2:rating`: at the 1 us bound its 48 cycles are about 6 million steps a corner, and the bench keeps every node's waveform to find each pair's largest voltage, so it was not run in this release (design review entry 51).
+Every SKY130 device stays inside its 5.5 V rating at 1.58 V; after the pump diodes, the nearest are the comparators' output stages at 3.93 V. The sizing step's pump-diode voltages at 1.58 V, 4.82, 4.71 and 4.90 V, lie within 9% of the bench's. Every SG13G2 device stays inside its rating at 0.88 V. The pump diodes come nearest, MD1 and MD2 at 1.643 V of their 1.65 V at ff_hot, where the sizing step predicts 1.640 V, so the largest input leaves them 7 mV (`test_largest_input_prediction_against_the_rating_bench` holds both kits' predictions to the bench within 15%). The nearest thick-oxide device is comp1's MNO1 at 2.79 V of 3.3 V at ff_hot. With the kit's compiled model ngspice stopped the bench at every corner (design review entry 48), and the step bound of before would have needed about 6 million steps a corner.
 
 ### Whole-block transients
 
@@ -311,26 +321,41 @@ CPU time a cycle of each run (its whole CPU time over its cycles, the models' lo
 
 At 0.4 V from 0 V only SG13G2 at ff_hot doubles (deviation 20.2 mV), which matches the comparators' least input peaks of `miss:sky130:comparators_at_0v4` and `miss:sg13g2:comparators_at_0v4`; at ss_cold both kits' outputs stay within 0.06 V of 0 V. These runs are not the startup bench of the specification, which starts with the outputs 100 mV short of twice the peak. The "change" column is the span's change over the last cycle: where it is more than a few millivolts, as in several runs from 0 V (SG13G2 at tt and 0.4 V, SKY130 at 0.55 V), the outputs were still rising after 24 cycles. Before the repair SG13G2's open-load supply at ff_hot read 169.1 nA, 25 nA of it comp2's excess, and deviation 20.9 mV. SKY130's chatter makes its 8-cycle figures move from run to run: under load at ff_hot the same bench gave 89.1% here and 91.5% over 16 cycles, and 89.5% over 8 cycles with the comp2 of before the repair.
 
-### Step study on SG13G2
+### Transistor model on SG13G2
 
-The SG13G2 block benches cannot join CI at the 1 us bound (section Whole-block transients): the counts that CI must run on that kit fit their budget lines only at about 4 s of CPU a cycle (Rectifier sizer architecture, section Benches). `make stepstudy KIT=sg13g2` looks for a method that ends them sooner. It runs the six preset runs of `make block` (0.7 V, open load and 22 uA, 8 cycles, three corners) at the bench's own 200 us step, once with the bench as it is and once with each variant of three attempts, plus three cut-down blocks that show which parts make the stop. A variant adds lines to the deck before its control block or replaces whole lines of it, and fails when the deck lacks one of them. The report `reports/stepstudy_KIT.txt` gives, for each run, whether it ended, where ngspice stopped it, and the CPU time a cycle of a run that ended (ngspice's time is not known for a stopped run).
+Every SG13G2 transient of the project loads a copy of the kit's PSP 103 with Newton limiting, which `make model KIT=sg13g2` builds under `build/sg13g2/model/`. The build copies the kit's Verilog-A source from `$PDK_ROOT/ihp-sg13g2/libs.tech/verilog-a/psp103`, and in the voltage-affectation block of `PSP103_module.include` it takes each of the five terminal voltages that the model reads (V(GP, SI), V(DI, SI), V(SI, BP), V(SI, BS) and V(DI, BD)) once through `$limit(..., "limitlog", 0.5)`, ahead of the NMOS and PMOS sign choice. At the first transient point the reads stay raw (below). Each edit is an exact text replacement that stops the build with a message when its text is missing or found more than once, and no file is written until every edit has applied. The copy is compiled with `openvaf-r` (or `openvaf`) with `-D__NGSPICE__ --target_cpu generic`, the kit's own flags, in about 11 s of CPU. `build/sg13g2/model/digest` is the SHA-256 of the limited source and the compile flags, and each SG13G2 run report gives it on its `# model` line, so a report made on another model shows as stale (`tests/test_limiting.py`). Nothing of the kit's source is committed, and the kit under `$PDK_ROOT` is not changed. Limiting changes the path of the Newton iteration and leaves every converged point where it was.
 
-Results of `make stepstudy KIT=sg13g2` on 2026-12-25 (102 runs, two at once, about 8 minutes):
+A transient's run folder gets the project's start-up file: the kit's `.spiceinit` with the copy in place of `psp103.osdi` and a marker line echoed after it, and a run whose log lacks the marker fails. The device tables, the offset runs and every DC run keep the kit's own `.spiceinit`, as the specification asks (design review entry 64). signoff's start-up file for a deck bench loads the kit's compiled models first, and ngspice takes the first library that defines PSP103VA, so the copy is never added through a configuration's OSDI list: every SG13G2 bench in signoff that holds a comparator is a command bench that writes the project's start-up file (design review entry 60). The SG13G2 pause bench is the first of these.
 
-| Variant | Attempt | Runs that ended, of 6 | Stops | CPU a cycle of the runs that ended |
-|---|---|---|---|---|
-| the bench as it is | | 0 | 26 to 98 ms | |
-| `.option method=gear`, `trtol=1`, both, `sparse`, `itl4=100` | ngspice options | 0 of each | 26 ms to 0.48 s | |
-| sine at 51.37 kHz, or 103.7 kHz, on a 1 nF capacitor, its amplitude on while either comparator's input difference lies within -5 to 15 mV | a step bound held near the trip points by the sine's truncation error | 1 (51.37 kHz), 0 (103.7 kHz) | 28 ms to 0.20 s | 5.4 s (ss_cold, open load) |
-| XSPICE triangle at 2.5 kHz outside that window and 250 kHz inside, its corners breakpoints | a step bound held near the trip points by breakpoints | 0 | 25 to 26 ms, at a 0 V source of comp2 or VOUTP | |
-| 1 pF on both switch gates, on both comparators' D2, W1 or W2, or on all eight | node capacitance, a stand-in for capacitance in the cells | 0 of each | 26 ms to 0.27 s | |
-| both comparators left out | cut-down block | 6 | | 0.21 to 0.23 s |
-| quadrupler replaced by sources at the pumps bench's rails | cut-down block | 5 | 0.34 s | 0.88 to 1.47 s |
-| as above, and the reference replaced by ideal bias sources | cut-down block | 3 | 35 ms to 0.71 s | 0.58 to 1.30 s |
+The limiter was chosen by a study of three candidates on one corpus of 61 runs (`make corpus KIT=sg13g2`, `reports/corpus_sg13g2.txt`, 2026-12-25): the twelve runs of `make block`, 16 preset runs at eight crossings of process, temperature and passives, the twelve runs of `make cellsupply`, the pause bench at three corners, and three fault copies at open load and 22 uA at three corners (comp1's inputs swapped, comp1's tail ten times wider, switch_p at a tenth of its width), each made as a copy of the netlists in the corpus folder.
 
-None of the three attempts is kept (design review entry 59). While the sine pacer ran, ngspice kept its 200 us steps, since the sine sampled at that step aliases; the triangle's breakpoints cut the step to a tenth of their spacing, and the runs stopped as the window opened, as the DAC pacer's edges stopped SKY130's runs. A 2 us bound on every step, in a scratch run of the same six on 2026-12-25, ended all six at 44 to 52 s of CPU a cycle, half the cost of the 1 us bound, which points at the triangle's breakpoints or its sudden onset, not at the length of the steps, as what stops those runs. An `.option xmu=0.3` in a scratch run of the same six ended none. The cut-down blocks show that the cells would run near 1 s a cycle if the flips passed: the stop needs the comparators, and the pumps and reference make it more likely. A comparator with its switch on fixed rails and an ideal bias ended every one of 42 scratch runs on 2026-12-25 (either comparator, three corners, 0 to 22 uA, outputs 20 and 100 mV short, 0.7 and 0.88 V peak). The shortest deck found that stops, comp2 with switch_n, the keep-off path, switch_p held off, the clamp and the flying capacitors on floating nodes, on fixed rails, is committed as `tests/cases/sg13g2_stop.sp`: ngspice stops it at 0.098 s at the bench's step and ends it at 1 us (38 s of CPU, one run on 2026-12-25), and `tests/test_sg13g2_stop.py` fails when a change of ngspice or of the kit lets it end at 200 us.
+| Candidate | Runs that ended, of 61 | Stops | CPU of the runs that ended |
+|---|---|---|---|
+| limitlog 0.5 V on the five reads at every point | 59 | cell supply at ff_hot and 0.55 V at 10.4 ns, switch_p at a tenth at tt open load at 17.1 ns, both with trouble at vflyn#branch | 577 s |
+| the same with `.option itl4=200` | 61 | | 638 s |
+| limitlog 0.5 V with the raw reads at the first transient point (built) | 61 | | 674 s |
 
-SG13G2 therefore keeps the 1 us bound, and its block rows, pause rows and spec faults stay in `signoff/pending` as items not built, with `make block`'s figures in their reasons and no 'tool:' reason (design review entry 52). No method reached the acceptance of 60 runs without a stop (design review entry 55).
+Every stop of the first candidate came at the second or third time point, while the bench's hold switches were still closed. On the cell-supply deck at ff_hot and 0.55 V the cause is the first transient point. There ngspice's OSDI load keeps the charges of that evaluation as those at time 0, and the limiter's previous value comes from the state vector, not from the operating point, so the copy is evaluated at limited voltages whose charges differ from the operating point's. The next step then sees a charge kick that the circuit never had: with limiting, comp2's W1 moved from -0.710 V to -0.687 V and D1 from 0.401 V to 0.384 V in the first nanosecond, with -254 nA through the flying node's source, where the kit's model moved nothing. With the reads raw at that point (`analysis("ic")`), the copy gives the kit's model's first step (1.4069e-10 A through the same source against 1.4070e-10 A) and the deck runs to its end. `itl4` only ended the two decks and was not adopted, since it would hide such a fault (design review entry 62).
+
+Three checks hold the copy to the kit's compiled model:
+
+| Check | What it compares | Result |
+|---|---|---|
+| `tests/test_modelcompare.py`, in CI | Id-Vgs sweeps of sg13_hv_nmos and sg13_hv_pmos (10/1 um) and sg13_lv_pmos (20/5 um) at six drain voltages, at tt and ff_hot, each model in its own ngspice process with an abstol of 1 fA; every current above 1 pA within 1e-3 relative | worst 3.1e-9 relative |
+| `tests/test_sg13g2_stop.py`, in CI | the committed stop deck at 200 us: the kit's model stops it, the project's start-up file ends it, and a start-up file of signoff's form with the copy appended stops it | as stated |
+| `make modelcheck KIT=sg13g2`, outside CI | the six preset runs of `make block` on the kit's model at a 1 us bound and on the copy at the bench's own 200 us, within 1 mV of deviation, 2 mV of output, 2% of supply current and 0.3 points of efficiency | within every tolerance at every corner: at most 0.47 mV of deviation and 0.47 mV of output (ff_hot, open load), 0.03 nA of supply and 0.02 points of efficiency apart (`reports/modelcheck_sg13g2.txt`, at commit 3903e83, 2026-12-25); the kit's model took 84 s to 95 s of CPU a cycle, the copy 1.0 s to 1.5 s |
+
+At the default abstol of 1 pA, the DC sweeps of both models stop their Newton iteration up to 1.7% apart at tens of picoamps, which is the simulator's tolerance and not the model's, so the test sets the abstol to a thousandth of its floor.
+
+CPU time of the SG13G2 benches on the copy, from the reports of 2026-12-25:
+
+| Bench | Step | CPU |
+|---|---|---|
+| `make block`, 8 and 24 cycles | 200 us | 0.6 s to 1.4 s a cycle (85 s to 109 s at the old 1 us bound) |
+| `make cellsupply`, 6 cycles | 200 us | 5 s to 10 s a run, 0.8 s to 1.7 s a cycle |
+| `make pause`, two copies over 2.375 s | 200 us | 29 s to 30 s a corner (about 3,100 s at 1 us) |
+| `make rating`, 48 cycles | 20 us | 5.3 s to 5.7 s a cycle |
+| `make corpus`, 183 runs | each bench's own | about 38 minutes with six at once |
 
 ### Supply current over the input range
 
@@ -340,18 +365,18 @@ Until 2026-12-25 comp2's current grew with the peak. Runs of the block at open l
 
 The mend has three parts (design review entry 58). comp2's pull-up MPO3 is 1.2/10 on both kits, which holds the driver's crowbar to about a microamp. On SG13G2 the switch gates switch the hysteresis fingers (GN for comp2's MPH, GP for comp1's MNH), so the finger engages once the switch has moved. On SKY130, whose comparators have no hysteresis and keep chattering (design review entry 50), MPS, a copy of the bias source at a quarter of its length, sits between VDDC and MPG and bounds the pull-up to about four units. A source like it on SG13G2, of 4 or 20 units, made ngspice stop 8 of 12 block runs there with "Timestep too small", so SG13G2 has none. MPG, MNO3 and the keep-off devices are unchanged, MPS and MPO3 pass current only while GN rises, and the 24 fail-safe cases pass (`tests/test_comp1_sim.py`). On SKY130 the start from 0 V at ss_cold and 0.55 V is slower: after 24 cycles the outputs span 0.503 V against 0.615 V before, still rising 43 mV a cycle. comp1's driver keeps its crowbar, which draws on VOUTP and VSSQ.
 
-Results of `make cellsupply` on 2026-12-25, with each cell's mean current over the last of 6 cycles at open load (share: comp2's distance from comp1 over comp1's current):
+Results of `make cellsupply` on 2026-12-25 (SG13G2 on the limited copy), with each cell's mean current over the last of 6 cycles at open load (share: comp2's distance from comp1 over comp1's current):
 
 | Kit, corner | 0.7 V: reference, comp1, comp2 | Largest input: reference, comp1, comp2, sum | Widest share from 0.7 V up | Below 0.7 V |
 |---|---|---|---|---|
 | SKY130 tt | 29.5, 28.4, 28.9 nA | 1.58 V: 39.2, 40.8, 43.6, 123.6 nA | 7.0% at 1.58 V | every cell below 0.1 nA at 0.4 V; 5.0% at 0.55 V |
 | SKY130 ss_cold | 21.0, 19.6, 19.9 nA | 29.8, 30.7, 33.2, 93.7 nA | 8.1% at 1.58 V | below 0.1 nA at 0.4 V; 0.6 against 0.4 nA at 0.55 V (57%, listed) |
 | SKY130 ff_hot | 41.1, 40.5, 41.2 nA | 50.9, 52.9, 55.7, 159.5 nA | 5.3% at 1.58 V | 6.8 against 5.0 nA at 0.4 V (36%, listed); 1.2% at 0.55 V |
-| SG13G2 tt | 25.9, 26.1, 26.0 nA | 0.88 V: 26.1, 26.5, 26.3, 78.9 nA | 0.9% at 0.88 V | 1.3% at 0.4 V; at 0.55 V stopped by ngspice (listed) |
+| SG13G2 tt | 25.9, 26.1, 26.0 nA | 0.88 V: 26.1, 26.6, 26.3, 78.9 nA | 1.3% at 0.88 V | 1.3% at 0.4 V; 1.0% at 0.55 V |
 | SG13G2 ss_cold | 15.6, 15.7, 15.6 nA | 15.7, 16.0, 15.8, 47.5 nA | 1.2% at 0.88 V | below 0.1 nA at 0.4 V (66%, listed); 0.1% at 0.55 V |
-| SG13G2 ff_hot | 47.6, 48.3, 47.9 nA | 48.1, 49.0, 48.5, 145.6 nA | 1.0% at 0.88 V | 0.0% at 0.4 V; 0.6% at 0.55 V |
+| SG13G2 ff_hot | 47.6, 48.6, 47.9 nA | 48.1, 49.1, 48.6, 145.7 nA | 1.4% at 0.7 V | 0.0% at 0.4 V; 0.6% at 0.55 V |
 
-On SKY130 the reference and the comparators have not started at 0.4 V at tt and ss_cold, nor at 0.55 V at ss_cold, where every cell draws 1.1 nA or less, and at ff_hot and 0.4 V the reference gives about a quarter of its running current. The two runs whose share passes a fifth lie there, below the comparators' least input peaks, and `miss:sky130:cellsupply` lists them. Each SKY130 run took 2 s to 61 s of CPU. On SG13G2 the cells have not started at 0.4 V and ss_cold, and at tt and 0.55 V ngspice stopped the run at 0.216 s with "Timestep too small" (trouble with node in), in comp2's conduction window, the failure of design review entry 49. The same deck ran to its end at 0.5 us steps (comp2 25.7 nA against comp1 26.0 nA) and with the comp2 of before the repair at 1 us, so whether a run at the bound ends changes from netlist to netlist. `miss:sg13g2:cellsupply` lists both runs. Each SG13G2 run took 554 s to 843 s of CPU, three at once.
+On SKY130 the reference and the comparators have not started at 0.4 V at tt and ss_cold, nor at 0.55 V at ss_cold, where every cell draws 1.1 nA or less, and at ff_hot and 0.4 V the reference gives about a quarter of its running current. The two runs whose share passes a fifth lie there, below the comparators' least input peaks, and `miss:sky130:cellsupply` lists them. Each SKY130 run took 2 s to 61 s of CPU. On SG13G2 the cells have not started at 0.4 V and ss_cold, the one run that `miss:sg13g2:cellsupply` lists. On the kit's model at the 1 us bound ngspice stopped the run at tt and 0.55 V at 0.216 s (design review entry 49); on the limited copy at the bench's own step every run ends, at 5 s to 10 s of CPU a run against 554 s to 843 s at the bound.
 
 ## Results
 
@@ -386,7 +411,7 @@ The CPU time of a cycle revises the CI budget of the Rectifier sizer architectur
 
 ## What is not built yet
 
-The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the SG13G2 pause bench in signoff, which needs hours of CPU at that kit's step bound; the SG13G2 rating at that bound; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only. On SG13G2 those benches end only at the kit's 1 us step bound, 85 to 109 s of CPU a cycle, and the step study found no cheaper method (section Step study on SG13G2), so the SG13G2 block rows, pause rows and spec faults stay open as not built.
+The rest of the block is open and listed in `signoff/pending`: the layouts of comp2, switch_n, the quadrupler, the reference, the keep-off path, the clamp and the whole rectifier on SKY130, and of every SG13G2 cell; the benches open_load, loaded and startup, of which `make block` runs the 0.7 V cases and two start levels outside signoff; the planted faults; the hand-over views; the own layout rules; and the charge-up and corner-crossing runs. `make transient` takes `--kit` but was run on SKY130 only. On SG13G2 the block benches must be command benches that load the limited PSP 103 (section Transistor model on SG13G2), and the reverse charge at the benches' 200 us step does not yet settle with the step (design review entry 61).
 
 The start at 400 mV is further off than before: narrowing the negative pump cut the span at 0.4 V peak at ss_cold from 0.51 V to 0.33 V (`miss:sky130:comparators_at_0v4`).
 
