@@ -895,9 +895,9 @@ that holds it.
        about two runs in five.
      - medium
      - The cause was found before any option was adopted (entry 66), and
-       the chosen copy adds no option. The 21 held-out runs at other peaks,
-       loads and phases that the review asked for were not made in this
-       release, and the corpus runs are rendered by the project's
+       the chosen copy adds no option. The review's 21 further runs at
+       other peaks, loads and phases, kept apart from the corpus, were not
+       made in this release, and the corpus runs are rendered by the project's
        benches, not by signoff; only the pause bench runs as signoff runs
        it, in CI.
      - ``reports/corpus_sg13g2.txt`` (``make corpus KIT=sg13g2``); the

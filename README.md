@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. On SG13G2 it first builds the Newton-limited copy of the kit's PSP 103 that every SG13G2 transient loads (`make model`, section Transistor model on SG13G2). It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, both with the benches offset and pause. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. On SG13G2 it first builds the Newton-limited copy of the kit's PSP 103 that every SG13G2 transient loads (`make model`, section Transistor model on SG13G2). It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, both with the benches offset and pause. On SG13G2 no cell has a layout yet, so signoff fails every specification row there and judges it on the schematic in an item of its own (ROW/schematic), which gates. The offset rows are on the locked list of open items; the pause rows are the project's own, and the lock lets the project add a row for them only with a reason that begins with 'tool:', so `rectifier_sg13g2:spec:pause_drain` and `:pause_restart` stand in `signoff/pending` as such rows until comp1 is laid out. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -388,6 +388,7 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | offset_comp2, schematic, on the pumps bench's rails | mean -7.6 mV, 3-sigma from -16.4 to 1.2 mV over 30 samples at tt (predicted trip -8.0 mV and sigma 2.9 mV) | `signoff run`, bench offset, 2026-12-24, with this release's comp2 |
 | SG13G2 offset_comp1 and offset_comp2, schematics, on SG13G2's pumps bench rails and the reference's predicted current (6.5 nA at tt), on the early turn-off edge of the comparators with hysteresis | comp1 mean 3.6 mV, 3-sigma from -2.6 to 9.7 mV; comp2 mean -2.7 mV, 3-sigma from -10.5 to 5.0 mV, 30 samples at tt (predicted trips 3.2 and -3.0 mV, sigmas 2.2 and 2.6 mV); both met on the schematic and held open until the layouts exist | `signoff run signoff/rectifier_sg13g2.toml` in `.ci/run`, bench offset, 2026-12-25 |
 | pause_drain and pause_restart, comp1 extracted and the other cells' schematics | worst drain 179.2 nA (ff_hot, 1.58 V; limit 200 nA), least restart 25.0 mV (tt, 0.7 V; limit 0 mV), over 3 corners and 2 levels | `signoff run`, bench pause, 2026-12-24 |
+| SG13G2 pause_drain and pause_restart, schematics, on the limited PSP 103 | worst drain 170.8 nA (ff_hot, 0.88 V; limit 200 nA), least restart 21.7 mV (ss_cold, 0.7 V; limit 0 mV), over 3 corners and 2 levels; met on the schematic, and open until comp1 has a layout (below) | `signoff run signoff/rectifier_sg13g2.toml`, bench pause, 2026-12-25 |
 | comp1 trip point on the schematic | 6.90 mV at tt, 5.31 mV at ss_cold, 8.10 mV at ff_hot on the reference's predicted current (predicted 7.89, 6.65 and 9.42 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
 | comp1 supply current, switch off | 36.2 nA at tt, 26.4 nA at ss_cold, 49.1 nA at ff_hot on the reference's predicted current (predicted 37.5, 28.2 and 50.0 nA) | `make predict`, 2026-12-24 |
 | Fold nodes below VDDC | 146 mV at tt, 106 mV at ss_cold, 195 mV at ff_hot (predicted 142, 101 and 191 mV) | `tests/test_comp1_sim.py`, 2026-12-24 |
