@@ -933,8 +933,8 @@ that holds it.
        Newton iterate (entries 48 and 49), and every SG13G2 bench with a
        comparator needed the 1 us bound, 85 to 109 s of CPU a cycle.
        A first copy limited with limitlog at 0.5 V on its five terminal
-       reads ended 59 of the 61 runs of the corpus; both stops came at the
-       second or third time point (10.4 and 17.1 ns) with trouble at
+       reads ended 59 of the 61 runs of the corpus; both stops came within
+       the first 20 ns (at 10.4 and 17.1 ns) with trouble at
        vflyn#branch, while the hold switches were closed. On the stopped
        cell-supply deck (ff_hot, 0.55 V) the cause is the first transient
        point: there ngspice's OSDI load (read in ngspice's source) keeps the

@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make test
 ```
 
-`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. On SG13G2 it first builds the Newton-limited copy of the kit's PSP 103 that every SG13G2 transient loads (`make model`, section Transistor model on SG13G2). It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, both with the benches offset and pause. On SG13G2 no cell has a layout yet, so signoff fails every specification row there and judges it on the schematic in an item of its own (ROW/schematic), which gates. The offset rows are on the locked list of open items; the pause rows are the project's own, and the lock lets the project add a row for them only with a reason that begins with 'tool:', so `rectifier_sg13g2:spec:pause_drain` and `:pause_restart` stand in `signoff/pending` as such rows until comp1 is laid out. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
+`make test` builds, for both kits, the device tables, the supply study and sizes, the netlists, the pumps bench and the predictions (`make predict`, which also runs the reference and clamp benches and reads the offset sigmas from the committed `reports/offset_KIT.txt`), then the SKY130 layouts, and runs pytest. On SG13G2 the build includes the Newton-limited copy of the kit's PSP 103 that every SG13G2 transient loads (`make model`, section Transistor model on SG13G2). It then starts `signoff run signoff/rectifier_sky130.toml` and `signoff run signoff/rectifier_sg13g2.toml` together, both with the benches offset and pause. On SG13G2 no cell has a layout yet, so signoff fails every specification row there and judges it on the schematic in an item of its own (ROW/schematic), which gates. The offset rows are on the locked list of open items; the pause rows are the project's own, and the lock lets the project add a row for them only with a reason that begins with 'tool:', so `rectifier_sg13g2:spec:pause_drain` and `:pause_restart` stand in `signoff/pending` as such rows until comp1 is laid out. It fails when pytest fails or when either signoff run ends in FAIL or ERROR. CI runs the same through `.ci/run`, which creates the virtual environment first and prints the open items of `signoff/pending` at the end.
 
 The tool needs these programs, which the machine provides:
 
@@ -228,8 +228,8 @@ In `.ci/run` held to two cores on 2026-12-24, the comparator runs took 690 s of 
 | SKY130 trips' excess kurtosis, NMOS, PMOS, total | 0.41, 0.29, -0.17 | -0.04, 0.96, 0.31 |
 | SG13G2 supply current (nA), on the reference's current | 32.5 / 32.7 (1.01), 19.6 / 19.6 (1.00), 59.7 / 60.3 (1.01) | 32.5 / 32.5 (1.00), 19.6 / 19.6 (1.00), 59.7 / 59.9 (1.00) |
 | SG13G2 trip point (mV), the early turn-off since the hysteresis of 2026-12-25 | 3.16 / 3.31 (1.05), 2.67 / 2.81 (1.05), 3.77 / 3.93 (1.04) | 3.02 / 2.93 (1.03), 2.55 / 2.56 (1.00), 3.60 / 3.42 (1.05) |
-| SG13G2 delay (us) | 157 / 185 (1.18), 161 / 190 (1.18), 138 / 163 (1.18) | 241 / 270 (1.12), 235 / 270 (1.15), 224 / 240 (1.07) |
-| SG13G2 comp2's mean current over one cycle at 0.88 V (nA) | | 32.5 / 33.3 (1.02), 19.6 / 20.0 (1.02), 59.7 / 61.5 (1.03) |
+| SG13G2 delay (us), on the limited copy since 2026-12-25 | 157 / 184 (1.17), 161 / 191 (1.19), 138 / 163 (1.18) | 241 / 269 (1.11), 235 / 269 (1.14), 224 / 239 (1.07) |
+| SG13G2 comp2's mean current over one cycle at 0.88 V (nA), on the limited copy | | 32.5 / 33.3 (1.02), 19.6 / 20.0 (1.02), 59.7 / 61.3 (1.03) |
 | SG13G2 offset sigma (mV) over 200 copies, NMOS term, PMOS term, total, with the ratio's 95% interval | 1.95 / 2.26 (1.16, 1.06 to 1.29), 1.02 / 1.03 (1.01, 1.00 to 1.12), 2.20 / 2.40 (1.09, 1.00 to 1.21) | 1.85 / 1.97 (1.07, 1.00 to 1.18), 1.82 / 1.89 (1.04, 1.00 to 1.15), 2.59 / 2.62 (1.01, 1.00 to 1.12) |
 | SG13G2 trips' excess kurtosis, NMOS, PMOS, total | -0.05, -0.04, 1.00 | 0.27, -0.54, 0.26 |
 
@@ -335,7 +335,7 @@ The limiter was chosen by a study of three candidates on one corpus of 61 runs (
 | the same with `.option itl4=200` | 61 | | 638 s |
 | limitlog 0.5 V with the raw reads at the first transient point (built) | 61 | | 674 s |
 
-Every stop of the first candidate came at the second or third time point, while the bench's hold switches were still closed. On the cell-supply deck at ff_hot and 0.55 V the cause is the first transient point. There ngspice's OSDI load keeps the charges of that evaluation as those at time 0, and the limiter's previous value comes from the state vector, not from the operating point, so the copy is evaluated at limited voltages whose charges differ from the operating point's. The next step then sees a charge kick that the circuit never had: with limiting, comp2's W1 moved from -0.710 V to -0.687 V and D1 from 0.401 V to 0.384 V in the first nanosecond, with -254 nA through the flying node's source, where the kit's model moved nothing. With the reads raw at that point (`analysis("ic")`), the copy gives the kit's model's first step (1.4069e-10 A through the same source against 1.4070e-10 A) and the deck runs to its end. `itl4` only ended the two decks and was not adopted, since it would hide such a fault (design review entry 62).
+Both stops of the first candidate came within the first 20 ns, while the bench's hold switches were still closed. On the cell-supply deck at ff_hot and 0.55 V the cause is the first transient point. There ngspice's OSDI load keeps the charges of that evaluation as those at time 0, and the limiter's previous value comes from the state vector, not from the operating point, so the copy is evaluated at limited voltages whose charges differ from the operating point's. The next step then sees a charge kick that the circuit never had: with limiting, comp2's W1 moved from -0.710 V to -0.687 V and D1 from 0.401 V to 0.384 V in the first nanosecond, with -254 nA through the flying node's source, where the kit's model moved nothing. With the reads raw at that point (`analysis("ic")`), the copy gives the kit's model's first step (1.4069e-10 A through the same source against 1.4070e-10 A) and the deck runs to its end. The raised `itl4` ends both decks as well, but only by letting Newton iterate past the kick, so it was not adopted: it would hide such a fault (design review entry 62).
 
 Three checks hold the copy to the kit's compiled model:
 
@@ -355,7 +355,7 @@ CPU time of the SG13G2 benches on the copy, from the reports of 2026-12-25:
 | `make cellsupply`, 6 cycles | 200 us | 5 s to 10 s a run, 0.8 s to 1.7 s a cycle |
 | `make pause`, two copies over 2.375 s | 200 us | 29 s to 30 s a corner (about 3,100 s at 1 us) |
 | `make rating`, 48 cycles | 20 us | 5.3 s to 5.7 s a cycle |
-| `make corpus`, 183 runs | each bench's own | about 38 minutes with six at once |
+| `make corpus`, 183 runs | each bench's own | 1,889 s over the runs that ended, about 12 minutes with six at once |
 
 ### Supply current over the input range
 
@@ -405,10 +405,10 @@ The figures below come from `make test`, `make tables`, `make pumps`, `make paus
 | Tables against ngspice operating points, off the bias grid | ID and gm within 1.6% and cgg within 3.4% at sizes on the grid, ID and gm within 6% between them, gds within 11%, VGS of a diode at 100 nA within 0.5 mV | `tests/test_tables.py::test_points_match_an_operating_point` |
 | gm/ID in deep weak inversion against 1/(n kT/q), n from the slope | 25.83 against 25.81 1/V (nfet_g5v0d10v5, n = 1.498), 27.58 against 27.58 1/V (sg13_hv_nmos, n = 1.402) | `tests/test_tables.py::test_weak_inversion_gm_over_id` |
 | AVT against 100 pairs of a 3/3 device on another seed | 3.86 mV predicted against 3.84 mV (nfet_g5v0d10v5), 1.70 mV against 1.72 mV (sg13_lv_nmos) | `tests/test_tables.py::test_mismatch_slope_matches_pairs` |
-| Whole CI run | 942 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits (the offset sigmas read from the committed reports), pytest (429 tests, 177 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 469 s and SG13G2's (offset bench, 30 samples) 43 s of it, side by side. The same run took 913 s on 6536684, 766 s on 59b7836, before comp2's cycle runs, and 1366 s on db87b6f, with the 200-copy offset runs in CI. The offset, whole-block, step-study, cell-supply and SG13G2 pause runs are not part of it, and no SG13G2 block bench is, since at the kit's 1 us bound its runs take 85 to 109 s of CPU a cycle (section Step study on SG13G2) | `.ci/run` on a clean clone of 60e9c88, 2026-12-25 |
-| Sign-off | `SIGNOFF OPEN` on both kits. SKY130: drc, lvs and pex pass for comp1 and switch_p, offset and pause rows met. SG13G2: no cell has a layout, so drc, lvs and pex have nothing to judge, and the offset rows are met on the schematics. Every failing spec row is listed | `signoff run signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml`, 2026-12-24 |
+| Whole CI run | 850 s wall time held to 2 cores with taskset, with an empty HOME, building the tables, supply study, pumps bench and predictions of both kits (the offset sigmas read from the committed reports) and SG13G2's limited PSP 103, pytest (463 tests, 172 s) and both kits' sign-off started together; SKY130's spec check (offset bench, 30 samples, and pause bench at three corners) took 475 s and SG13G2's (offset bench, 30 samples, and pause bench at three corners on the limited copy) 123 s of it, side by side. The same run took 942 s on 60e9c88, without the SG13G2 pause bench, and 1366 s on db87b6f, with the 200-copy offset runs in CI. The offset, whole-block, corpus, model-check, cell-supply and rating runs are not part of it, and no SG13G2 block bench is built yet | `.ci/run` on a clean clone of 205dba8, 2026-12-25 |
+| Sign-off | `SIGNOFF OPEN` on both kits. SKY130: drc, lvs and pex pass for comp1 and switch_p, offset and pause rows met. SG13G2: no cell has a layout, so drc, lvs and pex have nothing to judge, and the offset and pause rows are met on the schematics. Every failing spec row is listed, the SG13G2 pause rows as 'tool:' rows (section Set-up and test) | `signoff run signoff/rectifier_sky130.toml` and `signoff/rectifier_sg13g2.toml` in `.ci/run`, 2026-12-25 |
 
-The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line. The offset line of that budget (2 CPU minutes a kit for the offset bench and the predict step's Monte Carlo) was set for 30 copies. With 200 copies a run the predict step's Monte Carlo alone took about 11 CPU minutes on SKY130 and 4 on SG13G2, and the whole CI run about 22 minutes on 2 cores. Those runs now go through `make offsets` outside CI, so the whole CI run takes about 15 minutes on 2 cores and leaves about 45 of its 60 for the whole-block benches and the faults.
+The CPU time of a cycle revises the CI budget of the Rectifier sizer architecture (section Sign-off and CI). The first comp1 took 2.2 s a cycle on ideal rails. At up to 1.5 s a cycle for one active diode, and at least twice that for the whole block, the open_load and loaded benches at three corners fit their 8 CPU minutes only below about 50 cycles each. The open-load output still rose 0.3 mV to 0.7 mV a cycle after four cycles in the transient above, so those benches must start close to their final values. The pause bench takes about 2 CPU minutes for its three corners, its budget line. The offset line of that budget (2 CPU minutes a kit for the offset bench and the predict step's Monte Carlo) was set for 30 copies. With 200 copies a run the predict step's Monte Carlo alone took about 11 CPU minutes on SKY130 and 4 on SG13G2, and the whole CI run about 22 minutes on 2 cores. Those runs now go through `make offsets` outside CI, so the whole CI run, SG13G2's pause bench included, takes about 14 minutes on 2 cores and leaves about 45 of its 60 for the whole-block benches and the faults. On the limited PSP 103 an SG13G2 block cycle takes 0.6 s to 1.4 s of CPU, well inside the Rectifier sizer architecture's target of about 4 s (section Benches).
 
 ## What is not built yet
 
