@@ -106,15 +106,22 @@ def digest(limited, copy):
     return hashed.hexdigest()
 
 
+def osdi_path(line):
+    """The library that a start-up file's osdi line loads, unquoted, or None for any other line."""
+    words = line.split(maxsplit=1)
+    if words[:1] != ["osdi"] or len(words) < 2:
+        return None
+    return words[1].strip().strip("'\"")
+
+
 def libraries(start_up_text, variables):
     """The compiled libraries that a start-up file loads, with $PDK_ROOT and $PDK taken from
     variables; a library that is not there fails."""
     found = []
     for line in start_up_text.splitlines():
-        words = line.split(maxsplit=1)
-        if words[:1] != ["osdi"] or len(words) < 2:
+        text = osdi_path(line)
+        if text is None:
             continue
-        text = words[1].strip().strip("'\"")
         for name in ("PDK_ROOT", "PDK"):
             text = text.replace(f"${name}", variables.get(name, f"${name}"))
         path = Path(text)
@@ -132,7 +139,7 @@ def start_up(kit_text, limited, folder):
         raise ToolError(f"no limited model at {library}: run make model first")
     lines = kit_text.splitlines()
     found = [index for index, line in enumerate(lines)
-             if line.split()[:1] == ["osdi"] and line.rstrip().rstrip("'\"").endswith("/" + limited.replaces)]
+             if (osdi_path(line) or "").endswith("/" + limited.replaces)]
     if len(found) != 1:
         raise ToolError(f"the kit's start-up file loads {limited.replaces} {len(found)} times, not once")
     lines[found[0]:found[0] + 1] = [f"osdi '{library.resolve()}'", f"echo {MARKER}"]
