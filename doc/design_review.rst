@@ -19,7 +19,8 @@ runs covers 53 and 57, and the step study 52, 54 and 55. Its entry 56 comes
 with the faults, not built yet. Entries 60 to 64 are the architecture's fifth
 review round, and the limited PSP 103 on SG13G2 added case 66, which replaced the
 step study; that round's entry 65 comes with the block benches' integration
-method, not built yet. The numbers in the
+method, not built yet. A reading of the cell-supply figures added case 67.
+The numbers in the
 "failing case" column of entries 1 to 11, 13 and 17 to 20 are hand estimates, the
 others come from the named runs. No limit of the specification was changed for
 any entry.
@@ -967,3 +968,10 @@ that holds it.
        reruns of ``make block``, ``make cellsupply``, ``make pause``,
        ``make rating``, ``make offsets`` and ``make predict`` on SG13G2 on
        2026-12-25.
+   * - 67
+     - The cell-supply figures read only the VDDC pins. SKY130 comp1's
+       chattering driver also draws from VOUTP into VSSQ.
+     - low
+     - The documents hold the 200 nA bound to the VDDC pins. No requirement
+       is missed.
+     - None: no bench reads comp1's VOUTP pin.

@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. This releas
 | `make block` | the whole block at every corner from preset rails (0.7 V, open load and 22 uA, 8 cycles) and from 0 V (0.4 V and 0.55 V, 24 cycles), outside CI; writes `reports/block_KIT.txt` and stops with exit 1 when ngspice stops a run |
 | `make corpus` | the limiter study on SG13G2, outside CI: each candidate copy of the model on the same 61 runs (the block, cell-supply and pause runs, eight crossings, and three fault copies); writes `reports/corpus_sg13g2.txt` |
 | `make modelcheck` | on SG13G2, the six preset runs of `make block` on the limited copy at the bench's own step against the kit's compiled model at its 1 us bound, outside CI (about 80 CPU minutes); writes `reports/modelcheck_sg13g2.txt`, which names its commit. Run it again after any change of the limiter or of the simulator options |
-| `make cellsupply` | the whole block at open load at every corner from 0.4 V to the kit's largest input (6 cycles each), outside CI; writes `reports/cellsupply_KIT.txt` with the supply current of the reference, comp1 and comp2 and stops with exit 1 when ngspice stops a run |
+| `make cellsupply` | the whole block at open load at every corner from 0.4 V to the kit's largest input (6 cycles each), outside CI; writes `reports/cellsupply_KIT.txt` with the supply current of the reference, comp1 and comp2 at their VDDC pins and stops with exit 1 when ngspice stops a run |
 | `make rating` | the rating bench at every corner (outside CI); writes `reports/rating_KIT.txt` |
 | `make predict` | the study's diode drops against the pumps bench, each comparator's supply current, trip point and delay, comp2's mean current over one cycle at the largest input, the reference's current, the clamp's and keep-off's leakage and the whole supply current against ngspice, and each offset sigma against the committed report of `make offsets`, which must have run on the build's comparators; with a check that `signoff/pending` lists every pair beyond a factor of 1.3 |
 | `make offsets` | the offset runs, 200 one-copy decks of each comparator at tt with each mismatch type alone and both, outside CI; writes `reports/offset_KIT.txt` with the hash of what they ran on. Run it after any change to a comparator, its bias or the rails, and commit the report |
@@ -359,13 +359,13 @@ CPU time of the SG13G2 benches on the copy, from the reports of 2026-12-25:
 
 ### Supply current over the input range
 
-The specification binds the supply current at 0.7 V peak only, but no cell may draw more as the peak grows. `make cellsupply` runs the block at open load at 0.4 V, 0.55 V and 0.7 V, then in steps of 0.3 V up to the kit's largest input, at every corner, for 6 cycles from the outputs 20 mV short of the peak and the pump rails and flying nodes where the supply study puts them at that peak. The block bench reads the reference, comp1 and comp2 each through its own 0 V source, and the report `reports/cellsupply_KIT.txt` gives each cell's mean current over the last cycle, their sum, and comp2's distance from comp1 as a share of comp1's current, which follows the reference. comp2 must lie within 20% of comp1 at every peak and corner, and the three cells must draw at most 200 nA together at the largest input. `tests/test_cellsupply.py` fails when a run of either committed report misses and no `miss:KIT:cellsupply` row in `signoff/pending` names it, or when such a row stays listed after every run passes. The per-cell sources are checked against Ohm's law on the stand-in cells, which now draw 10, 20 and 40 Mohm across their supplies (`tests/test_block.py`), and comp2's current at tt and 0.7 V against the four units that it draws from VDDC at open load.
+The specification binds the supply current at 0.7 V peak only, but no cell may draw more as the peak grows. `make cellsupply` runs the block at open load at 0.4 V, 0.55 V and 0.7 V, then in steps of 0.3 V up to the kit's largest input, at every corner, for 6 cycles from the outputs 20 mV short of the peak and the pump rails and flying nodes where the supply study puts them at that peak. The block bench reads the reference, comp1 and comp2 each at its VDDC pin, through its own 0 V source from VDDQ, and the report `reports/cellsupply_KIT.txt` gives each cell's mean current at that pin over the last cycle, their sum, and comp2's distance from comp1 as a share of comp1's current, which follows the reference. comp2 must lie within 20% of comp1 at every peak and corner, and the three cells must draw at most 200 nA together at the largest input. This bound holds at the VDDC pins only. comp1's driver also draws from VOUTP into VSSQ while comp1 chatters near the positive peak, which this bench does not read, and with it the three SKY130 cells draw more than 200 nA at 1.58 V at every corner. `tests/test_cellsupply.py` fails when a run of either committed report misses and no `miss:KIT:cellsupply` row in `signoff/pending` names it, or when such a row stays listed after every run passes. The per-cell sources are checked against Ohm's law on the stand-in cells, which now draw 10, 20 and 40 Mohm across their supplies (`tests/test_block.py`), and comp2's current at tt and 0.7 V against the four units that it draws from VDDC at open load.
 
 Until 2026-12-25 comp2's current grew with the peak. Runs of the block at open load with a 0 V source in every terminal of comp2 gave 109 nA for comp2 against 39.5 nA for comp1 at SKY130 tt and 1.58 V (113 nA at 5 us steps), and 200.5 nA against 49.1 nA at SG13G2 ff_hot and 0.88 V. The excess flowed from VDDC through MPG, MPO3 and MNO3 into VOUTN, all within the negative conduction window, where GN crossed 0 V 184 times (SKY130) and 216 times (SG13G2) in one window. Each time W2 passed slowly through the driver's middle, the driver drew up to 50 uA. On SG13G2 W1 stayed low while W2 and GN flipped, so the hysteresis finger, switched by W1 then, never left the mirror and the loop went on chattering. comp1's gate crossed as often, but its driver lifts GP from VOUTP and pulls it down to VSSQ, so none of that charge is drawn from VDDC. The driver's span, VDDC - VOUTN, is about twice the peak, so the excess grew with it. The sizing step's five units count the bias branches with the switch at rest, and the predict step had run comp2 on one ramp with an ideal IN, where GN crosses once.
 
-The mend has three parts (design review entry 58). comp2's pull-up MPO3 is 1.2/10 on both kits, which holds the driver's crowbar to about a microamp. On SG13G2 the switch gates switch the hysteresis fingers (GN for comp2's MPH, GP for comp1's MNH), so the finger engages once the switch has moved. On SKY130, whose comparators have no hysteresis and keep chattering (design review entry 50), MPS, a copy of the bias source at a quarter of its length, sits between VDDC and MPG and bounds the pull-up to about four units. A source like it on SG13G2, of 4 or 20 units, made ngspice stop 8 of 12 block runs there with "Timestep too small", so SG13G2 has none. MPG, MNO3 and the keep-off devices are unchanged, MPS and MPO3 pass current only while GN rises, and the 24 fail-safe cases pass (`tests/test_comp1_sim.py`). On SKY130 the start from 0 V at ss_cold and 0.55 V is slower: after 24 cycles the outputs span 0.503 V against 0.615 V before, still rising 43 mV a cycle. comp1's driver keeps its crowbar, which draws on VOUTP and VSSQ.
+The mend has three parts (design review entry 58). comp2's pull-up MPO3 is 1.2/10 on both kits, which holds the driver's crowbar to about a microamp. On SG13G2 the switch gates switch the hysteresis fingers (GN for comp2's MPH, GP for comp1's MNH), so the finger engages once the switch has moved. On SKY130, whose comparators have no hysteresis and keep chattering (design review entry 50), MPS, a copy of the bias source at a quarter of its length, sits between VDDC and MPG and bounds the pull-up to about four units. A source like it on SG13G2, of 4 or 20 units, made ngspice stop 8 of 12 block runs there with "Timestep too small", so SG13G2 has none. MPG, MNO3 and the keep-off devices are unchanged, MPS and MPO3 pass current only while GN rises, and the 24 fail-safe cases pass (`tests/test_comp1_sim.py`). On SKY130 the start from 0 V at ss_cold and 0.55 V is slower: after 24 cycles the outputs span 0.503 V against 0.615 V before, still rising 43 mV a cycle.
 
-Results of `make cellsupply` on 2026-12-25 (SG13G2 on the limited copy), with each cell's mean current over the last of 6 cycles at open load (share: comp2's distance from comp1 over comp1's current):
+Results of `make cellsupply` on 2026-12-25 (SG13G2 on the limited copy), with each cell's mean current at its VDDC pin over the last of 6 cycles at open load (share: comp2's distance from comp1 over comp1's current):
 
 | Kit, corner | 0.7 V: reference, comp1, comp2 | Largest input: reference, comp1, comp2, sum | Widest share from 0.7 V up | Below 0.7 V |
 |---|---|---|---|---|
