@@ -359,7 +359,7 @@ CPU time of the SG13G2 benches on the copy, from the reports of 2026-12-25:
 
 ### Supply current over the input range
 
-The specification binds the supply current at 0.7 V peak only, but no cell may draw more as the peak grows. `make cellsupply` runs the block at open load at 0.4 V, 0.55 V and 0.7 V, then in steps of 0.3 V up to the kit's largest input, at every corner, for 6 cycles from the outputs 20 mV short of the peak and the pump rails and flying nodes where the supply study puts them at that peak. The block bench reads the reference, comp1 and comp2 each at its VDDC pin, through its own 0 V source from VDDQ, and the report `reports/cellsupply_KIT.txt` gives each cell's mean current at that pin over the last cycle, their sum, and comp2's distance from comp1 as a share of comp1's current, which follows the reference. comp2 must lie within 20% of comp1 at every peak and corner, and the three cells must draw at most 200 nA together at the largest input. This bound holds at the VDDC pins only. comp1's driver also draws from VOUTP into VSSQ while comp1 chatters near the positive peak, which this bench does not read, and with it the three SKY130 cells draw more than 200 nA at 1.58 V at every corner. `tests/test_cellsupply.py` fails when a run of either committed report misses and no `miss:KIT:cellsupply` row in `signoff/pending` names it, or when such a row stays listed after every run passes. The per-cell sources are checked against Ohm's law on the stand-in cells, which now draw 10, 20 and 40 Mohm across their supplies (`tests/test_block.py`), and comp2's current at tt and 0.7 V against the four units that it draws from VDDC at open load.
+The specification binds the supply current at 0.7 V peak only, but no cell may draw more as the peak grows. `make cellsupply` runs the block at open load at 0.4 V, 0.55 V and 0.7 V, then in steps of 0.3 V up to the kit's largest input, at every corner, for 6 cycles from the outputs 20 mV short of the peak and the pump rails and flying nodes where the supply study puts them at that peak. The block bench reads the reference, comp1 and comp2 each at its VDDC pin, through its own 0 V source from VDDQ, and the report `reports/cellsupply_KIT.txt` gives each cell's mean current at that pin over the last cycle, their sum, and comp2's distance from comp1 as a share of comp1's current, which follows the reference. comp2 must lie within 20% of comp1 at every peak and corner, and the three cells must draw at most 200 nA together at the largest input. This bound holds at the VDDC pins only. While comp1 chatters near the positive peak, its driver also draws a current from VOUTP into VSSQ that this bench does not read, and with that current the three SKY130 cells draw more than 200 nA at 1.58 V at every corner. `tests/test_cellsupply.py` fails when a run of either committed report misses and no `miss:KIT:cellsupply` row in `signoff/pending` names it, or when such a row stays listed after every run passes. The per-cell sources are checked against Ohm's law on the stand-in cells, which now draw 10, 20 and 40 Mohm across their supplies (`tests/test_block.py`), and comp2's current at tt and 0.7 V against the four units that it draws from VDDC at open load.
 
 Until 2026-12-25 comp2's current grew with the peak. Runs of the block at open load with a 0 V source in every terminal of comp2 gave 109 nA for comp2 against 39.5 nA for comp1 at SKY130 tt and 1.58 V (113 nA at 5 us steps), and 200.5 nA against 49.1 nA at SG13G2 ff_hot and 0.88 V. The excess flowed from VDDC through MPG, MPO3 and MNO3 into VOUTN, all within the negative conduction window, where GN crossed 0 V 184 times (SKY130) and 216 times (SG13G2) in one window. Each time W2 passed slowly through the driver's middle, the driver drew up to 50 uA. On SG13G2 W1 stayed low while W2 and GN flipped, so the hysteresis finger, switched by W1 then, never left the mirror and the loop went on chattering. comp1's gate crossed as often, but its driver lifts GP from VOUTP and pulls it down to VSSQ, so none of that charge is drawn from VDDC. The driver's span, VDDC - VOUTN, is about twice the peak, so the excess grew with it. The sizing step's five units count the bias branches with the switch at rest, and the predict step had run comp2 on one ramp with an ideal IN, where GN crosses once.
 
